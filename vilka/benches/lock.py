@@ -279,8 +279,7 @@ def judge(data, band, code, level):
     fb_edges = measure.crossings(time_axis, data["v(fb)"], level)
     ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
     out_edges = measure.crossings(time_axis, data["v(clk_out)"], level)
-    ref_edges = ref_edges[ref_edges > fb_edges[0] - T_REF / 2]
-    errors = measure.phase_error(ref_edges, fb_edges)
+    ref_edges, errors = measure.phase_error(ref_edges, fb_edges, return_times=True)
     try:
         window = measure.hold_window(ref_edges, errors, SETTLE_TOLERANCE, HOLD_CYCLES)
     except measure.NotSettledError as error:
