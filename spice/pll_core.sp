@@ -17,8 +17,6 @@ cw_up up vss {1f*cap_scale*wire_scale}
 cw_upb upb vss {1f*cap_scale*wire_scale}
 cw_dn dn vss {1f*cap_scale*wire_scale}
 cw_dnb dnb vss {1f*cap_scale*wire_scale}
-cw_vctrl1 vctrl1 vss {1f*cap_scale*wire_scale}
-cw_vctrl vctrl vss {1f*cap_scale*wire_scale}
 cw_fb fb vss {1f*cap_scale*wire_scale}
 cw_gck gck vss {1f*cap_scale*wire_scale}
 cw_iref iref vss {1f*cap_scale*wire_scale}

@@ -106,9 +106,12 @@ def run_text(text, run_dir, name="run", timeout=None):
 
 
 def check_log(log, deck="deck"):
+    # ngspice falls back to a transient operating point when gmin and source stepping fail
+    fallback = "Transient op finished successfully" in log
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line, re.I)
-           and "is not available" not in line]
+           and "is not available" not in line
+           and not (fallback and "stepping failed" in line)]
     if bad:
         raise SimulationError(f"{deck}: " + "; ".join(bad[:5]))
     if "No. of Data Rows" not in log and "Reference value" not in log:
@@ -126,11 +129,20 @@ def figures(log):
 
 
 def run_deck(deck, corner, run_dir, params=None, cells=None):
+    """Header, leaf cells and the deck, with the deck's title kept as a comment.
+
+    Parameters given here are written after the deck, as signoff does, so that they win
+    over the deck's own defaults.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "cells.spice").write_text(netlist_text(cells))
-    text = header_text(corner, params) + ".include cells.spice\n"
-    return run_text(text + Path(deck).read_text(), run_dir)
+    title, _, body = Path(deck).read_text().partition("\n")
+    lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    text = (header_text(corner) + f"* {title}\n.include cells.spice\n" + "\n".join(lines)
+            + "\n.end\n")
+    return run_text(text, run_dir)
 
 
 def main(argv=None):

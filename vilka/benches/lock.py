@@ -20,6 +20,9 @@ PHASE_STEP = 60e-12
 SETTLE_TOLERANCE = 2e-12
 HOLD_CYCLES = 64
 VCTRL_TOLERANCE = 5e-3
+# every run starts from the .ic presets with the rest at zero, so the bias must start first
+WARM_UP = 40e-9
+TUNE_STEPS = 8
 WINDOW = (0.15, 0.55)
 
 # spice levels above the leaves, and the cell netlists each one replaces
@@ -91,9 +94,13 @@ def deck(header, body, settings, t_stop, t_release, ref_delay, vctrl, lpf, save,
     for net, level in settings.items():
         sources.append(f"v{net} {net} 0 {level}")
     ic = [f"v(xcore.xlpf.{node})={vctrl:.5f}" for node in lpf if node not in ("vctrl1", "vctrl")]
-    ic += [f"v(xcore.vctrl1)={vctrl:.5f}", f"v(xcore.vctrl)={vctrl:.5f}"]
+    ic += [f"v(xcore.vctrl1)={vctrl:.5f}", f"v(vctrl)={vctrl:.5f}"]
     ic += list(extra_ic)
     saves = " ".join(save)
+    if t_release is None:
+        release = f"vrst rst 0 {vdd}"
+    else:
+        release = f"vrst rst 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + 20e-12:.6e} 0)"
     return f"""* VILKA lock run, {name}
 .include {header}
 {body}
@@ -103,7 +110,7 @@ vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay:.4e} 20p 20p {T_REF / 2 - 20e-12:.4e} 
 rref refsrc ref 100
 crefw ref 0 {{1f*cap_scale*wire_scale}}
 * PFD held in reset until the release time
-vrst rst 0 pwl(0 {vdd} {t_release:.4e} {vdd} {t_release + 20e-12:.4e} 0)
+{release}
 xcore ref rst en en_async band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3
 + p0 p1 p2 p3 park_sel0 park_sel1 clk_out fb vctrl phase_ok ref_missing vdd_core 0 pll_core
 cload clk_out 0 {{100f*cap_scale}}
@@ -112,7 +119,7 @@ cload clk_out 0 {{100f*cap_scale}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran {STEP:.3e} {t_stop:.4e} 0 {STEP:.3e}
+tran {STEP:.3e} {t_stop:.4e} 0 {STEP:.3e} uic
 wrdata {name}.dat {saves}
 .endc
 .end
@@ -176,7 +183,7 @@ def tune(bench, base, band_codes):
     while low <= high:
         band = (low + high) // 2
         settings = dict(base, **bits("band", band, 5))
-        data, _, _ = simulate(bench, settings, f"tune_b{band}", 3e-9, 1.0, 1e-9, mid, save)
+        data, _, _ = simulate(bench, settings, f"tune_b{band}", 3e-9, None, 1e-9, mid, save)
         frequency = ring_frequency(data, 1e-9)
         band_codes[band] = frequency
         if best is None or abs(frequency - F_TARGET) < abs(best[1] - F_TARGET):
@@ -187,19 +194,33 @@ def tune(bench, base, band_codes):
             high = band - 1
     band = best[0]
     settings = dict(base, **bits("band", band, 5))
-    points = []
-    for vctrl in (mid - 0.08, mid + 0.08):
-        data, _, _ = simulate(bench, settings, f"tune_v{vctrl:.3f}", 3e-9, 1.0, 1e-9, vctrl,
-                              save)
+
+    # secant steps on vctrl, since the tuning curve is far from straight
+    points = [(mid, best[1])]
+    vctrl = mid - 0.05 if best[1] > F_TARGET else mid + 0.05
+    for step in range(TUNE_STEPS):
+        data, _, _ = simulate(bench, settings, f"tune_v{step}", 3e-9, None, 1e-9, vctrl, save)
         points.append((vctrl, ring_frequency(data, 1e-9)))
-    (v1, f1), (v2, f2) = points
-    kvco = (f2 - f1) / (v2 - v1)
-    if kvco <= 0:
-        raise LockError(f"tuning slope is {kvco:.3e} Hz/V, not positive")
-    vctrl = v1 + (F_TARGET - f1) / kvco
-    if not WINDOW[0] <= vctrl <= WINDOW[1]:
-        raise LockError(f"band {band} needs vctrl {vctrl:.3f} V, outside the control window")
-    return band, vctrl, kvco
+        (v1, f1), (v2, f2) = points[-2:]
+        kvco = (f2 - f1) / (v2 - v1)
+        if kvco <= 0:
+            raise LockError(f"tuning slope is {kvco:.3e} Hz/V, not positive")
+        if abs(f2 - F_TARGET) < 0.5 * VCTRL_TOLERANCE * kvco:
+            break
+        vctrl = float(np.clip(v2 + (F_TARGET - f2) / kvco, *WINDOW))
+    else:
+        raise LockError(f"band {band}: no vctrl within {TUNE_STEPS} steps gives the target")
+    return band, points[-1][0], kvco
+
+
+def check_bias(data):
+    """The bias must have started before the PFD is released."""
+    time_axis, iref = data["time"], data["v(xcore.iref)"]
+    late = iref[time_axis > time_axis[-1] - 5e-9]
+    early = iref[(time_axis > WARM_UP - 10e-9) & (time_axis < WARM_UP - 5e-9)]
+    if abs(late.mean() - early.mean()) > 0.01 * abs(late.mean()) + 1e-3:
+        raise LockError(f"the bias is still moving at the end of the warm-up "
+                        f"({early.mean():.4f} V to {late.mean():.4f} V on iref)")
 
 
 def pump_code(kvco):
@@ -211,7 +232,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock run")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by stand-ins (development only)")
-    parser.add_argument("--settle-ns", type=float, default=700.0)
+    parser.add_argument("--settle-ns", type=float, default=500.0)
     parser.add_argument("--time-only", type=float, default=0.0,
                         help="simulate only this many ns of the main run and report the cost")
     args = parser.parse_args(argv)
@@ -237,18 +258,25 @@ def main(argv=None):
     log = [f"band {band}, vctrl {vctrl:.4f} V, kvco {kvco / 1e9:.3f} GHz/V, icp code {code}"]
 
     # pre-run with the PFD in reset: the free-running fb edges at the preset vctrl
-    save = ["v(ref)", "v(fb)", "v(xcore.ph0)", "v(clk_out)", "i(vcore)", "v(vctrl)"]
-    pre, _, _ = simulate(bench, base, "prerun", 12e-9, 1.0, 1e-9, vctrl, save)
+    save = ["v(ref)", "v(fb)", "v(xcore.ph0)", "v(clk_out)", "i(vcore)", "v(vctrl)",
+            "v(xcore.iref)"]
     level = 0.5 * vdd_level()
-    fb_edges = measure.crossings(pre["time"], pre["v(fb)"], level)
-    free = ring_frequency(pre, 2e-9)
-    error_mv = abs(free - F_TARGET) / kvco * 1e3
-    log.append(f"free-running {free / 1e9:.4f} GHz at the preset, {error_mv:.2f} mV from lock")
-    if error_mv > VCTRL_TOLERANCE * 1e3:
+    for attempt in range(3):
+        pre, _, _ = simulate(bench, base, "prerun", WARM_UP + 12e-9, None, 1e-9, vctrl, save)
+        check_bias(pre)
+        free = ring_frequency(pre, WARM_UP)
+        error_mv = abs(free - F_TARGET) / kvco * 1e3
+        log.append(f"free-running {free / 1e9:.4f} GHz at {vctrl:.4f} V, "
+                   f"{error_mv:.2f} mV from lock")
+        if error_mv <= VCTRL_TOLERANCE * 1e3:
+            break
+        vctrl += (F_TARGET - free) / kvco
+    else:
         raise LockError(f"preset vctrl is {error_mv:.1f} mV from its locked value")
-    late = fb_edges[fb_edges > 6e-9]
+    fb_edges = measure.crossings(pre["time"], pre["v(fb)"], level)
+    late = fb_edges[fb_edges > WARM_UP + 2e-9]
     if len(late) < 2:
-        raise LockError("fewer than two fb edges after 6 ns in the pre-run")
+        raise LockError("fewer than two fb edges after the warm-up in the pre-run")
     first_fb = late[0]
     t_release = first_fb - 0.5 * T_REF
     # the reference pulse source crosses half swing 10 ps after its delay, plus the RC of the input
