@@ -3,9 +3,10 @@ PYTHON ?= python3
 CORNER ?= tt
 XSCHEM_FLAGS = -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-CELLS = bias_beta pfd cp lpf ring_stage cml_div23 cml2cmos cmos2cml cmos_div23 retime_ff clk_gate out_buf
+CELLS = bias_beta pfd cp lpf ring_stage ck_split cml_div23 cml_div23_lp cml2cmos cmos2cml \
+        cmos_div23 retime_ff clk_gate out_buf
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
-BENCHES = bias pfd lpf ring divider buffer
+BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop
 
 .PHONY: all netlist test signoff lock pump clean $(addprefix bench-,$(BENCHES))
 

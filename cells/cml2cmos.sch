@@ -1,0 +1,25 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=a}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=y}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
+C {devices/nmos_rvt.sym} 0 0 0 0 {name=N1 l=20n nfin=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=y}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {rvt against slvt puts the threshold near 0.42 V, mid CML swing} 120 -10 0 0 0.2 0.2 {}
+C {devices/pmos_slvt.sym} 520 0 0 0 {name=N2 l=20n nfin=3}
+C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=y}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 540 30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
+T {as N1} 640 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1040 0 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=y}
+C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=vss}

@@ -1,0 +1,61 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from vilka import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "divider.sp"
+IDEAL = ROOT / "tests" / "cases" / "divider_ideal.sp"
+
+PERIOD_24 = 1e12 / (24 * 312.5e6)
+
+
+def run_bench(tmp_path, case_text=None, **params):
+    case = case_text or IDEAL.read_text()
+    for name, value in params.items():
+        case, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", case)
+        assert count == 1, name
+    deck = BENCH.read_text().replace(".include $ROOT/spice/divider.sp", case)
+    assert deck != BENCH.read_text()
+    log = spice.run_text(spice.header_text("tt") + deck, tmp_path)
+    return spice.figures(log)
+
+
+def test_known_answers(tmp_path):
+    found = run_bench(tmp_path)
+    assert found["cell1_fmax_ghz"] == pytest.approx(10.5)
+    assert found["ratio_errors"] == 0
+    assert found["hold_margin_ps"] == pytest.approx(30, abs=0.5)
+    assert found["setup_margin_pct"] == pytest.approx(100 * (PERIOD_24 - 30) / PERIOD_24, abs=0.5)
+
+
+@pytest.mark.parametrize("limit_by2, limit_by3", [("11g", "9g"), ("9g", "11g")])
+def test_fmax_is_the_worse_of_both_ratios(tmp_path, limit_by2, limit_by3):
+    found = run_bench(tmp_path, flimit0=limit_by2, flimit1=limit_by3)
+    assert found["cell1_fmax_ghz"] == pytest.approx(8.5)
+
+
+def test_late_data_shrinks_setup_at_the_fastest_ring(tmp_path):
+    found = run_bench(tmp_path, dchange="100p")
+    assert found["hold_margin_ps"] == pytest.approx(100, abs=0.5)
+    assert found["setup_margin_pct"] == pytest.approx(100 * (PERIOD_24 - 100) / PERIOD_24, abs=0.5)
+
+
+def test_wrong_ratio_counts_every_n(tmp_path):
+    found = run_bench(tmp_path, ratio_offset=1)
+    assert found["ratio_errors"] == 9
+
+
+def test_dead_cell_and_stopped_data_fail(tmp_path):
+    case = IDEAL.read_text()
+    case = re.sub(r"^Bout .*$", "Bout out vss V = v(vdd, vss) / 2", case, flags=re.M)
+    case = re.sub(r"^Bin .*$", "Bin outb vss V = v(vdd, vss) / 2", case, flags=re.M)
+    case = re.sub(r"^Bdata .*$", "Bdata mod1c vss V = 0", case, flags=re.M)
+    case = re.sub(r"^Bfb .*$", "Bfb fb vss V = 0", case, flags=re.M)
+    found = run_bench(tmp_path, case)
+    assert found["cell1_fmax_ghz"] == 0
+    assert found["ratio_errors"] == 9
+    assert found["setup_margin_pct"] < 0
+    assert found["hold_margin_ps"] < 0
