@@ -29,7 +29,7 @@ pump: netlist
 lock: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.lock
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

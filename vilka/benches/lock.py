@@ -149,14 +149,16 @@ def simulate(bench, settings, name, t_stop, t_release, ref_delay, vctrl, save):
     run_dir = bench.run_dir
     text = deck(bench.header, bench.body, settings, t_stop, t_release, ref_delay, vctrl,
                 bench.lpf, save, name, bench.extra_ic)
-    start = time.process_time()
+    before = os.times()
     wall = time.time()
     spice.run_text(text, run_dir, name)
-    children = os.times()
+    after = os.times()
+    cpu = (after.children_user + after.children_system
+           - before.children_user - before.children_system)
     data = read_data(Path(run_dir) / f"{name}.dat")
     if data["time"][-1] < 0.99 * t_stop:
         raise LockError(f"{name} stopped at {data['time'][-1]:.3e} s of {t_stop:.3e} s")
-    return data, time.time() - wall, children.children_user - start
+    return data, time.time() - wall, cpu
 
 
 def ring_frequency(data, t_from):
@@ -287,8 +289,8 @@ def main(argv=None):
         t_stop = first_fb + args.time_only * 1e-9
     data, wall, cpu = simulate(bench, base, "lock", t_stop, t_release, ref_delay, vctrl, save)
     simulated_ns = t_stop * 1e9
-    log.append(f"main run {simulated_ns:.1f} ns in {wall:.1f} s wall, "
-               f"{wall / simulated_ns:.3f} s per ns")
+    log.append(f"main run {simulated_ns:.1f} ns in {wall:.1f} s wall and {cpu:.1f} s of CPU, "
+               f"{cpu / simulated_ns:.3f} CPU s per ns")
     (run_dir / "lock_summary.txt").write_text("\n".join(log) + "\n")
     for line in log:
         print(f"# {line}", file=sys.stderr)

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan went through reviews before any circuit was drawn, and a second set of cases
+was raised against it later. Each finding is listed with its failing case, how serious
+it is, what the design does about it and which test or run covers it. Where that run
+belongs to a later milestone it is named as such and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff the ring runs 1.42 times faster while only the bank capacitors shrink, so a
+       bank of 3.3 to 11.5 GHz at tt cannot reach 5.0 GHz in its slowest band.
+     - serious
+     - The bank spans 2.9 to 11.5 GHz at tt and each end is sized with its own corner
+       factors. The varactors are sized at the slow end.
+     - ``ring`` bench at ff (rows ``range_low``, ``range_high``, ``band_overlap``), run in
+       CI at every corner.
+   * - R2
+     - The last cell's output trails its ring edge by a delay that spreads by more than a
+       ring period over corners and N, so a retimer on it slips a ring cycle.
+     - serious
+     - fb is cell 1's modout, launched by one CML latch after a ring edge at every N and
+       sampled by ``retime_ff`` on a later ring edge.
+     - ``divider`` bench prints the retimer setup and hold margins over N = 16, 20 and 24
+       at every corner (project rows ``retimer_setup`` and ``retimer_hold``).
+   * - R3
+     - A pump table that rises with N pushes the gain the wrong way and the RC spread
+       raises the peaking.
+     - serious
+     - icp is chosen in proportion to the node capacitance of the band, the bias keeps
+       Icp R1 flat over temperature, and the filter is R1 4 k, C1 40 pF, C2 0.8 pF.
+     - ``model`` bench at every corner, second milestone (pending). The lock run picks
+       icp from the measured tuning slope in the meantime.
+   * - R4
+     - At ss and 125 C with a 50 uA code, leakage and mismatch give 21 to 29 ps of
+       static phase error.
+     - serious
+     - Budget at the lowest code (50 uA, code 4) at 125 C, with the whole vctrl net
+       leaking under 50 nA.
+     - ``pump`` command bench over 30 fixed seeds at code 4 with the measured vctrl-net
+       leakage (row ``static_phase_error_mismatch``), at every corner.
+   * - R5
+     - The search can end one band off and a count-only lock flag still rises while
+       vctrl sits at the window edge.
+     - serious
+     - Bracket test at both window ends on the chosen band, lock flag needs phase_ok
+       for 64 cycles.
+     - Controller and its cocotb bench, second milestone (pending).
+   * - R6
+     - A verify around the middle of the window refuses an end band that can reach the
+       target at the window end.
+     - serious
+     - The bracket test counts at the window ends.
+     - Controller and its cocotb bench, second milestone (pending).
+   * - R7
+     - With the reference stopped, dn stays on until the controller reacts and the pump
+       dumps vctrl.
+     - serious
+     - The PFD raises ref_missing on a second fb edge while dn is set, and the pump
+       opens both switches on it at once.
+     - ``ref_stop`` bench of PFD, pump and filter with the reference stopped (project
+       row ``ref_stop_vctrl``). The cocotb cases come with the controller.
+   * - R8
+     - A lock run that stops at 300 ns reads figures before the loop has settled.
+     - moderate
+     - The lock run lasts until the phase error stays within 2 ps of its final value,
+       then reads its figures in a 64-cycle hold window.
+     - ``lock`` bench, and the pytest cases of ``vilka.measure.hold_window`` with a
+       decaying record that must read as not settled.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - phase_ok sampled only on up cannot see fb that leads, so the lock flag stays high
+       while the loop slips.
+     - serious
+     - The PFD samples up after each reference edge and dn after each fb edge, and
+       phase_ok is high only when both samples are low.
+     - ``pfd`` bench with fb leading and lagging (project rows ``phase_ok_lead``,
+       ``phase_ok_lag`` and their bad cases). The drifting-ring case comes with the
+       controller.
+   * - S2
+     - During the band search a divided clock near half the reference aliases with a
+       reference toggle flag, so loss of reference is set while the reference runs.
+     - serious
+     - The detector must count returned toggles of a flag that changes every 8
+       reference cycles and time out after 64 divided cycles.
+     - Controller, second milestone (pending), with cold start at all nine N.
+   * - S3
+     - The park voltages come from a high-impedance ladder and cannot charge C1 within
+       the bracket test's settling time.
+     - serious
+     - A park buffer that sources and sinks 150 uA, simulated into the real filter.
+     - Not built yet (pending).
+   * - S4
+     - One calibrated band cannot follow the allowed supply and temperature drift, and
+       nothing recalibrates.
+     - serious
+     - State the drift one band must track, choose the best-centred band and
+       recalibrate on lasting loss of lock.
+     - Controller and drift run, second milestone (pending).
+   * - S5
+     - ref_missing had no defined clear, so a short reference dropout could leave the
+       pump open for good.
+     - serious
+     - The next reference edge clears ref_missing, as rst does.
+     - ``pfd`` bench with a three-edge dropout (project row ``ref_missing_clear``).
