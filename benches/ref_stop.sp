@@ -59,7 +59,19 @@ let peak = vecmax(abs(vctrl_before - vctrl_low) * 1e3, abs(vctrl_high - vctrl_be
 let delay = (missing_rise - 13.8e-9)*1e9
 echo "ref_missing rose $&delay ns after the first missing reference edge"
 echo "vctrl before $&vctrl_before V, after $&vctrl_after V, largest excursion $&peak mV"
-echo "vctrl_step_mv = $&step"
+* a step read outside the control window says nothing of the lock case, so no figure then
+let inside = 1
+if vctrl_before lt 0.15
+  let inside = 0
+end
+if vctrl_before gt supply - 0.15
+  let inside = 0
+end
+if inside eq 1
+  echo "vctrl_step_mv = $&step"
+else
+  echo "vctrl left the control window before the stop, so no step is read"
+end
 .endc
 
 .end

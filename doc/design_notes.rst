@@ -26,6 +26,23 @@ No operating point for the whole core
    at zero. The PFD is held in reset through a 40 ns warm-up in which the bias starts,
    and the bench refuses to go on if the bias current still moves at its end.
 
+Run time of the lock run
+   The deck holds 361 transistors. A 20 ns piece of the main run (62 ns with the warm-up,
+   ``python3 -m vilka.benches.lock --time-only 20`` at tt) took 1.97 s of wall time per
+   simulated ns while five other simulations shared the machine. The whole tt run
+   (``make lock``: band search, secant steps on vctrl, two pre-runs and a 747 ns main
+   run) took 25.6 minutes of wall time and 1534 s of CPU by ``/usr/bin/time``, with the
+   main run at 1.77 s of wall time per ns. That is under 30 minutes, so the transistor
+   run stays whole at every corner, and the bench has ``minutes = 60`` for the slow
+   corner.
+
+Pump start from zero pulls vctrl down at ff
+   In the reference-stop bench at ff, vctrl fell from its 0.35 V preset to 0.11 V before
+   the reference stopped, with ref and fb in phase, so the step read there (4.9 mV) said
+   nothing. The bench now prints no step when vctrl has left the control window before
+   the stop, and the row stands open. The cause, likely the pump's servo and mirrors
+   starting from zero at -40 C, is not traced yet.
+
 Preset on a node the core does not have
    ``.ic v(xcore.vctrl)`` named a port of ``pll_core``, which ngspice knows by the
    top-level net name, and the run stopped with a syntax error. The bench now presets
