@@ -1,6 +1,8 @@
 # VILKA build, benches and sign-off
 PYTHON ?= python3
 CORNER ?= tt
+# extra deck parameters, e.g. PARAMS='--param band=8' for bench-ring_curve
+PARAMS ?=
 XSCHEM_FLAGS = -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CELLS = bias_beta pfd cp lpf ring_stage ck_split cml_div23 cml_div23_lp cml2cmos cmos2cml \
@@ -21,7 +23,7 @@ build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/devices/*.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 $(addprefix bench-,$(BENCHES)): bench-%: netlist
-	$(PYTHON) -m vilka.spice benches/$*.sp --corner $(CORNER)
+	$(PYTHON) -m vilka.spice benches/$*.sp --corner $(CORNER) $(PARAMS)
 
 pump: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.pump

@@ -34,7 +34,8 @@ First review
      - fb is cell 1's modout, launched by one CML latch after a ring edge at every N and
        sampled by ``retime_ff`` on a later ring edge.
      - ``divider`` bench prints the retimer setup and hold margins over N = 16, 20 and 24
-       at every corner (project rows ``retimer_setup`` and ``retimer_hold``).
+       at every corner (project rows ``retimer_setup``, ``retimer_hold`` and
+       ``divider_ratio``).
    * - R3
      - A pump table that rises with N pushes the gain the wrong way and the RC spread
        raises the peaking.
@@ -49,8 +50,10 @@ First review
      - serious
      - Budget at the lowest code (50 uA, code 4) at 125 C, with the whole vctrl net
        leaking under 50 nA.
-     - ``pump`` command bench over 30 fixed seeds at code 4 with the measured vctrl-net
-       leakage (row ``static_phase_error_mismatch``), at every corner.
+     - ``pump`` command bench over 30 fixed seeds at code 4 (row
+       ``static_phase_error_mismatch``), at every corner. Its leakage term is the pump's
+       own off-state leakage. The varactor gates and park switches are not in it yet, so
+       the whole-net figure is listed in ``signoff/pending``.
    * - R5
      - The search can end one band off and a count-only lock flag still rises while
        vctrl sits at the window edge.
