@@ -10,7 +10,7 @@ CELLS = bias_beta pfd cp lpf ring_stage ck_split cml_div23 cml_div23_lp cml2cmos
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop
 
-.PHONY: all netlist test signoff lock pump clean $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test signoff lock pump plots clean $(addprefix bench-,$(BENCHES))
 
 all: netlist
 
@@ -30,6 +30,10 @@ pump: netlist
 
 lock: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.lock
+
+# the lock transient of the last tt lock run, for the documents (needs requirements-plots.txt)
+plots:
+	$(PYTHON) -m vilka.plots build/runs/lock-tt/lock.dat doc/lock_transient_tt.png
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

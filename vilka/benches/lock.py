@@ -215,6 +215,14 @@ def tune(bench, base, band_codes):
     return band, points[-1][0], kvco
 
 
+def first_fb_edge(fb_edges):
+    """The fb edge that meets the phase step, the first one after the warm-up."""
+    late = fb_edges[fb_edges > WARM_UP + 2e-9]
+    if len(late) < 2:
+        raise LockError("fewer than two fb edges after the warm-up")
+    return late[0]
+
+
 def check_bias(data):
     """The bias must have started before the PFD is released."""
     time_axis, iref = data["time"], data["v(xcore.iref)"]
@@ -275,11 +283,7 @@ def main(argv=None):
         vctrl += (F_TARGET - free) / kvco
     else:
         raise LockError(f"preset vctrl is {error_mv:.1f} mV from its locked value")
-    fb_edges = measure.crossings(pre["time"], pre["v(fb)"], level)
-    late = fb_edges[fb_edges > WARM_UP + 2e-9]
-    if len(late) < 2:
-        raise LockError("fewer than two fb edges after the warm-up in the pre-run")
-    first_fb = late[0]
+    first_fb = first_fb_edge(measure.crossings(pre["time"], pre["v(fb)"], level))
     t_release = first_fb - 0.5 * T_REF
     # the reference pulse source crosses half swing 10 ps after its delay, plus the RC of the input
     ref_delay = (first_fb - PHASE_STEP - 10e-12) % T_REF
@@ -309,6 +313,8 @@ def judge(data, band, code, level):
     fb_edges = measure.crossings(time_axis, data["v(fb)"], level)
     ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
     out_edges = measure.crossings(time_axis, data["v(clk_out)"], level)
+    # the run before the step is the warm-up with the PFD in reset
+    ref_edges = ref_edges[ref_edges > first_fb_edge(fb_edges) - T_REF / 2]
     ref_edges, errors = measure.phase_error(ref_edges, fb_edges, return_times=True)
     try:
         window = measure.hold_window(ref_edges, errors, SETTLE_TOLERANCE, HOLD_CYCLES)
