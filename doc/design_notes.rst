@@ -55,6 +55,14 @@ Compressive tuning curve broke the vctrl preset
    steps in the chosen band and corrects it once more from the free-running frequency
    of the whole core with the PFD in reset.
 
+Hold window read a locked loop as unlocked at ff
+   The first version took the 64-cycle hold window right where the phase error first
+   stayed within 2 ps of its final value. At ff the error still crept by about 1 ps
+   through that window, so it spread 2.02 ps about its mean and the run read
+   ``locked = 0`` although every fb period held 20 ring periods. The window is now the
+   run's last 64 cycles, and the bench still refuses a run whose settle time falls
+   inside them.
+
 Title line of a deck read as an element
    The deck runner wrote the corner header ahead of a deck, so the deck's title became
    a netlist line and a title starting with V or R was parsed as a source or resistor.

@@ -317,10 +317,15 @@ def judge(data, band, code, level):
     ref_edges = ref_edges[ref_edges > first_fb_edge(fb_edges) - T_REF / 2]
     ref_edges, errors = measure.phase_error(ref_edges, fb_edges, return_times=True)
     try:
-        window = measure.hold_window(ref_edges, errors, SETTLE_TOLERANCE, HOLD_CYCLES)
+        settled = measure.hold_window(ref_edges, errors, SETTLE_TOLERANCE, HOLD_CYCLES)
     except measure.NotSettledError as error:
         print(f"# not settled: {error}", file=sys.stderr)
         return {"locked": 0}
+
+    # The hold window is the run's last 64 cycles, all after the settle time. Taken right at
+    # the settle time it still holds the last 2 ps of the transient, which is not lock.
+    window = slice(len(errors) - HOLD_CYCLES, len(errors))
+    settle_time = ref_edges[settled.start]
     hold_ref = ref_edges[window]
     hold_errors = errors[window]
     t_from, t_to = hold_ref[0], hold_ref[-1]
@@ -335,7 +340,7 @@ def judge(data, band, code, level):
         "static_phase_error_ps": abs(measure.static_phase_error(hold_errors)) * 1e12,
         "spur_dbc": measure.spur_dbc(hold_out, F_REF),
         "power_mw": current * vdd_level() * 1e3,
-        "settle_ns": (t_from - ref_edges[0]) * 1e9,
+        "settle_ns": (settle_time - ref_edges[0]) * 1e9,
         "band_code": band,
         "icp_code": code,
     }
