@@ -34,7 +34,8 @@ Run time of the lock run
    run) took 25.6 minutes of wall time and 1534 s of CPU by ``/usr/bin/time``, with the
    main run at 1.77 s of wall time per ns. That is under 30 minutes, so the transistor
    run stays whole at every corner, and the bench has ``minutes = 60`` for the slow
-   corner.
+   corner. In the whole ``.ci/run`` on eight cores the three corners ran side by side at
+   1.80 to 1.87 CPU s per ns, and the run took 40 minutes in all.
 
 Pump start from zero pulls vctrl down at ff
    In the reference-stop bench at ff, vctrl fell from its 0.35 V preset to 0.11 V before
