@@ -30,8 +30,8 @@ Run time of the lock run
    The deck holds 361 transistors. A 20 ns piece of the main run (62 ns with the warm-up,
    ``python3 -m vilka.benches.lock --time-only 20`` at tt) took 1.97 s of wall time per
    simulated ns while five other simulations shared the machine. The whole tt run
-   (``make lock``: band search, secant steps on vctrl, two pre-runs and a 747 ns main
-   run) took 25.6 minutes of wall time and 1534 s of CPU by ``/usr/bin/time``, with the
+   (``python3 -m vilka.benches.lock``, as ``make lock`` runs it: band search, secant
+   steps on vctrl, two pre-runs and a 747 ns main run) took 25.6 minutes of wall time and 1534 s of CPU by ``/usr/bin/time``, with the
    main run at 1.77 s of wall time per ns. That is under 30 minutes, so the transistor
    run stays whole at every corner, and the bench has ``minutes = 60`` for the slow
    corner. In the whole ``.ci/run`` on eight cores the three corners ran side by side at
