@@ -23,25 +23,9 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner_env(name):
-    """The variables that signoff sets for a command bench, for a standalone run."""
-    corner = corners()[name]
-    env = {
-        "SIGNOFF_CORNER": name,
-        "SIGNOFF_PROCESS": corner["process"],
-        "SIGNOFF_VDD": str(corner["vdd"]),
-        "SIGNOFF_TEMP": str(corner["temp"]),
-    }
-    for key, value in corner.get("params", {}).items():
-        env[f"SIGNOFF_{key.upper()}"] = str(value)
-    return env
-
-
-def header_text(name, params=None):
+def header_text(name):
     corner = corners()[name]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    values = dict(corner.get("params", {}))
-    values.update(params or {})
     lines = [
         f"* run at {name}, {corner['vdd']} V, {corner['temp']} C",
         f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
@@ -49,7 +33,7 @@ def header_text(name, params=None):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
-    lines += [f".param {key}={value}" for key, value in values.items()]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,6 @@
 """Closed-loop lock run of the whole PLL at one corner."""
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -25,8 +24,6 @@ WARM_UP = 40e-9
 TUNE_STEPS = 8
 WINDOW = (0.15, 0.55)
 
-# spice levels above the leaves, and the cell netlists each one replaces
-LEVELS = {"ring": ["ring_stage"], "divider": None}
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural.sp"
 
 
@@ -90,7 +87,7 @@ def lpf_nodes(netlist):
 def deck(header, body, settings, t_stop, t_release, ref_delay, vctrl, lpf, save, name,
          extra_ic=()):
     vdd = "{vdd}"
-    sources = [f"vcore vdd_core 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
+    sources = [f"vcore vdd_core 0 {vdd}"]
     for net, level in settings.items():
         sources.append(f"v{net} {net} 0 {level}")
     ic = [f"v(xcore.xlpf.{node})={vctrl:.5f}" for node in lpf if node not in ("vctrl1", "vctrl")]
@@ -176,7 +173,7 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def tune(bench, base, band_codes):
+def tune(bench, base):
     """Find a band and the vctrl at which the loaded ring runs at N times the reference."""
     save = ["v(xcore.ph0)", "v(fb)"]
     mid = 0.5 * (WINDOW[0] + WINDOW[1])
@@ -187,7 +184,6 @@ def tune(bench, base, band_codes):
         settings = dict(base, **bits("band", band, 5))
         data, _, _ = simulate(bench, settings, f"tune_b{band}", 3e-9, None, 1e-9, mid, save)
         frequency = ring_frequency(data, 1e-9)
-        band_codes[band] = frequency
         if best is None or abs(frequency - F_TARGET) < abs(best[1] - F_TARGET):
             best = (band, frequency)
         if frequency > F_TARGET:
@@ -260,8 +256,7 @@ def main(argv=None):
     base = {"en": "{vdd}", "en_async": "{vdd}", "park_sel0": 0, "park_sel1": 0}
     base.update(bits("icp", 8, 4))
     base.update(bits("p", N_DIV - 16, 4))
-    band_codes = {}
-    band, vctrl, kvco = tune(bench, base, band_codes)
+    band, vctrl, kvco = tune(bench, base)
     code = pump_code(kvco)
     base.update(bits("band", band, 5))
     base.update(bits("icp", code, 4))
