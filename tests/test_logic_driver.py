@@ -1,0 +1,102 @@
+import ast
+from pathlib import Path
+
+import pytest
+
+from vilka.benches import logic
+
+CASES = Path(__file__).parent / "cases"
+BROKEN = "module vilka_ctrl (input logic pclk);\n  wire w =\nendmodule\n"
+
+
+def test_lock_time_from_release():
+    lock = logic.Trace([(0.0, 0), (1.0e-6, 1), (1.2e-6, 0), (2.0e-6, 1)])
+    assert logic.lock_time_us(lock, 0.1e-6) == pytest.approx(0.9)
+    assert logic.lock_time_us(lock, 1.1e-6) == pytest.approx(0.9)
+    assert logic.lock_time_us(lock, 2.5e-6) is None
+
+
+def test_lock_already_high_is_no_rise():
+    lock = logic.Trace([(0.0, 1), (3.0e-6, 0)])
+    assert logic.lock_time_us(lock, 0.0) is None
+
+
+def test_flag_window():
+    lor = logic.Trace([(0.0, 0), (1.0e-6, 1), (1.5e-6, 0)])
+    assert lor.high_within(0.5e-6, 1.2e-6)
+    assert lor.high_within(1.2e-6, 2.0e-6)
+    assert not lor.high_within(1.6e-6, 3.0e-6)
+    assert not lor.high_within(0.0, 0.9e-6)
+    assert lor.value_at(1.49e-6) == 1 and lor.value_at(1.51e-6) == 0
+
+
+def test_results_of_each_kind():
+    names = ("cold_start_n16", "cold_start_n20", "refused_writes", "ndiv_change", "lor_fast_fb")
+    results = logic.read_results(CASES / "logic_results.xml", names)
+    assert results == {"cold_start_n16": False, "cold_start_n20": True, "refused_writes": False,
+                       "ndiv_change": False, "lor_fast_fb": False}
+
+
+def test_failures_count_the_reset_test():
+    results = {"first": True, "second": False, "third": False}
+    assert logic.failed_cases(results, True) == ["second", "third"]
+    assert logic.failed_cases(results, False) == ["second", "third", logic.RESET_TEST]
+    assert logic.failed_cases({"first": True}, True) == []
+
+
+@pytest.mark.parametrize("name", ["logic_results_cut.xml", "missing.xml"])
+def test_unreadable_results_fail(name):
+    with pytest.raises(logic.SimulationError):
+        logic.read_results(CASES / name, ["cold_start_n20"])
+
+
+def test_results_without_cases_fail(tmp_path):
+    path = tmp_path / "empty.xml"
+    path.write_text("<testsuites><testsuite name='logic_cases' tests='0'/></testsuites>")
+    with pytest.raises(logic.SimulationError):
+        logic.read_results(path, ["cold_start_n20"])
+
+
+def test_case_list_matches_the_tests():
+    source = (logic.TB / "logic_cases.py").read_text()
+    tests = [node.name for node in ast.parse(source).body
+             if isinstance(node, ast.AsyncFunctionDef)
+             and "cocotb.test()" in map(ast.unparse, node.decorator_list)]
+    assert tests == list(logic.CASES)
+
+
+def test_parameters_fall_back_when_the_fit_fails(monkeypatch, tmp_path):
+    from vilka import fit
+
+    def broken(run_dir, corner=None):
+        raise fit.FitError("park levels out of order\nsecond line")
+
+    monkeypatch.setattr(fit, "fit", broken)
+    params, source = logic.bench_params(tmp_path)
+    assert params.corner == "tt"
+    assert source == "nominal tt, the fit at tt failed (park levels out of order)"
+
+
+def test_parameters_from_the_fit(monkeypatch, tmp_path):
+    from vilka import fit
+    from vilka.loop import LoopParams
+
+    fitted = LoopParams.nominal("ff")
+    monkeypatch.setattr(fit, "fit", lambda run_dir, corner=None: fitted)
+    assert logic.bench_params(tmp_path) == (fitted, "fit at tt")
+
+
+@pytest.mark.parametrize("source", [None, BROKEN])
+def test_a_bench_that_cannot_build_exits_nonzero(monkeypatch, tmp_path, capsys, source):
+    from vilka.loop import LoopParams
+
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    if source:
+        (rtl / "vilka_ctrl.sv").write_text(source)
+    params = tmp_path / "tt.json"
+    LoopParams.nominal("tt").save(params)
+    monkeypatch.setattr(logic, "RTL", rtl)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main(["--params", str(params)]) == 1
+    assert "failures" not in capsys.readouterr().out
