@@ -28,7 +28,7 @@ xloadc ic_load 0 pump_input
 .ic v(xbiasc.pg)={vdd} v(xbiasc.ng)=0 v(ic)=0 v(xbiasc.xs)=0
 
 .control
-tran 20p 400n 0 100p uic
+tran 10p 400n 0 20p uic
 
 let final_a = i(vma)[length(i(vma)) - 1]
 let final_b = i(vmb)[length(i(vmb)) - 1]
@@ -49,11 +49,32 @@ if late_c * 1e9 gt startup_ns
 end
 
 let iref_ua = final_a * 1e6
+let supply_final = v(vdda)[length(time) - 1]
 let vpark_lo = v(vlo_a)[length(time) - 1]
 let vpark_mid = v(vmid_a)[length(time) - 1]
 let vpark_hi = v(vhi_a)[length(time) - 1]
 meas tran isup avg i(vramp) from=350n to=400n > /dev/null
-let bias_power_uw = -isup * v(vdda)[length(time) - 1] * 1e6
+let bias_power_uw = -isup * supply_final * 1e6
 print iref_ua startup_ns vpark_lo vpark_mid vpark_hi bias_power_uw
+
+* Icp R1 over temperature at this corner's process and supply
+* R1 and Rb are ideal, so the product drifts exactly as iref does
+set iref_min = 1
+set iref_max = 0
+foreach celsius -40 -10 25 60 95 125
+  option temp=$celsius
+  tran 10p 160n 0 20p uic
+  let iref_t = i(vma)[length(time) - 1]
+  let iref_t_ua = iref_t * 1e6
+  echo iref at $celsius C: $&iref_t_ua uA
+  if iref_t lt $iref_min
+    set iref_min = "$&iref_t"
+  end
+  if iref_t gt $iref_max
+    set iref_max = "$&iref_t"
+  end
+end
+let icp_r1_drift_pct = ($iref_max / $iref_min - 1) * 100
+print icp_r1_drift_pct
 .endc
 .end

@@ -22,13 +22,12 @@ Cfilter vctrl 0 {0.2p*cap_scale}
 
 Xring vctrl b0 b1 b2 b3 b4 ph0 ph1 ph2 vdd_ring 0 ring
 
-* ph0 loads: divider input and clock gate input, each a 4-fin inverter
-Ndiv_p div ph0 vdd_load vdd_load pmos_lvt l=20n nfin=4
-Ndiv_n div ph0 0 0 nmos_lvt l=20n nfin=4
-Ngate_p gate ph0 vdd_load vdd_load pmos_lvt l=20n nfin=4
-Ngate_n gate ph0 0 0 nmos_lvt l=20n nfin=4
-Cwire_div div 0 {1f*cap_scale*wire_scale}
-Cwire_gate gate 0 {1f*cap_scale*wire_scale}
+* ph0 loads: the divider's clock split and the clock gate, enabled, with their wires
+Xsplit ph0 ckp ckn vdd_load 0 ck_split
+Xgate ph0 vdd_load gck vdd_load 0 clk_gate
+Cwire_ckp ckp 0 {1f*cap_scale*wire_scale}
+Cwire_ckn ckn 0 {1f*cap_scale*wire_scale}
+Cwire_gck gck 0 {1f*cap_scale*wire_scale}
 
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0
 
