@@ -1,0 +1,249 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from vilka import loop
+from vilka.loop import EdgeModel, Filter, LoopParams, ParameterError
+
+PS = 1e-12
+N = 20
+BAND = 12
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LoopParams.nominal()
+
+
+def locked_vctrl(params, band=BAND, n=N):
+    return params.lock_vctrl(band, n * params.f_ref)
+
+
+# linear loop
+
+def second_order(icp, kvco, n, r1, c1):
+    """Natural frequency, damping, -3 dB bandwidth (Hz) and peaking (dB) of the type-II
+    loop with C1 only."""
+    omega = math.sqrt(icp * kvco / (n * c1))
+    damping = 0.5 * r1 * math.sqrt(icp * kvco * c1 / n)
+    a = 1 + 2 * damping**2
+    bandwidth = omega * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+    x = (math.sqrt(1 + 8 * damping**2) - 1) / (4 * damping**2)
+    peak = (1 + 4 * damping**2 * x) / ((1 - x)**2 + 4 * damping**2 * x)
+    return omega, damping, bandwidth, 10 * math.log10(peak)
+
+
+@pytest.mark.parametrize("icp, kvco", [(100e-6, 2.5e9), (50e-6, 2.5e9), (100e-6, 5e9),
+                                       (30e-6, 1e9)])
+def test_second_order_loop_matches_the_hand_formula(icp, kvco):
+    filter = Filter(r1=4e3, c1=40e-12)
+    _, _, bandwidth, peaking = second_order(icp, kvco, N, 4e3, 40e-12)
+    assert loop.bandwidth_hz(icp, kvco, N, filter) == pytest.approx(bandwidth, rel=1e-3)
+    assert loop.peaking_db(icp, kvco, N, filter) == pytest.approx(peaking, abs=2e-3)
+
+
+def test_second_order_bandwidth_follows_loop_gain():
+    filter = Filter(r1=4e3, c1=40e-12)
+    nominal = loop.bandwidth_hz(100e-6, 2.5e9, N, filter)
+    assert loop.bandwidth_hz(200e-6, 2.5e9, N, filter) > 1.5 * nominal
+    assert loop.bandwidth_hz(100e-6, 1.25e9, N, filter) < nominal / 1.5
+
+
+def test_third_order_filter_against_hand_value():
+    # at 10 MHz: Y = j 50.27 uS + (247.55 + j 24.63) uS + (1.853 + j 12.29) uS,
+    # |Z1| = 3785 ohm, times |1 / (1 + j 0.1508)| = 0.9888 to vctrl
+    filter = Filter(4e3, 40e-12, 0.8e-12, 12e3, 0.2e-12)
+    assert abs(loop.transimpedance(10e6, filter)) == pytest.approx(3742.6, rel=2e-3)
+
+
+def test_third_order_loop_against_hand_value():
+    # |G| = Icp Kvco |Z| / (2 pi f N) = 100 uA 2.5 GHz/V 3742.6 ohm / (62.83 M 20) = 0.7446,
+    # phase -0.4859 - pi/2 - 0.1005 (half the reference period) = -2.1573 rad,
+    # so |G / (1 + G)| = 0.8713
+    filter = Filter(4e3, 40e-12, 0.8e-12, 12e3, 0.2e-12)
+    gain = loop.open_loop(10e6, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
+    assert abs(gain) == pytest.approx(0.7446, rel=2e-3)
+    assert np.angle(gain) == pytest.approx(-2.1573, abs=2e-3)
+    closed = loop.closed_loop(10e6, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
+    assert abs(closed) == pytest.approx(0.8713, rel=2e-3)
+    bandwidth = loop.bandwidth_hz(100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
+    assert bandwidth > 10e6
+    level = abs(loop.closed_loop(bandwidth, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9))
+    assert level == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+
+
+def test_delay_raises_peaking():
+    filter = Filter(4e3, 40e-12, 0.8e-12, 12e3, 0.2e-12)
+    plain = loop.peaking_db(200e-6, 2.5e9, N, filter)
+    delayed = loop.peaking_db(200e-6, 2.5e9, N, filter, t_ref=3.2e-9)
+    assert delayed > plain + 0.1
+
+
+# parameters
+
+def test_parameters_round_trip(params, tmp_path):
+    path = tmp_path / "params.json"
+    params.save(path)
+    again = LoopParams.load(path)
+    assert again == params
+    assert again.frequency(BAND, 0.3) == params.frequency(BAND, 0.3)
+
+
+def test_nominal_parameters_follow_the_plan(params):
+    vctrl = locked_vctrl(params)
+    assert params.vpark_lo < vctrl < params.vpark_hi
+    # the bracket's D about 20, so code 8 with a table entry of 160
+    counts = [128 * params.frequency(BAND, level) / (N * params.f_ref)
+              for level in (params.vpark_lo, params.vpark_hi)]
+    assert counts[1] - counts[0] == pytest.approx(20, abs=1.5)
+    assert params.frequency(31, params.window[0]) == pytest.approx(2.9e9, rel=1e-6)
+    assert params.frequency(0, params.window[1]) == pytest.approx(11.5e9, rel=1e-6)
+    assert params.pump_current(8, 0.3) == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_tuning_curve_slope_is_its_derivative(params):
+    for vctrl in (0.16, 0.21, 0.28, 0.37, 0.5):
+        h = 1e-6
+        numeric = (params.frequency(BAND, vctrl + h) - params.frequency(BAND, vctrl - h)) / (2 * h)
+        assert params.kvco(BAND, vctrl) == pytest.approx(numeric, rel=1e-4)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace('"r1"', '"r_one"'),
+    lambda text: json.dumps(dict(json.loads(text), band_freq=json.loads(text)["band_freq"][:31])),
+    lambda text: json.dumps(dict(json.loads(text), c1="40p")),
+    lambda text: json.dumps(dict(json.loads(text), vctrl_points=json.loads(text)["vctrl_points"][::-1])),
+    lambda text: json.dumps(dict(json.loads(text), vpark_mid=0.3)),
+    lambda text: "[]",
+])
+def test_garbled_parameters_fail(params, tmp_path, garble):
+    path = tmp_path / "params.json"
+    params.save(path)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(ParameterError):
+        LoopParams.load(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        LoopParams.load(tmp_path / "none.json")
+
+
+# edge-by-edge model
+
+def step_run(params, step, code=4, duration=2e-6):
+    """Locked loop whose reference steps later by step at t = 0."""
+    vctrl = locked_vctrl(params)
+    ring_phase = (params.fb_delay + step) / params.t_ref
+    model = EdgeModel(params, n=N, band=BAND, vctrl=vctrl, ring_phase=ring_phase,
+                      icp_code=code, pump_en=True)
+    while model.time < duration:
+        model.next_event()
+    times = np.array([time for time, _ in model.error_record])
+    errors = np.array([error for _, error in model.error_record])
+    return vctrl, times, errors
+
+
+@pytest.mark.parametrize("step", [5 * PS, -3 * PS])
+def test_edge_model_follows_linear_loop_on_a_small_step(params, step):
+    vctrl, times, errors = step_run(params, step)
+    assert errors[0] == pytest.approx(-step, abs=0.01 * PS, rel=0)
+    icp = params.pump_current(4, vctrl)
+    kvco = params.kvco(BAND, vctrl)
+    linear = loop.phase_step_response(times, step, icp, kvco, N, params.filter, params.t_ref)
+
+    # within 8% of the step at every reference edge
+    assert np.max(np.abs(errors - linear)) < 0.08 * abs(step)
+    doubled = loop.phase_step_response(times, step, 2 * icp, kvco, N, params.filter, params.t_ref)
+    assert np.max(np.abs(errors - doubled)) > 0.15 * abs(step)
+    assert abs(errors[-1]) < 0.01 * abs(step)
+
+
+def test_phase_ok_low_for_a_large_error_either_way(params):
+    for offset in (300 * PS, -300 * PS):
+        ring_phase = (params.fb_delay + offset) / params.t_ref % 1.0
+        model = EdgeModel(params, n=N, band=BAND, vctrl=locked_vctrl(params),
+                          ring_phase=ring_phase, icp_code=8, pump_en=False)
+        levels = []
+        while model.time < 20e-9:
+            time, name, level = model.next_event()
+            if name == "phase_ok":
+                levels.append(level)
+        assert levels and levels[-1] == 0
+
+
+def test_phase_ok_stays_high_in_lock(params):
+    model = EdgeModel(params, n=N, band=BAND, vctrl=locked_vctrl(params),
+                      ring_phase=(params.fb_delay + 2 * PS) / params.t_ref, icp_code=8,
+                      pump_en=True)
+    while model.time < 50e-9:
+        time, name, level = model.next_event()
+        assert name != "phase_ok"
+    assert model.phase_ok == 1
+
+
+def test_reference_stop_raises_ref_missing_and_holds_vctrl(params):
+    model = EdgeModel(params, n=N, band=BAND, vctrl=locked_vctrl(params),
+                      ring_phase=params.fb_delay / params.t_ref, icp_code=8, pump_en=True)
+    while model.time < 20e-9:
+        model.next_event()
+    model.set_controls(model.time, ref_on=False)
+    stop = model.time
+    while True:
+        time, name, level = model.next_event()
+        assert name != "ref" or level == 0
+        if name == "ref_missing":
+            break
+    assert level == 1
+    # second fb edge after the stop, so within two divided cycles
+    assert time - stop < 2.2 * params.t_ref
+    # the dn pulse before ref_missing leaves vctrl within 20 mV, and then it holds
+    while model.time < time + 150e-9:
+        model.next_event()
+    assert model.ref_missing == 1
+    settled = model.vctrl
+    assert abs(settled - locked_vctrl(params)) < 20e-3
+    while model.time < time + 250e-9:
+        model.next_event()
+    assert abs(model.vctrl - settled) < 0.5e-3
+
+    model.set_controls(model.time, ref_on=True)
+    while True:
+        time, name, level = model.next_event()
+        if name == "ref_missing":
+            break
+    assert level == 0
+
+
+def test_late_control_rolls_back_the_last_event(params):
+    model = EdgeModel(params, n=N, band=BAND, vctrl=locked_vctrl(params), icp_code=8)
+    first = model.next_event()
+    peeked = model.peek_event()
+    second = model.next_event()
+    assert peeked == second
+    model.set_controls(0.5 * (first[0] + second[0]), ref_on=False)
+    assert model.time == pytest.approx(0.5 * (first[0] + second[0]), abs=1e-18)
+    with pytest.raises(ValueError):
+        model.set_controls(first[0] - 1e-9, ref_on=True)
+
+
+def test_park_pulls_vctrl_to_its_level(params):
+    model = EdgeModel(params, n=N, band=BAND, vctrl=params.vpark_hi, park=1)
+    model.set_controls(30e-9)
+    assert model.vctrl1 == pytest.approx(params.vpark_lo, abs=10e-3)
+    model.set_controls(1e-6)
+    assert model.vctrl == pytest.approx(params.vpark_lo, abs=1e-3)
+
+
+def test_frequency_override_and_scale_set_the_divided_rate(params):
+    model = EdgeModel(params, n=16, band=3, icp_code=8, ref_on=False,
+                      band_freq_override=lambda band, vctrl: 5e9, freq_scale=1.2)
+    rises = []
+    while len(rises) < 4:
+        time, name, level = model.next_event()
+        if name == "fb" and level == 1:
+            rises.append(time)
+    assert np.diff(rises) == pytest.approx(16 / 6e9, rel=1e-9)

@@ -1,0 +1,82 @@
+import pytest
+
+from vilka.benches import model
+from vilka.loop import LoopParams
+
+@pytest.fixture(scope="module")
+def params():
+    return LoopParams.nominal()
+
+
+def locking_band(params, n):
+    """The first band whose lock point lies in the locking window."""
+    for band in range(32):
+        vctrl = params.lock_vctrl(band, n * params.f_ref, params.vpark_lo, params.vpark_hi)
+        if vctrl is not None:
+            return band, vctrl
+
+
+def results_for(params, lock_us=2.0, code=4, no_lock=()):
+    results = {}
+    for n in model.N_RANGE:
+        band, vctrl = locking_band(params, n)
+        phases = model.START_PHASES if n in model.PHASE_N else model.START_PHASES[:1]
+        for phase in phases:
+            locked = (n, phase) not in no_lock
+            results[n, phase] = {"lock_us": lock_us + n / 100 + phase if locked else None,
+                                 "band": band, "icp": code, "cal_fail": 0,
+                                 "vctrl_locked": vctrl if locked else None}
+    return results
+
+
+def test_least_margin_picks_the_value_nearest_a_limit_in_either_order():
+    assert model.least_margin([7e6, 12e6, 23e6]) == 23e6
+    assert model.least_margin([23e6, 12e6, 7e6]) == 23e6
+    assert model.least_margin([6.5e6, 12e6, 20e6]) == 6.5e6
+    assert model.least_margin([20e6, 12e6, 6.5e6]) == 6.5e6
+    assert model.least_margin([30e6, 4e6]) == 4e6
+    with pytest.raises(model.ModelError):
+        model.least_margin([])
+
+
+def test_judge_reads_the_worst_figures(params):
+    figures, lines = model.judge(params, results_for(params))
+    assert figures["cold_start_us"] == pytest.approx(2.0 + 0.24 + 7 / 8)
+    assert figures["bandwidth_low_mhz"] < figures["bandwidth_high_mhz"]
+    assert 6 < figures["bandwidth_low_mhz"] and figures["bandwidth_high_mhz"] < 24
+    assert figures["peaking_db"] < 2
+    assert len([line for line in lines if line.startswith("N=")]) == 3 * 9
+
+
+def test_pump_code_moves_the_bandwidth(params):
+    low, _ = model.judge(params, results_for(params, code=4))
+    high, _ = model.judge(params, results_for(params, code=15))
+    assert high["bandwidth_low_mhz"] > 2.5 * low["bandwidth_low_mhz"]
+
+
+def test_missing_lock_counts_as_far_over_the_limit(params):
+    figures, lines = model.judge(params, results_for(params, no_lock=[(24, 0.375)]))
+    assert figures["cold_start_us"] == model.NO_LOCK_US
+    assert any("no lock" in line for line in lines)
+
+
+def test_missing_result_field_fails(params):
+    results = results_for(params)
+    del results[20, 0.0]["band"]
+    with pytest.raises(Exception):
+        model.judge(params, results)
+
+
+def test_settle_time_and_static_error_from_pump_mismatch(params):
+    band, vctrl = locking_band(params, 20)
+    settled, final = model.settle_time(params, band, 4, vctrl, 20)
+    assert 0.1e-6 < settled < 0.4e-6
+    assert abs(final) < 0.01e-12
+
+    # up 10% strong: fb must lead by reset_pulse x 0.1 to balance the charge
+    strong = LoopParams.nominal()
+    strong.icp_up = [[1.1 * value for value in row] for row in strong.icp_up]
+    strong.__post_init__()
+    vctrl = strong.lock_vctrl(band, 20 * strong.f_ref)
+    _, final = model.settle_time(strong, band, 8, vctrl, 20)
+    assert final == pytest.approx(-0.1 * strong.reset_pulse, abs=0.2e-12, rel=0)

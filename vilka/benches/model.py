@@ -1,0 +1,192 @@
+"""Loop model at one corner: block fit, controller cold starts and the linear loop."""
+import argparse
+import contextlib
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from vilka import loop, spice
+from vilka.loop import EdgeModel, LoopParams
+
+N_RANGE = range(16, 25)
+PHASE_N = (16, 20, 24)
+START_PHASES = tuple(k / 8 for k in range(8))
+BANDWIDTH_LIMITS = (6e6, 24e6)
+# printed for a cold start that never raised the lock flag, far above the 5 us limit
+NO_LOCK_US = 99.0
+STEP = 50e-12
+SETTLE_TOLERANCE = 2e-12
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def loop_figures(params, band, code, vctrl, n):
+    """Bandwidth (Hz), peaking (dB), Kvco (Hz/V) and Icp (A) of the linear loop at a lock point."""
+    kvco = params.kvco(band, vctrl)
+    icp = params.pump_current(code, vctrl)
+    if not (kvco > 0 and icp > 0):
+        raise ModelError(f"N={n} band {band} code {code}: Kvco {kvco:.3g} Hz/V, Icp {icp:.3g} A")
+    bandwidth = loop.bandwidth_hz(icp, kvco, n, params.filter, params.t_ref)
+    peaking = loop.peaking_db(icp, kvco, n, params.filter, params.t_ref)
+    return bandwidth, peaking, kvco, icp
+
+
+def least_margin(bandwidths, limits=BANDWIDTH_LIMITS):
+    """The bandwidth nearest either limit, as a ratio."""
+    if not bandwidths:
+        raise ModelError("no bandwidth to judge")
+    low, high = limits
+    return min(bandwidths, key=lambda value: min(value / low, high / value))
+
+
+def settle_time(params, band, code, vctrl, n, step=STEP, duration=3e-6):
+    """Settle time after a reference step, to within 2 ps of the final error for good, and
+    the final error (edge model). None for a record still moving in its last 0.5 us."""
+    ring_phase = (params.fb_delay + step) / params.t_ref % 1.0
+    model = EdgeModel(params, n=n, band=band, vctrl=vctrl, ring_phase=ring_phase,
+                      icp_code=code, pump_en=True)
+    while model.time < duration:
+        model.next_event()
+    tail = [error for time, error in model.error_record if time > duration - 0.5e-6]
+    final = sum(tail) / len(tail)
+    if max(abs(error - final) for error in tail) > SETTLE_TOLERANCE:
+        return None, final
+    outside = [time for time, error in model.error_record if abs(error - final) > SETTLE_TOLERANCE]
+    return (outside[-1] if outside else 0.0), final
+
+
+def cold_starts(params_path, build_dir):
+    """{(n, start_phase): result} of every cold start the bench runs."""
+    from vilka.benches import logic
+
+    results = {}
+    # the runner reports its build on stdout, where only figures belong
+    with contextlib.redirect_stdout(sys.stderr):
+        for n in N_RANGE:
+            phases = START_PHASES if n in PHASE_N else START_PHASES[:1]
+            for phase in phases:
+                try:
+                    results[n, phase] = logic.cold_start(params_path, n, phase, build_dir)
+                except Exception as error:
+                    raise ModelError(f"cold start at N={n}, phase {phase} did not run: {error}") from error
+    return results
+
+
+def judge(params, results):
+    """Figures and comment lines from the cold starts and the linear loop."""
+    lines = []
+    bandwidths, peakings = [], []
+    for n in N_RANGE:
+        result = results[n, START_PHASES[0]]
+        band, code, vctrl = result.get("band"), result.get("icp"), result.get("vctrl_locked")
+        if result.get("lock_us") is None or vctrl is None:
+            # judged where the chosen band would lock, if calibration ended
+            vctrl = None
+            if band is not None and not result.get("cal_fail"):
+                vctrl = params.lock_vctrl(band, n * params.f_ref)
+            lines.append(f"N={n} no lock (band {band}, icp {code}, cal_fail {result.get('cal_fail')})"
+                         + ("" if vctrl is None else f", judged at {vctrl:.4f} V from the curve"))
+            if vctrl is None or code is None:
+                continue
+        bandwidth, peaking, kvco, icp = loop_figures(params, band, code, vctrl, n)
+        bandwidths.append(bandwidth)
+        peakings.append(peaking)
+        lines.append(f"N={n} band {band} icp {code} vctrl {vctrl:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
+                     f"Icp {icp * 1e6:.1f} uA bandwidth {bandwidth / 1e6:.2f} MHz "
+                     f"peaking {peaking:.2f} dB")
+
+        # the same band and code at both ends of the locking window
+        for name, level in (("vpark_lo", params.vpark_lo), ("vpark_hi", params.vpark_hi)):
+            edge_bandwidth, edge_peaking, _, _ = loop_figures(params, band, code, level, n)
+            lines.append(f"N={n} at {name} {level:.3f} V bandwidth {edge_bandwidth / 1e6:.2f} MHz "
+                         f"peaking {edge_peaking:.2f} dB")
+
+    figures = {}
+    if bandwidths:
+        figures["bandwidth_mhz"] = least_margin(bandwidths) / 1e6
+        figures["bandwidth_low_mhz"] = min(bandwidths) / 1e6
+        figures["bandwidth_high_mhz"] = max(bandwidths) / 1e6
+        figures["peaking_db"] = max(peakings)
+
+    worst = None
+    for (n, phase), result in sorted(results.items()):
+        if n not in PHASE_N:
+            continue
+        lock_us = result.get("lock_us")
+        if lock_us is None:
+            lines.append(f"cold start N={n} phase {phase:.3f}: no lock, counted as {NO_LOCK_US:g} us")
+            lock_us = NO_LOCK_US
+        else:
+            lines.append(f"cold start N={n} phase {phase:.3f}: {lock_us:.3f} us")
+        worst = lock_us if worst is None else max(worst, lock_us)
+    if worst is not None:
+        figures["cold_start_us"] = worst
+    return figures, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model at one corner")
+    parser.add_argument("--params", help="parameter file to use in place of the fit")
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"model-{corner}")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds()
+    wall = time.time()
+
+    if args.params:
+        params = LoopParams.load(args.params)
+        source = f"file {args.params}"
+    else:
+        from vilka import fit
+
+        params = fit.fit(run_dir=run_dir / "fit", corner=corner)
+        source = f"fit at {corner}"
+    params_path = run_dir / "loop_params.json"
+    params.save(params_path)
+    fit_cpu = cpu_seconds() - start
+    print(f"# parameters: {source}, {fit_cpu:.0f} s of CPU")
+
+    results = cold_starts(params_path, run_dir / "logic")
+    figures, lines = judge(params, results)
+    for line in lines:
+        print(f"# {line}")
+
+    reference = results[20, START_PHASES[0]]
+    if reference.get("lock_us") is not None and reference.get("vctrl_locked") is not None:
+        settled, final = settle_time(params, reference["band"], reference["icp"],
+                                     reference["vctrl_locked"], 20)
+        print(f"# N=20: static phase error {final * 1e12:.2f} ps after a 50 ps step (edge model)")
+        if settled is None:
+            print("# N=20: the step does not settle within 2 ps in 3 us (edge model)")
+        else:
+            figures["settle_ns"] = settled * 1e9
+
+    cpu = cpu_seconds() - start
+    print(f"# cpu {cpu:.0f} s ({fit_cpu:.0f} s fit), wall {time.time() - wall:.0f} s")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    missing = [name for name in ("bandwidth_mhz", "peaking_db", "cold_start_us") if name not in figures]
+    if missing:
+        # every run ended, so the rows fail on the missing figures rather than on the bench
+        print(f"# no figure for {', '.join(missing)}: no cold start ended calibration")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
