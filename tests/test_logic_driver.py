@@ -65,16 +65,18 @@ def test_case_list_matches_the_tests():
     assert tests == list(logic.CASES)
 
 
-def test_parameters_fall_back_when_the_fit_fails(monkeypatch, tmp_path):
+def test_a_failed_fit_stops_the_bench(monkeypatch, tmp_path, capsys):
     from vilka import fit
 
     def broken(run_dir, corner=None):
-        raise fit.FitError("park levels out of order\nsecond line")
+        raise fit.FitError("park levels out of order")
 
     monkeypatch.setattr(fit, "fit", broken)
-    params, source = logic.bench_params(tmp_path)
-    assert params.corner == "tt"
-    assert source == "nominal tt, the fit at tt failed (park levels out of order)"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main([]) == 1
+    out = capsys.readouterr()
+    assert "failures" not in out.out
+    assert "park levels out of order" in out.err
 
 
 def test_parameters_from_the_fit(monkeypatch, tmp_path):

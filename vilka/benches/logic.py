@@ -131,8 +131,9 @@ def build(build_dir):
     sim = runner()
     try:
         with contextlib.redirect_stdout(sys.stderr):
+            # always rebuild, since a changed pump_table.svh alone does not trigger it
             sim.build(sources=sources, includes=[RTL], hdl_toplevel=TOP, build_dir=build_dir,
-                      timescale=("1ps", "1fs"), log_file=build_dir / "build.log")
+                      timescale=("1ps", "1fs"), log_file=build_dir / "build.log", always=True)
     except (subprocess.CalledProcessError, RuntimeError, SystemExit) as error:
         raise SimulationError(f"RTL build failed, see {build_dir / 'build.log'}") from error
     return sim
@@ -195,18 +196,10 @@ def cpu_seconds():
 
 
 def bench_params(run_dir):
-    """tt parameters from the fit when it runs, else the nominal set, and which it was."""
-    from vilka.loop import LoopParams
+    """tt parameters fitted from the block benches; a fit that fails stops the bench."""
+    from vilka import fit
 
-    try:
-        from vilka import fit
-    except ImportError:
-        return LoopParams.nominal("tt"), "nominal tt, there is no fit module"
-    try:
-        return fit.fit(Path(run_dir) / "fit", "tt"), "fit at tt"
-    except Exception as error:
-        first = (str(error).strip().splitlines() or [type(error).__name__])[0]
-        return LoopParams.nominal("tt"), f"nominal tt, the fit at tt failed ({first})"
+    return fit.fit(Path(run_dir) / "fit", "tt"), "fit at tt"
 
 
 def main(argv=None):
@@ -219,10 +212,14 @@ def main(argv=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     from vilka.loop import LoopParams
 
-    if args.params:
-        params, source = LoopParams.load(args.params), f"file {args.params}"
-    else:
-        params, source = bench_params(run_dir)
+    try:
+        if args.params:
+            params, source = LoopParams.load(args.params), f"file {args.params}"
+        else:
+            params, source = bench_params(run_dir)
+    except Exception as error:
+        print(f"logic bench: no tt parameters: {error}", file=sys.stderr)
+        return 1
     print(f"# parameters: {source}")
     params.save(run_dir / "params_tt.json")
     LoopParams.nominal("ss").save(run_dir / "params_ss.json")
