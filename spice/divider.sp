@@ -3,19 +3,19 @@
 * ring clock split
 Xsplit ck ckp ckn vdd vss ck_split
 * CML cells
-Xcell1 ckp ckn p0 mod2 mod2b out1 out1b mod1 mod1b vdd vss cml_div23
-Xshift1p out1b ck2p vdd vss cml2cmos
-Xshift1n out1 ck2n vdd vss cml2cmos
-Xcell2 ck2p ck2n p1 mod3 mod3b out2 out2b mod2 mod2b vdd vss cml_div23_lp
+Xcell1 ckp ckn p0 mod2 mod2b out1 out1b mod1 mod1b vbn_cml vdd vss cml_div23
+Xshift1p out1 out1b ck2p vbn_cml vdd vss cml2cmos
+Xshift1n out1b out1 ck2n vbn_cml vdd vss cml2cmos
+Xcell2 ck2p ck2n p1 mod3 mod3b out2 out2b mod2 mod2b vbn_cml vdd vss cml_div23_lp
 * CMOS cells
-Xshift2 out2b ck3 vdd vss cml2cmos
+Xshift2 out2 out2b ck3 vbn_cml vdd vss cml2cmos
 Xcell3 ck3 p2 mod4 mod4b out3 mod3 mod3x vdd vss cmos_div23
 Xcell4 out3 p3 vdd vss out4 mod4 mod4b vdd vss cmos_div23
 Xshift3 mod3 mod3b vdd vss cmos2cml
 * retimer
 * fb is cell 1's modulus output after the retimer, not cell 4's output, whose delay spreads
 * by more than a ring period over corners and N
-Xshift4 mod1b mod1c vdd vss cml2cmos
+Xshift4 mod1 mod1b mod1c vbn_cml vdd vss cml2cmos
 Xretime mod1c ckn fb vdd vss retime_ff
 * wires between blocks
 Cw1 ckp vss {1f*cap_scale*wire_scale}
@@ -34,4 +34,8 @@ Cw13 mod4 vss {1f*cap_scale*wire_scale}
 Cw14 mod4b vss {1f*cap_scale*wire_scale}
 Cw15 mod1b vss {1f*cap_scale*wire_scale}
 Cw16 mod1c vss {1f*cap_scale*wire_scale}
+Cw17 mod1 vss {1f*cap_scale*wire_scale}
+Cw18 mod2 vss {1f*cap_scale*wire_scale}
+Cw19 out2 vss {1f*cap_scale*wire_scale}
+Cw20 vbn_cml vss {1f*cap_scale*wire_scale}
 .ends
