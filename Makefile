@@ -5,14 +5,14 @@ CORNER ?= tt
 PARAMS ?=
 XSCHEM_FLAGS = -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-CELLS = bias_beta pfd cp lpf ring_stage ck_split cml_div23 cml_div23_lp cml2cmos cmos2cml \
+CELLS = bias_beta pfd cp park_buf lpf ring_stage ck_split cml_div23 cml_div23_lp cml2cmos cmos2cml \
         cmos_div23 retime_ff clk_gate out_buf
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
-BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop
+BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop park vctrl_leak
 
 .PHONY: all netlist test signoff lock pump plots clean $(addprefix bench-,$(BENCHES))
 
-all: netlist
+all: netlist rtl-synth
 
 netlist: $(NETLISTS)
 
@@ -34,6 +34,30 @@ lock: netlist
 # the lock transient of the last tt lock run, for the documents (needs requirements-plots.txt)
 plots:
 	$(PYTHON) -m vilka.plots build/runs/lock-tt/lock.dat doc/lock_transient_tt.png
+
+# controller RTL
+RTL = $(sort $(wildcard rtl/*.sv))
+
+.PHONY: rtl-lint rtl-synth rtl-reset-test
+
+rtl-lint:
+	verilator --lint-only -Wall -Irtl --top-module vilka_ctrl $(RTL)
+
+# abc can hang under a long TMPDIR
+rtl-synth:
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log \
+	  -p 'read_slang -I rtl --top vilka_ctrl $(RTL); synth -top vilka_ctrl; tee -q -o build/rtl/stat.txt stat'
+	@awk '$$2 == "cells" {print "cells = " $$1}' build/rtl/stat.txt | tail -1 > build/rtl/cells.txt
+	@test -s build/rtl/cells.txt || { echo "rtl-synth: no cell count in build/rtl/stat.txt"; exit 1; }
+	@cat build/rtl/cells.txt
+
+rtl-reset-test:
+	@command -v iverilog >/dev/null || { echo "rtl-reset-test: iverilog not found"; exit 1; }
+	@mkdir -p build/rtl
+	iverilog -g2012 -Irtl -s reset_test -o build/rtl/reset_test.vvp tb/reset_test.sv $(RTL)
+	vvp -n build/rtl/reset_test.vvp > build/rtl/reset_test.log; status=$$?; cat build/rtl/reset_test.log; \
+	  test $$status -eq 0 && grep -q "^reset test passed" build/rtl/reset_test.log
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -60,15 +60,17 @@ while k < 9
   meas tran id avg i(vhold) from=$&da to=$&db > /dev/null
   let iup[k] = iu * 1e6
   let idn[k] = -id * 1e6
-  let nominal[k] = 50
-  if k gt 2
-    let nominal[k] = 100
-  end
-  if k gt 5
-    let nominal[k] = 187.5
-  end
   let k = k + 1
 end
+
+* each code against its own mid-window current, since the bias moves Icp as 1/R by design
+let k = 0
+while k < 9
+  let middle = floor(k/3)*3 + 1
+  let nominal[k] = (iup[middle] + idn[middle]) / 2
+  let k = k + 1
+end
+print iup idn
 
 * window at the nominal code 8
 let i_up_min_ua = vecmin(iup[3,5])
@@ -76,7 +78,7 @@ let i_up_max_ua = vecmax(iup[3,5])
 let i_dn_min_ua = vecmin(idn[3,5])
 let i_dn_max_ua = vecmax(idn[3,5])
 
-* worst over codes 4, 8 and 15
+* worst over codes 4, 8 and 15, each at the bottom, middle and top of the window
 let dev_up = abs(iup / nominal - 1) * 100
 let dev_dn = abs(idn / nominal - 1) * 100
 let window_dev_pct = vecmax(dev_up)

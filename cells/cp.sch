@@ -237,66 +237,6 @@ C {lab_pin.sym} 1540 1120 0 0 {name=l140 lab=ref_missing}
 C {lab_pin.sym} 1580 1150 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 1580 1120 0 0 {name=l142 lab=vss}
 T {ref_missing: down mirror gate to vss, 16 fins for a fast kill} 1680 1110 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 1260 0 0 {name=N29 l=20n nfin=1}
-C {lab_pin.sym} 20 1230 0 0 {name=l143 lab=s0b}
-C {lab_pin.sym} -20 1260 0 0 {name=l144 lab=park_sel0}
-C {lab_pin.sym} 20 1290 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 20 1260 0 0 {name=l146 lab=vdd}
-T {select inverter, minimum} 120 1250 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 1260 0 0 {name=N30 l=20n nfin=1}
-C {lab_pin.sym} 540 1230 0 0 {name=l147 lab=s0b}
-C {lab_pin.sym} 500 1260 0 0 {name=l148 lab=park_sel0}
-C {lab_pin.sym} 540 1290 0 0 {name=l149 lab=vss}
-C {lab_pin.sym} 540 1260 0 0 {name=l150 lab=vss}
-T {select inverter, minimum} 640 1250 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 1260 0 0 {name=N31 l=20n nfin=1}
-C {lab_pin.sym} 1060 1230 0 0 {name=l151 lab=s1b}
-C {lab_pin.sym} 1020 1260 0 0 {name=l152 lab=park_sel1}
-C {lab_pin.sym} 1060 1290 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 1060 1260 0 0 {name=l154 lab=vdd}
-T {select inverter, minimum} 1160 1250 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1260 0 0 {name=N32 l=20n nfin=1}
-C {lab_pin.sym} 1580 1230 0 0 {name=l155 lab=s1b}
-C {lab_pin.sym} 1540 1260 0 0 {name=l156 lab=park_sel1}
-C {lab_pin.sym} 1580 1290 0 0 {name=l157 lab=vss}
-C {lab_pin.sym} 1580 1260 0 0 {name=l158 lab=vss}
-T {select inverter, minimum} 1680 1250 0 0 0.2 0.2 {}
-C {devices/nmos_rvt.sym} 0 1400 0 0 {name=N33 l=20n nfin=8}
-C {lab_pin.sym} 20 1370 0 0 {name=l159 lab=vctrl1}
-C {lab_pin.sym} -20 1400 0 0 {name=l160 lab=park_sel0}
-C {lab_pin.sym} 20 1430 0 0 {name=l161 lab=plo}
-C {lab_pin.sym} 20 1400 0 0 {name=l162 lab=vss}
-T {park low: stacked pair, rvt for leakage} 120 1390 0 0 0.2 0.2 {}
-C {devices/nmos_rvt.sym} 520 1400 0 0 {name=N34 l=20n nfin=8}
-C {lab_pin.sym} 540 1370 0 0 {name=l163 lab=plo}
-C {lab_pin.sym} 500 1400 0 0 {name=l164 lab=s1b}
-C {lab_pin.sym} 540 1430 0 0 {name=l165 lab=vpark_lo}
-C {lab_pin.sym} 540 1400 0 0 {name=l166 lab=vss}
-T {park low: stacked pair, rvt for leakage} 640 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 1400 0 0 {name=N35 l=20n nfin=8}
-C {lab_pin.sym} 1060 1370 0 0 {name=l167 lab=vctrl1}
-C {lab_pin.sym} 1020 1400 0 0 {name=l168 lab=s0b}
-C {lab_pin.sym} 1060 1430 0 0 {name=l169 lab=pmid}
-C {lab_pin.sym} 1060 1400 0 0 {name=l170 lab=vss}
-T {park mid: lvt for gate drive at 0.35 V} 1160 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1400 0 0 {name=N36 l=20n nfin=8}
-C {lab_pin.sym} 1580 1370 0 0 {name=l171 lab=pmid}
-C {lab_pin.sym} 1540 1400 0 0 {name=l172 lab=park_sel1}
-C {lab_pin.sym} 1580 1430 0 0 {name=l173 lab=vpark_mid}
-C {lab_pin.sym} 1580 1400 0 0 {name=l174 lab=vss}
-T {park mid: lvt for gate drive at 0.35 V} 1680 1390 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 0 1540 0 0 {name=N37 l=20n nfin=8}
-C {lab_pin.sym} 20 1510 0 0 {name=l175 lab=vctrl1}
-C {lab_pin.sym} -20 1540 0 0 {name=l176 lab=s0b}
-C {lab_pin.sym} 20 1570 0 0 {name=l177 lab=phi}
-C {lab_pin.sym} 20 1540 0 0 {name=l178 lab=vdd}
-T {park high: stacked PMOS pair, rvt for leakage} 120 1530 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 520 1540 0 0 {name=N38 l=20n nfin=8}
-C {lab_pin.sym} 540 1510 0 0 {name=l179 lab=phi}
-C {lab_pin.sym} 500 1540 0 0 {name=l180 lab=s1b}
-C {lab_pin.sym} 540 1570 0 0 {name=l181 lab=vpark_hi}
-C {lab_pin.sym} 540 1540 0 0 {name=l182 lab=vdd}
-T {park high: stacked PMOS pair, rvt for leakage} 640 1530 0 0 0.2 0.2 {}
 C {capa.sym} 1040 1540 0 0 {name=Cw1 value=\{0.15f*cap_scale*wire_scale\} m=1}
 C {lab_pin.sym} 1040 1510 0 0 {name=l183 lab=iref}
 C {lab_pin.sym} 1040 1570 0 0 {name=l184 lab=vss}
@@ -363,36 +303,6 @@ C {lab_pin.sym} 1040 2270 0 0 {name=l224 lab=vss}
 C {capa.sym} 1560 2240 0 0 {name=Cw23 value=\{0.15f*cap_scale*wire_scale\} m=1}
 C {lab_pin.sym} 1560 2210 0 0 {name=l225 lab=ref_missing}
 C {lab_pin.sym} 1560 2270 0 0 {name=l226 lab=vss}
-C {capa.sym} 0 2380 0 0 {name=Cw24 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2350 0 0 {name=l227 lab=s0b}
-C {lab_pin.sym} 0 2410 0 0 {name=l228 lab=vss}
-C {capa.sym} 520 2380 0 0 {name=Cw25 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2350 0 0 {name=l229 lab=park_sel0}
-C {lab_pin.sym} 520 2410 0 0 {name=l230 lab=vss}
-C {capa.sym} 1040 2380 0 0 {name=Cw26 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2350 0 0 {name=l231 lab=s1b}
-C {lab_pin.sym} 1040 2410 0 0 {name=l232 lab=vss}
-C {capa.sym} 1560 2380 0 0 {name=Cw27 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2350 0 0 {name=l233 lab=park_sel1}
-C {lab_pin.sym} 1560 2410 0 0 {name=l234 lab=vss}
-C {capa.sym} 0 2520 0 0 {name=Cw28 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2490 0 0 {name=l235 lab=plo}
-C {lab_pin.sym} 0 2550 0 0 {name=l236 lab=vss}
-C {capa.sym} 520 2520 0 0 {name=Cw29 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2490 0 0 {name=l237 lab=vpark_lo}
-C {lab_pin.sym} 520 2550 0 0 {name=l238 lab=vss}
-C {capa.sym} 1040 2520 0 0 {name=Cw30 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2490 0 0 {name=l239 lab=pmid}
-C {lab_pin.sym} 1040 2550 0 0 {name=l240 lab=vss}
-C {capa.sym} 1560 2520 0 0 {name=Cw31 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2490 0 0 {name=l241 lab=vpark_mid}
-C {lab_pin.sym} 1560 2550 0 0 {name=l242 lab=vss}
-C {capa.sym} 0 2660 0 0 {name=Cw32 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2630 0 0 {name=l243 lab=phi}
-C {lab_pin.sym} 0 2690 0 0 {name=l244 lab=vss}
-C {capa.sym} 520 2660 0 0 {name=Cw33 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2630 0 0 {name=l245 lab=vpark_hi}
-C {lab_pin.sym} 520 2690 0 0 {name=l246 lab=vss}
 C {capa.sym} 1040 2660 0 0 {name=Cw34 value=\{0.15f*cap_scale*wire_scale\} m=1}
 C {lab_pin.sym} 1040 2630 0 0 {name=l247 lab=upl}
 C {lab_pin.sym} 1040 2690 0 0 {name=l248 lab=vss}

@@ -159,12 +159,12 @@ C {lab_pin.sym} 1540 700 0 0 {name=l94 lab=dn_i}
 C {lab_pin.sym} 1580 730 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1580 700 0 0 {name=l96 lab=vss}
 T {4 fins: as N23} 1680 690 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 840 0 0 {name=N25 l=20n nfin=4}
+C {devices/pmos_lvt.sym} 0 840 0 0 {name=N25 l=20n nfin=8}
 C {lab_pin.sym} 20 810 0 0 {name=l97 lab=dn}
 C {lab_pin.sym} -20 840 0 0 {name=l98 lab=dnb}
-C {lab_pin.sym} 20 870 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 870 0 0 {name=l99 lab=dn_hold}
 C {lab_pin.sym} 20 840 0 0 {name=l100 lab=vdd}
-T {4 fins: drives the pump's 32-fin NMOS switch and 4-fin dummy inverter} 120 830 0 0 0.2 0.2 {}
+T {8 fins: drives the pump's 32-fin NMOS switch and 4-fin dummy inverter, in series with N72} 120 830 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 520 840 0 0 {name=N26 l=20n nfin=4}
 C {lab_pin.sym} 540 810 0 0 {name=l101 lab=dn}
 C {lab_pin.sym} 500 840 0 0 {name=l102 lab=dnb}
@@ -604,3 +604,18 @@ C {lab_pin.sym} 520 4230 0 0 {name=l386 lab=vss}
 C {capa.sym} 1040 4200 0 0 {name=Cw_ref_missing value=\{0.15f*cap_scale*wire_scale\} m=1}
 C {lab_pin.sym} 1040 4170 0 0 {name=l387 lab=ref_missing}
 C {lab_pin.sym} 1040 4230 0 0 {name=l388 lab=vss}
+C {devices/pmos_lvt.sym} 1040 4340 0 0 {name=N72 l=20n nfin=8}
+C {lab_pin.sym} 1060 4310 0 0 {name=l389 lab=dn_hold}
+C {lab_pin.sym} 1020 4340 0 0 {name=l390 lab=ref_missing}
+C {lab_pin.sym} 1060 4370 0 0 {name=l391 lab=vdd}
+C {lab_pin.sym} 1060 4340 0 0 {name=l392 lab=vdd}
+T {8 fins: opens the dn drive on ref_missing, so the down switch no longer joins the pump's source node to vctrl1 while the reference is lost} 1160 4330 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1560 4340 0 0 {name=N73 l=20n nfin=1}
+C {lab_pin.sym} 1580 4310 0 0 {name=l393 lab=dn}
+C {lab_pin.sym} 1540 4340 0 0 {name=l394 lab=ref_missing}
+C {lab_pin.sym} 1580 4370 0 0 {name=l395 lab=vss}
+C {lab_pin.sym} 1580 4340 0 0 {name=l396 lab=vss}
+T {1 fin: holds dn low on ref_missing} 1680 4330 0 0 0.2 0.2 {}
+C {capa.sym} 0 4480 0 0 {name=Cw_dn_hold value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_pin.sym} 0 4450 0 0 {name=l397 lab=dn_hold}
+C {lab_pin.sym} 0 4510 0 0 {name=l398 lab=vss}

@@ -70,6 +70,144 @@ Title line of a deck read as an element
    The runner now keeps the title as a comment and writes ``--param`` values after the
    deck, as signoff does, so that they win over the deck's defaults.
 
+Pump code from the measured slope
+   The first lock bench set icp from the Kvco it measured on the whole core, which the
+   controller cannot do, so its loops at ss and ff were gain-normalised. The bench now
+   fits the loop model to block runs at its corner (``vilka.fit``), takes band, icp code
+   and locked vctrl from a cold start of the controller RTL on that model, and runs the
+   controller in the deck through d_cosim with those codes preset. The model then runs
+   from the same codes, vctrl and phase step, and ``model_error_pct`` is the largest
+   difference of the two phase-error records as a share of the step.
+
+Ring fit aborted on the time step
+   With the reworked ring stage, ASAP7 stopped band 27 (and bands 30 and 31 with ``uic``)
+   on "timestep too small" at 100 steps a ring cycle. The fit's ring runs now start from
+   an operating point with the phases held by ``.ic``, and a band that stops short runs
+   again at 200 steps a cycle. At tt one band needed that and the fit took 413 s of CPU,
+   at ff fourteen bands and 450 s (``python3 -m vilka.fit``, transistors).
+
+Pump fit stopped at ff
+   The fit's pump deck stopped at ff on "timestep too small" in the bias (node ``ng``)
+   at 19.5 ns, exactly where the code bits first switched with 20 ps edges. The code
+   bits now switch with 200 ps edges, on slots that are not measured, and the deck runs
+   through at ff (44 s of CPU).
+
+Controller presets arrive late
+   In the lock deck the controller writes NDIV, BAND, PUMP and CTRL over APB at 100 MHz
+   after its reset, and its band and icp outputs change to the preset only at 154.6 ns
+   (a deck of the controller alone with ideal ref and fb). Its lock flag rose at
+   650.6 ns there. The warm-up with the PFD in reset grew from 40 to 170 ns, the bench
+   checks the codes at its end, and the run lasts at least 720 ns so that the flag can
+   be read at the end of the hold window.
+
+Pre-run folded into the lock run
+   A free-running pre-run of the whole core with the controller would have cost about
+   170 ns of simulation. The lock run now stops at the end of its warm-up, measures fb
+   over the last eight periods and, if vctrl is within 5 mV of the target, moves the
+   reference pulse so that it leads the next fb edge by 60 ps, releases the PFD half a
+   period before that edge (``alter`` and ``resume`` in the control script) and runs
+   on. Otherwise it ends there and runs again from a vctrl corrected by a secant step.
+   The model starts from the fb edge and phase step that the transistors show.
+
+Free-running fb read across the band change
+   The first runs measured fb over eight periods before a 170 ns stop, so the window
+   held the controller's band change at 154.6 ns, and the secant step then saw a negative
+   slope. The warm-up now ends at 180 ns and fb is read over its last six periods. Each
+   fb period is exactly N ring periods, so six of them give the ring frequency to well
+   under 0.1%.
+
+Ring fit short of edges at ss
+   At ss the middle bands run at about 0.41 of the tt bank estimate that sets each
+   step's length, and band 10 gave two edges where three were needed. The estimate is
+   now derated to 0.4 and a step needs one whole period. The ss fit then ran through in
+   408 s of CPU (``python3 -m vilka.fit`` at ss on one core, transistors).
+
+Lock run over 30 minutes of one core
+   The deck now holds 430 transistors (361 in the first cut), and a warm-up piece of
+   170 ns took 433 s of CPU, 2.55 s per simulated ns. The run must last 720 ns for the
+   controller's flag, so the main run alone takes about 31 minutes, and the fit adds
+   413 s at tt (179 s of it the vctrl-net leakage bench). The whole bench is therefore
+   over the 30 minutes a corner that the specification allows for the single run.
+
+First lock run with the controller at tt
+   ``python3 -m vilka.benches.lock`` at tt (transistors, run folder
+   ``build/runs/fit-lock-tt``): the cold start on the fitted model chose band 7, code 5
+   and 0.2402 V. The free-running ring was 3.05 mV from lock there, so the PFD was
+   released from that preset with a 60.9 ps step. The controller's flag was high at the
+   end (``ctrl_lock = 1``), but the loop settled within 2 ps only about 366 ns after
+   the step, while the model had settled in 208 ns and the run allowed 1.5 times that,
+   so 53 cycles followed settling where the hold window needs 64 and the run read
+   ``locked = 0`` with no phase error, spur or power. The run now settles for twice the
+   model's time. The model error was 24.4% of the step against 20%. The transistors
+   undershoot to -41.5 ps in the eleventh cycle and the model to -27.1 ps, and the
+   transistors also settle near -0.5 ps against the model's -3 ps, so the loop gain on
+   transistors is about 1.3 times the model's. The cause is not traced yet. The run took
+   2,743 s of CPU in all (fit 413 s, main run 2,315 s at 3.2 s per simulated ns).
+   An earlier tt run on the cells of that morning, with plain sources for the codes in
+   place of the controller (band 7 and code 7 by ``--table-preset``, run folder
+   ``build/runs/fit-lock-stub``), locked with 3.6 ps static error, -86.6 dBc spur,
+   1.04 mW and a model error of 5.4%.
+
+Loop model
+----------
+
+The model bench (``python3 -m vilka.benches.model``) fits the blocks at one corner, runs
+the controller RTL against the edge-by-edge model from reset for N = 16 to 24, and
+judges the linear loop at each lock point. Figures in this section are model figures.
+
+Edge model checked against the linear loop
+   On a 5 ps reference step with the nominal parameter set (band 12, code 4, N = 20, a
+   12.6 MHz loop), the edge model's phase error at every reference edge stays within
+   4.3% of the step of the linear loop with the half-period delay. A linear loop with
+   twice the pump current is 48% of the step away, so the test (8% bound) catches a
+   wrong Icp or Kvco. At code 8 (about 24 MHz) the difference grows to 9.3%, because
+   the sampled loop departs from the continuous one as the bandwidth nears a tenth of
+   the reference.
+
+Gaps between the nominal bands
+   The first nominal set tuned ln f by 0.4 per volt, 8% over the locking window against
+   4% band steps, which leaves no room for the bracket's three-count straddle on both
+   sides, so some N = 24 cold starts ended in cal_fail. The nominal set now tunes 0.75
+   per volt (4.8 GHz/V at 6.25 GHz), which gives a bracket D of about 20, and all 24
+   timed cold starts on it lock within 3.43 us.
+
+Calibration never ended on the resistor-ladder park levels
+   In the first tt run (``build/runs/model-tt-first``), every N from 16 to 24 ended in
+   cal_fail and 23 of the 24 timed cold starts never raised lock, so the bench printed
+   ``cold_start_us = 99`` and no bandwidth. The fitted park source was 38.9 k, so the
+   bracket test counted long before the filter settled. With only ``park_resistance``
+   set to 200 ohm in that fitted file, every N locked (bandwidth 12.1 to 16.3 MHz,
+   1.01 dB, worst cold start 3.61 us), which pointed at the park path. The park buffer
+   has since been added, and the tt fit now reads 4.9 k.
+
+Pump table fitted with the bracket's ideal difference
+   The table made from the tt fit with D taken between settled park levels gave codes
+   about 1.4 times too high, because with a 4.9 k park source the controller counts
+   D = 14 where the settled levels give 20. At tt that put the bandwidth at 14.5 to
+   20.2 MHz, at ff at 17.0 to 24.7 MHz (N = 24 over the 24 MHz limit). The generator now
+   counts D on the edge model with the controller's 36 settling cycles and 128-cycle
+   counts, at the N that locks each band at vpark_mid (at N = 20 the slow bands count
+   only 3 to 5, and their entries scattered from 16 to 52). The table holds 31 to 49.
+   It must be made again whenever the park path or the park levels change. Note that the RTL build in a run folder is not
+   remade when only ``rtl/pump_table.svh`` changes, so a rerun in the same folder keeps
+   the old table.
+
+Loop figures with the counted table
+   With the fitted parameters of ``build/runs/model-tt`` and ``build/runs/model-ff``
+   and the new table (cold starts rerun with ``--params``), tt gives 10.7 to 16.7 MHz,
+   1.08 dB and 4.41 us worst of 24 starts, with every N at code 4, the lowest allowed.
+   ff gives 10.4 to 14.1 MHz and 1.47 dB for the N that lock, but N = 17 and 19 end in
+   cal_fail, and so do five of the eight N = 16 starts. The ss fit stops on a ring band with
+   fewer than three edges in its window, so ss has no figure. A whole tt run took 469 s
+   of CPU on one core (398 s in the fit) and a whole ff run 534 s (450 s).
+
+Park levels at the ends of the control window
+   The first tt fit read vpark_lo = 0.15 V and vpark_hi = 0.55 V from the first-cut
+   bias, so the bracket spanned the whole control window, and the same bands and codes
+   locked at 0.55 V would have given 2.3 to 2.6 MHz and 2.8 to 3.1 dB. The present bias
+   gives 0.18 and 0.36 V at tt, where the bandwidth moves by under 20% between the two
+   levels at every N. The bench prints both park levels for every N.
+
 Ring
 ----
 
@@ -106,6 +244,67 @@ Runs too short and stray figures
    ``name = value`` lines that read as figures, so the period is measured with
    trig and targ.
 
+Tuning too compressive for the locking window
+   The first-cut varactor (slvt, 100 nm, 48 fins, gate on the stage output, source and
+   drain on vctrl) tunes most steeply below the control window, because its gate only
+   inverts while the output sits a threshold above vctrl. We measured d(ln f)/dV on a
+   scratch deck of 13 loaded rings side by side, one vctrl level each, with ck_split
+   and clk_gate on ph0 (transistors). Band 10 at tt gave 0.82 per volt at 0.18 V and
+   0.43 at 0.38 V (1.9:1), and band 2 at ss 1.03 and 0.61 between 0.18 and 0.355 V.
+   Three attempts followed.
+
+   1. Higher-threshold varactors move the steep part further down. Over the same
+      window lvt gave 0.75 to 0.26 per volt and rvt 0.62 to 0.09 (band 10, tt).
+   2. A narrower window, 0.18 to 0.33 V, holds 1.4 to 1.5:1 with the first-cut device,
+      but band 0 at ss then reaches only about 7.44 GHz at vpark_hi.
+   3. The varactor gate is now coupled to the output through 30 fF and held at 0.69 vdd
+      by Rvu and Rvd, with source and drain still on vctrl. This moves the steepest
+      tuning into the locking window. The ring bench now gives 1.08:1 at tt and ss and
+      1.12:1 at ff over the bands in use. Over the whole control window band 10 at tt
+      tunes 3.2 GHz/V at 0.15 to 0.20 V and 2.4 GHz/V at 0.50 to 0.55 V
+      (``benches/ring_curve.sp``, 39 s of CPU).
+
+   The gate divider is a new noise source in the tuning path (14 k at each gate), and
+   the gate's own corner near 300 MHz puts a pole and zero pair in the tuning response.
+   Neither has been simulated yet. Both belong in the jitter estimate and the model.
+
+Range at the park levels
+   With the coupled varactor and the first-cut 60 nm inverters, band 0 at ss fell to
+   6.82 GHz at vpark_hi (scratch deck), against 7.56 GHz. 40 nm inverters gave 9.35
+   GHz there but 22.8 GHz at the top of band 0 at ff, above the 20 GHz to which cell 1
+   of the divider has been run. 50 nm inverters, with every bank capacitor 20% larger
+   to keep band 31 at ff under 4.96 GHz at vpark_lo, give the figures below.
+
+Operating point and run length of the ring bench
+   With ck_split, clk_gate and the bias cell in the deck, a plain ``op`` needed source
+   stepping, which the deck runner counts as a failure. The park levels now come from
+   a 10 ps run whose operating point starts from the ring's ``.ic``. Each band's step
+   and length come from the nearest faster band (60 steps a cycle, ten cycles at 85% of
+   its slowest), with the step held to 4 ps or less. At 9.9 ps two runs at ss stopped
+   with "timestep too small" at vctrl after singular-matrix warnings at the varactor's
+   inner drain node. The bench took 239, 245 and 278 s of CPU at tt, ss and ff, with
+   other simulations sharing the machine.
+
+   The ring bench on transistors (``benches/ring.sp``), with the park levels read from
+   the bias cell's ladder (0.18 and 0.36 V at tt):
+
+   ============================= ======= ======= ======= ==============
+   Figure                        tt      ss      ff      Limit
+   ============================= ======= ======= ======= ==============
+   f_low_ghz                     2.52    1.47    4.38    5.0 or less
+   f_high_ghz                    13.50   9.18    19.45   7.5 or more
+   overlap_pct                   9.87    5.66    16.78   3 or more
+   f_park_lo_ghz                 2.55    1.48    4.47    4.96 or less
+   f_park_hi_ghz                 11.43   7.95    16.07   7.56 or more
+   window_overlap_pct            6.97    5.60    7.22    5 or more
+   slope_spread                  1.079   1.082   1.124   1.6 or less
+   ============================= ======= ======= ======= ==============
+
+   At ss the bands in use are 0 to 4, and the least window overlap is between bands 4
+   and 5. At tt they are 4 to 12. With every wire load doubled (ss, ``wire_scale=2``),
+   band 0 reaches 7.10 GHz at 0.515 V and 6.33 GHz at vpark_hi, so the stretch row
+   range_high_doubled is still missed (it was 6.39 GHz with the first-cut ring).
+
 PFD
 ---
 
@@ -134,6 +333,44 @@ vctrl step on reference loss at ss
    the pump's mirror gates, whose large gates discharge slowly, rather than its switches.
    This is open and listed.
 
+Reset pulse with no margin at ss and ff
+   The pulse sits at 30.3 and 59.1 ps at ff and ss, and its 1-fin devices set it, so
+   mismatch alone can take it out of the window. On these models the delay of a loaded
+   gate spreads about 1.65:1 from ff to ss (slvt, fixed load; lvt 1.68, rvt 1.74, lvt
+   at 80 nm 1.84), and the 0.15 fF wires, which follow cap_scale, add to that on small
+   nodes. The middle of the window (42 ps) at both ends would need 1.4:1, so equal
+   margins are the best on offer. We built that: three slvt stages of 6 fins (the first
+   two 74 nm long) in place of the 1-fin reset driver, 4 to 6 fins on the loop devices,
+   no trim capacitor. The PFD bench gave 40.6, 54.1 and 32.8 ps at tt, ss and ff, and
+   30 seeds in the pump bench 49.6 to 54.8 ps at ss. Two things undid it. The pump
+   bench at ss read 61 ps at 3 sigma (vpark_hi, code 5), and its worst seeds were the
+   ones with the shortest pulse. Seed 13 gave -46.8 ps with a 49.6 ps pulse and
+   +1.1 ps with the first-cut PFD (58.6 ps), so at ss the pump needs a pulse near
+   60 ps before its up branch delivers its charge. And at ff the pump bench stopped
+   with "timestep too small" at the first reference edge whenever the delay stages
+   were 60 or 74 nm long (20 nm stages ran). The reset path is therefore back to the
+   first cut, the row stays open, and the pump's turn-on at ss comes first. Earlier
+   tries gave wider spreads: 2-fin stages 80 nm long (1.81:1) and more 2-fin stages
+   (1.72 to 1.75:1). In the same scratch runs, 4-fin stacks on the state nodes cut the
+   mismatch of the up and down widths from 2.4 to 1.4 ps (1 sigma) at ss.
+
+vctrl step on reference loss, second look
+   With the locking-window bias, the reference-stop bench read 23.1 mV at ss and
+   15.1 mV at ff (no longer out of the window at ff). Node voltages at ss showed the
+   cause. The dn pulse of about 3.3 ns before ref_missing rises pulls vctrl1 from 0.333
+   to 0.107 V on C2, and ref_missing then cuts the mirrors within 0.5 ns. But dn stayed
+   high, so the down switch tied the pump's large source node to vctrl1, and the bench
+   read vctrl at 36 to 39 ns while it was still climbing back (0.320 V against 0.325 V
+   on C1). Two changes followed. ref_missing now opens the dn drive in the PFD (N72 in
+   series with N25, N73 to ground), which gave 21.3 mV, since most of the error was the
+   recovery. The bench now reads the fourteenth cycle after the stop (55 to 59 ns),
+   when R1 C2 and R3 C3, about 6 ns a time constant at ss, have handed the charge back.
+   With the present PFD it reads 9.6, 7.3 and 14.4 mV at tt, ss and ff (transistors),
+   and the largest excursion at the ring's vctrl is 188, 140 and 256 mV. The series
+   device (N72, with N73) moves the up and down width difference to -1.1, -1.4 and
+   -0.9 ps at tt, ss and ff (PFD bench). A fifth fin on the dn pull-down overshot
+   (+1.4 ps at tt, tried with the centred reset path), so it stays at four.
+
 Charge pump and bias
 --------------------
 
@@ -144,7 +381,8 @@ Bias mirror drawn without its diode
 Second operating point from the CTAT resistor
    A resistor from the NMOS diode gate to vss, meant to add a CTAT current, let the
    loop settle in a low-current state with the start-up leg half on. It was removed, so
-   the first cut is PTAT only and Icp R1 moves +35% at ss and -20% at ff. This is open.
+   the first cut is PTAT only and Icp R1 moves +35% at ss and -20% at ff. The CTAT part
+   came back later as a leg of its own (see below).
 
 Soft knee of the current sources
    Even at 0.1 uA a fin a FinFET source delivers 10 to 12% less at 0.12 V across it
@@ -166,6 +404,140 @@ Pump-off leakage of 0.55 uA at ss
    With en low the reference still pulled 12.5 uA, so the up source stayed partly on
    and leaked through the off switch. The enable now cuts the reference and the servo
    stays powered, so the off switches see almost no voltage: 9.6 nA at ss.
+
+CTAT leg outside the beta multiplier's loop
+   The CTAT current is now made beside the loop, not inside it. N11 copies the PTAT
+   current into N12, whose Vgs N13 holds across Rc, and N14 mirrors the Rc current out.
+   N11 always pushes current into N12's drain, so the leg has no zero-current state of
+   its own, and the loop keeps the start-up leg it had. iref and vbn_cml each take 6/8
+   of the PTAT leg plus a 1:1 copy of the CTAT leg. On these models kt1 is zero, so a
+   device's Vgs at moderate density hardly moves with temperature. With a 4-fin lvt
+   N12 the leg's current rose 9.7% from -40 to 125 C, and only a 32-fin slvt device
+   in deep weak inversion (about 0.16 uA a fin) falls, by 23%. Rb went from 7.45 k to
+   15 k, so the beta multiplier carries 5.2 uA. These sizes came from a scratch deck of
+   the cell alone on a 100 ns supply ramp at six temperatures, on transistors.
+
+Bias bench steps
+   With the CTAT leg in, the copy started from the zero-current state stopped with
+   "timestep too small" at ng within the first nanosecond, at a 100 ps largest step.
+   The bench now limits the step to 20 ps. The copy then starts in under 1 ns.
+
+iref and Icp R1 over corners
+   Figures from ``benches/bias.sp`` on transistors, with iref into the pump's input
+   diode. iref is read at the corner's own temperature, and the drift is the spread of
+   iref (largest over smallest, less one) from -40 to 125 C at that corner's process
+   and supply. The CML figure is a
+   4-fin lvt copy of vbn_cml at 0.35 V (a scratch deck). Because Rb and Rc follow
+   res_scale, iref now moves against R, and Icp R1 stays within 1.5% over the three
+   corners. The same holds for a CML tail against its load resistor.
+
+   ====== ========= ================ ================ ============= ============= ===================
+   Corner iref (uA) iref x res_scale Icp R1 drift (%) Start-up (ns) CML tail (uA) First-cut tail (uA)
+   ====== ========= ================ ================ ============= ============= ===================
+   tt     12.43     12.43            4.0              0.4           12.26         12.41
+   ss     10.38     12.46            3.4              0.6           10.22         13.65
+   ff     15.78     12.62            3.7              0.3           15.56         12.45
+   ====== ========= ================ ================ ============= ============= ===================
+
+   The bench took about 31 s of CPU a corner. The cell draws 37 uW at tt with its
+   ladder.
+
+Park through the ladder too slow for the bracket test
+   The pump's park switches tied vctrl1 to the bias ladder, about 35 k, so C1 charged
+   through R1 plus the ladder, over 1 us at ss. The park is now a buffer of its own
+   (``park_buf``), a two-stage amplifier in unity gain on vctrl1, and the pump's park
+   switches are gone. The selects pick the level into the amplifier's gate, so the
+   ladder carries no current, and the levels are still read by name from the bias.
+   The first stage is a pmos slvt pair on an slvt nmos mirror, the second a class A
+   stage of 384 fins each side with Miller compensation (0.3 pF, 1 k). In park it draws
+   about 0.6 mA, only while the sequencer parks. Four attempts led there, each judged
+   at ss from the window top to vpark_lo, the slowest case:
+
+   * An nmos slvt pair: at 0.18 V its tail sat at 18 mV, and vctrl settled 2.5 mV off
+     at tt (scratch deck, transistors).
+   * An lvt nmos mirror: its 0.29 V diode left the pair 65 mV of drain-source voltage
+     at ss, so the first stage gave a gain of about 5 and vctrl sat 3.7 mV off.
+   * The slvt mirror with 128 and 256 output fins: 6.2 and 3.1 mV off 115 ns after
+     the select (Rout of about 130 and 60 ohm while C1 still draws 50 uA).
+   * 384 output fins: 1.6 mV off at 115 ns.
+
+   With the output switches alone, the buffer leaked 39 nA into vctrl1 at ss when off.
+   Two small devices now pull the switches' inner nodes to the far rail, so the
+   switches are reverse biased, and the off leakage is under 3 nA at every corner.
+
+   The park bench (``benches/park.sp``, transistors, bias, buffer and filter with the
+   varactor gates as 60 fF) steps to each level from both window ends with the whole
+   filter charged there. vctrl is within 2 mV of the level 26.8, 56.1 and 17.0 ns after
+   the select at tt, ss and ff, against the 115 ns that cold start allows. The output
+   resistance, from a 40 uA step at vpark_mid, is 3.8, 15 and 1.7 ohm. This is the
+   model's park_resistance. The buffer's own offset is not in these figures: with 16-fin
+   inputs its mismatch gives about 5 mV (1 sigma), which moves the level, not the
+   settling. The bench takes about 3 minutes of CPU a corner.
+
+Leakage of the whole vctrl net
+   ``benches/vctrl_leak.sp`` holds vctrl1 at 0.15 V, mid-supply and vdd - 0.15 V with
+   the pump at code 4 and en low, the park buffer off, the filter, and the ring of
+   ``spice/ring.sp`` running at band 8. Each block's current is read through its own
+   zero-volt source and averaged over 40 ns of whole ring cycles. A first version
+   averaged 5 ns and read up to 87 nA for the ring at ff, which was the ripple of the
+   varactor current, not leakage. The worst sums (transistors) are 2.6, 15.9 and
+   7.1 nA at tt, ss and ff against 50 nA. At ss the disabled pump gives 13.7 nA at the
+   window top and the park buffer 2.2 nA; the varactor gates and the ring's share stay
+   under 0.7 nA at 125 C. The 6.9 nA read for the ring at -40 C is the averaging floor.
+   The bench takes about 2 minutes of CPU a corner.
+
+Pump window judged against the tt currents
+   The cp bench judged each code against 50, 100 and 187.5 uA, the tt values. Now that
+   the bias moves Icp as 1/R on purpose (Icp R1 flat), that read the corner's intended
+   shift as a window error (32% at ss, 49% at ff). Each code is now judged against its
+   own mid-window current. With the locking-window bias the bench (transistors) gives
+   9.8, 16.2 and 13.1% over the window and 3.9, 8.8 and 13.2% up/down mismatch at tt,
+   ss and ff. At ss code 15 loses 17% of its up current at the window top, where the
+   up source and its 24-fin switch share 0.15 V. At ff the down current runs 11 to 13%
+   high at the window bottom for every code, so the servo does not hold the dummy
+   there. No change to the pump was tried in this round.
+
+Pump bench at one point
+   The pump bench measured one vctrl and one code after two warm-up cycles. It now
+   sweeps the three park levels (read by name from the bias, so the locking window the
+   loop actually locks in) and every code from 4 to 15 without mismatch, 20 warm-up
+   cycles and then 3 settle cycles after a code change or 10 after a level change (the
+   servo slews the 1 pF dummy node, and 3 cycles left 0.3 ps after a level change), and
+   two measured cycles at -20 and +20 ps. The two worst settings then run over the 30
+   seeds, and the figure is the larger |mean| + 3 sigma. A code or level changes just
+   after the measured window of the cycle before; changing it half a cycle early put
+   the switching charge into the measurement (0.25 ps). We chose the locking window
+   over the control window because calibration puts the lock point there, and at the
+   control window's top the first run at tt read 23.5 ps at 3 sigma where the loop does
+   not lock.
+
+   ====== ================= ==================== ============== ===============
+   Corner Sweep worst (ps)  Seeds, worst setting Reset pulse    CPU (s)
+   ====== ================= ==================== ============== ===============
+   tt     4.1 (vpark_lo, 4) 16.5 (vpark_lo, 4)     39.7 to 41.4   1074
+   ss     6.2 (vpark_lo, 4) 17.1 (vpark_lo, 4)     56.0 to 61.9   1164
+   ff     8.6 (vpark_lo, 4) 16.5 (vpark_lo, 4)     28.6 to 31.0   1164
+   ====== ================= ==================== ============== ===============
+
+   All figures are transistors (bias, PFD and pump). The tt row comes from the centred
+   reset path that was taken back out (see the PFD notes) and was not run again; the ss
+   and ff rows are from the present PFD. The seeds' sigma is 3.7, 3.4 and 2.6 ps. Every
+   corner costs about 18 to 20 minutes of one core, over the 15 minutes we aimed at;
+   two worst settings at different levels would need 34 cycles a seed instead of 27.
+
+Static phase error at ss traced to its parts
+   The first-cut lock run read 26.2 ps at ss. From the block benches at ss
+   (transistors, present PFD), the pump and PFD together give a zero-charge offset of
+   +6.2 ps at vpark_lo and code 4, falling to -2.0 ps at code 15, +2.9 to -0.6 ps at
+   vpark_mid and -1.6 ps at vpark_hi; their mismatch adds 10.2 ps at 3 sigma at the
+   worst setting. The PFD's own width difference (-1.4 ps in the PFD bench) is inside
+   those figures, and the whole vctrl net's leakage (15.9 nA at most, at the window top)
+   adds 1.2 ps at code 4, 0.3 ps at vpark_hi. That sums to 18.3 ps or less at the
+   settings calibration uses. The first-cut lock bench chose its code from the Kvco it measured
+   and locked where that put it, so we cannot place its point in this table; the lock
+   run must be repeated with the controller's codes. The centred reset pulse showed how
+   much the pump at ss depends on a long pulse (61 ps at 3 sigma with 54 ps), so the
+   pump's up branch turn-on is the part to mend next.
 
 Divider
 -------
@@ -202,6 +574,83 @@ Retimer data not launched at a fixed delay
    at the retimer moved with N (setup from 31 to 69% of the period at tt). With the
    final cells the worst setup is 66% at ss.
 
+Swing that followed the resistors
+   The design review (finding R9) found that the whole divider gave no fb edge at ss
+   with R 0.9x (N = 20, 6.25 GHz). Without a tail the latch's low level is
+   vdd Ron / (Ron + R), 0.30 V at R 0.8x, and the single-ended cml2cmos inverters that
+   clock cell 2 stopped. Every CML latch now has a tail shared by its two clock
+   switches, and cml2cmos is a differential pair with a mirror load and an output
+   inverter, so it switches on the sign of the CML difference at any common mode. The
+   attempts below led to the present sizes.
+
+Tails from the bias with the first-cut pairs (attempt 1)
+   Tails mirrored from the bias's vbn_cml (30 fins at 40 nm, 4k loads) under the
+   first cut's 4-fin lvt pairs, 4-fin clock switches and 3-fin hold pairs left cell 1
+   balanced at ss with R 0.8x, with no division at 4 and 6 GHz (cell 1 with its loads,
+   transistors). The tail sat at 0.07 V, and the hold pair's gm R fell below one.
+
+Tail current that grew where headroom shrank (attempt 2)
+   With 6-fin slvt pairs, 8-fin slvt clock switches and 6-fin hold pairs, cell 1 alone
+   divided by 2 and 3 at 9 GHz at ss and at 18 GHz at ff, but the whole divider at ss
+   with R 0.8x divided N = 17 by 18 at 9 GHz (transistors). The bias's PTAT current
+   goes as about R^-1.4 and rises hot, so at ss with low R the tails asked for more
+   current than the 0.665 V stack could carry (the tail node sat at 0.07 V). The
+   swallow-latch fault described below was still in the cells then and may have added
+   to the failure. Halving the lone input devices of the
+   merged gates (N2, N15) made it worse: cell 1 lost its divide-by-3 at ss.
+
+Local tail reference (attempt 3)
+   Cell 1 now holds its own reference, 30k from vdd into a 4-fin diode, shared with
+   cell 2 and the converters through vbn_cml. The swing is then
+   (vdd - Vgs) R_load / R_ref, which is flat over the resistor spread and lowest at
+   ss, where headroom is shortest. With 4k loads and 30-fin tails cell 1 still lost
+   its divide-by-3 at ss with R 0.8x, with 6k and 20 fins it failed by 2 at 18 GHz at
+   ff with R 1.2x, and 5k with 24 fins (12 fins and 10k in cell 2) divided at every
+   case tried (cell 1 with its loads, transistors).
+
+Swallow latch drained through the clamp
+   With the tails in, the whole divider stuck at tt for N = 20. With p low, N27 clamps
+   e2 low, but the swallow latch still drew its tail and pulled e2b down through its
+   own pairs into the clamped e2, so the swallow pull-up N30 held the master. p now
+   turns the swallow latch's tail off (N37 to N39), and N40 holds e2b at vdd. With this
+   fix in, tails from the bias's vbn_cml also divided N = 17 and 23 at ss with R 0.8x
+   and N = 17 at ff with R 1.2x. We kept the local reference because its swing follows
+   neither the bias current's temperature law nor its resistor law, and the divider
+   keeps its ports.
+
+Divider bench start-up and sweep
+   At 9 GHz the first fb edge came 3.6 ns after the start at every N, since the
+   modulus chain starts from zero, so runs of 3.5 N periods held two fb edges for
+   N = 16 to 19 and read as ratio errors. The runs now last 4.5 N periods and judge the
+   last three fb edges. The cell 1 sweep ran to 20 GHz and never found a limit; it now
+   probes 9 GHz first and bisects up to 60 GHz, with input edges of at most 20% of the
+   period. The bench builds one part at a time with ``.if``, which brought a tt run
+   from 822 s to about 240 s of one core. Judging cell 2's count between two fb edges
+   that fell on cell 2 edges miscounted, so the count now runs over one divided period
+   that starts midway between two cell 2 edges.
+
+Figures after the rework
+   The divider bench (``python3 -m vilka.spice benches/divider.sp``, transistors) gives
+   the figures below. The ring top is band 0 with vctrl at vdd, above the ring bench's
+   top of the control window. Power is the whole divider (clock split, CML cells,
+   converters, CMOS cells and retimer) at N = 20 and 6.25 GHz, against a CML budget of
+   1.5 + 0.8 mW. One run takes 300 to 340 s of one core, a little over the five minutes
+   aimed at.
+
+   ======  ============  ========  =====  =======  ============  =======  =====
+   Corner  Cell 1 limit  Ring top  Setup  Hold     Cell 2 swing  Power    CPU
+   ======  ============  ========  =====  =======  ============  =======  =====
+   tt      31.5 GHz      14.8 GHz  75.5%  27.3 ps  703 mV p-p    0.41 mW  318 s
+   ss      25.0 GHz      10.1 GHz  66.4%  37.8 ps  607 mV p-p    0.31 mW  304 s
+   ff      43.0 GHz      21.3 GHz  82.6%  19.5 ps  772 mV p-p    0.58 mW  308 s
+   ======  ============  ========  =====  =======  ============  =======  =====
+
+   Every N from 16 to 24 divides at 9 GHz, and N = 16, 20 and 24 at N x 312.5 MHz, at
+   all three corners, at ss with R 0.8x (cell 1 limit 22 GHz, setup 69.2%, hold
+   36.8 ps, cell 2 swing 498 mV p-p) and at ff with R 1.2x (34.5 GHz, 77.5%, 21.3 ps,
+   824 mV p-p). The case of finding R9 (ss, R 0.9x, C 1.0x,
+   N = 20, 6.25 GHz, whole divider) gives an fb edge every 20 ring periods.
+
 Clock gate and output buffer
 ----------------------------
 
@@ -218,6 +667,65 @@ Output stage too weak
    A 40-fin last stage swung 0.02 to 0.65 V into 100 fF at tt. It is now 72 and 76
    fins with a taper of about three, and the duty was trimmed to 49 to 52% at every
    corner on the last pmos.
+
+Controller
+----------
+
+Pump code from eleven multipliers
+   The first pump-code step compared twice the table entry with (2 code - 1) times the
+   bracket's count difference for every code at once. ``make rtl-synth`` counted 2,257
+   Yosys generic cells. The sequencer now steps the code up in at most eleven cycles,
+   adding twice the difference each time, and the count fell to 1,542 cells (1,531 with
+   the present RTL).
+
+Hidden library from vlnggen
+   vlnggen names the shared object after the first ``.v`` source, so with SystemVerilog
+   sources alone it wrote a file called ``.so`` into the run folder. ``vilka.cosim.build``
+   now clears old libraries first and renames the one that appears to ``ctrl_cosim.so``.
+
+Logic bench
+-----------
+
+The logic bench runs the controller RTL on Icarus under cocotb against the edge-by-edge
+model. Figures below come from ``python3 -m vilka.benches.logic --params FILE`` with the
+named parameter set, so they are model figures, not transistor ones.
+
+NDIV write lost after reset
+   The first cases wrote NDIV on the first pclk edge after reset release, while the pclk
+   domain's reset synchroniser still held the registers, so the write was dropped. The
+   model then ran at N = 20 against a search aiming at N = 24, and the R6 case ended on
+   band 4 in eight of its sixteen start phases. The bench now waits three pclk cycles and
+   reads NDIV back before it relies on it.
+
+A slip case that did not slip
+   Bands that tune steeply at vpark_hi, released 12 to 38% fast, pulled in without a single
+   ref_missing, because the pump's step through R1 corrects the error within a cycle. The
+   R14 case now uses bands that are flat from 20 mV above vpark_mid, so vctrl must cross
+   the flat part with fb 25% fast. It fails if no ref_missing is seen. On the nominal tt
+   set it slips once, lor stays low and lock comes 3.4 us after reset release.
+
+Drift followed below the window
+   The model's tuning curves go on straight beyond their points, so after a 6% drift the
+   loop simply relocked with vctrl under 0.15 V and no recalibration was ever needed. The
+   drift case now holds the curves at the ends of the control window. On the nominal tt
+   set the lock then drops and the sequence restarts after 1,024 cycles, but the new
+   search meets a gap between the nominal bands and ends in cal_fail (next note).
+
+Calibration fails on the fitted tt parameters
+   Against the tt fit of the present circuit (``build/runs/fit-tt``), every calibration
+   ends in cal_fail and 12 of the 17 cases fail. The park path of about 39 k with C1 has
+   a time constant near 1.6 us, while the bracket test settles for 36 cycles (115 ns), so
+   vctrl stays near 0.35 V through both bracket counts. This needs the park buffer.
+
+Gaps between the nominal bands
+   On ``LoopParams.nominal("tt")`` the cold start takes 4.3 and 3.3 us at N = 16 and 20,
+   and three cases fail. At N = 24 the search ends on band 9, whose count at vpark_hi
+   (130.3 for at least 131) misses the three-count straddle, and band 8 reads 125.1 at
+   vpark_lo for at most 125, so cal_fail is set (cold_start_n24, r7_locked_n24). After the
+   6% drift the target falls in a similar gap between bands 14 and 15. The nominal bands
+   tune 8.3% between the park levels against a 4.1% step, which is short of the plan's 5%
+   overlap. With a count that happens to read 125, band 8 passes and the loop locks, so
+   these cases pass or fail with the counting phase.
 
 Measurement code
 ----------------

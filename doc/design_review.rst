@@ -130,3 +130,116 @@ Second review
      - serious
      - The next reference edge clears ref_missing, as rst does.
      - ``pfd`` bench with a three-edge dropout (project row ``ref_missing_clear``).
+
+Review of the first cut
+-----------------------
+
+The first cut (the whole loop on transistors, locking at tt, ss and ff) was read as a
+design review: the leaf netlists, the levels above them, the benches and the lock bench,
+with short runs at one corner where a case needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - At ss with the resistors 10% low the tailless CML latches swing from a low level of
+       about 0.30 V, the single-ended level shifts that clock cell 2 stop, and the whole
+       divider gives no fb edge.
+     - serious
+     - @R9_FIX@
+     - @R9_TEST@
+   * - R10
+     - The inversion-mode varactor tunes 13 times faster at the bottom of the control
+       window than at the top, so the bandwidth spreads about 12:1 over the window and
+       peaks by up to 5 dB at ff.
+     - serious
+     - @R10_FIX@
+     - @R10_TEST@
+   * - R11
+     - The lock bench set icp from the tuning slope it measured, which the controller
+       cannot do, so the locked loops at ss and ff were not the design's loop.
+     - serious
+     - The lock bench takes band and pump code from the controller RTL run on the
+       corner's fitted model, and the controller holds them in the transistor deck.
+     - ``lock`` bench at every corner (prints ``icp_code``, ``kvco_ghz_per_v``,
+       ``vctrl_locked_v``), row ``model_agreement``.
+   * - R12
+     - The pump bench measured the static error at one vctrl and one code, with two
+       warm-up cycles, and did not account for the lock run's 26.2 ps at ss.
+     - serious
+     - @R12_FIX@
+     - @R12_TEST@
+   * - R13
+     - The PFD reset pulse sat at 30.3 and 59.0 ps against the 30 to 60 ps window, set by
+       1-fin slvt devices.
+     - moderate
+     - @R13_FIX@
+     - @R13_TEST@
+   * - R14
+     - ref_missing rises on an ordinary cycle slip while fb runs fast and cuts the down
+       current for that cycle.
+     - moderate
+     - Kept as designed. The loop model does the same, and the loss-of-reference
+       detector counts reference toggles, not ref_missing pulses.
+     - ``logic`` bench case of a release with a frequency error large enough to slip
+       cycles.
+   * - R15
+     - The lock run took 25 minutes a corner and CI 40 minutes on 8 cores.
+     - moderate
+     - @R15_FIX@
+     - CI time and the device count of the lock deck in the design notes.
+   * - R16
+     - The leaf schematics are grids of devices joined by net labels.
+     - moderate
+     - Redraw with wires, PMOS above NMOS and signal left to right.
+     - Third milestone (listed in ``signoff/pending``).
+
+Review of the locking window
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The range was judged at the control window's ends, where the loop cannot lock, so
+       a part with 7.5 GHz at 0.55 V sets cal_fail at N = 23 and 24 at ss.
+     - serious
+     - Project rows for the range at the park levels: 7.56 GHz or more at vpark_hi and
+       4.96 GHz or less at vpark_lo.
+     - @R17_TEST@
+   * - R18
+     - A band table that follows the node capacitance leaves a band's gain at about 0.7x
+       at ss and 1.6x at ff.
+     - serious
+     - The table's entry is divided by the bracket test's count difference, which
+       measures the band's tuning over the locking window at that corner.
+     - ``model`` bench, bandwidth and peaking for every N at each corner.
+   * - R19
+     - A lock point one count from vpark_lo left about 4 mV of drift room.
+     - serious
+     - vpark_lo near 0.18 V, a straddle of three counts each side (one at the end
+       bands), and a restart after a lasting loss of lock.
+     - ``logic`` bench drift case.
+   * - R20
+     - The cold-start budget missed the neighbour retry and the park settling through
+       the 35 k ladder.
+     - serious
+     - @R20_FIX@
+     - @R20_TEST@
+   * - R21
+     - A locking-window overlap row over all bands fails on bands that no N uses.
+     - moderate
+     - The row is judged over the bands whose span in the window meets 5.0 to 7.5 GHz.
+     - ``ring`` bench row ``window_overlap_pct``.

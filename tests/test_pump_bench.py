@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -8,28 +9,28 @@ from vilka.benches import pump
 
 
 def test_zero_offset_known_line():
-    offsets = [-20.0, 0.0, 20.0]
+    offsets = [-20.0, 20.0]
     charge = [50e-18 * (offset - 7.0) for offset in offsets]
-    assert pump.zero_offset(offsets, charge) == pytest.approx(7.0)
-    assert pump.zero_offset(offsets[::-1], charge[::-1]) == pytest.approx(7.0)
+    assert pump.zero_offset(offsets, charge) == pytest.approx(7.0, abs=1e-9, rel=0)
+    assert pump.zero_offset(offsets[::-1], charge[::-1]) == pytest.approx(7.0, abs=1e-9, rel=0)
 
 
 def test_zero_offset_negative_error():
     offsets = [-20.0, 0.0, 20.0]
     charge = [55e-18 * (offset + 4.5) for offset in offsets]
-    assert pump.zero_offset(offsets, charge) == pytest.approx(-4.5)
+    assert pump.zero_offset(offsets, charge) == pytest.approx(-4.5, abs=1e-9, rel=0)
 
 
 def test_zero_offset_refuses_falling_charge():
-    offsets = [-20.0, 0.0, 20.0]
+    offsets = [-20.0, 20.0]
     with pytest.raises(ValueError):
         pump.zero_offset(offsets, [-50e-18 * offset for offset in offsets])
 
 
-@pytest.mark.parametrize("charge", [[1e-15, 2e-15], [1e-15, math.nan, 2e-15]])
+@pytest.mark.parametrize("charge", [[1e-15], [1e-15, math.nan]])
 def test_zero_offset_refuses_bad_input(charge):
     with pytest.raises(ValueError):
-        pump.zero_offset([-20.0, 0.0, 20.0], charge)
+        pump.zero_offset([-20.0, 20.0], charge)
 
 
 def test_spread_known_values():
@@ -65,23 +66,94 @@ def test_charges_missing_or_garbled(log):
         pump.charges(log, 3)
 
 
+def test_reset_pulse_read_from_log():
+    assert pump.reset_pulse("x\nreset_pulse = 41.5\n") == pytest.approx(41.5)
+
+
+@pytest.mark.parametrize("log", ["", "reset_pulse = nan\n", "reset_pulse = -3\n"])
+def test_reset_pulse_missing_or_garbled(log):
+    with pytest.raises(spice.SimulationError):
+        pump.reset_pulse(log)
+
+
+def test_plan_warm_up_and_settling():
+    configs = [("vpark_mid", 4), ("vpark_mid", 15), ("vpark_hi", 15)]
+    cycles, measured = pump.plan(configs)
+    first = pump.WARMUP
+    second = first + 2 + pump.SETTLE_CODE
+    third = second + 2 + pump.SETTLE_POINT
+    assert [cycle for _, _, cycle in measured] == [first, first + 1, second, second + 1,
+                                                  third, third + 1]
+    assert [config for config, _, _ in measured] == [0, 0, 1, 1, 2, 2]
+    assert [offset for _, offset, _ in measured] == [-20.0, 20.0] * 3
+    assert len(cycles) == third + 2
+    assert all(offset == 0.0 for offset, _, _ in cycles[:first])
+    assert cycles[second - 1] == (0.0, "vpark_mid", 15)
+    assert cycles[third] == (-20.0, "vpark_hi", 15)
+
+
+@pytest.mark.parametrize("configs", [[], [("vpark_top", 4)], [("vpark_lo", 3)]])
+def test_plan_refuses_unknown_settings(configs):
+    with pytest.raises(ValueError):
+        pump.plan(configs)
+
+
 def test_fb_edges_follow_offsets():
-    offsets, measured = pump.cycle_plan((-20.0, 0.0, 20.0))
-    assert offsets == [0.0, 0.0, -20.0, -20.0, 0.0, 0.0, 20.0, 20.0]
-    assert measured == [3, 5, 7]
+    offsets = [0.0, 0.0, -20.0, 20.0]
     words = pump.fb_points(offsets).split()
     rises = [float(words[index]) for index in range(2, len(words), 8)]
     expected = [pump.START + cycle * pump.PERIOD + offset * 1e-12
                 for cycle, offset in enumerate(offsets)]
-    assert rises == pytest.approx(expected, abs=1e-16)
-    assert rises[7] - rises[3] == pytest.approx(4 * pump.PERIOD + 40e-12)
+    assert rises == pytest.approx(expected, abs=1e-16, rel=0)
+    assert rises[3] - rises[2] == pytest.approx(pump.PERIOD + 40e-12, abs=1e-16, rel=0)
 
 
-def test_deck_sets_code_four():
-    text = pump.deck("header.spice", "cells.spice", *pump.cycle_plan())
-    line = next(row for row in text.splitlines() if row.startswith("xcp "))
-    assert line.split()[5:9] == ["0", "0", "vdd", "0"]
-    assert text.count("integ i(vhold)") == 3
+def test_steps_fall_between_measured_windows():
+    points = pump.step_points(["0", "0", "vdd", "vdd", "0"]).split()
+    times = [float(word) for word in points[0::2]]
+    assert points[1::2] == ["{0}", "{0}", "{vdd}", "{vdd}", "{0}"]
+    for change, cycle in ((times[1], 2), (times[3], 4)):
+        window_end = pump.edge_time(cycle - 1) - pump.PERIOD / 4 + pump.PERIOD
+        assert window_end < change < pump.edge_time(cycle) - 0.5e-9
+
+
+def test_code_and_level_sources():
+    codes = pump.code_sources([4, 4, 15])
+    assert "vicp2 icp2 0 pwl(0.000000e+00 {vdd})" in codes
+    assert "vicp0 icp0 0 pwl(0.000000e+00 {0} " in codes
+    assert codes.count("{vdd})") == 4
+    levels = pump.level_sources(["vpark_lo", "vpark_hi"]).splitlines()
+    assert levels[0].startswith("vpick_vpark_lo pick_vpark_lo 0 pwl(0.000000e+00 {1}")
+    assert levels[1] == "vpick_vpark_mid pick_vpark_mid 0 pwl(0.000000e+00 {0})"
+    assert levels[2].endswith("{1})")
+
+
+def test_offsets_by_config_in_any_order():
+    measured = [(0, -20.0, 20), (0, 20.0, 21), (1, -20.0, 25), (1, 20.0, 26)]
+    charge = [50e-18 * (-20.0 - 3.0), 50e-18 * (20.0 - 3.0),
+              60e-18 * (-20.0 + 8.0), 60e-18 * (20.0 + 8.0)]
+    errors = pump.offsets_by_config(measured, charge, 2)
+    assert errors == pytest.approx([3.0, -8.0], abs=1e-9, rel=0)
+    errors = pump.offsets_by_config(measured[::-1], charge[::-1], 2)
+    assert errors == pytest.approx([3.0, -8.0], abs=1e-9, rel=0)
+
+
+def test_worst_by_magnitude_both_orders():
+    configs = [("vpark_lo", 4), ("vpark_mid", 4), ("vpark_hi", 4)]
+    errors = [2.0, -5.0, 4.0]
+    assert pump.worst(configs, errors) == [("vpark_mid", 4), ("vpark_hi", 4)]
+    assert pump.worst(configs[::-1], errors[::-1]) == [("vpark_mid", 4), ("vpark_hi", 4)]
+    with pytest.raises(ValueError):
+        pump.worst(configs, errors[:2])
+
+
+def test_deck_measures_each_cycle():
+    cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)])
+    text = pump.deck("header.spice", "cells.spice", cycles, measured)
+    assert text.count("integ i(vhold)") == 4
+    assert re.search(r"^Bhold hold 0 v=v\(vpark_lo\)\*v\(pick_vpark_lo\)", text, re.M)
+    stop = float(re.search(r"tran 1p (\S+)", text).group(1))
+    assert stop == pytest.approx(pump.edge_time(len(cycles)), abs=1e-15, rel=0)
 
 
 def test_subcircuits_in_order_and_missing():

@@ -1,7 +1,6 @@
-"""Static phase error of the PFD and pump with threshold mismatch over fixed seeds."""
+"""Static phase error of the PFD and pump over the locking window, every code and 30 seeds."""
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,14 +9,21 @@ import numpy as np
 from vilka import mismatch, spice
 
 SEEDS = range(1, 31)
+CODES = range(4, 16)
+POINTS = ("vpark_lo", "vpark_mid", "vpark_hi")
 PERIOD = 3.2e-9
 START = 1.0e-9
 EDGE = 20e-12
-CODE = 4
-OFFSETS_PS = (-20.0, 0.0, 20.0)
+WARMUP = 20
+SETTLE_CODE = 3
+SETTLE_POINT = 10
+OFFSETS_PS = (-20.0, 20.0)
+CHANGE_AHEAD = PERIOD / 4 - 50e-12
+PULSE_CYCLE = WARMUP - 1
+WORST_COUNT = 2
 CELLS = ("bias_beta", "pfd", "cp")
 
-DECK = """* PFD and pump at code {code}: charge per reference cycle against the fb offset
+DECK = """* PFD and pump: charge per reference cycle against the fb offset
 .include {header}
 .include {netlist}
 
@@ -26,7 +32,7 @@ vsup vdd 0 pwl(0 0 0.3n {{vdd}})
 vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
 Rrst rst_src rst 100
 
-* reference and feedback through a 100 ohm source, fb offset per cycle pair
+* reference and feedback through a 100 ohm source, fb offset per cycle
 vref ref_src 0 pulse(0 {{vdd}} {start} {edge} {edge} {high} {period})
 Rref ref_src ref 100
 vfb fb_src 0 pwl({fb_points})
@@ -34,9 +40,12 @@ Rfb fb_src fb 100
 Cref ref 0 {{1f*cap_scale*wire_scale}}
 Cfb fb 0 {{1f*cap_scale*wire_scale}}
 
+* pump code, changed after the measured window of the cycle before
+{code_sources}
+
 xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
 xpfd ref fb rst up upb dn dnb phase_ok ref_missing vdd 0 pfd
-xcp up upb dn dnb {bits} vdd 0 0 ref_missing iref vpark_lo vpark_mid vpark_hi vctrl1 vdd 0 cp
+xcp up upb dn dnb icp0 icp1 icp2 icp3 vdd 0 0 ref_missing iref vpark_lo vpark_mid vpark_hi vctrl1 vdd 0 cp
 Cup up 0 {{1f*cap_scale*wire_scale}}
 Cupb upb 0 {{1f*cap_scale*wire_scale}}
 Cdn dn 0 {{1f*cap_scale*wire_scale}}
@@ -44,51 +53,112 @@ Cdnb dnb 0 {{1f*cap_scale*wire_scale}}
 Cmissing ref_missing 0 {{1f*cap_scale*wire_scale}}
 Cphase phase_ok 0 {{1f*cap_scale*wire_scale}}
 
-* vctrl held at mid-window, its current integrated over whole cycles
-vhold vctrl1 0 {{vdd/2}}
+* vctrl1 held at the park level of each cycle, read by name from the bias, and its
+* current integrated over whole cycles
+{level_sources}
+Bhold hold 0 v=v(vpark_lo)*v(pick_vpark_lo)+v(vpark_mid)*v(pick_vpark_mid)+v(vpark_hi)*v(pick_vpark_hi)
+vhold vctrl1 hold 0
 Cvctrl vctrl1 0 {{1f*cap_scale*wire_scale}}
+Clo vpark_lo 0 {{1f*cap_scale*wire_scale}}
+Cmid vpark_mid 0 {{1f*cap_scale*wire_scale}}
+Chi vpark_hi 0 {{1f*cap_scale*wire_scale}}
 
 .control
 tran 1p {stop} 0 4p uic
+meas tran supply find v(vdd) at={pulse_at} > /dev/null
+let half = supply/2
+let both = (v(up) + v(dn) - abs(v(up) - v(dn)))/2
+meas tran pulse_start when both=$&half rise=1 from={pulse_from} > /dev/null
+meas tran pulse_end when both=$&half fall=1 from={pulse_from} > /dev/null
+let value = (pulse_end - pulse_start)*1e12
+echo "reset_pulse = $&value"
 {measures}
 .endc
 .end
 """
 
 
-def cycle_plan(offsets_ps=OFFSETS_PS):
-    """Offset of every cycle and the cycles measured: two warm-up cycles, then a
-    settling cycle and a measured cycle at each offset."""
-    offsets = [0.0, 0.0]
+def plan(configs, warmup=WARMUP, offsets_ps=OFFSETS_PS):
+    """Cycles (offset ps, point, code) and the measured ones (config, offset, cycle).
+
+    The first setting gets the warm-up cycles and every later one its settle cycles, all
+    at zero offset, and then one measured cycle at each offset. A new level needs more
+    settling than a new code, since the servo slews the 1 pF dummy node after it."""
+    if not configs:
+        raise ValueError("no pump setting to measure")
+    cycles = []
     measured = []
-    for offset in offsets_ps:
-        offsets += [offset, offset]
-        measured.append(len(offsets) - 1)
-    return offsets, measured
+    for index, (point, code) in enumerate(configs):
+        if point not in POINTS or code not in CODES:
+            raise ValueError(f"no such park level or code: {point}, {code}")
+        if index == 0:
+            settle = warmup
+        elif point == configs[index - 1][0]:
+            settle = SETTLE_CODE
+        else:
+            settle = SETTLE_POINT
+        cycles += [(0.0, point, code)] * settle
+        for offset in offsets_ps:
+            measured.append((index, offset, len(cycles)))
+            cycles.append((offset, point, code))
+    return cycles, measured
+
+
+def edge_time(cycle):
+    return START + cycle * PERIOD
 
 
 def fb_points(offsets_ps):
     points = [(0.0, 0.0)]
     for cycle, offset in enumerate(offsets_ps):
-        rise = START + cycle * PERIOD + offset * 1e-12
+        rise = edge_time(cycle) + offset * 1e-12
         fall = rise + PERIOD / 2
         points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
     return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
 
 
-def deck(header, netlist, offsets_ps, measured):
-    bits = " ".join("vdd" if CODE >> bit & 1 else "0" for bit in range(4))
+def step_points(values):
+    """PWL of a value that changes just after the measured window of the cycle before."""
+    points = [(0.0, values[0])]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            change = edge_time(cycle) - CHANGE_AHEAD
+            points += [(change, values[cycle - 1]), (change + 50e-12, values[cycle])]
+    return " ".join(f"{time:.6e} {{{value}}}" for time, value in points)
+
+
+def level_sources(points):
+    lines = []
+    for name in POINTS:
+        levels = ["1" if point == name else "0" for point in points]
+        lines.append(f"vpick_{name} pick_{name} 0 pwl({step_points(levels)})")
+    return "\n".join(lines)
+
+
+def code_sources(codes):
+    lines = []
+    for bit in range(4):
+        levels = ["vdd" if code >> bit & 1 else "0" for code in codes]
+        lines.append(f"vicp{bit} icp{bit} 0 pwl({step_points(levels)})")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, cycles, measured):
+    offsets = [offset for offset, _, _ in cycles]
     measures = []
-    for index, cycle in enumerate(measured):
-        begin = START + cycle * PERIOD - PERIOD / 4
+    for index, (_, _, cycle) in enumerate(measured):
+        begin = edge_time(cycle) - PERIOD / 4
         measures.append(f"meas tran q{index} integ i(vhold) from={begin:.6e} "
                         f"to={begin + PERIOD:.6e} > /dev/null")
         measures.append(f'echo "charge{index} = $&q{index}"')
-    stop = START + len(offsets_ps) * PERIOD
-    return DECK.format(code=CODE, header=header, netlist=netlist, start=f"{START:.6e}",
+    pulse_from = edge_time(PULSE_CYCLE) - PERIOD / 4
+    return DECK.format(header=header, netlist=netlist, start=f"{START:.6e}",
                        edge=f"{EDGE:.6e}", high=f"{PERIOD / 2 - EDGE:.6e}",
-                       period=f"{PERIOD:.6e}", fb_points=fb_points(offsets_ps), bits=bits,
-                       stop=f"{stop:.6e}", measures="\n".join(measures))
+                       period=f"{PERIOD:.6e}", fb_points=fb_points(offsets),
+                       code_sources=code_sources([code for _, _, code in cycles]),
+                       level_sources=level_sources([point for _, point, _ in cycles]),
+                       stop=f"{edge_time(len(cycles)):.6e}", pulse_at=f"{pulse_from:.6e}",
+                       pulse_from=f"{pulse_from:.6e}", measures="\n".join(measures))
 
 
 def charges(log, count):
@@ -103,6 +173,13 @@ def charges(log, count):
     return values
 
 
+def reset_pulse(log):
+    value = spice.figures(log).get("reset_pulse")
+    if value is None or not math.isfinite(value) or not value > 0:
+        raise spice.SimulationError(f"no reset pulse measured ({value})")
+    return value
+
+
 def zero_offset(offsets_ps, charge):
     """Offset (ps) at which the straight line through (offset, charge) crosses zero."""
     offsets_ps = np.asarray(offsets_ps, dtype=float)
@@ -115,6 +192,24 @@ def zero_offset(offsets_ps, charge):
     if not slope > 0:
         raise ValueError(f"charge does not rise with the fb lag (slope {slope:.3g} C/ps)")
     return -intercept / slope
+
+
+def offsets_by_config(measured, charge, count):
+    """Zero-charge offset of each setting from its measured cycles."""
+    result = []
+    for index in range(count):
+        rows = [(offset, value) for (config, offset, _), value in zip(measured, charge)
+                if config == index]
+        result.append(zero_offset([offset for offset, _ in rows], [value for _, value in rows]))
+    return result
+
+
+def worst(configs, errors, count=WORST_COUNT):
+    """The count settings of largest |offset|, worst first."""
+    if len(configs) != len(errors) or not configs:
+        raise ValueError("need one offset for each setting")
+    order = sorted(range(len(configs)), key=lambda index: -abs(errors[index]))
+    return [configs[index] for index in order[:count]]
 
 
 def spread(values):
@@ -146,18 +241,36 @@ def subcircuits(text, names):
     return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
 
 
+def measure(header, netlist, configs, run_dir, name, timeout):
+    cycles, measured = plan(configs)
+    log = spice.run_text(deck(header, netlist, cycles, measured), run_dir, name=name,
+                         timeout=timeout)
+    errors = offsets_by_config(measured, charges(log, len(measured)), len(configs))
+    return errors, reset_pulse(log)
+
+
 def run(run_dir):
     header, netlist = spice.context(run_dir, cells=list(CELLS))
     cells = subcircuits(Path(netlist).read_text(), CELLS)
-    offsets, measured = cycle_plan()
-    results = []
+
+    # every point and code without mismatch
+    sweep = [(point, code) for point in POINTS for code in CODES]
+    errors, pulse = measure(header, netlist, sweep, run_dir, "sweep", timeout=3600)
+    for (point, code), error in zip(sweep, errors):
+        print(f"offset at {point}, code {code}: {error:.3f} ps")
+    chosen = worst(sweep, errors)
+
+    # the worst settings over the seeds
+    seeded = []
+    pulses = []
     for seed in SEEDS:
         seed_netlist = run_dir / f"cells_seed{seed}.spice"
         seed_netlist.write_text(mismatch.apply(cells, seed))
-        text = deck(header, seed_netlist, offsets, measured)
-        log = spice.run_text(text, run_dir, name=f"seed{seed}", timeout=600)
-        results.append(zero_offset(OFFSETS_PS, charges(log, len(measured))))
-    return results
+        seed_errors, seed_pulse = measure(header, seed_netlist, chosen, run_dir,
+                                          f"seed{seed}", timeout=900)
+        seeded.append(seed_errors)
+        pulses.append(seed_pulse)
+    return sweep, errors, pulse, chosen, np.array(seeded), pulses
 
 
 def main():
@@ -165,14 +278,26 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"pump-{corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        errors = run(run_dir)
-        mean, sigma, worst = spread(errors)
+        sweep, errors, pulse, chosen, seeded, pulses = run(run_dir)
+        figures = [spread(seeded[:, index]) for index in range(len(chosen))]
     except (spice.SimulationError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
+    for (point, code), (mean, sigma, total) in zip(chosen, figures):
+        print(f"over the seeds at {point}, code {code}: mean {mean:.3f} ps, "
+              f"sigma {sigma:.3f} ps, |mean| + 3 sigma {total:.3f} ps")
+    index = max(range(len(chosen)), key=lambda item: figures[item][2])
+    mean, sigma, total = figures[index]
+    point, code = chosen[index]
+    print(f"spe_sweep_worst_ps = {max(abs(error) for error in errors):.4g}")
+    print(f"spe_worst_code = {code}")
+    print(f"spe_worst_level = {POINTS.index(point)}")
     print(f"spe_mean_ps = {mean:.4g}")
     print(f"spe_sigma_ps = {sigma:.4g}")
-    print(f"spe_3sigma_ps = {worst:.4g}")
+    print(f"spe_3sigma_ps = {total:.4g}")
+    print(f"reset_pulse_nominal_ps = {pulse:.4g}")
+    print(f"reset_pulse_min_ps = {min(pulses):.4g}")
+    print(f"reset_pulse_max_ps = {max(pulses):.4g}")
     return 0
 
 

@@ -1,0 +1,239 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vilka import fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+SCALES = {"res_scale": 1.2, "cap_scale": 0.8, "wire_scale": 1.0}
+
+
+def clock(time_axis, period, delay=0.0, duty=0.5):
+    """A clock with sloped edges, rising at delay + k period."""
+    phase = ((time_axis - delay) / period) % 1.0
+    high = np.clip(np.minimum(phase, duty - phase) * period / 5e-12 + 0.5, 0, 1)
+    return VDD * high
+
+
+# period
+
+def test_period_of_a_clock():
+    time_axis = np.arange(0, 2e-9, 1e-12)
+    assert fit.period(time_axis, clock(time_axis, 160e-12, 7e-12), VDD / 2) == pytest.approx(
+        160e-12, rel=1e-4)
+
+
+def test_period_of_an_inverted_clock_and_a_window():
+    time_axis = np.arange(0, 4e-9, 1e-12)
+    wave = VDD - clock(time_axis, 200e-12)
+    assert fit.period(time_axis, wave, VDD / 2) == pytest.approx(200e-12, rel=1e-4)
+    slow = np.where(time_axis < 2e-9, clock(time_axis, 100e-12), clock(time_axis, 250e-12))
+    assert fit.period(time_axis, slow, VDD / 2, start=2.2e-9) == pytest.approx(250e-12, rel=1e-3)
+    assert fit.period(time_axis, slow, VDD / 2, stop=1.9e-9) == pytest.approx(100e-12, rel=1e-3)
+
+
+def test_period_needs_edges():
+    time_axis = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(fit.FitError):
+        fit.period(time_axis, np.full(time_axis.size, 0.1), VDD / 2)
+    with pytest.raises(fit.FitError):
+        fit.period(time_axis, clock(time_axis, 400e-12), VDD / 2)
+
+
+def test_period_of_garbled_records_fails():
+    time_axis = np.arange(0, 2e-9, 1e-12)
+    wave = clock(time_axis, 100e-12)
+    wave[500] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.period(time_axis, wave, VDD / 2)
+    with pytest.raises(fit.FitError):
+        fit.period(time_axis[::-1], clock(time_axis, 100e-12), VDD / 2)
+    with pytest.raises(fit.FitError):
+        fit.period(time_axis[:-1], clock(time_axis, 100e-12), VDD / 2)
+
+
+# current from a charge
+
+def pulse(time_axis, start, width, level):
+    return np.where((time_axis >= start) & (time_axis < start + width), level, 0.0)
+
+
+def test_current_of_a_pulse_both_signs():
+    time_axis = np.arange(0, 2e-9, 1e-12)
+    up = pulse(time_axis, 0.5e-9, 0.4e-9, 100e-6)
+    assert fit.current_from_charge(time_axis, up, 0.6e-9, 0.8e-9) == pytest.approx(100e-6)
+    assert fit.current_from_charge(time_axis, -up, 0.6e-9, 0.8e-9) == pytest.approx(-100e-6)
+    # half the interval outside the pulse halves the current
+    assert fit.current_from_charge(time_axis, up, 0.7e-9, 1.1e-9) == pytest.approx(
+        50e-6, rel=1e-2)
+
+
+def test_current_between_samples():
+    time_axis = np.array([0.0, 1e-9, 2e-9])
+    ramp = np.array([0.0, 10e-6, 20e-6])
+    assert fit.current_from_charge(time_axis, ramp, 0.5e-9, 1.5e-9) == pytest.approx(10e-6)
+
+
+def test_current_of_garbled_records_fails():
+    time_axis = np.arange(0, 2e-9, 1e-12)
+    current = pulse(time_axis, 0.5e-9, 0.4e-9, 100e-6)
+    with pytest.raises(fit.FitError):
+        fit.current_from_charge(time_axis, current, 0.8e-9, 0.6e-9)
+    with pytest.raises(fit.FitError):
+        fit.current_from_charge(time_axis, current, 1.5e-9, 2.5e-9)
+    current[10] = np.inf
+    with pytest.raises(fit.FitError):
+        fit.current_from_charge(time_axis, current, 0.6e-9, 0.8e-9)
+    with pytest.raises(fit.FitError):
+        fit.current_from_charge(time_axis, current[:5], 0.6e-9, 0.8e-9)
+
+
+# R and C from the netlist
+
+def test_values_with_suffixes_and_scales():
+    assert fit.spice_number("4k", {}) == pytest.approx(4e3)
+    assert fit.spice_number("1.5Meg", {}) == pytest.approx(1.5e6)
+    assert fit.spice_number("0.15f", {}) == pytest.approx(0.15e-15)
+    assert fit.spice_number("2e-12", {}) == pytest.approx(2e-12)
+    assert fit.spice_number("100ohm", {}) == pytest.approx(100)
+    assert fit.spice_number("{40p*cap_scale}", SCALES) == pytest.approx(32e-12)
+    assert fit.spice_number("{1f*cap_scale*wire_scale}", {"cap_scale": 1.2,
+                                                          "wire_scale": 2.0}) == pytest.approx(2.4e-15)
+
+
+def test_garbled_values_fail():
+    for text in ("k4", "4 k", "{40p*}", "{4k+res_scale}", "4q", ""):
+        with pytest.raises(fit.FitError):
+            fit.spice_number(text, SCALES)
+    with pytest.raises(fit.FitError):
+        fit.spice_number("{40p*nokit_scale}", SCALES)
+
+
+def test_element_lines():
+    assert fit.element("R1 vctrl1 nz {4k*res_scale} m=1", SCALES) == (
+        "R", "R1", "vctrl1", "nz", pytest.approx(4.8e3))
+    assert fit.element("c3 vctrl vss 0.2p", SCALES)[4] == pytest.approx(0.2e-12)
+    for line in ("R1 vctrl1 nz {4k*res_scale} m=2", "R1 vctrl1 nz", "R1 a b -4k",
+                 "N1 a b c d nmos_lvt", "C1 a b 1p junk"):
+        with pytest.raises(fit.FitError):
+            fit.element(line, SCALES)
+
+
+def test_filter_values_read_by_topology():
+    values = fit.filter_values((CASES / "lpf_scaled.spice").read_text(), SCALES)
+    assert values["r1"] == pytest.approx(4.8e3)
+    assert values["r3"] == pytest.approx(14.4e3)
+    assert values["c1"] == pytest.approx((40 + 0.15e-3) * 0.8e-12)
+    assert values["c2"] == pytest.approx((0.8 + 1e-3) * 0.8e-12)
+    # C3 has a fixed value in the case, only its wire load scales
+    assert values["c3"] == pytest.approx(0.2e-12 + 0.8e-15)
+
+
+def test_filter_with_a_part_missing_fails():
+    text = (CASES / "lpf_scaled.spice").read_text()
+    with pytest.raises(fit.FitError):
+        fit.filter_values(text.replace("R3 vctrl vctrl1", "R3 vctrl nx"), SCALES)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(text.replace("C1 nz vss", "C1 nz vctrl"), SCALES)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(text.replace(".subckt lpf", ".subckt lpf2"), SCALES)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(text.replace("{4k*res_scale}", "{4k*res_scal}"), SCALES)
+
+
+# grids, pulses and fb timing
+
+def test_grid_holds_the_park_levels():
+    points = fit.vctrl_grid((0.15, 0.55), (0.18, 0.352, 0.38))
+    assert points == pytest.approx([0.15, 0.18, 0.266, 0.352, 0.38, 0.465, 0.55])
+    assert fit.vctrl_grid((0.15, 0.55), (0.15, 0.35, 0.55)) == pytest.approx(
+        [0.15, 0.25, 0.35, 0.45, 0.55])
+    with pytest.raises(fit.FitError):
+        fit.vctrl_grid((0.55, 0.15), (0.18, 0.35, 0.38))
+
+
+def test_reset_pulse_of_overlapping_up_and_dn():
+    time_axis = np.arange(0, 10e-9, 1e-12)
+    up = clock(time_axis, 3.2e-9, 1.0e-9, duty=60e-12 / 3.2e-9)
+    down = clock(time_axis, 3.2e-9, 1.02e-9, duty=40e-12 / 3.2e-9)
+    table = {"time": time_axis, "v(up)": up, "v(dn)": down}
+    assert fit.reset_pulse(table, VDD, 0.0) == pytest.approx(40e-12, abs=1e-12)
+    swapped = {"time": time_axis, "v(up)": down, "v(dn)": up}
+    assert fit.reset_pulse(swapped, VDD, 0.0) == pytest.approx(40e-12, abs=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.reset_pulse({"time": time_axis, "v(up)": up, "v(dn)": 0 * up}, VDD, 0.0)
+
+
+def fb_table(ratio, delay=100e-12, high=160e-12):
+    ring_period = 1 / (fit.N_TARGET * fit.F_REF)
+    time_axis = np.arange(0, 20e-9, 1e-12)
+    fb_period = ratio * ring_period
+    return {"time": time_axis, "v(ck)": clock(time_axis, ring_period, 0.2e-9),
+            "v(fb)": clock(time_axis, fb_period, 0.2e-9 + 3 * ring_period + delay,
+                           duty=high / fb_period)}
+
+
+def test_fb_timing():
+    delay, high = fit.feedback_timing(fb_table(fit.N_TARGET), VDD, 2e-9)
+    assert delay == pytest.approx(100e-12, abs=1e-12)
+    assert high == pytest.approx(160e-12, abs=1e-12)
+    delay, _ = fit.feedback_timing(fb_table(fit.N_TARGET, delay=30e-12), VDD, 2e-9)
+    assert delay == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_fb_timing_refuses_a_wrong_ratio():
+    with pytest.raises(fit.FitError):
+        fit.feedback_timing(fb_table(fit.N_TARGET + 1), VDD, 2e-9)
+
+
+def test_pump_currents_from_a_synthetic_record():
+    points = [0.15, 0.35, 0.55]
+    slots = fit.pump_plan(points)
+    time_axis = np.arange(0, len(slots) * fit.PUMP_PERIOD, 2e-12)
+    current = np.zeros(time_axis.size)
+    for index, (code, level, _) in enumerate(slots):
+        start = index * fit.PUMP_PERIOD
+        up = 12.5e-6 * code * (1 + level)
+        current += pulse(time_axis, start + fit.UP_START, fit.PUMP_PULSE, up)
+        current -= pulse(time_axis, start + fit.DN_START, fit.PUMP_PULSE, 12.5e-6 * code)
+    up, down = fit.pump_currents({"time": time_axis, "i(vhold)": current}, slots, points)
+    assert up[8][2] == pytest.approx(100e-6 * 1.55, rel=1e-3)
+    assert up[4][0] == pytest.approx(50e-6 * 1.15, rel=1e-3)
+    assert down[15][1] == pytest.approx(187.5e-6, rel=1e-3)
+    assert up[3][0] == 0 and down[0][2] == 0
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "ring.dat"
+    path.write_text("time v(ph0)\n0 0.1\n1e-12\n2e-12 0.3\n")
+    with pytest.raises(fit.FitError):
+        fit.read_table(path)
+    with pytest.raises(fit.FitError):
+        fit.read_table(tmp_path / "missing.dat")
+
+
+LEAK_LOG = """park levels
+at 0.15 V: 2.5 nA in all, pump 0.1 nA, park 0.1 nA, ring 2.3 nA
+at 0.35 V: 1.5 nA in all, pump 0.2 nA, park 0.2 nA, ring 1.1 nA
+at 0.55 V: -0.5 nA in all, pump 0.4 nA, park -0.9 nA, ring 0.0 nA
+vctrl_leak_na = 2.5
+"""
+
+
+def test_leakage_is_the_current_into_the_net():
+    # the bench counts current drawn from the net as positive
+    assert fit.leakage_at(LEAK_LOG, 0.35) == pytest.approx(-1.5e-9)
+    assert fit.leakage_at(LEAK_LOG, 0.25) == pytest.approx(-2.0e-9)
+    assert fit.leakage_at(LEAK_LOG, 0.50) == pytest.approx(0.0, abs=1e-15)
+    assert fit.leakage_at(LEAK_LOG, 0.55) == pytest.approx(0.5e-9)
+
+
+def test_leakage_from_a_garbled_log_fails():
+    with pytest.raises(fit.FitError):
+        fit.leakage_at("vctrl_leak_na = 2.5\n", 0.35)
+    with pytest.raises(fit.FitError):
+        fit.leakage_at(LEAK_LOG, 0.6)
+    with pytest.raises(fit.FitError):
+        fit.leakage_at(LEAK_LOG.replace("0.55 V", "0.35 V"), 0.35)

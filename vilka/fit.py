@@ -1,0 +1,727 @@
+"""Loop model parameters from block runs at one corner."""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vilka import measure, spice
+from vilka.loop import LoopParams
+
+F_REF = 312.5e6
+N_TARGET = 20
+BANDS = 32
+PUMP_CODES = range(4, 16)
+GRID_POINTS = 5
+WINDOW_MARGIN = 0.15
+
+# ring run: bank estimate at tt, derated so that the slowest corner still gets its cycles
+BANK_FAST = 11.5e9
+BANK_SLOW = 2.9e9
+SLOWEST_SCALE = 0.4
+SETTLE_CYCLES = 1.5
+MEASURE_CYCLES = 3.0
+BAND_GROUPS = (range(0, 16), range(16, 32))
+# ASAP7 aborts some bands on the time step at the first rate; those run again at the second
+STEPS_PER_CYCLE = (100, 200)
+
+LEAK_BENCH = spice.ROOT / "benches" / "vctrl_leak.sp"
+LEAK_LINE = re.compile(r"^at ([-+0-9.eE]+) V: ([-+0-9.eE]+) nA in all", re.M)
+
+# pump run
+PUMP_PERIOD = 1.5e-9
+PUMP_PULSE = 400e-12
+UP_START = 0.2e-9
+DN_START = 0.9e-9
+PUMP_WARM_UP = 20e-9
+POINT_SETTLE = 3
+PARK_SETTLE = 5e-9
+PARK_OFFSET = 20e-3
+PARK_DWELL = 3e-9
+# 20 ps code steps stop ASAP7 on the time step in the bias at ff
+CODE_EDGE = 200e-12
+
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# extraction
+
+def period(time_axis, wave, level, start=None, stop=None, least=3):
+    """Mean period of the rising crossings of level between start and stop."""
+    try:
+        edges = measure.crossings(time_axis, wave, level)
+    except measure.MeasureError as error:
+        raise FitError(f"no period: {error}") from None
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < least:
+        raise FitError(f"{edges.size} rising edges in the window, {least} needed")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def current_from_charge(time_axis, current, start, stop):
+    """Charge between start and stop divided by the time, signed as the record."""
+    try:
+        time_axis, current = measure._series(time_axis, current, least=2)
+    except measure.MeasureError as error:
+        raise FitError(f"no current: {error}") from None
+    if not stop > start:
+        raise FitError(f"empty interval {start:.4e} to {stop:.4e} s")
+    if start < time_axis[0] or stop > time_axis[-1]:
+        raise FitError(f"interval {start:.4e} to {stop:.4e} s lies outside the record")
+    inside = (time_axis > start) & (time_axis < stop)
+    points = np.concatenate(([start], time_axis[inside], [stop]))
+    values = np.interp(points, time_axis, current)
+    return float(np.trapezoid(values, points)) / (stop - start)
+
+
+def spice_number(text, params):
+    """A value such as 4k, 1.5e-12 or {40p*cap_scale}; names in braces come from params."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        value = 1.0
+        for factor in text[1:-1].split("*"):
+            factor = factor.strip()
+            if re.fullmatch(r"[A-Za-z_]\w*", factor):
+                if factor not in params:
+                    raise FitError(f"unknown parameter {factor} in {text}")
+                value *= float(params[factor])
+            else:
+                value *= spice_number(factor, params)
+        return value
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise FitError(f"not a value: {text!r}")
+    mantissa, suffix = match.groups()
+    suffix = suffix.lower()
+    for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if suffix.startswith(key):
+            return float(mantissa) * SUFFIXES[key]
+    if suffix and suffix not in ("ohm", "f", "h"):
+        raise FitError(f"unknown unit suffix in {text!r}")
+    return float(mantissa)
+
+
+def element(line, params):
+    """(kind, name, node_a, node_b, value) of a resistor or capacitor line."""
+    words = line.split()
+    if len(words) < 4 or words[0][0].upper() not in "RC":
+        raise FitError(f"not a resistor or capacitor: {line!r}")
+    for word in words[4:]:
+        if not re.fullmatch(r"\w+=\S+", word):
+            raise FitError(f"unexpected field {word!r} in {line!r}")
+        if word.lower().startswith("m=") and word.lower() != "m=1":
+            raise FitError(f"multiplier in {line!r}")
+    value = spice_number(words[3], params)
+    if not value > 0:
+        raise FitError(f"value must be positive in {line!r}")
+    return words[0][0].upper(), words[0], words[1], words[2], value
+
+
+def filter_values(netlist_text, params, cell="lpf"):
+    """R1, C1, C2, R3 and C3 of the filter, found by where each element sits.
+
+    R1 runs from vctrl1 to the zero node and R3 from vctrl1 to vctrl. Every capacitor to
+    ground at a node counts towards that node's capacitor, wire loads included.
+    """
+    lines = subckt_lines(netlist_text, cell)
+    ports = lines[0].split()[2:]
+    if len(ports) != 3:
+        raise FitError(f"{cell} has ports {ports}, expected vctrl1, vctrl and ground")
+    vctrl1, vctrl, ground = ports
+    resistors, capacitors = [], []
+    for line in lines[1:]:
+        if not line.strip() or line.lstrip()[0] in "*.":
+            continue
+        kind, name, node_a, node_b, value = element(line, params)
+        (resistors if kind == "R" else capacitors).append((name, node_a, node_b, value))
+
+    def between(first, second):
+        return [item for item in resistors if {item[1], item[2]} == {first, second}]
+
+    series = between(vctrl1, vctrl)
+    others = [item for item in resistors if item not in series]
+    if len(series) != 1 or len(others) != 1 or vctrl1 not in others[0][1:3]:
+        raise FitError(f"{cell} is not the third-order filter: resistors {resistors}")
+    zero = others[0][2] if others[0][1] == vctrl1 else others[0][1]
+
+    def to_ground(node):
+        values = [item[3] for item in capacitors if {item[1], item[2]} == {node, ground}]
+        if not values:
+            raise FitError(f"no capacitor from {node} to {ground} in {cell}")
+        return sum(values)
+
+    stray = [item for item in capacitors if ground not in item[1:3]]
+    if stray:
+        raise FitError(f"floating capacitors in {cell}: {stray}")
+    return {"r1": others[0][3], "c1": to_ground(zero), "c2": to_ground(vctrl1),
+            "r3": series[0][3], "c3": to_ground(vctrl)}
+
+
+def subckt_lines(netlist_text, cell):
+    """Lines of one subcircuit, continuations joined."""
+    joined = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for index, line in enumerate(joined):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            for end in range(index + 1, len(joined)):
+                if joined[end].split()[:1] and joined[end].split()[0].lower() == ".ends":
+                    return joined[index:end]
+            raise FitError(f"{cell} has no .ends")
+    raise FitError(f"no subcircuit {cell} in the netlist")
+
+
+def vctrl_grid(window, parks, least=GRID_POINTS):
+    """The window's ends and the park levels, with points put into the widest gaps until
+    no gap exceeds a quarter of the window and there are at least `least` points."""
+    low, high = window
+    if not high > low:
+        raise FitError(f"bad window {window}")
+    for level in parks:
+        if not math.isfinite(level):
+            raise FitError(f"park level {level} is not a number")
+    points = sorted({float(low), float(high), *(float(level) for level in parks)})
+    while True:
+        gaps = [b - a for a, b in zip(points, points[1:])]
+        widest = int(np.argmax(gaps))
+        if gaps[widest] <= (high - low) / 4 + 1e-12 and len(points) >= least:
+            return points
+        points.insert(widest + 1, 0.5 * (points[widest] + points[widest + 1]))
+
+
+def read_table(path):
+    """Columns of a wrdata table by their vector names."""
+    lines = Path(path).read_text().splitlines() if Path(path).exists() else []
+    if len(lines) < 3:
+        raise FitError(f"{path} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.shape[1] != len(names):
+        raise FitError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    # ngspice repeats a time point at some breakpoints
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    return {name: column[keep] for name, column in table.items()}
+
+
+# decks
+
+def bias_deck(header, netlist):
+    return f"""* bias levels at the end of start-up
+.include {header}
+.include {netlist}
+vsup vdd 0 pwl(0 0 100n {{vdd}})
+xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
+* iref into the pump's own mirror device
+Nmirror iref iref 0 0 nmos_lvt l=60n nfin=32
+Cw iref 0 {{1f*cap_scale*wire_scale}}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 300n 0 100p uic
+wrdata bias.dat v(vpark_lo) v(vpark_mid) v(vpark_hi)
+.endc
+.end
+"""
+
+
+def ring_deck(header, netlist, points, group, name, steps_per_cycle=STEPS_PER_CYCLE[0]):
+    low_first = [points[0]] + list(points)
+    pwl = []
+    for index, level in enumerate(low_first):
+        start = f"{index}*dwell"
+        pwl.append(f"{{{start}+20p}} {level:.5f} {{{index + 1}*dwell}} {level:.5f}")
+    bands = " ".join(str(band) for band in group)
+    ratio = math.log(BANK_SLOW / BANK_FAST) / (BANDS - 1)
+    return f"""* ring tuning curves of bands {", ".join(str(band) for band in group)}
+.include {header}
+.include {netlist}
+.include $ROOT/spice/ring.sp
+.param band=0
+.param fest={{{SLOWEST_SCALE * BANK_FAST:.4e}*exp({ratio:.6f}*band)}}
+.param dwell={{{SETTLE_CYCLES + MEASURE_CYCLES}/fest}}
+
+vsup vdd 0 {{vdd}}
+vb0 b0 0 {{vdd*(band-2*floor(band/2))}}
+vb1 b1 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
+vb2 b2 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
+vb3 b3 0 {{vdd*(floor(band/8)-2*floor(band/16))}}
+vb4 b4 0 {{vdd*(floor(band/16)-2*floor(band/32))}}
+
+* vctrl in steps through a 100 ohm source, with the filter's C3
+vset vset 0 pwl(0 {points[0]:.5f} {" ".join(pwl)})
+rset vset vctrl 100
+cset vctrl 0 {{0.2p*cap_scale}}
+
+xring vctrl b0 b1 b2 b3 b4 ph0 ph1 ph2 vdd 0 ring
+* ph0 loads: the divider's clock split and the clock gate
+xsplit ph0 ckp ckn vdd 0 ck_split
+xgate ph0 vdd gck vdd 0 clk_gate
+cw_ckp ckp 0 {{1f*cap_scale*wire_scale}}
+cw_ckn ckn 0 {{1f*cap_scale*wire_scale}}
+cw_gck gck 0 {{1f*cap_scale*wire_scale}}
+.ic v(ph0)=0 v(ph1)={{vdd}} v(ph2)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code {bands}
+  alterparam band = $code
+  reset
+  let fest = {SLOWEST_SCALE * BANK_FAST:.4e} * exp({ratio:.6f} * $code)
+  let stop = {len(low_first)} * {SETTLE_CYCLES + MEASURE_CYCLES} / fest
+  let tmax = 1 / fest / {steps_per_cycle}
+  tran $&tmax $&stop 0 $&tmax
+  wrdata {name}_band$code v(ph0) v(vctrl)
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def ring_stop(band, points):
+    return (len(points) + 1) * dwell_time(band)
+
+
+def dwell_time(band):
+    ratio = math.log(BANK_SLOW / BANK_FAST) / (BANDS - 1)
+    return (SETTLE_CYCLES + MEASURE_CYCLES) / (SLOWEST_SCALE * BANK_FAST * math.exp(ratio * band))
+
+
+def band_curve(table, points, band, vdd):
+    """Ring frequency at each step of one band's staircase (the first step is doubled)."""
+    dwell = dwell_time(band)
+    frequencies = []
+    for index in range(len(points)):
+        step_start = (index + 1) * dwell
+        start = step_start + SETTLE_CYCLES / (SETTLE_CYCLES + MEASURE_CYCLES) * dwell
+        stop = step_start + dwell
+        frequencies.append(1.0 / period(table["time"], table["v(ph0)"], vdd / 2, start, stop,
+                                        least=2))
+    return frequencies
+
+
+def pump_plan(pump_points):
+    """Slots of one pump period each: (code, vctrl1, measured)."""
+    slots = []
+    warm = int(round(PUMP_WARM_UP / PUMP_PERIOD))
+    slots += [(8, pump_points[0], False)] * warm
+    for level in pump_points:
+        slots += [(PUMP_CODES[0], level, False)] * POINT_SETTLE
+        for code in PUMP_CODES:
+            slots += [(code, level, False), (code, level, True)]
+    return slots
+
+
+def pwl(points, edge=20e-12):
+    """PWL text from (time, value) pairs with steps of the given edge between levels."""
+    text = [f"0 {points[0][1]}"]
+    for (time_a, value_a), (time_b, value_b) in zip(points, points[1:]):
+        if value_b != value_a:
+            text.append(f"{time_b:.6e} {value_a} {time_b + edge:.6e} {value_b}")
+    return " ".join(text)
+
+
+def pump_deck(header, netlist, slots, park_mid, vdd):
+    pulsed = len(slots) * PUMP_PERIOD
+    park_start = pulsed + PARK_SETTLE
+    stop = park_start + 2 * PARK_DWELL
+    times = [index * PUMP_PERIOD for index in range(len(slots))]
+    hold = [(t, f"{slot[1]:.5f}") for t, slot in zip(times, slots)]
+    hold += [(pulsed, f"{park_mid - PARK_OFFSET:.5f}"),
+             (park_start + PARK_DWELL, f"{park_mid + PARK_OFFSET:.5f}")]
+    bits = []
+    for bit in range(4):
+        levels = [(t, "{vdd}" if slot[0] >> bit & 1 else "0") for t, slot in zip(times, slots)]
+        bits.append(f"vicp{bit} icp{bit} 0 pwl({pwl(levels, CODE_EDGE)})")
+    enable = pwl([(0.0, "{vdd}"), (pulsed, "0")])
+    park_mid_select = pwl([(0.0, "0"), (pulsed, "{vdd}")])
+    count = len(slots)
+    return f"""* pump currents over codes and the window, and the park path
+.include {header}
+.include {netlist}
+
+* drivers through a 100 ohm source and two inverters
+.subckt drive in out outb vdd vss
+rs in a 100
+np1 outb a vdd vdd pmos_lvt l=20n nfin=4
+nn1 outb a vss vss nmos_lvt l=20n nfin=4
+np2 out outb vdd vdd pmos_lvt l=20n nfin=4
+nn2 out outb vss vss nmos_lvt l=20n nfin=4
+ca a vss {{0.15f*cap_scale*wire_scale}}
+cb outb vss {{1f*cap_scale*wire_scale}}
+cc out vss {{1f*cap_scale*wire_scale}}
+.ends
+
+* supplies ramped from zero: the pump's servo has no operating point at ff
+vsup vdd 0 pwl(0 0 1n {{vdd}})
+vzero zero 0 0
+xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
+xcp up upb dn dnb icp0 icp1 icp2 icp3 en park0 park1 zero iref vpark_lo vpark_mid vpark_hi
++ vctrl1 vdd 0 cp
+xpark park0 park1 vpark_lo vpark_mid vpark_hi vbn_cml vctrl1 vdd 0 park_buf
+ven en 0 pwl({enable})
+vpark0 park0 0 0
+vpark1 park1 0 pwl({park_mid_select})
+{chr(10).join(bits)}
+
+* separate up and down pulses each period, stopped for the park test
+vupin upin 0 pulse(0 {{vdd}} {UP_START:.4e} 20p 20p {PUMP_PULSE:.4e} {PUMP_PERIOD:.4e} {count})
+vdnin dnin 0 pulse(0 {{vdd}} {DN_START:.4e} 20p 20p {PUMP_PULSE:.4e} {PUMP_PERIOD:.4e} {count})
+xdup upin up upb vdd 0 drive
+xddn dnin dn dnb vdd 0 drive
+
+vhold vctrl1 0 pwl({pwl(hold)})
+cload vctrl1 0 {{1f*cap_scale*wire_scale}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.6e} 0 5p uic
+wrdata pump.dat i(vhold)
+.endc
+.end
+"""
+
+
+def pump_currents(table, slots, pump_points):
+    """Up and down currents [code][point] in A, both positive for a working pump."""
+    up = np.zeros((16, len(pump_points)))
+    down = np.zeros((16, len(pump_points)))
+    for index, (code, level, measured) in enumerate(slots):
+        if not measured:
+            continue
+        start = index * PUMP_PERIOD
+        point = pump_points.index(level)
+        # the middle of each pulse, away from its edges
+        up[code][point] = current_from_charge(
+            table["time"], table["i(vhold)"], start + UP_START + 150e-12,
+            start + UP_START + PUMP_PULSE - 50e-12)
+        down[code][point] = -current_from_charge(
+            table["time"], table["i(vhold)"], start + DN_START + 150e-12,
+            start + DN_START + PUMP_PULSE - 50e-12)
+    return up, down
+
+
+def leak_deck(header, netlist):
+    """The vctrl-net leakage bench, on this run's header and cells."""
+    title, _, body = LEAK_BENCH.read_text().partition("\n")
+    lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    return (f"* {title.lstrip('* ')}\n.include {header}\n.include {netlist}\n"
+            + "\n".join(lines) + "\n.end\n")
+
+
+def leakage_at(log, level):
+    """Current into the vctrl net at level, from the leakage bench's sum at each point,
+    interpolated. The bench counts current drawn from the net as positive."""
+    found = LEAK_LINE.findall(log)
+    if len(found) < 2:
+        raise FitError(f"the leakage bench printed {len(found)} points, two or more needed")
+    points = sorted((float(at), -float(total) * 1e-9) for at, total in found)
+    levels = [point[0] for point in points]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise FitError(f"leakage points are not distinct: {levels}")
+    if not levels[0] <= level <= levels[-1]:
+        raise FitError(f"{level} V lies outside the leakage points {levels}")
+    return float(np.interp(level, levels, [point[1] for point in points]))
+
+
+def pfd_deck(header, netlist, park_mid):
+    period = 1 / F_REF
+    return f"""* PFD reset pulse with ref and fb in phase, the pump as its load
+.include {header}
+.include {netlist}
+vsup vdd 0 pwl(0 0 0.2n {{vdd}})
+vzero zero 0 0
+vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
+rrst rst_src rst 100
+
+* ref and fb from the same kind of source, so the two edges coincide
+vref ref_src 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+rref ref_src ref_in 100
+nrp1 ref_inv ref_in vdd vdd pmos_lvt l=20n nfin=2
+nrn1 ref_inv ref_in 0 0 nmos_lvt l=20n nfin=2
+nrp2 ref ref_inv vdd vdd pmos_lvt l=20n nfin=3
+nrn2 ref ref_inv 0 0 nmos_lvt l=20n nfin=3
+vfb fb_src 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+rfb fb_src fb_in 100
+nfp1 fb_inv fb_in vdd vdd pmos_lvt l=20n nfin=2
+nfn1 fb_inv fb_in 0 0 nmos_lvt l=20n nfin=2
+nfp2 fb fb_inv vdd vdd pmos_lvt l=20n nfin=3
+nfn2 fb fb_inv 0 0 nmos_lvt l=20n nfin=3
+cref ref 0 {{1f*cap_scale*wire_scale}}
+cfb fb 0 {{1f*cap_scale*wire_scale}}
+
+xpfd ref fb rst up upb dn dnb phase_ok ref_missing vdd 0 pfd
+xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
+xcp up upb dn dnb zero zero zero vdd vdd zero zero ref_missing iref vpark_lo vpark_mid
++ vpark_hi vctrl1 vdd 0 cp
+cup up 0 {{1f*cap_scale*wire_scale}}
+cupb upb 0 {{1f*cap_scale*wire_scale}}
+cdn dn 0 {{1f*cap_scale*wire_scale}}
+cdnb dnb 0 {{1f*cap_scale*wire_scale}}
+cmissing ref_missing 0 {{1f*cap_scale*wire_scale}}
+cphase phase_ok 0 {{1f*cap_scale*wire_scale}}
+vhold vctrl1 0 {park_mid:.5f}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {1e-9 + 5 * period:.6e} 0 2p uic
+wrdata pfd.dat v(up) v(dn)
+.endc
+.end
+"""
+
+
+def reset_pulse(table, vdd, start):
+    """Mean width of the spans where up and dn are both high, after start."""
+    keep = table["time"] >= start
+    both = np.minimum(table["v(up)"][keep], table["v(dn)"][keep])
+    try:
+        high, _ = measure.pulse_widths(table["time"][keep], both, vdd / 2)
+    except measure.MeasureError as error:
+        raise FitError(f"no reset pulse: {error}") from None
+    return float(np.mean(high))
+
+
+def divider_deck(header, netlist):
+    code = N_TARGET - 16
+    bits = "\n".join(f"vp{bit} p{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(4))
+    f_ring = N_TARGET * F_REF
+    return f"""* divider and retimer at N = {N_TARGET}, fb loaded by the PFD
+.include {header}
+.include {netlist}
+.include $ROOT/spice/divider.sp
+vsup vdd 0 pwl(0 0 300p {{vdd}})
+vring src 0 pulse(0 {{vdd}} 500p 20p 20p {0.5 / f_ring - 20e-12:.4e} {1 / f_ring:.4e})
+rring src ckin 100
+cin ckin 0 {{2f*cap_scale*wire_scale}}
+nd1n mid ckin 0 0 nmos_lvt l=20n nfin=2
+nd1p mid ckin vdd vdd pmos_lvt l=20n nfin=3
+nd2n ck mid 0 0 nmos_lvt l=20n nfin=4
+nd2p ck mid vdd vdd pmos_lvt l=20n nfin=6
+cck ck 0 {{2f*cap_scale*wire_scale}}
+{bits}
+xdiv ck p0 p1 p2 p3 fb vdd 0 divider
+cfb fb 0 {{1f*cap_scale*wire_scale}}
+* the PFD's fb input, held in reset
+vzero zero 0 0
+xpfd zero fb vdd up upb dn dnb phase_ok ref_missing vdd 0 pfd
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 3p {0.5e-9 + 6 / F_REF:.6e} 0 3p uic
+wrdata divider.dat v(ck) v(fb)
+.endc
+.end
+"""
+
+
+def feedback_timing(table, vdd, start):
+    """Delay from the last ring edge before each fb edge to it, and the fb high time."""
+    keep = table["time"] >= start
+    time_axis = table["time"][keep]
+    try:
+        ring = measure.crossings(time_axis, table["v(ck)"][keep], vdd / 2)
+        fb = measure.crossings(time_axis, table["v(fb)"][keep], vdd / 2)
+        high, _ = measure.pulse_widths(time_axis, table["v(fb)"][keep], vdd / 2)
+    except measure.MeasureError as error:
+        raise FitError(f"no fb timing: {error}") from None
+    fb = fb[fb > ring[0]]
+    if fb.size < 2:
+        raise FitError(f"{fb.size} fb edges after the first ring edge, 2 needed")
+    cycles = np.round(np.diff(fb) / np.mean(np.diff(ring)))
+    if np.any(cycles != N_TARGET):
+        raise FitError(f"fb periods of {cycles} ring periods, not {N_TARGET}")
+    delays = [edge - ring[ring < edge][-1] for edge in fb]
+    return float(np.mean(delays)), float(np.mean(high))
+
+
+# runs
+
+class Runner:
+    """Decks of one fit in one folder, two at a time, with the CPU each takes."""
+
+    def __init__(self, run_dir, slots=2):
+        self.run_dir = Path(run_dir)
+        self.slots = slots
+        self.cpu = {}
+
+    def run(self, texts, lenient=()):
+        """Run the decks; those named in lenient may abort an analysis, and their
+        caller must check what they wrote."""
+        pending = list(texts.items())
+        running = {}
+        failures = []
+        while pending or running:
+            while pending and len(running) < self.slots:
+                name, text = pending.pop(0)
+                process = self.start(name, text)
+                running[process.pid] = (name, process)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            name, process = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            log = (self.run_dir / f"{name}.log").read_text()
+            try:
+                if name not in lenient:
+                    if process.returncode:
+                        raise spice.SimulationError(f"{name} exited with {process.returncode}")
+                    spice.check_log(log, self.run_dir / f"{name}.sp")
+            except spice.SimulationError as error:
+                failures.append(str(error))
+        if failures:
+            raise spice.SimulationError("; ".join(failures))
+
+    def start(self, name, text):
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        spice.spiceinit(self.run_dir)
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(text.replace("$ROOT", str(spice.ROOT)))
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(self.run_dir), OMP_NUM_THREADS="1")
+        # the log goes to a file, so that a full pipe never stalls a run
+        with open(self.run_dir / f"{name}.log", "w") as log:
+            return subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.run_dir, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT)
+
+
+def corner_scales(corner):
+    """res_scale, cap_scale and wire_scale of the run: signoff's values where it sets them."""
+    params = dict(spice.corners()[corner].get("params", {}))
+    for name in list(params) + ["res_scale", "cap_scale", "wire_scale"]:
+        for key in (f"SIGNOFF_{name.upper()}", f"SIGNOFF_{name}"):
+            if os.environ.get(key):
+                params[name] = float(os.environ[key])
+    return params
+
+
+def measure_blocks(run_dir, corner=None):
+    """Every LoopParams field, as a dict, from the block runs at one corner."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header, netlist = spice.context(run_dir, corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+    window = (WINDOW_MARGIN, vdd - WINDOW_MARGIN)
+    runner = Runner(run_dir)
+    wall = time.time()
+
+    # park levels first: the ring and pump grids hold them
+    runner.run({"bias": bias_deck(header, netlist)})
+    bias = read_table(run_dir / "bias.dat")
+    parks = [float(bias[f"v(vpark_{level})"][-1]) for level in ("lo", "mid", "hi")]
+    if not parks[0] < parks[1] < parks[2]:
+        raise FitError(f"park levels out of order: {parks}")
+    points = vctrl_grid(window, parks)
+    pump_points = [float(point) for point in np.linspace(*window, GRID_POINTS)]
+    slots = pump_plan(pump_points)
+
+    for path in run_dir.glob("ring*_band*"):
+        path.unlink()
+    decks = {f"ring{index}": ring_deck(header, netlist, points, group, f"ring{index}")
+             for index, group in enumerate(BAND_GROUPS)}
+    decks = {"leak": leak_deck(header, netlist), **decks}
+    decks["pump"] = pump_deck(header, netlist, slots, parks[1], vdd)
+    decks["pfd"] = pfd_deck(header, netlist, parks[1])
+    decks["divider"] = divider_deck(header, netlist)
+    runner.run(decks, lenient=[f"ring{index}" for index in range(len(BAND_GROUPS))])
+
+    tables = {}
+    for index, group in enumerate(BAND_GROUPS):
+        for band in group:
+            path = run_dir / f"ring{index}_band{band}"
+            table = read_table(path) if path.exists() else None
+            if table is not None and table["time"][-1] >= 0.99 * ring_stop(band, points):
+                tables[band] = table
+    failed = [band for band in range(BANDS) if band not in tables]
+    if failed:
+        runner.run({"ring_retry": ring_deck(header, netlist, points, failed, "ring_retry",
+                                            STEPS_PER_CYCLE[1])})
+        for band in failed:
+            tables[band] = read_table(run_dir / f"ring_retry_band{band}")
+    band_freq = [band_curve(tables[band], points, band, vdd) for band in range(BANDS)]
+    for band, curve in enumerate(band_freq):
+        if np.any(np.diff(curve) <= 0):
+            raise FitError(f"band {band} does not tune upwards: {curve}")
+
+    pump = read_table(run_dir / "pump.dat")
+    icp_up, icp_dn = pump_currents(pump, slots, pump_points)
+    leakage = leakage_at((run_dir / "leak.log").read_text(), parks[1])
+    park_start = len(slots) * PUMP_PERIOD + PARK_SETTLE
+    below = current_from_charge(pump["time"], pump["i(vhold)"],
+                                park_start + PARK_DWELL / 2, park_start + PARK_DWELL)
+    above = current_from_charge(pump["time"], pump["i(vhold)"],
+                                park_start + 1.5 * PARK_DWELL, park_start + 2 * PARK_DWELL)
+    if not below > above:
+        raise FitError(f"park path sources {below:.3e} A below its level and {above:.3e} A above")
+    park_resistance = 2 * PARK_OFFSET / (below - above)
+
+    pfd = read_table(run_dir / "pfd.dat")
+    pulse = reset_pulse(pfd, vdd, 1e-9 + 2 / F_REF)
+    divider = read_table(run_dir / "divider.dat")
+    fb_delay, fb_high = feedback_timing(divider, vdd, 0.5e-9 + 2 / F_REF)
+
+    filter_parts = filter_values(Path(netlist).read_text(), corner_scales(corner))
+    cpu = sum(runner.cpu.values())
+    log = [f"{name}: {seconds:.1f} s of CPU" for name, seconds in runner.cpu.items()]
+    log.append(f"bands run again at the finer step: {failed}")
+    log.append(f"fit at {corner}: {cpu:.1f} s of CPU, {time.time() - wall:.1f} s of wall time")
+    (run_dir / "fit_summary.txt").write_text("\n".join(log) + "\n")
+    return dict(
+        corner=corner, vdd=vdd, f_ref=F_REF, window=window, vctrl_points=points,
+        band_freq=band_freq, vpark_lo=parks[0], vpark_mid=parks[1], vpark_hi=parks[2],
+        park_resistance=park_resistance, pump_vctrl=pump_points,
+        icp_up=icp_up.tolist(), icp_dn=icp_dn.tolist(), reset_pulse=pulse,
+        leakage=leakage, fb_delay=fb_delay, fb_high=fb_high, **filter_parts), cpu
+
+
+def fit(run_dir, corner=None):
+    """LoopParams of one corner, also saved as loop_params.json in run_dir."""
+    fields, _ = measure_blocks(run_dir, corner)
+    params = LoopParams(**fields)
+    params.save(Path(run_dir) / "loop_params.json")
+    return params
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"fit-{corner}")
+    try:
+        params = fit(run_dir, corner)
+    except (FitError, spice.SimulationError, ValueError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in vars(params).items():
+        if isinstance(value, float):
+            print(f"{key} = {value:.6g}")
+    print((Path(run_dir) / "fit_summary.txt").read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
