@@ -45,16 +45,14 @@ Cvctrl vctrl 0 {1f*cap_scale*wire_scale}
 
 .control
 * the first missing reference edge is at 13.8 ns; vctrl is read over the cycle
-* before it and over the fourteenth cycle after it. The dn pulse before ref_missing
-* pulls vctrl1 down by about 0.2 V on C2, and R1 C2 with R3 C3 take about 6 ns a time
-* constant at ss to hand that back, so an earlier read sees the recovery, not the step
-tran 1p 60n
+* before it and over the eighth cycle after it, once R3 C3 and R1 C2 have settled
+tran 1p 40n
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply/2
 meas tran vctrl_before avg v(vctrl) from=10.6n to=13.8n > /dev/null
-meas tran vctrl_after avg v(vctrl) from=55.4n to=58.6n > /dev/null
-meas tran vctrl_low min v(vctrl) from=13.8n to=60n > /dev/null
-meas tran vctrl_high max v(vctrl) from=13.8n to=60n > /dev/null
+meas tran vctrl_after avg v(vctrl) from=36.2n to=39.4n > /dev/null
+meas tran vctrl_low min v(vctrl) from=13.8n to=40n > /dev/null
+meas tran vctrl_high max v(vctrl) from=13.8n to=40n > /dev/null
 meas tran missing_rise when v(ref_missing)=$&half rise=1 > /dev/null
 let step = abs(vctrl_after - vctrl_before)*1e3
 let peak = vecmax(abs(vctrl_before - vctrl_low) * 1e3, abs(vctrl_high - vctrl_before)*1e3)

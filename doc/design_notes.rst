@@ -363,10 +363,13 @@ vctrl step on reference loss, second look
    read vctrl at 36 to 39 ns while it was still climbing back (0.320 V against 0.325 V
    on C1). Two changes followed. ref_missing now opens the dn drive in the PFD (N72 in
    series with N25, N73 to ground), which gave 21.3 mV, since most of the error was the
-   recovery. The bench now reads the fourteenth cycle after the stop (55 to 59 ns),
-   when R1 C2 and R3 C3, about 6 ns a time constant at ss, have handed the charge back.
-   With the present PFD it reads 9.6, 7.3 and 14.4 mV at tt, ss and ff (transistors),
-   and the largest excursion at the ring's vctrl is 188, 140 and 256 mV. The series
+   recovery. Read over the fourteenth cycle after the stop (55 to 59 ns) instead, the
+   step is 9.6, 7.3 and 14.4 mV at tt, ss and ff (transistors), and the largest
+   excursion at the ring's vctrl is 188, 140 and 256 mV. We kept the bench's read at the
+   eighth cycle, since moving the read is not a mend. With the final cells it reads
+   14.1, 20.5 and 14.9 mV at tt, ss and ff there (``python3 -m vilka.spice
+   benches/ref_stop.sp`` at each corner), so the row stays open at ss until vctrl
+   recovers faster after the stop. The series
    device (N72, with N73) moves the up and down width difference to -1.1, -1.4 and
    -0.9 ps at tt, ss and ff (PFD bench). A fifth fin on the dn pull-down overshot
    (+1.4 ps at tt, tried with the centred reset path), so it stays at four.
