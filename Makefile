@@ -10,7 +10,7 @@ CELLS = bias_beta pfd cp park_buf lpf ring_stage ck_split cml_div23 cml_div23_lp
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop park vctrl_leak
 
-.PHONY: all netlist test signoff lock pump plots clean $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test signoff lock model logic pump plots clean $(addprefix bench-,$(BENCHES))
 
 all: netlist rtl-synth
 
@@ -30,6 +30,12 @@ pump: netlist
 
 lock: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.lock
+
+model: netlist
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.model
+
+logic: netlist
+	$(PYTHON) -m vilka.benches.logic
 
 # the lock transient of the last tt lock run, for the documents (needs requirements-plots.txt)
 plots:

@@ -49,7 +49,7 @@ set settle_worst = 0
 foreach top 0 1
   foreach select 1 2 3
     if $top eq 1
-      alterparam start = 'vdd-0.15'
+      alterparam start = $window_top
       set from = top
     else
       alterparam start = 0.15
@@ -58,6 +58,11 @@ foreach top 0 1
     alterparam select = $select
     reset
     tran 20p 250n 0 5p uic
+    * a numeric top, since an expression in vdd is lost at the next reset
+    if $top eq 0
+      let top_level = vecmax(v(vdd)) - 0.15
+      set window_top = "$&top_level"
+    end
     if $select eq 1
       let level = v(vpark_lo)
     end

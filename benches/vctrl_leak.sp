@@ -48,13 +48,21 @@ foreach point 0 1 2
     alterparam hold = 0.15
   end
   if $point eq 1
-    alterparam hold = 'vdd/2'
+    alterparam hold = $window_mid
   end
   if $point eq 2
-    alterparam hold = 'vdd-0.15'
+    alterparam hold = $window_top
   end
   reset
   tran 1p 65n 0 2p uic
+  * numeric levels, since an expression in vdd is lost at the next reset
+  if $point eq 0
+    let supply_level = vecmax(v(vdd_ring))
+    let mid_level = supply_level/2
+    let top_level = supply_level - 0.15
+    set window_mid = "$&mid_level"
+    set window_top = "$&top_level"
+  end
   meas tran supply find v(vdd_ring) at=1n > /dev/null
   let half = supply/2
   meas tran cycle_start when v(ph0)=$&half rise=LAST from=24n to=25n > /dev/null

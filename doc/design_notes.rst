@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These are the failures we met while building the first cut, each with its cause and
-the fix. They are kept short and grouped by block. Figures quoted here come from
+These are the failures we met while building the first cut and while adding the
+controller, the loop model and the corner repairs, each with its cause and the fix. They are kept short and grouped by block. Figures quoted here come from
 transistor-level runs of the schematics unless a note says otherwise.
 
 Loop and lock run
@@ -507,7 +507,7 @@ Pump bench at one point
    cycles and then 3 settle cycles after a code change or 10 after a level change (the
    servo slews the 1 pF dummy node, and 3 cycles left 0.3 ps after a level change), and
    two measured cycles at -20 and +20 ps. The two worst settings then run over the 30
-   seeds, and the figure is the larger |mean| + 3 sigma. A code or level changes just
+   seeds, and the figure is the larger ``|mean| + 3 sigma``. A code or level changes just
    after the measured window of the cycle before; changing it half a cycle early put
    the switching charge into the measurement (0.25 ps). We chose the locking window
    over the control window because calibration puts the lock point there, and at the

@@ -42,31 +42,31 @@ First review
      - serious
      - icp is chosen in proportion to the node capacitance of the band, the bias keeps
        Icp R1 flat over temperature, and the filter is R1 4 k, C1 40 pF, C2 0.8 pF.
-     - ``model`` bench at every corner, second milestone (pending). The lock run picks
-       icp from the measured tuning slope in the meantime.
+     - ``model`` bench at every corner (rows ``bandwidth``, ``peaking``,
+       ``bandwidth_low``, ``bandwidth_high``), and the pytest cases of the linear loop
+       against hand-computed second- and third-order answers.
    * - R4
      - At ss and 125 C with a 50 uA code, leakage and mismatch give 21 to 29 ps of
        static phase error.
      - serious
      - Budget at the lowest code (50 uA, code 4) at 125 C, with the whole vctrl net
        leaking under 50 nA.
-     - ``pump`` command bench over 30 fixed seeds at code 4 (row
-       ``static_phase_error_mismatch``), at every corner. Its leakage term is the pump's
-       own off-state leakage. The varactor gates and park switches are not in it yet, so
-       the whole-net figure is listed in ``signoff/pending``.
+     - ``pump`` command bench over 30 fixed seeds at the two worst codes and park levels
+       (row ``static_phase_error_mismatch``), and the ``vctrl_leak`` bench with the ring
+       running (row ``vctrl_leak``), at every corner.
    * - R5
      - The search can end one band off and a count-only lock flag still rises while
        vctrl sits at the window edge.
      - serious
      - Bracket test at both window ends on the chosen band, lock flag needs phase_ok
        for 64 cycles.
-     - Controller and its cocotb bench, second milestone (pending).
+     - ``logic`` bench cases ``r5_bands_6000_6251`` and ``r5_ring_held_off``.
    * - R6
      - A verify around the middle of the window refuses an end band that can reach the
        target at the window end.
      - serious
-     - The bracket test counts at the window ends.
-     - Controller and its cocotb bench, second milestone (pending).
+     - The bracket test counts at the park levels.
+     - ``logic`` bench cases ``r6_end_band_7600`` and ``r6_end_band_7400``.
    * - R7
      - With the reference stopped, dn stays on until the controller reacts and the pump
        dumps vctrl.
@@ -74,7 +74,8 @@ First review
      - The PFD raises ref_missing on a second fb edge while dn is set, and the pump
        opens both switches on it at once.
      - ``ref_stop`` bench of PFD, pump and filter with the reference stopped (project
-       row ``ref_stop_vctrl``). The cocotb cases come with the controller.
+       row ``ref_stop_vctrl``), and the ``logic`` bench cases ``r7_search_n16``,
+       ``r7_search_n24``, ``r7_locked_n16`` and ``r7_locked_n24``.
    * - R8
      - A lock run that stops at 300 ns reads figures before the loop has settled.
      - moderate
@@ -102,28 +103,30 @@ Second review
      - The PFD samples up after each reference edge and dn after each fb edge, and
        phase_ok is high only when both samples are low.
      - ``pfd`` bench with fb leading and lagging (project rows ``phase_ok_lead``,
-       ``phase_ok_lag`` and their bad cases). The drifting-ring case comes with the
-       controller.
+       ``phase_ok_lag`` and their bad cases), and the ``logic`` bench case
+       ``r5_ring_held_off``.
    * - S2
      - During the band search a divided clock near half the reference aliases with a
        reference toggle flag, so loss of reference is set while the reference runs.
      - serious
      - The detector must count returned toggles of a flag that changes every 8
        reference cycles and time out after 64 divided cycles.
-     - Controller, second milestone (pending), with cold start at all nine N.
+     - ``logic`` bench case ``lor_fast_fb``, and the ``model`` bench's cold starts at
+       all nine N.
    * - S3
      - The park voltages come from a high-impedance ladder and cannot charge C1 within
        the bracket test's settling time.
      - serious
-     - A park buffer that sources and sinks 150 uA, simulated into the real filter.
-     - Not built yet (pending).
+     - A park buffer that drives vctrl1 to the selected level, simulated into the real
+       filter.
+     - ``park`` bench row ``park_settle`` at every corner.
    * - S4
      - One calibrated band cannot follow the allowed supply and temperature drift, and
        nothing recalibrates.
      - serious
      - State the drift one band must track, choose the best-centred band and
        recalibrate on lasting loss of lock.
-     - Controller and drift run, second milestone (pending).
+     - ``logic`` bench case ``drift_recalibration``.
    * - S5
      - ref_missing had no defined clear, so a short reference dropout could leave the
        pump open for good.
@@ -152,15 +155,24 @@ with short runs at one corner where a case needed one.
        about 0.30 V, the single-ended level shifts that clock cell 2 stop, and the whole
        divider gives no fb edge.
      - serious
-     - @R9_FIX@
-     - @R9_TEST@
+     - Every CML latch has its own tail, fed from a reference in cell 1 (a resistor into a
+       diode), so the swing is the load over the reference resistor times a headroom and
+       does not follow the resistor spread. The level shift is a differential pair.
+     - ``divider`` bench: cell 1 at exactly 9 GHz and up to its measured limit, the whole
+       chain at 9 GHz for N = 16 to 24 with cell 2's count checked (rows
+       ``first_cell_fmax``, ``first_cell_ring_top``, ``divider_ratio``), and project row
+       ``divider_ratio_r_spread`` at ss and ff with R at 0.8x and 1.2x.
    * - R10
      - The inversion-mode varactor tunes 13 times faster at the bottom of the control
        window than at the top, so the bandwidth spreads about 12:1 over the window and
        peaks by up to 5 dB at ff.
      - serious
-     - @R10_FIX@
-     - @R10_TEST@
+     - The varactor gate is coupled to the stage output through a capacitor and biased
+       by a divider, which puts its steepest tuning inside the locking window (0.18 to
+       0.36 V). The bias adds a CTAT leg outside the beta multiplier's loop.
+     - ``ring`` bench row ``ring_slope_spread`` (1.6:1 or less), ``bias`` bench row
+       ``icp_r1_drift``, and the ``model`` bench's bandwidth and peaking over N at every
+       corner.
    * - R11
      - The lock bench set icp from the tuning slope it measured, which the controller
        cannot do, so the locked loops at ss and ff were not the design's loop.
@@ -173,14 +185,20 @@ with short runs at one corner where a case needed one.
      - The pump bench measured the static error at one vctrl and one code, with two
        warm-up cycles, and did not account for the lock run's 26.2 ps at ss.
      - serious
-     - @R12_FIX@
-     - @R12_TEST@
+     - The pump bench sweeps the three park levels and every code from 4 to 15 with 20
+       warm-up cycles, then runs 30 seeds at the two worst settings. The whole vctrl net's
+       leakage is measured with the ring running.
+     - ``pump`` bench (row ``static_phase_error_mismatch``), ``vctrl_leak`` bench (row
+       ``vctrl_leak``), ``lock`` bench at ss.
    * - R13
      - The PFD reset pulse sat at 30.3 and 59.0 ps against the 30 to 60 ps window, set by
        1-fin slvt devices.
      - moderate
-     - @R13_FIX@
-     - @R13_TEST@
+     - Not mended. A reset path centred in the window cut the pump's charge at ss, where
+       the up branch needs a pulse near 60 ps, so the first-cut path stays until the up
+       branch turns on faster.
+     - ``pump`` bench rows ``reset_pulse_min`` and ``reset_pulse_max`` over 30 seeds at
+       every corner (open, listed in ``signoff/pending``).
    * - R14
      - ref_missing rises on an ordinary cycle slip while fb runs fast and cuts the down
        current for that cycle.
@@ -192,7 +210,9 @@ with short runs at one corner where a case needed one.
    * - R15
      - The lock run took 25 minutes a corner and CI 40 minutes on 8 cores.
      - moderate
-     - @R15_FIX@
+     - Not met. The lock deck grew to 430 transistors with the tail currents, the level
+       shifts and the park buffer, and one run is over 30 minutes of one core. The two-run
+       route of the specification is the next step.
      - CI time and the device count of the lock deck in the design notes.
    * - R16
      - The leaf schematics are grids of devices joined by net labels.
@@ -218,7 +238,7 @@ Review of the locking window
      - serious
      - Project rows for the range at the park levels: 7.56 GHz or more at vpark_hi and
        4.96 GHz or less at vpark_lo.
-     - @R17_TEST@
+     - ``ring`` bench rows ``range_park_high`` and ``range_park_low`` at every corner.
    * - R18
      - A band table that follows the node capacitance leaves a band's gain at about 0.7x
        at ss and 1.6x at ff.
@@ -236,8 +256,11 @@ Review of the locking window
      - The cold-start budget missed the neighbour retry and the park settling through
        the 35 k ladder.
      - serious
-     - @R20_FIX@
-     - @R20_TEST@
+     - A park buffer (a two-stage amplifier on vctrl1, off when no level is selected)
+       settles the filter within the 36-cycle wait, and the pump is released from the park
+       level whose count lay nearer the target.
+     - ``park`` bench row ``park_settle`` at every corner, and ``cold_start`` from the
+       ``model`` bench.
    * - R21
      - A locking-window overlap row over all bands fails on bands that no N uses.
      - moderate

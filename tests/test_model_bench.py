@@ -60,6 +60,20 @@ def test_missing_lock_counts_as_far_over_the_limit(params):
     assert any("no lock" in line for line in lines)
 
 
+def test_failed_calibration_at_any_n_leaves_no_bandwidth(params):
+    results = results_for(params)
+    results[19, 0.0].update(lock_us=None, vctrl_locked=None, cal_fail=1)
+    figures, lines = model.judge(params, results)
+    assert "bandwidth_mhz" not in figures and "peaking_db" not in figures
+    assert figures["cold_start_us"] == model.NO_LOCK_US
+    assert any("no lock point at N = 19" in line for line in lines)
+
+
+def test_cold_start_covers_every_n(params):
+    figures, _ = model.judge(params, results_for(params, lock_us=1.0, no_lock=[(17, 0.0)]))
+    assert figures["cold_start_us"] == model.NO_LOCK_US
+
+
 def test_missing_result_field_fails(params):
     results = results_for(params)
     del results[20, 0.0]["band"]

@@ -85,7 +85,7 @@ def cold_starts(params_path, build_dir):
 def judge(params, results):
     """Figures and comment lines from the cold starts and the linear loop."""
     lines = []
-    bandwidths, peakings = [], []
+    bandwidths, peakings, unjudged = [], [], []
     for n in N_RANGE:
         result = results[n, START_PHASES[0]]
         band, code, vctrl = result.get("band"), result.get("icp"), result.get("vctrl_locked")
@@ -97,6 +97,7 @@ def judge(params, results):
             lines.append(f"N={n} no lock (band {band}, icp {code}, cal_fail {result.get('cal_fail')})"
                          + ("" if vctrl is None else f", judged at {vctrl:.4f} V from the curve"))
             if vctrl is None or code is None:
+                unjudged.append(n)
                 continue
         bandwidth, peaking, kvco, icp = loop_figures(params, band, code, vctrl, n)
         bandwidths.append(bandwidth)
@@ -111,8 +112,12 @@ def judge(params, results):
             lines.append(f"N={n} at {name} {level:.3f} V bandwidth {edge_bandwidth / 1e6:.2f} MHz "
                          f"peaking {edge_peaking:.2f} dB")
 
+    # The rows cover every N, so an N with no lock point leaves them without a figure.
     figures = {}
-    if bandwidths:
+    if unjudged:
+        lines.append("no bandwidth or peaking figure: no lock point at N = "
+                     + ", ".join(map(str, unjudged)))
+    elif bandwidths:
         figures["bandwidth_mhz"] = least_margin(bandwidths) / 1e6
         figures["bandwidth_low_mhz"] = min(bandwidths) / 1e6
         figures["bandwidth_high_mhz"] = max(bandwidths) / 1e6
@@ -120,8 +125,6 @@ def judge(params, results):
 
     worst = None
     for (n, phase), result in sorted(results.items()):
-        if n not in PHASE_N:
-            continue
         lock_us = result.get("lock_us")
         if lock_us is None:
             lines.append(f"cold start N={n} phase {phase:.3f}: no lock, counted as {NO_LOCK_US:g} us")
