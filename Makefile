@@ -39,7 +39,7 @@ logic: netlist
 
 # the lock transient of the last tt lock run, for the documents (needs requirements-plots.txt)
 plots:
-	$(PYTHON) -m vilka.plots build/runs/lock-tt/lock.dat doc/lock_transient_tt.png
+	$(PYTHON) -m vilka.plots build/runs/lock-tt doc/lock_transient_tt.png
 
 # controller RTL
 RTL = $(sort $(wildcard rtl/*.sv))

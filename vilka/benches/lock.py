@@ -32,10 +32,11 @@ RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
 LOCK_FLAG_TIME = 720e-9
 PRESET_STEPS = 3
-# The run settles for 2.5 times the model's settle time, within these bounds. At tt the
-# transistors took 1.76 times the model's time, and a short run reads no hold window.
+# The run settles for 2.5 times the model's settle time, and for 950 ns at least. At ss the
+# transistors overshoot twice as far as the model and leave a tail of about 240 ns, which
+# needs about 950 ns to fall within the hold window's tolerance.
 SETTLE_MARGIN = 2.5
-SETTLE_RANGE = (300e-9, 650e-9)
+SETTLE_RANGE = (950e-9, 1100e-9)
 MODEL_CYCLES = 400
 
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural.sp"
