@@ -26,7 +26,7 @@ Xring_gate ph0 vdd ring_gck vdd 0 clk_gate
 
 * first cell alone, loaded by the second cell and the retimer level shift
 Vcell srccell 0 pulse(0 {vdd} 400p {tedge} {tedge} {0.5/fcell-tedge} {1/fcell})
-Rcell srccell incell 100
+Rcell srccell incell {100*res_scale}
 Cincell incell 0 {2f*cap_scale*wire_scale}
 Ndrive1n midcell incell 0 0 nmos_lvt l=20n nfin=2
 Ndrive1p midcell incell vdd vdd pmos_lvt l=20n nfin=3
@@ -53,7 +53,7 @@ Cw8 vbn_cml 0 {1f*cap_scale*wire_scale}
 
 * whole divider, driven like the ring phase
 Vring srcring 0 pulse(0 {vdd} 400p 20p 20p {0.5/fck-20p} {1/fck})
-Rring srcring inring 100
+Rring srcring inring {100*res_scale}
 Cinring inring 0 {2f*cap_scale*wire_scale}
 Ndrive3n midring inring 0 0 nmos_lvt l=20n nfin=2
 Ndrive3p midring inring vdd vdd pmos_lvt l=20n nfin=3

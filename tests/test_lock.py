@@ -185,3 +185,14 @@ def test_settle_length_follows_the_model():
     slow, slow_model = lock.settle_length(params, 13, 4, vctrl)
     assert slow_model > fast_model > 0
     assert lock.SETTLE_RANGE[0] <= fast <= slow <= lock.SETTLE_RANGE[1]
+
+
+def test_settle_length_covers_the_filter_zero_tail():
+    params = LoopParams.nominal("tt")
+    vctrl = params.lock_vctrl(13, lock.F_TARGET)
+    length, _ = lock.settle_length(params, 13, 15, vctrl)
+    assert length >= 4.2 * params.r1 * params.c1
+    slow = LoopParams.nominal("ss")
+    vctrl = slow.lock_vctrl(13, lock.F_TARGET) or vctrl
+    slow_length, _ = lock.settle_length(slow, 13, 15, vctrl)
+    assert slow_length >= 4.2 * slow.r1 * slow.c1 > length * 1.2

@@ -32,11 +32,13 @@ RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
 LOCK_FLAG_TIME = 720e-9
 PRESET_STEPS = 3
-# The run settles for 2.5 times the model's settle time, and for 950 ns at least. At ss the
-# transistors overshoot twice as far as the model and leave a tail of about 240 ns, which
-# needs about 950 ns to fall within the hold window's tolerance.
+# The run settles for 2.5 times the model's settle time, and for 4.2 R1 C1 at least. The
+# transistors overshoot further than the model (twice as far at ss) and leave a tail with
+# the time constant of the filter's zero, 236 ns at ss, which needs about 950 ns there to
+# fall within the hold window's tolerance.
 SETTLE_MARGIN = 2.5
-SETTLE_RANGE = (950e-9, 1100e-9)
+SETTLE_ZERO_TIMES = 4.2
+SETTLE_RANGE = (300e-9, 1100e-9)
 MODEL_CYCLES = 400
 
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural.sp"
@@ -307,7 +309,8 @@ def settle_length(params, band, code, vctrl):
     """Settling part of the main run from the model's settle time after the same step."""
     errors = model_record(params, band, code, vctrl, 0.5 * T_REF, PHASE_STEP, MODEL_CYCLES)
     settle = measure.settle_time(np.arange(errors.size) * T_REF, errors, SETTLE_TOLERANCE)
-    return float(np.clip(SETTLE_MARGIN * settle, *SETTLE_RANGE)), settle
+    length = max(SETTLE_MARGIN * settle, SETTLE_ZERO_TIMES * params.r1 * params.c1)
+    return float(np.clip(length, *SETTLE_RANGE)), settle
 
 
 def pump_table_entries(path=ROOT / "rtl" / "pump_table.svh"):
