@@ -148,6 +148,52 @@ First lock run with the controller at tt
    ``build/runs/fit-lock-stub``), locked with 3.6 ps static error, -86.6 dBc spur,
    1.04 mW and a model error of 5.4%.
 
+Lock run at ss not settled within its hold window
+   In the first sign-off run with the controller in the deck (a clean clone of commit
+   56323cc), ss read ``locked = 0``: the phase error was still moving by 2.7 ps at the
+   end. The transistors moved the phase about twice as fast as the model in the first
+   cycles, undershot to -98 ps against the model's -32 ps, and then decayed with a time
+   constant of about 236 ns, close to R1 C1 at ss (230 ns). The run settled for 2.5
+   times the model's settle time, 504 ns there, so its hold window still held the tail.
+   The run now settles for 4.2 R1 C1 at least (968 ns at ss, 672 ns at tt), which we
+   checked with the ss lock bench alone (below). The gain the model is missing is not
+   traced, and the model agreement row stays open.
+
+Benches that ran alone but not under signoff
+   The park and vctrl-leakage benches set their window top with
+   ``alterparam start = 'vdd-0.15'``. Under signoff the corner's parameters follow the
+   deck, so after ``reset`` the expression named an undefined vdd and ngspice stopped.
+   They now take numeric levels from the supply seen in the first run. The logic bench
+   had no ``cell`` list, so its tt fit found no bias cell. The divider rows with
+   ``at = {res_scale = ...}`` were refused because the deck never used ``{res_scale}``;
+   the bench's source resistors now scale with it, like every other resistor.
+
+Bandwidth judged over the N that calibrate
+   At ff the controller ends N = 19 in cal_fail on the fitted model, and the model bench
+   first printed bandwidth and peaking over the other eight N, which met the rows. A row
+   over N = 16 to 24 cannot be judged with an N missing, so the bench now prints no
+   bandwidth or peaking figure when any N has no lock point, and cold start counts a
+   failed calibration at any N. The rows stay open at ff.
+
+Verification time
+   The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
+   reference, the differential level shifts and the park buffer added the rest. Bench
+   times of the sign-off run, CPU of one core a corner, are below. The whole sign-off run
+   took 77 minutes on 8 cores, and the longer settling adds about 10 minutes at ss.
+
+   ============  ============================  ==========================================
+   Bench         CPU a corner                  Source
+   ============  ============================  ==========================================
+   lock          2550 to 3520 s                sign-off run, fit and cold start included
+   model         440 to 540 s                  sign-off run, 370 to 460 s of it the fit
+   logic         450 s (one run)               ``signoff sim ... logic``, fit at tt included
+   pump          1070 to 1160 s                pump bench alone while designing
+   divider       280 to 340 s (7 runs)         divider bench alone while designing
+   ring          240 to 280 s (6 runs)         ring bench alone while designing
+   park          about 180 s                   park bench alone while designing
+   vctrl_leak    about 120 s                   leakage bench alone while designing
+   ============  ============================  ==========================================
+
 Loop model
 ----------
 

@@ -32,8 +32,15 @@ def lock_transient(run_dir, output, corner):
     phase_axis.set_xlabel("time after the phase step (ns)")
     phase_axis.set_title(f"Lock transient at {corner}, N = {lock.N_DIV}")
     phase_axis.legend(fontsize=8)
-    vctrl_axis.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=0.6)
-    vctrl_axis.set_ylabel("vctrl (mV)")
+    # one mean a reference cycle, since vctrl carries the ring's ripple through the varactors
+    time_axis, vctrl = data["time"], data["v(vctrl)"]
+    cycle = np.floor(time_axis / lock.T_REF).astype(int)
+    counts = np.bincount(cycle)
+    keep = counts > 0
+    means = np.bincount(cycle, weights=vctrl)[keep] / counts[keep]
+    starts = np.arange(counts.size)[keep] * lock.T_REF
+    vctrl_axis.plot(starts * 1e9, means * 1e3, linewidth=0.8)
+    vctrl_axis.set_ylabel("vctrl, cycle mean (mV)")
     vctrl_axis.set_xlabel("time from the start of the run (ns)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)

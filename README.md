@@ -8,88 +8,131 @@ filter, and a three-stage inverter ring with MOS varactors and a 5-bit switched-
 bank. The divider is a Vaucher chain of four 2/3 cells whose first two cells are CML latches
 with resistor loads and the AND merged into the master latch. The divided clock is cell 1's
 modulus output, retimed by a flop on the ring clock, so the chain's ripple delay never
-reaches the PFD.
+reaches the PFD. A small controller in SystemVerilog finds the band, sets the pump current,
+and watches lock and the reference.
 
 ```
  ref ──► PFD ══ up/dn ══► pump ──► R1 C1 ║ C2 ── R3 ──► vctrl ──► ring (3 stages, varactors, band[4:0]) ──► gate ──► buffer ──► clk_out
-          ▲ fb             ▲ icp[3:0], park                                      │ ph0
+          ▲ fb             ▲ icp[3:0]    ▲ park buffer                            │ ph0
           │                                                                      ▼
        retimer ◄── cml2cmos ◄── modout ── CML 2/3 ──► CML 2/3 ──► CMOS 2/3 ──► CMOS 2/3
           ▲ ring clock                   ◄── mod ──    ◄── mod ──   ◄── mod ──
                                           p0           p1           p2           p3     (N = 16 + 8 p3 + 4 p2 + 2 p1 + p0)
- bias: beta multiplier with start-up leg ──► pump reference, park levels
+ bias: beta multiplier with start-up leg and a CTAT leg ──► pump reference, park levels
+ controller: start-up, band search with bracket test, pump table, lock and loss of lock, loss of reference, APB registers
 ```
+
+## How it calibrates
+
+After reset the controller waits 64 reference cycles for the bias, parks vctrl at the middle
+of the locking window (0.18 to 0.36 V at tt) with the pump off, and runs a binary search over
+the 32 bands, counting divided edges against 64 reference cycles. The chosen band then has to
+pass a bracket test: 128-cycle counts with vctrl parked at both ends of the locking window must
+straddle the target by three counts each side (one at bands 0 and 31), or the neighbour toward
+the target is tried once, or STATUS.cal_fail is set. The pump code is the band's table entry
+divided by the bracket's count difference, which measures the band's tuning slope at that
+corner, and the pump is released from the park level whose count lay nearer the target. The
+lock flag needs phase_ok for 64 cycles and a 128-cycle count within one.
+
+| Index | Register | Fields |
+|---|---|---|
+| 0 | CTRL | enable (reset 1), restart, band_override, icp_override |
+| 1 | NDIV | n[4:0], 16 to 24 (reset 20); other values are refused |
+| 2 | BAND | the band found, or the band used with band_override |
+| 3 | PUMP | the pump code chosen, or the code used with icp_override; codes under 4 are refused |
+| 4 | STATUS | lock, lor, cal_busy, cal_fail, cfg_error |
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/vilka.toml` in `.ci/run`, on a
-clean clone, at tt, ss and ff. All are transistor-level simulations of the schematics with
-the stated wire loads. Nothing is drawn, so no figure comes from an extracted layout. The
-worst corner is given, with the other two in brackets (tt, ss, ff).
+The figures come from the whole `.ci/run` on a clean clone of commit 56323cc (the sign-off
+run below), at tt, ss and ff, except where a row names a later run of its bench alone. All
+are simulations of the schematics with the stated wire loads, on transistors unless the
+bench is `model`, which is the edge-by-edge and linear loop model fitted to the block
+benches at that corner. Nothing is drawn, so no figure comes from an extracted layout.
 
-| Row | Limit | Figure (worst) | tt, ss, ff | Bench | Status |
-|---|---|---|---|---|---|
-| Lock at typical, N = 20 | locked | 1 at tt | 1 | `lock` (whole transistor PLL) | met |
-| Lock at every corner | locked | 1 | 1, 1, 1 | `lock` | met |
-| Static phase error | 20 ps | 26.2 ps at ss | 4.8, 26.2, 1.3 ps | `lock` | open |
-| Reference spur at 6.25 GHz | -32 dBc | -89.6 dBc at tt | -89.6, -105.2, -91.6 dBc | `lock` | met |
-| Power at 6.25 GHz into 100 fF | 20 mW | 1.00 mW at tt | 1.00, 0.86, 1.26 mW | `lock` | met |
-| Lowest frequency | 5.0 GHz | 4.48 GHz at ff | 2.59, 1.50, 4.48 GHz | `ring` | met |
-| Highest frequency | 7.5 GHz | 8.28 GHz at ss | 12.29, 8.28, 17.61 GHz | `ring` | met |
-| Band overlap | 3% | 3.67% at ss | 7.43, 3.67, 14.90% | `ring` | met |
-| First CML cell divides at | 9 GHz | 20 GHz | 20, 20, 20 GHz | `divider` | met |
-| Narrowest gated output pulse | 40% | 47.6% at ff | 47.8, 48.1, 47.6% | `buffer` | met |
-| Static phase error with mismatch, 30 seeds | 20 ps | 11.6 ps at ss | 7.4, 11.6, 11.0 ps | `pump` | met |
-| Range with doubled wire loads (stretch) | 5.0 to 7.5 GHz | 6.39 GHz high at ss | 9.96, 6.39, 15.09 GHz high | `ring` | printed |
-| Bandwidth, peaking, cold start, jitter, model agreement | | none yet | | `model`, `lock` | pending |
-| Logic bench, slack, route violations | | none yet | | `logic`, `flow` | pending |
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Lock at N = 20, with the controller in the deck | locked | 1 | @SSLOCK@ | 1 | `lock` | @LOCKSTATUS@ |
+| Static phase error | 20 ps | 1.87 ps | @SSSPE@ | 4.08 ps | `lock` | @SPESTATUS@ |
+| Reference spur at 6.25 GHz | -32 dBc | -89.5 dBc | @SSSPUR@ | -95.4 dBc | `lock` | @SPURSTATUS@ |
+| Power at 6.25 GHz into 100 fF | 20 mW | 1.10 mW | | | `lock` | met |
+| Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` | met |
+| Model against transistors after the step | 20% | 20.96% | 108.5% | 69.3% | `lock` | open |
+| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 11.6 to 17.0 MHz | 14.5 to 19.6 MHz | none (N = 19 does not calibrate) | `model` | open at ff |
+| Peaking | 2 dB | 1.03 dB | 1.87 dB | none (N = 19) | `model` | open at ff |
+| Cold start, reset release to lock flag | 5 us | 4.45 us | 4.61 us | 99 (no lock at some N and phases) | `model` | open at ff |
+| Logic bench failures | 0 | 1 (r14_slip_release) | | | `logic` (alone, after the fix of its cell list) | open |
+| Lowest frequency | 5.0 GHz | 2.52 GHz | 1.47 GHz | 4.38 GHz | `ring` | met |
+| Highest frequency | 7.5 GHz | 13.50 GHz | 9.18 GHz | 19.45 GHz | `ring` | met |
+| Band overlap | 3% | 9.87% | 5.66% | 16.78% | `ring` | met |
+| Fastest band at vpark_hi | 7.56 GHz | 11.43 GHz | 7.95 GHz | 16.07 GHz | `ring` | met |
+| Slowest band at vpark_lo | 4.96 GHz | 2.55 GHz | 1.48 GHz | 4.47 GHz | `ring` | met |
+| Overlap over the locking window | 5% | 6.97% | 5.60% | 7.22% | `ring` | met |
+| Tuning slope spread over the locking window | 1.6 | 1.08 | 1.08 | 1.12 | `ring` | met |
+| First CML cell divides up to | 9 GHz | 31.5 GHz | 25.0 GHz | 43.0 GHz | `divider` | met |
+| Divider ratio errors, N = 16 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
+| Retimer setup, hold | 20%, 10 ps | 75.5%, 27.3 ps | 66.4%, 37.8 ps | 82.6%, 19.5 ps | `divider` | met |
+| Narrowest gated output pulse | 40% | 47.8% | 48.1% | 47.6% | `buffer` | met |
+| Static phase error with mismatch, 30 seeds | 20 ps | 15.5 ps | 17.1 ps | 16.5 ps | `pump` | met |
+| PFD reset pulse over 30 seeds | 30 to 60 ps | 38.9 to 42.4 ps | 56.0 to 61.9 ps | 28.6 to 31.0 ps | `pump` | open |
+| Icp R1 drift from -40 to 125 C | 10% | 4.0% | 3.4% | 3.7% | `bias` | met |
+| Park settling to 2 mV | 115 ns | 26.8 ns | 56.1 ns | 17.0 ns | `park` | met |
+| Leakage of the whole vctrl net | 50 nA | 2.6 nA | 15.9 nA | 7.1 nA | `vctrl_leak` | met |
+| vctrl step with the reference stopped | 20 mV | 14.1 mV | 20.5 mV | 14.9 mV | `ref_stop` (alone) | open at ss |
+| Pump current over the window, up/down match | 10%, 5% | 9.8%, 3.9% | 16.2%, 8.8% | 13.1%, 13.2% | `cp` | open |
+| Range with doubled wire loads (stretch) | 7.5 GHz | | 7.10 GHz | | `ring` | printed |
 
-The lock run presets the band and a vctrl within 5 mV of lock, steps the phase by 60 ps,
-runs 500 ns plus 64 reference cycles, and reads its figures in the last 64 cycles, after the
-phase error has stayed within 2 ps of its final value (301, 64 and 67 ns after the step at
-tt, ss and ff). `cell1_fmax_ghz` prints the top of the divider bench's sweep, 20 GHz, because
-cell 1 divided by 2 and by 3 at every point up to it. The figures are from a noiseless
-transient, so they say nothing of random jitter.
+The park, leakage and logic benches could not run in the sign-off run (an expression in vdd
+lost at a reset, and no cells given to the logic bench). Their figures come from
+`signoff sim` of each bench after the fix (park and leakage at ss, logic at tt), and at tt
+and ff from runs of the same decks through `python3 -m vilka.spice` while designing, before
+a fix that changed only how the window levels are written. The reference-stop
+figures come from `python3 -m vilka.spice benches/ref_stop.sp` at each corner after the
+bench went back to reading the eighth cycle after the stop. @SSRUN@
 
-The project's own rows hold the PFD (reset pulse 30.3 to 59.0 ps, no dead zone, phase_ok
-for fb leading and lagging, ref_missing raised on a stopped reference and cleared by the
-next reference edge), the retimer (setup 65.8% of the ring period or more, hold 12.4 ps or
-more, every N from 16 to 24 right), the bias start-up and the pump leakage at every corner.
-The pump's current window and up/down match, and the vctrl step with the reference stopped,
-miss at some corners and stand open with their figures.
+The controller picked band 7, code 4 at tt, band 2, code 4 at ss and band 20, code 6 at ff
+for N = 20 on the fitted model. Each lock run took 42 to 59 minutes of one core with the
+fit (428 transistors, 2.4 to 2.9 CPU s per simulated ns), which is over the 30 minutes after
+which the specification asks for the two-run route. The figures are from a noiseless
+transient, so they say nothing of random jitter. The jitter estimate, the controller's
+OpenROAD flow and the doubled-wire study belong to later milestones. Rows not met, and parts
+not built yet, are listed in `signoff/pending` with their reasons.
+
+The whole sign-off run took 77 minutes on 8 cores, with the three lock runs the longest
+part.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the phase error at the PFD and vctrl after the 60 ps step, from a standalone
-tt lock run of the transistor PLL (`python3 -m vilka.benches.lock`, the command behind
-`make lock`); `make plots` redraws it from the last `make lock`.
-
-Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
-The controller, the loop model, the jitter estimate and the logic flow belong to later
-milestones, so the bandwidth, peaking, cold-start, jitter, model-agreement and logic rows
-have no figure yet.
+The plot shows the phase error at the PFD after the 60 ps step, transistors against the
+model, and vctrl, from the tt lock run of the sign-off run. `make plots` redraws it from the
+last `make lock`.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45
-with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, GNU make and Python 3.11 with NumPy and
-pytest. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that what failed is all on the pending list.
+with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with
+`read_slang`, GNU make and Python 3.11 with NumPy, pytest and cocotb 2.1. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
+failed is all on the pending list.
 
-On a fresh machine, the main job is the lock run of the whole transistor-level PLL at tt
-(N = 20, 6.25 GHz). It netlists the schematics, tunes the band and vctrl, applies a 60 ps
-phase step and prints its figures after the loop has settled (about 30 minutes):
+The main jobs are the model bench, which fits the loop model to the block benches at one
+corner and runs the controller RTL against it (about 8 minutes), and the lock run of the
+whole transistor-level PLL at N = 20 with the controller in the deck (about 45 minutes of
+one core):
 
-    make lock
+    make model CORNER=ss
+    make lock CORNER=tt
 
-The tests of the measurement code and the bench scripts:
+The tests of the measurement code, the model and the bench scripts:
 
     make test
 
-Other targets: `make netlist`, `make bench-ring` (and `bench-divider`, `bench-buffer`,
-`bench-pfd`, `bench-cp`, `bench-bias`, `bench-lpf`, `bench-ref_stop`) with `CORNER=tt|ss|ff`,
-`make pump`, and `make signoff` for the whole sign-off run. `.ci/run` does all of it as CI
-does.
+Other targets: `make netlist`, `make rtl-lint`, `make rtl-synth` (generic cells, count in
+`build/rtl/cells.txt`), `make rtl-reset-test`, `make logic` (the cocotb bench),
+`make bench-ring` (and `bench-divider`, `bench-buffer`, `bench-pfd`, `bench-cp`,
+`bench-bias`, `bench-lpf`, `bench-ref_stop`, `bench-park`, `bench-vctrl_leak`) with
+`CORNER=tt|ss|ff`, `make pump`, and `make signoff` for the whole sign-off run. `.ci/run`
+does all of it as CI does.
 
 ## Repository
 
@@ -97,9 +140,11 @@ does.
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, and the kit's device symbols |
 | `spice/` | the levels above the leaves: `ring.sp`, `divider.sp`, `pll_core.sp` |
-| `benches/` | plain ngspice decks, one for each block; `dev/` holds the behavioural stand-ins of the development loop |
-| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `benches/` (the pump and lock command benches) |
+| `benches/` | plain ngspice decks, one for each block; `cosim/` holds the controller's wrapper for the lock deck; `dev/` holds the behavioural stand-ins of the development loop |
+| `rtl/` | the controller in SystemVerilog, one module a file, and the generated pump table |
+| `tb/` | the cocotb logic bench, its driver around the loop model, and the Icarus reset test |
+| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge and linear loop model), `fit` (block runs to model parameters), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
 | `signoff/` | `vilka.toml`, the copy of the locked limits, and `pending` |
-| `tests/` | pytest, with `tests/cases` |
-| `doc/` | `design_review.rst` and `design_notes.rst` |
+| `tests/` | pytest, with `tests/cases`; `tests/faults` holds the planted faults |
+| `doc/` | `design_review.rst` and `design_notes.rst`, and the lock transient plot |
 | `tools/` | `spice2sch.py`, which placed the first-cut schematics from their draft netlists |
