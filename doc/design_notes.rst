@@ -155,8 +155,10 @@ Lock run at ss not settled within its hold window
    cycles, undershot to -98 ps against the model's -32 ps, and then decayed with a time
    constant of about 236 ns, close to R1 C1 at ss (230 ns). The run settled for 2.5
    times the model's settle time, 504 ns there, so its hold window still held the tail.
-   The run now settles for 4.2 R1 C1 at least (968 ns at ss, 672 ns at tt), which we
-   checked with the ss lock bench alone (below). The gain the model is missing is not
+   The run now settles for 4.2 R1 C1 at least (968 ns at ss, 672 ns at tt). The ss
+   lock bench alone with 950 ns of settling (``signoff sim signoff/vilka.toml lock
+   --corner ss``) then read ``locked = 1``, a static phase error of 11.8 ps, a spur of
+   -99.4 dBc, settling within 2 ps 726 ns after the step, in 3462 s of CPU. The gain the model is missing is not
    traced, and the model agreement row stays open.
 
 Benches that ran alone but not under signoff
@@ -184,7 +186,7 @@ Verification time
    ============  ============================  ==========================================
    Bench         CPU a corner                  Source
    ============  ============================  ==========================================
-   lock          2550 to 3520 s                sign-off run, fit and cold start included
+   lock          3140 to 3520 s                sign-off run and ss alone, fit included
    model         440 to 540 s                  sign-off run, 370 to 460 s of it the fit
    logic         450 s (one run)               ``signoff sim ... logic``, fit at tt included
    pump          1070 to 1160 s                pump bench alone while designing

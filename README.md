@@ -52,9 +52,9 @@ benches at that corner. Nothing is drawn, so no figure comes from an extracted l
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Lock at N = 20, with the controller in the deck | locked | 1 | @SSLOCK@ | 1 | `lock` | @LOCKSTATUS@ |
-| Static phase error | 20 ps | 1.87 ps | @SSSPE@ | 4.08 ps | `lock` | @SPESTATUS@ |
-| Reference spur at 6.25 GHz | -32 dBc | -89.5 dBc | @SSSPUR@ | -95.4 dBc | `lock` | @SPURSTATUS@ |
+| Lock at N = 20, with the controller in the deck | locked | 1 | 1 | 1 | `lock` | met |
+| Static phase error | 20 ps | 1.87 ps | 11.8 ps | 4.08 ps | `lock` | met |
+| Reference spur at 6.25 GHz | -32 dBc | -89.5 dBc | -99.4 dBc | -95.4 dBc | `lock` | met |
 | Power at 6.25 GHz into 100 fF | 20 mW | 1.10 mW | | | `lock` | met |
 | Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` | met |
 | Model against transistors after the step | 20% | 20.96% | 108.5% | 69.3% | `lock` | open |
@@ -88,10 +88,12 @@ lost at a reset, and no cells given to the logic bench). Their figures come from
 and ff from runs of the same decks through `python3 -m vilka.spice` while designing, before
 a fix that changed only how the window levels are written. The reference-stop
 figures come from `python3 -m vilka.spice benches/ref_stop.sp` at each corner after the
-bench went back to reading the eighth cycle after the stop. @SSRUN@
+bench went back to reading the eighth cycle after the stop. The ss lock figures come from the lock bench alone at ss (`signoff sim
+signoff/vilka.toml lock --corner ss`) after its run was lengthened; in the sign-off run the
+ss hold window still held the loop's slow tail and read `locked = 0`.
 
 The controller picked band 7, code 4 at tt, band 2, code 4 at ss and band 20, code 6 at ff
-for N = 20 on the fitted model. Each lock run took 42 to 59 minutes of one core with the
+for N = 20 on the fitted model. Each lock run took 52 to 59 minutes of one core with the
 fit (428 transistors, 2.4 to 2.9 CPU s per simulated ns), which is over the 30 minutes after
 which the specification asks for the two-run route. The figures are from a noiseless
 transient, so they say nothing of random jitter. The jitter estimate, the controller's
