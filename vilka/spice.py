@@ -102,6 +102,12 @@ def check_log(log, deck="deck"):
         raise SimulationError(f"{deck}: no analysis finished")
 
 
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for, in seconds."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def figures(log):
     """Every 'name = number' line of a log, the last value of each name."""
     found = {}

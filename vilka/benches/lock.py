@@ -348,11 +348,6 @@ def table_preset(params, n, entries):
     raise LockError("no band brackets the target on the fitted curves")
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock run")
     parser.add_argument("--behavioural", default="",
@@ -460,7 +455,7 @@ def main(argv=None):
     figures["kvco_ghz_per_v"] = params.kvco(band, vctrl) / 1e9
     figures["vctrl_preset_v"] = vctrl
     figures["vctrl_release_v"] = released_vctrl
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -4,11 +4,12 @@ import contextlib
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 from xml.etree import ElementTree
+
+from vilka import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
@@ -189,12 +190,6 @@ def reset_test():
     return True, "passed"
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def bench_params(run_dir):
     """tt parameters fitted from the block benches; a fit that fails stops the bench."""
     from vilka import fit
@@ -248,7 +243,7 @@ def main(argv=None):
     failed = failed_cases(results, reset_passed)
     for name in failed:
         print(f"failed: {name}", file=sys.stderr)
-    print(f"# cpu {cpu_seconds():.0f} s with the simulator and any fit")
+    print(f"# cpu {spice.cpu_seconds():.0f} s with the simulator and any fit")
     print(f"failures = {len(failed)}")
     return 0
 

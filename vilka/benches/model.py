@@ -2,7 +2,6 @@
 import argparse
 import contextlib
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -22,12 +21,6 @@ SETTLE_TOLERANCE = 2e-12
 
 class ModelError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def loop_figures(params, band, code, vctrl, n):
@@ -145,7 +138,7 @@ def main(argv=None):
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"model-{corner}")
     run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     wall = time.time()
 
     if args.params:
@@ -158,7 +151,7 @@ def main(argv=None):
         source = f"fit at {corner}"
     params_path = run_dir / "loop_params.json"
     params.save(params_path)
-    fit_cpu = cpu_seconds() - start
+    fit_cpu = spice.cpu_seconds() - start
     print(f"# parameters: {source}, {fit_cpu:.0f} s of CPU")
 
     results = cold_starts(params_path, run_dir / "logic")
@@ -176,14 +169,14 @@ def main(argv=None):
         else:
             figures["settle_ns"] = settled * 1e9
 
-    cpu = cpu_seconds() - start
+    cpu = spice.cpu_seconds() - start
     print(f"# cpu {cpu:.0f} s ({fit_cpu:.0f} s fit), wall {time.time() - wall:.0f} s")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     missing = [name for name in ("bandwidth_mhz", "peaking_db", "cold_start_us") if name not in figures]
     if missing:
         # every run ended, so the rows fail on the missing figures rather than on the bench
-        print(f"# no figure for {', '.join(missing)}: no cold start ended calibration")
+        print(f"# no figure for {', '.join(missing)}: see the lock points above")
     return 0
 
 
