@@ -15,6 +15,7 @@ PINS = {"ref": "ref_clk", "fb": "div_clk", "phase_ok": "phase_ok", "ref_missing"
 FLAGS = ("lock", "lor", "cal_busy", "cal_fail")
 RESET_CYCLES = 8
 FEMTO = 1e15
+PCLK_PERIOD_FS = 10_000_000
 
 
 class Apb:
@@ -54,7 +55,7 @@ class Apb:
 
 
 def start_pclk(dut):
-    Clock(dut.pclk, 10, unit="ns").start()
+    Clock(dut.pclk, PCLK_PERIOD_FS, unit="fs").start()
 
 
 class Waiter:

@@ -445,29 +445,71 @@ async def drift_recalibration(dut):
 
 # R14: released with fb fast enough to slip cycles
 
+SLIP_ERROR = 0.8
+SLIP_BAND = 16
+SLIP_BAND_RATIO = 2.0
+
+
+def slip_shape(params):
+    """Ring frequency over the target, by vctrl, for the band that calibrates.
+
+    The ring crawls up to 40 mV above vpark_lo, so the low count stays far below the target
+    even while the park is still settling. The lock point sits on an ordinary slope of
+    2 per volt at about vpark_lo + 60 mV. From vpark_lo + 80 mV, below vpark_mid, to the
+    top the ring runs flat at 1.8 times the target, and the pump's kick within one cycle
+    cannot reach the slope from there. The low count lies further from the target than the
+    high one, so the pump is released from vpark_hi with fb 80% fast.
+    """
+    low = params.vpark_lo
+    levels = [0.0, low + 0.04, low + 0.045, low + 0.075, low + 0.08]
+    relative = [0.1, 0.1, 0.97, 1.03, 1.0 + SLIP_ERROR]
+    return lambda vctrl: float(np.interp(vctrl, levels, relative))
+
+
 @cocotb.test()
 async def r14_slip_release(dut):
     start_pclk(dut)
     params = parameters()
     target = 20 * params.f_ref
-    # bands flat from just above vpark_mid, so the pump must pull vctrl across the flat
-    # part with fb 25% fast: the count at vpark_hi lies nearer the target than at vpark_lo
-    levels = [0.0, params.vpark_lo, params.vpark_mid, params.vpark_mid + 0.02]
-    relative = [0.6 - params.vpark_lo * 4.0 / (params.vpark_mid - params.vpark_lo), 0.6, 1.0, 1.25]
+    shape = slip_shape(params)
 
+    # bands a factor of 2 apart, so the search at vpark_mid ends on SLIP_BAND
     def override(band, vctrl):
-        shape = float(np.interp(vctrl, levels, relative))
-        return max(1.01 * target * 1.05 ** (16 - band) * shape, 1e8)
+        return max(target * SLIP_BAND_RATIO ** (SLIP_BAND - band) * shape(vctrl), 1e8)
+
+    # the last park level before the pump is enabled, and the ring at that moment
+    release = {}
+
+    def release_level(bench):
+        controls = bench.applied
+        if "vctrl" in release:
+            return None
+        if controls["park"]:
+            release["park"] = controls["park"]
+        elif controls["pump_en"]:
+            release["vctrl"] = bench.model.vctrl
+            release["frequency"] = bench.model.ring_frequency(bench.model.vctrl) / target
+        return None
 
     bench = await open_bench(dut, params, 20, override=override,
-                             monitors=[never("lor"), never("cal_fail")])
+                             monitors=[never("lor"), never("cal_fail"), release_level])
     problems = []
     lock_us = await wait_lock(bench)
     if lock_us is None:
         problems.append(f"no lock in {LOCK_LIMIT} reference cycles")
+    else:
+        await bench.wait_cycles(HOLD)
+        if not bench.flags["lock"]:
+            problems.append("lock did not hold")
     slips = bench.edges["ref_missing"]
     if slips == 0:
         problems.append("no cycle slip seen")
+    if release.get("park") != 3:
+        problems.append(f"released from park level {release.get('park')}, not vpark_hi")
+    if bench.applied["band"] != SLIP_BAND:
+        problems.append(f"calibrated band {bench.applied['band']}, not {SLIP_BAND}")
     problems += bench.errors
     verdict("r14_slip_release", problems,
-            f"lock {us(lock_us)}, {slips} slips, band {bench.applied['band']}")
+            f"released at {release.get('vctrl', 0):.3f} V with fb "
+            f"{release.get('frequency', 0):.2f} times the target, {slips} slips, "
+            f"lock {us(lock_us)}, band {bench.applied['band']}, vctrl {bench.model.vctrl:.3f} V")

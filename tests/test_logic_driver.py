@@ -1,4 +1,5 @@
 import ast
+import json
 from pathlib import Path
 
 import pytest
@@ -102,3 +103,74 @@ def test_a_bench_that_cannot_build_exits_nonzero(monkeypatch, tmp_path, capsys, 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert logic.main(["--params", str(params)]) == 1
     assert "failures" not in capsys.readouterr().out
+
+
+def fake_simulation(monkeypatch, write):
+    """Cold starts with the simulator replaced by write(env, result_path)."""
+    monkeypatch.setattr(logic, "build", lambda build_dir: Path(build_dir).mkdir(parents=True, exist_ok=True))
+
+    def simulate(sim, build_dir, module, env, cases=None, name=None):
+        write(env, Path(env["VILKA_RESULT"]))
+
+    monkeypatch.setattr(logic, "simulate", simulate)
+
+
+def test_cold_starts_keep_the_order_asked(monkeypatch, tmp_path):
+    def write(env, path):
+        starts = json.loads(env["VILKA_STARTS"])
+        path.write_text(json.dumps([{"n": n, "phase": phase, "lock_us": n / 10 + phase}
+                                    for n, phase in starts]))
+
+    fake_simulation(monkeypatch, write)
+    starts = [(24, 0.5), (16, 0.0), (20, 0.125)]
+    results = logic.cold_starts(tmp_path / "params.json", starts, tmp_path / "build")
+    assert [(result["n"], result["phase"]) for result in results] == starts
+    assert results[1]["lock_us"] == pytest.approx(1.6)
+    assert logic.cold_start(tmp_path / "params.json", 17, 0.25, tmp_path / "build")["n"] == 17
+
+
+@pytest.mark.parametrize("text", [None, "", "{not json", "[{}]", "{}"])
+def test_cold_starts_without_whole_results_fail(monkeypatch, tmp_path, text):
+    def write(env, path):
+        if text is not None:
+            path.write_text(text)
+
+    fake_simulation(monkeypatch, write)
+    with pytest.raises(logic.SimulationError):
+        logic.cold_starts(tmp_path / "params.json", [(16, 0.0), (20, 0.0)], tmp_path / "build")
+
+
+def test_no_cold_start_asked_fails(tmp_path):
+    with pytest.raises(logic.SimulationError):
+        logic.cold_starts(tmp_path / "params.json", [], tmp_path / "build")
+
+
+def test_slip_stimulus_releases_fast_from_vpark_hi():
+    import sys
+
+    from vilka.loop import LoopParams
+
+    if str(logic.TB) not in sys.path:
+        sys.path.insert(0, str(logic.TB))
+    import logic_cases as cases
+
+    params = LoopParams.nominal("tt")
+    shape = cases.slip_shape(params)
+    ratio = cases.SLIP_BAND_RATIO
+
+    # the search keeps the band fast at vpark_mid and finds the next one slow
+    assert 64 * shape(params.vpark_mid) > 65
+    assert 64 * shape(params.vpark_mid) / ratio < 63
+
+    # settled bracket counts straddle 128, and the high one lies nearer
+    low, high = 128 * shape(params.vpark_lo), 128 * shape(params.vpark_hi)
+    assert low <= 125 and high >= 131
+    assert low + high <= 250
+    assert high == pytest.approx(128 * 1.8)
+    # still far below while the park settles from vpark_mid
+    assert 128 * shape(params.vpark_lo + 0.035) < 20
+
+    # lock point on a slope of 2 per volt, about 60 mV above vpark_lo
+    lock = params.vpark_lo + 0.06
+    assert shape(lock) == pytest.approx(1.0)
+    assert (shape(lock + 0.005) - shape(lock - 0.005)) / 0.01 == pytest.approx(2.0)

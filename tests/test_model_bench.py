@@ -94,3 +94,32 @@ def test_settle_time_and_static_error_from_pump_mismatch(params):
     vctrl = strong.lock_vctrl(band, 20 * strong.f_ref)
     _, final = model.settle_time(strong, band, 8, vctrl, 20)
     assert final == pytest.approx(-0.1 * strong.reset_pulse, abs=0.2e-12, rel=0)
+
+
+def test_cold_starts_cover_every_n_and_phase_in_one_call(monkeypatch, tmp_path):
+    from vilka.benches import logic
+
+    calls = []
+
+    def cold_starts(params_path, starts, build_dir):
+        calls.append(list(starts))
+        return [{"n": n, "phase": phase} for n, phase in starts]
+
+    monkeypatch.setattr(logic, "cold_starts", cold_starts)
+    results = model.cold_starts(tmp_path / "params.json", tmp_path / "build")
+    assert len(calls) == 1
+    assert len(results) == 6 + 3 * 8
+    assert all(result == {"n": n, "phase": phase} for (n, phase), result in results.items())
+    assert {phase for n, phase in results if n == 24} == set(model.START_PHASES)
+    assert {phase for n, phase in results if n == 19} == {0.0}
+
+
+def test_cold_starts_that_cannot_run_fail(monkeypatch, tmp_path):
+    from vilka.benches import logic
+
+    def broken(params_path, starts, build_dir):
+        raise logic.SimulationError("RTL build failed")
+
+    monkeypatch.setattr(logic, "cold_starts", broken)
+    with pytest.raises(model.ModelError):
+        model.cold_starts(tmp_path / "params.json", tmp_path / "build")

@@ -157,24 +157,35 @@ def simulate(sim, build_dir, module, env, cases=None, name=None):
     return results
 
 
-def cold_start(params_path, n, start_phase, build_dir):
-    """One cold start from reset release to the lock flag, with the loop model at params_path."""
+def cold_starts(params_path, starts, build_dir):
+    """Results of cold starts from reset release to the lock flag, one for each (n, start_phase)
+    in starts and in that order, all in one simulation with the loop model at params_path."""
+    starts = [(int(n), float(phase)) for n, phase in starts]
+    if not starts:
+        raise SimulationError("no cold start asked for")
     build_dir = Path(build_dir).resolve()
     sim = build(build_dir)
-    name = f"cold_start_n{n}_phase{start_phase:.4f}"
-    result = build_dir / f"{name}.json"
+    result = build_dir / "cold_starts.json"
     result.unlink(missing_ok=True)
     env = {
         "VILKA_PARAMS": str(Path(params_path).resolve()),
-        "VILKA_N": str(n),
-        "VILKA_START_PHASE": repr(float(start_phase)),
+        "VILKA_STARTS": json.dumps(starts),
         "VILKA_RESULT": str(result),
     }
-    simulate(sim, build_dir, "logic_probe", env, ["cold_start_probe"], name)
+    simulate(sim, build_dir, "logic_probe", env, ["cold_start_probe"], "cold_starts")
     try:
-        return json.loads(result.read_text())
+        results = json.loads(result.read_text())
     except (OSError, ValueError) as error:
-        raise SimulationError(f"cold start gave no result, see {build_dir / name}.log") from error
+        raise SimulationError(f"cold starts gave no result, see {build_dir}/cold_starts.log") from error
+    if not isinstance(results, list) or len(results) != len(starts):
+        raise SimulationError(f"{len(starts)} cold starts asked for, results for "
+                              f"{len(results) if isinstance(results, list) else 'none'}")
+    return results
+
+
+def cold_start(params_path, n, start_phase, build_dir):
+    """One cold start from reset release to the lock flag, with the loop model at params_path."""
+    return cold_starts(params_path, [(n, start_phase)], build_dir)[0]
 
 
 def reset_test():

@@ -62,17 +62,15 @@ def cold_starts(params_path, build_dir):
     """{(n, start_phase): result} of every cold start the bench runs."""
     from vilka.benches import logic
 
-    results = {}
+    starts = [(n, phase) for n in N_RANGE
+              for phase in (START_PHASES if n in PHASE_N else START_PHASES[:1])]
     # the runner reports its build on stdout, where only figures belong
     with contextlib.redirect_stdout(sys.stderr):
-        for n in N_RANGE:
-            phases = START_PHASES if n in PHASE_N else START_PHASES[:1]
-            for phase in phases:
-                try:
-                    results[n, phase] = logic.cold_start(params_path, n, phase, build_dir)
-                except Exception as error:
-                    raise ModelError(f"cold start at N={n}, phase {phase} did not run: {error}") from error
-    return results
+        try:
+            results = logic.cold_starts(params_path, starts, build_dir)
+        except Exception as error:
+            raise ModelError(f"cold starts did not run: {error}") from error
+    return dict(zip(starts, results))
 
 
 def judge(params, results):
