@@ -214,26 +214,140 @@ def test_garbled_table_fails(tmp_path):
         fit.read_table(tmp_path / "missing.dat")
 
 
-LEAK_LOG = """park levels
-at 0.15 V: 2.5 nA in all, pump 0.1 nA, park 0.1 nA, ring 2.3 nA
-at 0.35 V: 1.5 nA in all, pump 0.2 nA, park 0.2 nA, ring 1.1 nA
-at 0.55 V: -0.5 nA in all, pump 0.4 nA, park -0.9 nA, ring 0.0 nA
-vctrl_leak_na = 2.5
+LEAK_LOG = """* leakage at vpark_mid
+at 0.27 V: 1.5 nA in all, pump 0.2 nA, park 0.2 nA, ring 1.1 nA
 """
 
 
 def test_leakage_is_the_current_into_the_net():
-    # the bench counts current drawn from the net as positive
-    assert fit.leakage_at(LEAK_LOG, 0.35) == pytest.approx(-1.5e-9)
-    assert fit.leakage_at(LEAK_LOG, 0.25) == pytest.approx(-2.0e-9)
-    assert fit.leakage_at(LEAK_LOG, 0.50) == pytest.approx(0.0, abs=1e-15)
-    assert fit.leakage_at(LEAK_LOG, 0.55) == pytest.approx(0.5e-9)
+    # the run counts current drawn from the net as positive
+    assert fit.leakage_at(LEAK_LOG, 0.27) == pytest.approx(-1.5e-9)
+    assert fit.leakage_at(LEAK_LOG.replace("1.5 nA in all", "-3.0 nA in all"), 0.27) == (
+        pytest.approx(3.0e-9))
 
 
 def test_leakage_from_a_garbled_log_fails():
     with pytest.raises(fit.FitError):
-        fit.leakage_at("vctrl_leak_na = 2.5\n", 0.35)
+        fit.leakage_at("vctrl_leak_na = 2.5\n", 0.27)
     with pytest.raises(fit.FitError):
-        fit.leakage_at(LEAK_LOG, 0.6)
+        fit.leakage_at(LEAK_LOG, 0.35)
     with pytest.raises(fit.FitError):
-        fit.leakage_at(LEAK_LOG.replace("0.55 V", "0.35 V"), 0.35)
+        fit.leakage_at(LEAK_LOG + LEAK_LOG, 0.27)
+    with pytest.raises(fit.FitError):
+        fit.leakage_at(LEAK_LOG.replace("1.5 nA", "nan nA"), 0.27)
+
+
+def test_leakage_deck_holds_one_level():
+    text = fit.leak_deck("header.spice", "cells.spice", 0.2712)
+    assert text.count(".control") == 1 and text.count("\ntran ") == 1
+    assert "alterparam hold = 0.27120" in text
+    assert "foreach" not in text
+    assert fit.HOLD_LINE not in text and "{hold+0.02}" in text
+
+
+def test_leakage_deck_needs_the_hold_source(tmp_path, monkeypatch):
+    bench = tmp_path / "vctrl_leak.sp"
+    bench.write_text(fit.LEAK_BENCH.read_text().replace(fit.HOLD_LINE, "Vhold vctrl1 0 0.3"))
+    monkeypatch.setattr(fit, "LEAK_BENCH", bench)
+    with pytest.raises(fit.FitError):
+        fit.leak_deck("header.spice", "cells.spice", 0.27)
+
+
+def test_net_loads_from_the_log():
+    log = LEAK_LOG + "load: vctrl1 301.5 fF, vctrl 18.7 fF\n"
+    assert fit.net_loads(log) == pytest.approx((301.5e-15, 18.7e-15))
+    swapped = LEAK_LOG + "load: vctrl1 18.7 fF, vctrl 301.5 fF\n"
+    assert fit.net_loads(swapped) == pytest.approx((18.7e-15, 301.5e-15))
+
+
+@pytest.mark.parametrize("line", ["", "load: vctrl1 nan fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 -40 fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 9000 fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 301.5 fF\n",
+                                  "load: vctrl1 1 fF, vctrl 1 fF\nload: vctrl1 1 fF, vctrl 1 fF\n"])
+def test_garbled_net_loads_fail(line):
+    with pytest.raises(fit.FitError):
+        fit.net_loads(LEAK_LOG + line)
+
+
+# ring staircase
+
+def staircase(points, dwell, period_at, step=1e-12, stop_steps=None):
+    """ph0 and vctrl of a ring whose period follows vctrl, the first level held twice."""
+    levels = [points[0]] + list(points)
+    steps = stop_steps or len(levels)
+    time_axis = np.arange(0, steps * dwell, step)
+    index = np.minimum((time_axis // dwell).astype(int), len(levels) - 1)
+    vctrl = np.asarray(levels)[index]
+    ramp = np.clip((time_axis - index * dwell) / 20e-12, 0, 1)
+    previous = np.asarray(levels)[np.maximum(index - 1, 0)]
+    vctrl = previous + (vctrl - previous) * ramp
+    phase = np.cumsum(step / np.array([period_at(level) for level in vctrl]))
+    return {"time": time_axis, "v(ph0)": VDD * (0.5 + 0.5 * np.sin(2 * np.pi * phase)),
+            "v(vctrl)": vctrl}
+
+
+def test_band_curve_reads_each_step():
+    points = [0.15, 0.2, 0.3, 0.4, 0.55]
+    def period_at(level):
+        return 1 / (5e9 + 4e9 * (level - 0.15))
+    table = staircase(points, 1.0e-9, period_at)
+    assert fit.step_length(table, points) == pytest.approx(1.0e-9, abs=20e-12)
+    assert fit.ring_complete(table, points)
+    curve = fit.band_curve(table, points, 7, VDD)
+    assert curve == pytest.approx([1 / period_at(level) for level in points], rel=2e-3)
+
+
+def test_short_or_flat_staircase_fails():
+    points = [0.15, 0.2, 0.3, 0.4, 0.55]
+    def period_at(level):
+        return 1 / (5e9 + 4e9 * (level - 0.15))
+    short = staircase(points, 1.0e-9, period_at, stop_steps=4)
+    assert not fit.ring_complete(short, points)
+    flat = dict(short, **{"v(vctrl)": np.full(short["time"].size, 0.15)})
+    assert not fit.ring_complete(flat, points)
+    with pytest.raises(fit.FitError):
+        fit.band_curve(flat, points, 7, VDD)
+
+
+# charge per event
+
+def test_charge_fit_recovers_scales_and_event_charge():
+    up, down, width, offset = 100e-6, 90e-6, 40e-12, 30e-12
+    scale_up, scale_down, event = 1.05, 1.2, -0.3e-15
+
+    def charge(dt):
+        return (scale_up * up * (max(dt, 0) + width) - scale_down * down * (max(-dt, 0) + width)
+                + event)
+
+    found = fit.charge_fit([charge(0), charge(offset), charge(-offset)], offset, width, up, down)
+    assert found == pytest.approx((scale_up, scale_down, event), rel=1e-9, abs=1e-21)
+    # the late and early charges swapped give negative slopes, which must fail
+    with pytest.raises(fit.FitError):
+        fit.charge_fit([charge(0), charge(-offset), charge(offset)], offset, width, up, down)
+    # a slope of twice the DC current points at a broken run
+    with pytest.raises(fit.FitError):
+        fit.charge_fit([charge(0), charge(0) + 2.2 * up * offset, charge(-offset)], offset,
+                       width, up, down)
+    with pytest.raises(fit.FitError):
+        fit.charge_fit([charge(0), charge(offset), charge(-offset)], offset, width, 0.0, down)
+
+
+def test_burst_charges_from_a_synthetic_record():
+    period = 1 / fit.F_REF
+    time_axis = np.arange(0, fit.CHARGE_START + 8 * period, 1e-12)
+    current = np.zeros(time_axis.size)
+    first = 0
+    expected = []
+    for index, (offset, cycles) in enumerate(fit.CHARGE_BURSTS):
+        level = (index + 1) * 10e-6
+        for cycle in range(cycles):
+            edge = fit.CHARGE_START + (first + cycle) * period
+            current += pulse(time_axis, edge, 100e-12, level)
+        expected.append(level * 100e-12)
+        first += cycles
+    charges = fit.burst_charges({"time": time_axis, "i(vhold)": current})
+    assert charges == pytest.approx(expected, rel=2e-2)
+    with pytest.raises(fit.FitError):
+        fit.burst_charges({"time": time_axis[: time_axis.size // 2],
+                           "i(vhold)": current[: time_axis.size // 2]})

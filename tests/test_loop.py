@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -247,3 +248,91 @@ def test_frequency_override_and_scale_set_the_divided_rate(params):
         if name == "fb" and level == 1:
             rises.append(time)
     assert np.diff(rises) == pytest.approx(16 / 6e9, rel=1e-9)
+
+
+# charge per PFD event
+
+def charged_params(params, **fields):
+    return dataclasses.replace(params, **fields)
+
+
+def filter_charge(model):
+    """Charge held on the filter's capacitors."""
+    vctrl1, zero, vctrl = model._filter.nodes(model._modes)
+    capacitors = model.params.filter
+    return capacitors.c2 * vctrl1 + capacitors.c1 * zero + capacitors.c3 * vctrl
+
+
+def charge_of_one_event(params, offset, code=8):
+    """Charge the model pumps in the first reference period, fb late by offset."""
+    vctrl = locked_vctrl(params)
+    frequency = params.frequency(BAND, vctrl)
+    first_fb = 0.5 * params.t_ref
+    ring_phase = 1.0 - frequency * (first_fb - params.fb_delay) / N
+    ref_phase = (1.0 - (first_fb - offset) / params.t_ref) % 1.0
+    model = EdgeModel(params, n=N, band=BAND, vctrl=vctrl, ring_phase=ring_phase,
+                      ref_phase=ref_phase, icp_code=code, pump_en=True)
+    before = filter_charge(model)
+    model.set_controls(first_fb + 0.4e-9)
+    assert len(model.error_record) == 1
+    return filter_charge(model) - before
+
+
+@pytest.mark.parametrize("offset", [30 * PS, -20 * PS])
+def test_event_charge_and_pulse_scales_set_the_charge(params, offset):
+    charged = charged_params(params, pulse_scale_up=1.1, pulse_scale_down=0.8,
+                             event_charge=-0.2e-15)
+    current = 100e-6
+    width = params.reset_pulse
+    expected = (1.1 * current * (max(offset, 0) + width)
+                - 0.8 * current * (max(-offset, 0) + width) - 0.2e-15)
+    assert charge_of_one_event(charged, offset) == pytest.approx(expected, rel=1e-3, abs=1e-19)
+    # the plain model gives the DC currents alone
+    plain = current * (max(offset, 0) - max(-offset, 0))
+    assert charge_of_one_event(params, offset) == pytest.approx(plain, rel=1e-3, abs=1e-19)
+
+
+def test_pulse_scales_set_the_pump_currents(params):
+    charged = charged_params(params, pulse_scale_up=1.25, pulse_scale_down=0.5)
+    assert charged.pump_up(8, 0.3) == pytest.approx(125e-6, rel=1e-9)
+    assert charged.pump_down(8, 0.3) == pytest.approx(50e-6, rel=1e-9)
+    assert charged.pump_current(8, 0.3) == pytest.approx(87.5e-6, rel=1e-9)
+
+
+def test_parameter_file_from_before_the_charge_fields_loads(params, tmp_path):
+    path = tmp_path / "params.json"
+    params.save(path)
+    record = json.loads(path.read_text())
+    for name in ("pulse_scale_up", "pulse_scale_down", "event_charge", "vctrl1_load",
+                 "vctrl_load"):
+        del record[name]
+    path.write_text(json.dumps(record))
+    again = LoopParams.load(path)
+    assert (again.pulse_scale_up, again.pulse_scale_down, again.event_charge) == (1.0, 1.0, 0.0)
+    assert again.filter == params.filter
+
+
+def test_net_loads_add_to_the_filter_capacitors(params):
+    loaded = charged_params(params, vctrl1_load=0.3e-12, vctrl_load=20e-15)
+    assert loaded.filter.c2 == pytest.approx(params.c2 + 0.3e-12, rel=1e-12)
+    assert loaded.filter.c3 == pytest.approx(params.c3 + 20e-15, rel=1e-12)
+    assert (loaded.filter.r1, loaded.filter.c1, loaded.filter.r3) == (params.r1, params.c1,
+                                                                       params.r3)
+    # the C1 node stays where the filter cell puts it
+    assert loaded.c2 == params.c2 and loaded.c3 == params.c3
+
+
+def test_net_load_holds_part_of_the_same_charge(params):
+    base = charge_of_one_event(params, 30 * PS)
+    loaded = charged_params(params, vctrl1_load=0.8e-12)
+    # the charge into the filter is the same, it only sits on other capacitors
+    assert charge_of_one_event(loaded, 30 * PS) == pytest.approx(base, rel=1e-3)
+
+
+@pytest.mark.parametrize("fields", [{"vctrl1_load": -1e-15}, {"vctrl_load": float("inf")},
+                                    {"pulse_scale_up": 0.0}, {"pulse_scale_down": -1.0},
+                                    {"pulse_scale_up": 2.5}, {"event_charge": float("nan")},
+                                    {"event_charge": "0.1f"}, {"pulse_scale_down": True}])
+def test_bad_charge_fields_fail(params, fields):
+    with pytest.raises(ParameterError):
+        charged_params(params, **fields)

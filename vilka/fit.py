@@ -10,40 +10,75 @@ from pathlib import Path
 import numpy as np
 
 from vilka import measure, spice
-from vilka.loop import LoopParams
+from vilka.loop import PULSE_SCALE_RANGE, Curve, LoopParams
 
 F_REF = 312.5e6
 N_TARGET = 20
 BANDS = 32
 PUMP_CODES = range(4, 16)
 GRID_POINTS = 5
+PUMP_POINTS = 3
 WINDOW_MARGIN = 0.15
 
-# ring run: bank estimate at tt, derated so that the slowest corner still gets its cycles
+# ring run: bank estimate at tt, derated so that the slowest corner still gets its probe
 BANK_FAST = 11.5e9
 BANK_SLOW = 2.9e9
 SLOWEST_SCALE = 0.4
-SETTLE_CYCLES = 1.5
-MEASURE_CYCLES = 3.0
+PROBE_CYCLES = 2.5
+# Each band first runs a short probe at the lowest level, and its staircase then lasts
+# a number of the ring's own periods. The frequency of a step is its last whole period.
+# The varactor's gate node settles with about 0.5 ns, so a step of 90 mV still reads about
+# 0.3% low after three periods at 6 GHz.
+SETTLE_CYCLES = 3.0
+MEASURE_CYCLES = 2.0
 BAND_GROUPS = (range(0, 16), range(16, 32))
-# ASAP7 aborts some bands on the time step at the first rate; those run again at the second
-STEPS_PER_CYCLE = (100, 200)
+# Time points a ring period for each group. ASAP7 aborts the slowest bands on the time step
+# at 60 (bands 28 to 31 at tt, 26 to 31 at ss) but not at 80; a band that stops short still
+# runs again at RETRY_STEPS.
+GROUP_STEPS = (60, 80)
+RETRY_STEPS = 120
 
 LEAK_BENCH = spice.ROOT / "benches" / "vctrl_leak.sp"
 LEAK_LINE = re.compile(r"^at ([-+0-9.eE]+) V: ([-+0-9.eE]+) nA in all", re.M)
+# Shorter than the bench: at tt the sum over 14 to 34 ns is within 0.15 nA of the sum over
+# 24 to 64 ns. The ring's mean current is a small rest of a microampere ripple and moves by
+# several nA with the time step (1.1 nA at 2 ps, 5.5 nA at 3 ps), so the step stays at 2 ps.
+LEAK_SETTLE = 14e-9
+LEAK_AVERAGE = 20e-9
+LEAK_STEP = 2e-12
+HOLD_LINE = "Vhold vctrl1 0 {hold}"
+# The load step: the park buffer's 0.3 pF compensation capacitor charges through its
+# off-state pull-down with about 3 ns, so the charge is read 10 ns after the step.
+LOAD_STEP = 0.02
+LOAD_DWELL = 10e-9
+LOAD_LINE = re.compile(r"^load: vctrl1 ([-+0-9.eEna]+) fF, vctrl ([-+0-9.eEna]+) fF", re.M)
+LOAD_LIMIT = 5e-12
 
 # pump run
 PUMP_PERIOD = 1.5e-9
 PUMP_PULSE = 400e-12
 UP_START = 0.2e-9
 DN_START = 0.9e-9
-PUMP_WARM_UP = 20e-9
-POINT_SETTLE = 3
+# the pump's currents settle within 0.1% 12 ns after the supply ramp
+PUMP_WARM_UP = 12e-9
+POINT_SETTLE = 8
 PARK_SETTLE = 5e-9
 PARK_OFFSET = 20e-3
 PARK_DWELL = 3e-9
 # 20 ps code steps stop ASAP7 on the time step in the bias at ff
 CODE_EDGE = 200e-12
+
+# divider run: the first fb edge, about 5 ns in, already has the settled delay, so fb is read
+# from the second reference period on and 3.5 periods give two or three edges
+DIVIDER_PERIODS = 3.5
+DIVIDER_SETTLE = 0.5e-9 + 1 / F_REF
+
+# PFD and charge run: pump settled with the PFD in reset, then (fb offset, periods) bursts
+CHARGE_START = 12e-9
+CHARGE_OFFSET = 30e-12
+CHARGE_BURSTS = ((0.0, 3), (CHARGE_OFFSET, 2), (-CHARGE_OFFSET, 2))
+CHARGE_CODE = 8
+CHARGE_STEP = 2e-12
 
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
@@ -245,7 +280,7 @@ wrdata bias.dat v(vpark_lo) v(vpark_mid) v(vpark_hi)
 """
 
 
-def ring_deck(header, netlist, points, group, name, steps_per_cycle=STEPS_PER_CYCLE[0]):
+def ring_deck(header, netlist, points, group, name, steps_per_cycle):
     low_first = [points[0]] + list(points)
     pwl = []
     for index, level in enumerate(low_first):
@@ -253,13 +288,13 @@ def ring_deck(header, netlist, points, group, name, steps_per_cycle=STEPS_PER_CY
         pwl.append(f"{{{start}+20p}} {level:.5f} {{{index + 1}*dwell}} {level:.5f}")
     bands = " ".join(str(band) for band in group)
     ratio = math.log(BANK_SLOW / BANK_FAST) / (BANDS - 1)
+    steps = len(low_first)
     return f"""* ring tuning curves of bands {", ".join(str(band) for band in group)}
 .include {header}
 .include {netlist}
 .include $ROOT/spice/ring.sp
 .param band=0
-.param fest={{{SLOWEST_SCALE * BANK_FAST:.4e}*exp({ratio:.6f}*band)}}
-.param dwell={{{SETTLE_CYCLES + MEASURE_CYCLES}/fest}}
+.param dwell=1
 
 vsup vdd 0 {{vdd}}
 vb0 b0 0 {{vdd*(band-2*floor(band/2))}}
@@ -286,12 +321,33 @@ cw_gck gck 0 {{1f*cap_scale*wire_scale}}
 set wr_singlescale
 set wr_vecnames
 foreach code {bands}
+  * probe at the lowest level, for the band's own period
   alterparam band = $code
+  alterparam dwell = 1
   reset
   let fest = {SLOWEST_SCALE * BANK_FAST:.4e} * exp({ratio:.6f} * $code)
-  let stop = {len(low_first)} * {SETTLE_CYCLES + MEASURE_CYCLES} / fest
-  let tmax = 1 / fest / {steps_per_cycle}
-  tran $&tmax $&stop 0 $&tmax
+  let tmax = 1 / fest / {2 * steps_per_cycle}
+  let probe = {PROBE_CYCLES} / fest
+  * a probe that aborts before its second edge leaves these, and its band runs on longer steps
+  let t1 = 0
+  let t2 = probe
+  tran $&tmax $&probe 0 $&tmax
+  let half = v(vdd)[0] / 2
+  meas tran t1 when v(ph0)=$&half rise=1
+  meas tran t2 when v(ph0)=$&half rise=2
+  let period = t2 - t1
+  let dwell = {SETTLE_CYCLES + MEASURE_CYCLES} * period
+  let stop = {steps} * dwell
+  let tmax = period / {steps_per_cycle}
+  set dwell = "$&dwell"
+  set stop = "$&stop"
+  set tmax = "$&tmax"
+  destroy all
+
+  * the staircase in periods of the band
+  alterparam dwell = $dwell
+  reset
+  tran $tmax $stop 0 $tmax
   wrdata {name}_band$code v(ph0) v(vctrl)
   destroy all
 end
@@ -300,25 +356,46 @@ end
 """
 
 
-def ring_stop(band, points):
-    return (len(points) + 1) * dwell_time(band)
+def step_length(table, points):
+    """Dwell of each step, from where vctrl first crosses halfway to the second level. The
+    first level is held for two steps."""
+    try:
+        change = measure.crossings(table["time"], table["v(vctrl)"],
+                                   0.5 * (points[0] + points[1]))
+    except measure.MeasureError as error:
+        raise FitError(f"vctrl never leaves its first level: {error}") from None
+    if change.size == 0:
+        raise FitError("vctrl never leaves its first level")
+    # the 20 ps ramp of the source, and its RC, put the halfway point about 30 ps late
+    return float(change[0] - 30e-12) / 2
 
 
-def dwell_time(band):
-    ratio = math.log(BANK_SLOW / BANK_FAST) / (BANDS - 1)
-    return (SETTLE_CYCLES + MEASURE_CYCLES) / (SLOWEST_SCALE * BANK_FAST * math.exp(ratio * band))
+def ring_complete(table, points):
+    """True when the staircase ran to its end."""
+    try:
+        dwell = step_length(table, points)
+    except FitError:
+        return False
+    return table["time"][-1] >= 0.99 * (len(points) + 1) * dwell
 
 
 def band_curve(table, points, band, vdd):
-    """Ring frequency at each step of one band's staircase (the first step is doubled)."""
-    dwell = dwell_time(band)
+    """Ring frequency at each step of one band's staircase (the first step is doubled), from
+    the last whole period of the step."""
+    dwell = step_length(table, points)
+    try:
+        edges = measure.crossings(table["time"], table["v(ph0)"], vdd / 2)
+    except measure.MeasureError as error:
+        raise FitError(f"band {band}: no ring edges: {error}") from None
     frequencies = []
     for index in range(len(points)):
         step_start = (index + 1) * dwell
         start = step_start + SETTLE_CYCLES / (SETTLE_CYCLES + MEASURE_CYCLES) * dwell
-        stop = step_start + dwell
-        frequencies.append(1.0 / period(table["time"], table["v(ph0)"], vdd / 2, start, stop,
-                                        least=2))
+        inside = edges[(edges >= start) & (edges <= step_start + dwell)]
+        if inside.size < 2:
+            raise FitError(f"band {band}: {inside.size} rising edges at {points[index]} V, "
+                           f"2 needed")
+        frequencies.append(1.0 / (inside[-1] - inside[-2]))
     return frequencies
 
 
@@ -328,8 +405,11 @@ def pump_plan(pump_points):
     warm = int(round(PUMP_WARM_UP / PUMP_PERIOD))
     slots += [(8, pump_points[0], False)] * warm
     for level in pump_points:
-        slots += [(PUMP_CODES[0], level, False)] * POINT_SETTLE
-        for code in PUMP_CODES:
+        # Each point starts at the highest code and steps down, because the down current's
+        # replica servo settles slowly at low currents: after a 0.18 V step at code 4 it still
+        # read 14% low five periods later (ss).
+        slots += [(PUMP_CODES[-1], level, False)] * POINT_SETTLE
+        for code in reversed(PUMP_CODES):
             slots += [(code, level, False), (code, level, True)]
     return slots
 
@@ -424,47 +504,112 @@ def pump_currents(table, slots, pump_points):
     return up, down
 
 
-def leak_deck(header, netlist):
-    """The vctrl-net leakage bench, on this run's header and cells."""
+def leak_deck(header, netlist, level):
+    """The vctrl-net leakage bench's circuit, on this run's header and cells, at one level,
+    followed by a small step of vctrl1 for the capacitance that the pump, the park buffer
+    and the ring add to the filter's nodes. Its own control block runs three levels; the fit
+    needs only vpark_mid."""
     title, _, body = LEAK_BENCH.read_text().partition("\n")
-    lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
-    return (f"* {title.lstrip('* ')}\n.include {header}\n.include {netlist}\n"
-            + "\n".join(lines) + "\n.end\n")
+    circuit = body.split(".control")[0]
+    if circuit.count(HOLD_LINE) != 1:
+        raise FitError(f"the leakage bench has no line {HOLD_LINE!r}")
+    step = LEAK_SETTLE + LEAK_AVERAGE
+    stop = step + LOAD_DWELL
+    circuit = circuit.replace(HOLD_LINE, f"Vhold vctrl1 0 pwl(0 {{hold}} {step:.4e} {{hold}} "
+                                         f"{step + 20e-12:.4e} {{hold+{LOAD_STEP}}})")
+    return f"""* {title.lstrip('* ')}, at {level:.4f} V, and the load on the filter
+.include {header}
+.include {netlist}
+{circuit}
+.control
+alterparam hold = {level:.5f}
+reset
+tran 1p {stop:.4e} 0 {LEAK_STEP:.1e} uic
+let half = v(vdd_ring)[0] / 2
+
+* leakage over whole ring cycles
+meas tran cycle_start when v(ph0)=$&half rise=LAST from={LEAK_SETTLE:.4e} to={LEAK_SETTLE + 1e-9:.4e}
+meas tran cycle_end when v(ph0)=$&half rise=LAST from={step - 1e-9:.4e} to={step:.4e}
+meas tran pump avg i(Vsense_pump) from=$&cycle_start to=$&cycle_end
+meas tran park avg i(Vsense_park) from=$&cycle_start to=$&cycle_end
+meas tran ring avg i(Vsense_ring) from=$&cycle_start to=$&cycle_end
+meas tran vctrl_at find v(vctrl1) at={LEAK_SETTLE:.4e}
+let pump_na = pump*1e9
+let park_na = park*1e9
+let ring_na = ring*1e9
+let total_na = pump_na + park_na + ring_na
+echo "at $&vctrl_at V: $&total_na nA in all, pump $&pump_na nA, park $&park_na nA, ring $&ring_na nA"
+
+* charge after the step, over whole ring cycles, less the leakage
+meas tran load_end when v(ph0)=$&half rise=LAST from={stop - 1e-9:.4e}
+meas tran q_pump integ i(Vsense_pump) from=$&cycle_end to=$&load_end
+meas tran q_park integ i(Vsense_park) from=$&cycle_end to=$&load_end
+meas tran q_ring integ i(Vsense_ring) from=$&cycle_end to=$&load_end
+let span = load_end - cycle_end
+let vctrl1_ff = (q_pump + q_park - (pump + park) * span) / {LOAD_STEP} * 1e15
+let vctrl_ff = (q_ring - ring * span) / {LOAD_STEP} * 1e15
+echo "load: vctrl1 $&vctrl1_ff fF, vctrl $&vctrl_ff fF"
+.endc
+.end
+"""
 
 
 def leakage_at(log, level):
-    """Current into the vctrl net at level, from the leakage bench's sum at each point,
-    interpolated. The bench counts current drawn from the net as positive."""
+    """Current into the vctrl net at level, from the leakage run's sum of the blocks. The
+    run counts current drawn from the net as positive."""
     found = LEAK_LINE.findall(log)
-    if len(found) < 2:
-        raise FitError(f"the leakage bench printed {len(found)} points, two or more needed")
-    points = sorted((float(at), -float(total) * 1e-9) for at, total in found)
-    levels = [point[0] for point in points]
-    if any(b <= a for a, b in zip(levels, levels[1:])):
-        raise FitError(f"leakage points are not distinct: {levels}")
-    if not levels[0] <= level <= levels[-1]:
-        raise FitError(f"{level} V lies outside the leakage points {levels}")
-    return float(np.interp(level, levels, [point[1] for point in points]))
+    if len(found) != 1:
+        raise FitError(f"the leakage run printed {len(found)} points, one expected")
+    at, total = (float(value) for value in found[0])
+    if not (math.isfinite(at) and math.isfinite(total)):
+        raise FitError(f"the leakage run printed {found[0]}")
+    if abs(at - level) > 1e-3:
+        raise FitError(f"the leakage run held {at} V, not {level} V")
+    return -total * 1e-9
+
+
+def net_loads(log):
+    """Capacitance (F) that the pump and park buffer add at vctrl1 and the ring at vctrl."""
+    found = LOAD_LINE.findall(log)
+    if len(found) != 1:
+        raise FitError(f"the leakage run printed {len(found)} load lines, one expected")
+    loads = [float(value) * 1e-15 for value in found[0]]
+    for value in loads:
+        if not (math.isfinite(value) and 0 <= value < LOAD_LIMIT):
+            raise FitError(f"load of {value} F on the filter's nodes is not credible")
+    return tuple(loads)
 
 
 def pfd_deck(header, netlist, park_mid):
+    """PFD and pump at code 8 with vctrl1 held: ref and fb in phase, then fb lagging and
+    leading by CHARGE_OFFSET, each for a burst of reference periods."""
     period = 1 / F_REF
-    return f"""* PFD reset pulse with ref and fb in phase, the pump as its load
+    high = f"{period / 2 - 20e-12:.4e}"
+    sources, node = [], "fb_src"
+    first = 0
+    for index, (offset, cycles) in enumerate(CHARGE_BURSTS):
+        lower = "0" if index == len(CHARGE_BURSTS) - 1 else f"fb_{index}"
+        delay = CHARGE_START + first * period + offset
+        sources.append(f"vfb{index} {node} {lower} pulse(0 {{vdd}} {delay:.5e} 20p 20p {high} "
+                       f"{period:.4e} {cycles})")
+        node, first = lower, first + cycles
+    code_bits = " ".join("vdd" if CHARGE_CODE >> bit & 1 else "zero" for bit in range(4))
+    return f"""* PFD reset pulse and the charge per reference period, the pump as its load
 .include {header}
 .include {netlist}
-vsup vdd 0 pwl(0 0 0.2n {{vdd}})
+vsup vdd 0 pwl(0 0 1n {{vdd}})
 vzero zero 0 0
-vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
+vrst rst_src 0 pwl(0 {{vdd}} {CHARGE_START - 1e-9:.4e} {{vdd}} {CHARGE_START - 0.98e-9:.4e} 0)
 rrst rst_src rst 100
 
-* ref and fb from the same kind of source, so the two edges coincide
-vref ref_src 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+* ref and fb from the same kind of source, so that an offset of zero gives coincident edges
+vref ref_src 0 pulse(0 {{vdd}} {CHARGE_START:.4e} 20p 20p {high} {period:.4e})
 rref ref_src ref_in 100
 nrp1 ref_inv ref_in vdd vdd pmos_lvt l=20n nfin=2
 nrn1 ref_inv ref_in 0 0 nmos_lvt l=20n nfin=2
 nrp2 ref ref_inv vdd vdd pmos_lvt l=20n nfin=3
 nrn2 ref ref_inv 0 0 nmos_lvt l=20n nfin=3
-vfb fb_src 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+{chr(10).join(sources)}
 rfb fb_src fb_in 100
 nfp1 fb_inv fb_in vdd vdd pmos_lvt l=20n nfin=2
 nfn1 fb_inv fb_in 0 0 nmos_lvt l=20n nfin=2
@@ -475,7 +620,7 @@ cfb fb 0 {{1f*cap_scale*wire_scale}}
 
 xpfd ref fb rst up upb dn dnb phase_ok ref_missing vdd 0 pfd
 xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
-xcp up upb dn dnb zero zero zero vdd vdd zero zero ref_missing iref vpark_lo vpark_mid
+xcp up upb dn dnb {code_bits} vdd zero zero ref_missing iref vpark_lo vpark_mid
 + vpark_hi vctrl1 vdd 0 cp
 cup up 0 {{1f*cap_scale*wire_scale}}
 cupb upb 0 {{1f*cap_scale*wire_scale}}
@@ -483,16 +628,52 @@ cdn dn 0 {{1f*cap_scale*wire_scale}}
 cdnb dnb 0 {{1f*cap_scale*wire_scale}}
 cmissing ref_missing 0 {{1f*cap_scale*wire_scale}}
 cphase phase_ok 0 {{1f*cap_scale*wire_scale}}
+ciref iref 0 {{1f*cap_scale*wire_scale}}
 vhold vctrl1 0 {park_mid:.5f}
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {1e-9 + 5 * period:.6e} 0 2p uic
-wrdata pfd.dat v(up) v(dn)
+tran 1p {CHARGE_START + (first + 0.5) * period:.6e} 0 {CHARGE_STEP:.1e} uic
+wrdata pfd.dat v(up) v(dn) i(vhold)
 .endc
 .end
 """
+
+
+def burst_charges(table):
+    """Charge into vctrl1 over the last reference period of each burst, centred on its
+    ref edge, in C."""
+    period = 1 / F_REF
+    charges, first = [], 0
+    for offset, cycles in CHARGE_BURSTS:
+        edge = CHARGE_START + (first + cycles - 1) * period
+        start, stop = edge - 0.5 * period, edge + 0.5 * period
+        charges.append(current_from_charge(table["time"], table["i(vhold)"], start, stop)
+                       * period)
+        first += cycles
+    return charges
+
+
+def charge_fit(charges, offset, reset_width, up, down):
+    """Pulse scales and event charge of the model from the charge per period at offsets of
+    zero, +offset (fb late) and -offset (fb early), and the DC currents at the same point.
+
+    The model delivers Q(dt) = s_up I_up (dt+ + t_r) - s_dn I_dn (dt- + t_r) + q_event.
+    """
+    in_phase, late, early = charges
+    if not offset > 0:
+        raise FitError(f"the charge offset must be positive, got {offset}")
+    if not (up > 0 and down > 0):
+        raise FitError(f"DC pump currents must be positive: up {up}, down {down}")
+    scale_up = (late - in_phase) / offset / up
+    scale_down = (in_phase - early) / offset / down
+    low, high = PULSE_SCALE_RANGE
+    if not (low <= scale_up <= high and low <= scale_down <= high):
+        raise FitError(f"charge slopes of {scale_up:.3f} and {scale_down:.3f} times the DC "
+                       f"currents: the charge run is broken")
+    event = in_phase - (scale_up * up - scale_down * down) * reset_width
+    return scale_up, scale_down, event
 
 
 def reset_pulse(table, vdd, start):
@@ -533,7 +714,7 @@ xpfd zero fb vdd up upb dn dnb phase_ok ref_missing vdd 0 pfd
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p {0.5e-9 + 6 / F_REF:.6e} 0 3p uic
+tran 3p {0.5e-9 + DIVIDER_PERIODS / F_REF:.6e} 0 3p uic
 wrdata divider.dat v(ck) v(fb)
 .endc
 .end
@@ -638,14 +819,14 @@ def measure_blocks(run_dir, corner=None):
     if not parks[0] < parks[1] < parks[2]:
         raise FitError(f"park levels out of order: {parks}")
     points = vctrl_grid(window, parks)
-    pump_points = [float(point) for point in np.linspace(*window, GRID_POINTS)]
+    pump_points = [float(point) for point in np.linspace(*window, PUMP_POINTS)]
     slots = pump_plan(pump_points)
 
     for path in run_dir.glob("ring*_band*"):
         path.unlink()
-    decks = {f"ring{index}": ring_deck(header, netlist, points, group, f"ring{index}")
-             for index, group in enumerate(BAND_GROUPS)}
-    decks = {"leak": leak_deck(header, netlist), **decks}
+    decks = {f"ring{index}": ring_deck(header, netlist, points, group, f"ring{index}", steps)
+             for index, (group, steps) in enumerate(zip(BAND_GROUPS, GROUP_STEPS))}
+    decks = {"leak": leak_deck(header, netlist, parks[1]), **decks}
     decks["pump"] = pump_deck(header, netlist, slots, parks[1], vdd)
     decks["pfd"] = pfd_deck(header, netlist, parks[1])
     decks["divider"] = divider_deck(header, netlist)
@@ -656,14 +837,17 @@ def measure_blocks(run_dir, corner=None):
         for band in group:
             path = run_dir / f"ring{index}_band{band}"
             table = read_table(path) if path.exists() else None
-            if table is not None and table["time"][-1] >= 0.99 * ring_stop(band, points):
+            if table is not None and ring_complete(table, points):
                 tables[band] = table
     failed = [band for band in range(BANDS) if band not in tables]
     if failed:
         runner.run({"ring_retry": ring_deck(header, netlist, points, failed, "ring_retry",
-                                            STEPS_PER_CYCLE[1])})
+                                            RETRY_STEPS)}, lenient=["ring_retry"])
         for band in failed:
-            tables[band] = read_table(run_dir / f"ring_retry_band{band}")
+            path = run_dir / f"ring_retry_band{band}"
+            tables[band] = read_table(path) if path.exists() else None
+            if tables[band] is None or not ring_complete(tables[band], points):
+                raise FitError(f"band {band} stopped short at both time steps")
     band_freq = [band_curve(tables[band], points, band, vdd) for band in range(BANDS)]
     for band, curve in enumerate(band_freq):
         if np.any(np.diff(curve) <= 0):
@@ -671,7 +855,9 @@ def measure_blocks(run_dir, corner=None):
 
     pump = read_table(run_dir / "pump.dat")
     icp_up, icp_dn = pump_currents(pump, slots, pump_points)
-    leakage = leakage_at((run_dir / "leak.log").read_text(), parks[1])
+    leak_log = (run_dir / "leak.log").read_text()
+    leakage = leakage_at(leak_log, parks[1])
+    vctrl1_load, vctrl_load = net_loads(leak_log)
     park_start = len(slots) * PUMP_PERIOD + PARK_SETTLE
     below = current_from_charge(pump["time"], pump["i(vhold)"],
                                 park_start + PARK_DWELL / 2, park_start + PARK_DWELL)
@@ -682,9 +868,15 @@ def measure_blocks(run_dir, corner=None):
     park_resistance = 2 * PARK_OFFSET / (below - above)
 
     pfd = read_table(run_dir / "pfd.dat")
-    pulse = reset_pulse(pfd, vdd, 1e-9 + 2 / F_REF)
+    in_phase_end = CHARGE_START + (CHARGE_BURSTS[0][1] - 0.5) / F_REF
+    pulse = reset_pulse({name: column[pfd["time"] <= in_phase_end]
+                         for name, column in pfd.items()}, vdd, CHARGE_START + 0.5 / F_REF)
+    scale_up, scale_down, event_charge = charge_fit(
+        burst_charges(pfd), CHARGE_OFFSET, pulse,
+        Curve(pump_points, icp_up[CHARGE_CODE], hold=True)(parks[1]),
+        Curve(pump_points, icp_dn[CHARGE_CODE], hold=True)(parks[1]))
     divider = read_table(run_dir / "divider.dat")
-    fb_delay, fb_high = feedback_timing(divider, vdd, 0.5e-9 + 2 / F_REF)
+    fb_delay, fb_high = feedback_timing(divider, vdd, DIVIDER_SETTLE)
 
     filter_parts = filter_values(Path(netlist).read_text(), corner_scales(corner))
     cpu = sum(runner.cpu.values())
@@ -697,7 +889,9 @@ def measure_blocks(run_dir, corner=None):
         band_freq=band_freq, vpark_lo=parks[0], vpark_mid=parks[1], vpark_hi=parks[2],
         park_resistance=park_resistance, pump_vctrl=pump_points,
         icp_up=icp_up.tolist(), icp_dn=icp_dn.tolist(), reset_pulse=pulse,
-        leakage=leakage, fb_delay=fb_delay, fb_high=fb_high, **filter_parts), cpu
+        leakage=leakage, fb_delay=fb_delay, fb_high=fb_high, pulse_scale_up=scale_up,
+        pulse_scale_down=scale_down, event_charge=event_charge, vctrl1_load=vctrl1_load,
+        vctrl_load=vctrl_load, **filter_parts), cpu
 
 
 def fit(run_dir, corner=None):

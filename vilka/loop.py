@@ -14,6 +14,8 @@ SAMPLE_DELAY = 100e-12
 MAX_SUBSTEP = 0.2e-9
 HORIZON = 10e-9
 LOWEST_FREQUENCY = 1e8
+# a pulse current off its DC value by more than this points at a broken charge run
+PULSE_SCALE_RANGE = (0.5, 2.0)
 
 # vdd, res_scale and cap_scale of the corners, for the synthetic parameter set
 NOMINAL_CORNERS = {"tt": (0.70, 1.0, 1.0), "ss": (0.665, 1.2, 1.2), "ff": (0.735, 0.8, 0.8)}
@@ -105,6 +107,15 @@ class LoopParams:
     c3: float
     fb_delay: float
     fb_high: float
+    # Charge per PFD event as the transistors deliver it: the DC currents scaled during a
+    # pulse, and a fixed charge into vctrl1 at every reset. Files from before carry neither.
+    pulse_scale_up: float = 1.0
+    pulse_scale_down: float = 1.0
+    event_charge: float = 0.0
+    # capacitance of the pump and park buffer at vctrl1 and of the ring at vctrl, which the
+    # loop sees on top of the filter cell's C2 and C3
+    vctrl1_load: float = 0.0
+    vctrl_load: float = 0.0
 
     def __post_init__(self):
         self.window = tuple(self.window)
@@ -119,7 +130,8 @@ class LoopParams:
 
     @property
     def filter(self):
-        return Filter(self.r1, self.c1, self.c2, self.r3, self.c3)
+        return Filter(self.r1, self.c1, self.c2 + self.vctrl1_load, self.r3,
+                      self.c3 + self.vctrl_load)
 
     @property
     def park_levels(self):
@@ -132,16 +144,18 @@ class LoopParams:
         return self._tuning[band].slope(vctrl)
 
     def pump_up(self, code, vctrl1):
-        """Up current, falling off linearly between the last fitted point and vdd."""
-        current = self._up[code](vctrl1)
+        """Up current during a pulse, falling off linearly between the last fitted point
+        and vdd."""
+        current = self.pulse_scale_up * self._up[code](vctrl1)
         top = self.pump_vctrl[-1]
         if vctrl1 > top:
             current *= max(0.0, (self.vdd - vctrl1) / (self.vdd - top))
         return current
 
     def pump_down(self, code, vctrl1):
-        """Down current, falling off linearly between the first fitted point and ground."""
-        current = self._down[code](vctrl1)
+        """Down current during a pulse, falling off linearly between the first fitted point
+        and ground."""
+        current = self.pulse_scale_down * self._down[code](vctrl1)
         bottom = self.pump_vctrl[0]
         if vctrl1 < bottom:
             current *= max(0.0, vctrl1 / bottom)
@@ -203,6 +217,14 @@ class LoopParams:
             number(name, positive=True)
         number("fb_delay", nonnegative=True)
         number("leakage")
+        number("event_charge")
+        number("vctrl1_load", nonnegative=True)
+        number("vctrl_load", nonnegative=True)
+        for name in ("pulse_scale_up", "pulse_scale_down"):
+            number(name, positive=True)
+            if not PULSE_SCALE_RANGE[0] <= getattr(self, name) <= PULSE_SCALE_RANGE[1]:
+                raise ParameterError(f"{name} must lie within {PULSE_SCALE_RANGE}, "
+                                     f"got {getattr(self, name)}")
         for name in ("vpark_lo", "vpark_mid", "vpark_hi"):
             number(name, positive=True)
         if len(self.window) != 2 or not 0 < self.window[0] < self.window[1] < self.vdd:
@@ -236,7 +258,9 @@ class LoopParams:
         if not isinstance(record, dict):
             raise ParameterError(f"{path}: not a table of parameters")
         names = {field.name for field in dataclasses.fields(cls)}
-        missing = sorted(names - set(record))
+        required = {field.name for field in dataclasses.fields(cls)
+                    if field.default is dataclasses.MISSING}
+        missing = sorted(required - set(record))
         unknown = sorted(set(record) - names)
         if missing or unknown:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
@@ -536,6 +560,9 @@ class EdgeModel:
             self._report("fb", 0)
         elif kind == "reset":
             self._reset = None
+            if self.pump_en and not self.ref_missing:
+                self._modes = [z + gain * self.params.event_charge
+                               for z, gain in zip(self._modes, self._filter.input)]
             self.up = 0
             self.down = 0
         elif kind == "up_sample":
