@@ -351,3 +351,32 @@ def test_burst_charges_from_a_synthetic_record():
     with pytest.raises(fit.FitError):
         fit.burst_charges({"time": time_axis[: time_axis.size // 2],
                            "i(vhold)": current[: time_axis.size // 2]})
+
+
+def park_record(resistance, current=fit.PARK_TEST, drift=0.0, length=None):
+    """vctrl1 of the park run for a resistive path with a linear drift per second."""
+    length = length or fit.PARK_SETTLE + 2 * fit.PARK_DWELL
+    time_axis = np.linspace(0.0, length, 2001)
+    push = (time_axis >= fit.PARK_SETTLE) & (time_axis < fit.PARK_SETTLE + fit.PARK_DWELL)
+    pull = time_axis >= fit.PARK_SETTLE + fit.PARK_DWELL
+    vctrl1 = 0.27 + drift * time_axis + resistance * current * (push.astype(float) - pull)
+    return {"time": time_axis, "v(vctrl1)": vctrl1}
+
+
+def test_park_resistance_known_value():
+    assert fit.park_resistance(park_record(10.0)) == pytest.approx(10.0, rel=0.02)
+    assert fit.park_resistance(park_record(4000.0)) == pytest.approx(4000.0, rel=0.02)
+
+
+def test_park_resistance_ignores_a_linear_drift():
+    assert fit.park_resistance(park_record(10.0, drift=2e4)) == pytest.approx(10.0, rel=0.02)
+
+
+def test_park_resistance_refuses_a_path_that_pushes_the_wrong_way():
+    with pytest.raises(fit.FitError):
+        fit.park_resistance(park_record(10.0, current=-fit.PARK_TEST))
+
+
+def test_park_resistance_refuses_a_short_run():
+    with pytest.raises(fit.FitError):
+        fit.park_resistance(park_record(10.0, length=fit.PARK_SETTLE + fit.PARK_DWELL))

@@ -62,9 +62,11 @@ DN_START = 0.9e-9
 # the pump's currents settle within 0.1% 12 ns after the supply ramp
 PUMP_WARM_UP = 12e-9
 POINT_SETTLE = 8
-PARK_SETTLE = 5e-9
-PARK_OFFSET = 20e-3
-PARK_DWELL = 3e-9
+# park run: the buffer only answers a small load once it has settled on its level, and a
+# forced voltage saturates it, so the path is read from current steps as the park bench does
+PARK_TEST = 40e-6
+PARK_SETTLE = 40e-9
+PARK_DWELL = 15e-9
 # 20 ps code steps stop ASAP7 on the time step in the bias at ff
 CODE_EDGE = 200e-12
 
@@ -425,18 +427,14 @@ def pwl(points, edge=20e-12):
 
 def pump_deck(header, netlist, slots, park_mid, vdd):
     pulsed = len(slots) * PUMP_PERIOD
-    park_start = pulsed + PARK_SETTLE
-    stop = park_start + 2 * PARK_DWELL
+    stop = pulsed
     times = [index * PUMP_PERIOD for index in range(len(slots))]
     hold = [(t, f"{slot[1]:.5f}") for t, slot in zip(times, slots)]
-    hold += [(pulsed, f"{park_mid - PARK_OFFSET:.5f}"),
-             (park_start + PARK_DWELL, f"{park_mid + PARK_OFFSET:.5f}")]
     bits = []
     for bit in range(4):
         levels = [(t, "{vdd}" if slot[0] >> bit & 1 else "0") for t, slot in zip(times, slots)]
         bits.append(f"vicp{bit} icp{bit} 0 pwl({pwl(levels, CODE_EDGE)})")
     enable = pwl([(0.0, "{vdd}"), (pulsed, "0")])
-    park_mid_select = pwl([(0.0, "0"), (pulsed, "{vdd}")])
     count = len(slots)
     return f"""* pump currents over codes and the window, and the park path
 .include {header}
@@ -463,7 +461,7 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 en park0 park1 zero iref vpark_lo vpark_mi
 xpark park0 park1 vpark_lo vpark_mid vpark_hi vbn_cml vctrl1 vdd 0 park_buf
 ven en 0 pwl({enable})
 vpark0 park0 0 0
-vpark1 park1 0 pwl({park_mid_select})
+vpark1 park1 0 0
 {chr(10).join(bits)}
 
 * separate up and down pulses each period, stopped for the park test
@@ -502,6 +500,57 @@ def pump_currents(table, slots, pump_points):
             table["time"], table["i(vhold)"], start + DN_START + 150e-12,
             start + DN_START + PUMP_PULSE - 50e-12)
     return up, down
+
+
+def park_deck(header, netlist, park_mid):
+    """Park buffer at vpark_mid with the whole filter, pushed by +PARK_TEST and then
+    -PARK_TEST for PARK_DWELL each once settled."""
+    push = PARK_SETTLE
+    pull = PARK_SETTLE + PARK_DWELL
+    end = PARK_SETTLE + 2 * PARK_DWELL
+    return f"""* park path at the middle level
+.include {header}
+.include {netlist}
+vsup vdd 0 pwl(0 0 1n {{vdd}})
+xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
+xpark park0 park1 vpark_lo vpark_mid vpark_hi vbn_cml vctrl1 vdd 0 park_buf
+xlpf vctrl1 vctrl 0 lpf
+vpark0 park0 0 0
+vpark1 park1 0 {{vdd}}
+Nmirror iref iref 0 0 nmos_lvt l=60n nfin=32
+Cvar vctrl 0 {{60f*cap_scale}}
+Cw iref 0 {{1f*cap_scale*wire_scale}}
+Cw1 vctrl1 0 {{1f*cap_scale*wire_scale}}
+itest 0 vctrl1 pwl(0 0 {push:.4e} 0 {push + 1e-10:.4e} {PARK_TEST:.3e} {pull:.4e} {PARK_TEST:.3e}
++ {pull + 1e-10:.4e} {-PARK_TEST:.3e} {end:.4e} {-PARK_TEST:.3e})
+.ic v(vctrl1)={park_mid:.5f} v(xlpf.nz)={park_mid:.5f} v(vctrl)={park_mid:.5f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {end:.4e} 0 10p uic
+wrdata park.dat v(vctrl1)
+.endc
+.end
+"""
+
+
+def park_resistance(table):
+    """Output resistance of the park path from the settled vctrl1 before, during and after
+    the push; the mean of the two sides takes out a slow drift."""
+    time_axis, vctrl1 = table["time"], table["v(vctrl1)"]
+    if time_axis[-1] < PARK_SETTLE + 2 * PARK_DWELL - 1e-12:
+        raise FitError(f"park run ends at {time_axis[-1]:.4e} s")
+
+    def level(moment):
+        return float(np.interp(moment, time_axis, vctrl1))
+
+    before = level(PARK_SETTLE - 0.5e-9)
+    pushed = level(PARK_SETTLE + PARK_DWELL - 0.5e-9)
+    pulled = level(PARK_SETTLE + 2 * PARK_DWELL - 0.5e-9)
+    resistance = (pushed - (before + pulled) / 2) / (1.5 * PARK_TEST)
+    if not resistance > 0:
+        raise FitError(f"park path reads {resistance:.3e} ohm")
+    return resistance
 
 
 def leak_deck(header, netlist, level):
@@ -829,6 +878,7 @@ def measure_blocks(run_dir, corner=None):
     decks = {"leak": leak_deck(header, netlist, parks[1]), **decks}
     decks["pump"] = pump_deck(header, netlist, slots, parks[1], vdd)
     decks["pfd"] = pfd_deck(header, netlist, parks[1])
+    decks["park"] = park_deck(header, netlist, parks[1])
     decks["divider"] = divider_deck(header, netlist)
     runner.run(decks, lenient=[f"ring{index}" for index in range(len(BAND_GROUPS))])
 
@@ -858,14 +908,7 @@ def measure_blocks(run_dir, corner=None):
     leak_log = (run_dir / "leak.log").read_text()
     leakage = leakage_at(leak_log, parks[1])
     vctrl1_load, vctrl_load = net_loads(leak_log)
-    park_start = len(slots) * PUMP_PERIOD + PARK_SETTLE
-    below = current_from_charge(pump["time"], pump["i(vhold)"],
-                                park_start + PARK_DWELL / 2, park_start + PARK_DWELL)
-    above = current_from_charge(pump["time"], pump["i(vhold)"],
-                                park_start + 1.5 * PARK_DWELL, park_start + 2 * PARK_DWELL)
-    if not below > above:
-        raise FitError(f"park path sources {below:.3e} A below its level and {above:.3e} A above")
-    park_resistance = 2 * PARK_OFFSET / (below - above)
+    park_path = park_resistance(read_table(run_dir / "park.dat"))
 
     pfd = read_table(run_dir / "pfd.dat")
     in_phase_end = CHARGE_START + (CHARGE_BURSTS[0][1] - 0.5) / F_REF
@@ -887,7 +930,7 @@ def measure_blocks(run_dir, corner=None):
     return dict(
         corner=corner, vdd=vdd, f_ref=F_REF, window=window, vctrl_points=points,
         band_freq=band_freq, vpark_lo=parks[0], vpark_mid=parks[1], vpark_hi=parks[2],
-        park_resistance=park_resistance, pump_vctrl=pump_points,
+        park_resistance=park_path, pump_vctrl=pump_points,
         icp_up=icp_up.tolist(), icp_dn=icp_dn.tolist(), reset_pulse=pulse,
         leakage=leakage, fb_delay=fb_delay, fb_high=fb_high, pulse_scale_up=scale_up,
         pulse_scale_down=scale_down, event_charge=event_charge, vctrl1_load=vctrl1_load,
