@@ -11,11 +11,11 @@ C {capa.sym} 0 0 0 0 {name=C2 value=\{0.8p*cap_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 T {shunt pole capacitor} 120 -10 0 0 0.2 0.2 {}
-C {res.sym} 520 0 0 0 {name=R1 value=\{4k*res_scale\} m=1}
+C {res.sym} 520 0 0 0 {name=R1 value=\{2k*res_scale\} m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=vctrl1}
 C {lab_pin.sym} 520 30 0 0 {name=l4 lab=nz}
-T {zero resistor, Icp R1 sets the proportional path} 640 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1040 0 0 0 {name=C1 value=\{40p*cap_scale\} m=1}
+T {zero resistor: 2 k puts the table's codes inside 4 to 15 for a 10 MHz loop} 640 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1040 0 0 0 {name=C1 value=\{80p*cap_scale\} m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=nz}
 C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=vss}
 T {integrating capacitor, zero at 1 MHz with R1} 1160 -10 0 0 0.2 0.2 {}

@@ -169,30 +169,30 @@ C {lab_pin.sym} 500 840 0 0 {name=l102 lab=on_b}
 C {lab_pin.sym} 540 870 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 540 840 0 0 {name=l104 lab=vss}
 T {2 fins: holds the pull-down gate low when off} 640 830 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 840 0 0 {name=N27 l=60n nfin=384}
+C {devices/pmos_lvt.sym} 1040 840 0 0 {name=N27 l=60n nfin=768}
 C {lab_pin.sym} 1060 810 0 0 {name=l105 lab=pull_up}
 C {lab_pin.sym} 1020 840 0 0 {name=l106 lab=bias_p}
 C {lab_pin.sym} 1060 870 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1060 840 0 0 {name=l108 lab=vdd}
-T {384 fins, 60 nm: class A source, 48 times the diode, so it meets N30 at zero input} 1160 830 0 0 0.2 0.2 {}
+T {768 fins, 60 nm: class A source, 96 times the diode, so it meets N30 at zero input} 1160 830 0 0 0.2 0.2 {}
 C {devices/pmos_rvt.sym} 1560 840 0 0 {name=N28 l=20n nfin=128}
 C {lab_pin.sym} 1580 810 0 0 {name=l109 lab=vctrl1}
 C {lab_pin.sym} 1540 840 0 0 {name=l110 lab=on_b}
 C {lab_pin.sym} 1580 870 0 0 {name=l111 lab=pull_up}
 C {lab_pin.sym} 1580 840 0 0 {name=l112 lab=vdd}
 T {128 fins: output switch, regular vt for low leakage} 1680 830 0 0 0.2 0.2 {}
-C {devices/nmos_rvt.sym} 0 980 0 0 {name=N29 l=20n nfin=256}
+C {devices/nmos_rvt.sym} 0 980 0 0 {name=N29 l=20n nfin=512}
 C {lab_pin.sym} 20 950 0 0 {name=l113 lab=vctrl1}
 C {lab_pin.sym} -20 980 0 0 {name=l114 lab=on}
 C {lab_pin.sym} 20 1010 0 0 {name=l115 lab=pull_down}
 C {lab_pin.sym} 20 980 0 0 {name=l116 lab=vss}
-T {256 fins: output switch, 0.03 V drop at the lowest level} 120 970 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 980 0 0 {name=N30 l=60n nfin=384}
+T {512 fins: output switch, 0.03 V drop at the lowest level} 120 970 0 0 0.2 0.2 {}
+C {devices/nmos_slvt.sym} 520 980 0 0 {name=N30 l=60n nfin=768}
 C {lab_pin.sym} 540 950 0 0 {name=l117 lab=pull_down}
 C {lab_pin.sym} 500 980 0 0 {name=l118 lab=drive}
 C {lab_pin.sym} 540 1010 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 540 980 0 0 {name=l120 lab=vss}
-T {384 fins, 60 nm: 48 times the mirror; sinks the 70 uA that C1 returns at the lowest level at ss} 640 970 0 0 0.2 0.2 {}
+T {768 fins, 60 nm: 96 times the mirror; sinks the 150 uA that C1 returns at the lowest level at ss} 640 970 0 0 0.2 0.2 {}
 C {devices/nmos_lvt.sym} 1040 980 0 0 {name=N31 l=20n nfin=2}
 C {lab_pin.sym} 1060 950 0 0 {name=l121 lab=pull_up}
 C {lab_pin.sym} 1020 980 0 0 {name=l122 lab=on_b}

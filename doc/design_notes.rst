@@ -161,6 +161,32 @@ Lock run at ss not settled within its hold window
    -99.4 dBc, settling within 2 ps 726 ns after the step, in 3462 s of CPU. The gain the model is missing is not
    traced, and the model agreement row stays open.
 
+Two runs in place of one
+   The whole deck needs 2.4 to 2.7 s of CPU per simulated ns, so one run long enough for
+   the settling and the hold window would take 47 minutes at tt and 54 at ss with its fit.
+   The bench now times ten reference cycles of the whole deck and takes the two-run route
+   when one run would pass 30 minutes. The settling run keeps bias, PFD, pump, park
+   buffer and filter as transistors and the controller in ``d_cosim``, and replaces the
+   ring and divider by stand-ins fitted at the corner (``spice/lock_standins.sp``). The
+   ring is a phase integrator on the chosen band's tuning curve, and fb a ramp in that
+   phase with the fitted divider delay and duty, so the step follows the PFD, not the
+   ring. The transistor run then starts the whole deck from the settling run's locked
+   vctrl and checks the count, the sign of the correction and vctrl over ten cycles. With
+   the 4 k filter (``--params`` with the fits of this round) tt locked with 4.50 ps of
+   static phase error, -92.1 dBc, settling in 237 ns, 1.10 mW and a model error of 5.2%
+   of the step (2.9% against the transistor run), and ss locked with 4.47 ps, -92.4 dBc,
+   150 ns and 14.9%. Each took about 15 minutes of CPU without its fit.
+
+Settling run stopped on the time step
+   With no ring waveform the settling run steps at its largest step. At 10 ps the pump's
+   first down pulse after the release stopped it at node ng of the bias. At 5 ps ff
+   stopped 5 ns after the release, and at 4 ps 11 ns after it, each time on a falling fb
+   edge while the PFD's miss_first and dn_arm nodes switched. More Newton iterations
+   (itl4 = 100), a 1 T shunt on every node, Gear integration, an fb made of smooth
+   functions and a fall three times slower each left the stop in place or moved it to
+   another falling edge. At 3 ps the run passes that part, at about 1.65 times the CPU of
+   5 ps, and the settling run now steps at 3 ps.
+
 Benches that ran alone but not under signoff
    The park and vctrl-leakage benches set their window top with
    ``alterparam start = 'vdd-0.15'``. Under signoff the corner's parameters follow the
@@ -176,6 +202,53 @@ Bandwidth judged over the N that calibrate
    over N = 16 to 24 cannot be judged with an N missing, so the bench now prints no
    bandwidth or peaking figure when any N has no lock point, and cold start counts a
    failed calibration at any N. The rows stay open at ff.
+
+Park path read before the buffer responded
+   The fit read the park path from 3 ns steps of vctrl1 held 20 mV either side of
+   vpark_mid, and at ff the buffer sourced 586.5 uA below the level and 581.5 uA above
+   it (its constant pull-up both times), so the fit took 7.9 k (4.9 k at tt). The park
+   bench reads 1.7 ohm at ff. With 7.9 k the bracket counts ran with vctrl 15 to 24 mV
+   above vpark_lo and 26 mV below vpark_hi, and at N = 19 bands 20 and 21 both missed
+   the straddle by one count. The settled bands straddle by 5.4 counts or more at every
+   N, so neither the bracket rule nor the ring's overlap was short. With the park bench's
+   figure in the same fitted set every N and start phase at ff calibrated (8.52 to
+   13.2 MHz, 1.66 dB, 4.39 us, model). The fit now pushes 40 uA into vctrl1 and back out
+   once the buffer has settled, as the park bench does (3.7, 14.7 and 1.7 ohm at tt, ss
+   and ff, 3 s of CPU).
+
+Charge per event and the filter's loads
+   A charge run of PFD and pump (``benches/charge.sp``, tt, code 5, vctrl1 held at
+   0.24 V, transistors) gave 64 to 66 uA of charge slope with fb late and 66 to 67 uA
+   with fb early, against DC currents of 64.5 and 61.1 uA, and -0.26 fC at zero offset
+   where the model gave +0.14 fC. The fit now measures the charge at zero and at 30 ps
+   either way, and the model scales the pulse currents and adds a charge at each reset.
+   Its largest error against the charge run fell from 0.71 to 0.14 fC at tt and from
+   0.70 to 0.13 fC at ss. The pump and the park buffer add about 0.31 pF to vctrl1
+   (mostly the buffer's compensation capacitor) and the ring about 16 fF to vctrl. The
+   fit measures both and the model adds them to C2 and C3.
+
+Model agreement and the start frequency
+   On the edge model a ring 0.1% faster than the model's curve gives a difference of 25%
+   of a 60 ps step and 0.26% gives 66%, with the faster fall, deeper undershoot and R1 C1
+   tail that the lock runs showed. In those runs the free-running ring was 0.26% from
+   lock at the preset, while the model started at its own lock point. The charge per
+   event (within 2%) and the oscillator gain (3% low at the lock point) do not explain
+   the gap. The lock bench now starts the model at the measured free-running frequency.
+
+Pump currents read before the servo settled
+   At ss the old pump run of the fit read code 4's down current 7% low in the middle of
+   the window and 13% low at the top, because code 4 came first after each step of
+   vctrl1 and the replica servo had not settled. Each point now settles for 8 periods at
+   code 15 and the codes step down to 4 (within 1.5% of a long-settled run at 0.15 and
+   0.33 V, 3.4% at 0.515 V).
+
+Cost of the fit
+   The fit ran in 342 to 450 s of one core a corner and runs in the model, lock and
+   logic benches and in their fault reruns. The leakage run now reads one level, the
+   ring staircase steps in each band's own measured period, and the pump and divider
+   runs are shorter. It now takes 216 to 246 s. The ring runs (100 to 115 s) remain the
+   largest part, since coarser steps made ngspice reject more points and read up to 1%
+   low, and dropping a vctrl point moved Kvco at vpark_hi by 8 to 13%.
 
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
@@ -248,6 +321,20 @@ Loop figures with the counted table
    cal_fail, and so do five of the eight N = 16 starts. The ss fit stops on a ring band with
    fewer than three edges in its window, so ss has no figure. A whole tt run took 469 s
    of CPU on one core (398 s in the fit) and a whole ff run 534 s (450 s).
+
+Pump code at its floor
+   With R1 at 4 k and C1 at 40 pF the table asked for codes 2 to 3 for a 10 MHz loop,
+   so the controller set code 4, the lowest allowed, at every N and corner, and the
+   table's scaling did nothing. Once the fit counted the filter's loads (0.25 to 0.37 pF
+   more on C2), ss read 15.4 to 19.8 MHz with 3.34 dB of peaking at N = 24 (model, fit at
+   ss), against 2 dB. R1 is now 2 k and C1 80 pF. The zero stays at 1 MHz and the
+   damping holds at twice the pump current, while the C2 pole moves up an octave. The
+   new table (51 to 58 became 108 to 127) gives codes 5 to 7 at tt, 4 to 6 at ss and 6 to
+   10 at ff, and the model bench read 8.5 to 10.9, 9.8 to 15.0 and 8.4 to 10.4 MHz with
+   1.15, 0.83 and 1.62 dB of peaking, and cold starts of 3.50, 4.76 and 3.35 us (model,
+   the fits of this round with R1 and C1 set to the new values). The reference-stop step
+   fell to 5.8, 6.1 and 8.5 mV at tt, ss and ff (``ref_stop`` bench, transistors), since
+   C1 takes twice the charge and R1 passes it back twice as fast.
 
 Park levels at the ends of the control window
    The first tt fit read vpark_lo = 0.15 V and vpark_hi = 0.55 V from the first-cut
@@ -397,7 +484,10 @@ Reset pulse with no margin at ss and ff
    60 ps before its up branch delivers its charge. And at ff the pump bench stopped
    with "timestep too small" at the first reference edge whenever the delay stages
    were 60 or 74 nm long (20 nm stages ran). The reset path is therefore back to the
-   first cut, the row stays open, and the pump's turn-on at ss comes first. Earlier
+   first cut, the row stays open, and the pump's turn-on at ss comes first. A later
+   try set the delay with a resistor in the reset path. It gave 51 to 55 ps at ss in the
+   pump bench, but at ff that bench stopped with "timestep too small" at node rst, so it
+   was taken back out too. Earlier
    tries gave wider spreads: 2-fin stages 80 nm long (1.81:1) and more 2-fin stages
    (1.72 to 1.75:1). In the same scratch runs, 4-fin stacks on the state nodes cut the
    mismatch of the up and down widths from 2.4 to 1.4 ps (1 sigma) at ss.
@@ -421,6 +511,20 @@ vctrl step on reference loss, second look
    device (N72, with N73) moves the up and down width difference to -1.1, -1.4 and
    -0.9 ps at tt, ss and ff (PFD bench). A fifth fin on the dn pull-down overshot
    (+1.4 ps at tt, tried with the centred reset path), so it stays at four.
+
+vctrl step on reference loss, traced to the dn charge
+   At ss with the 4 k filter the node voltages showed that the whole step is the charge
+   the pump removes in the 3.27 ns of dn before ref_missing (0.360 pC). The pump is cut
+   cleanly once ref_missing rises, and the filter's total charge then holds within
+   0.01 mV, so nothing is injected afterwards. Of the 20.5 mV read, 6.6 mV is charge lost
+   for good and 13.9 mV is vctrl still recovering through R1 and R3. About a quarter of
+   the charge comes from the dummy servo, which lifts the down current from 90 to 124 uA
+   while dn runs alone. Three pump changes cut that share (servo tail halved, servo
+   switched off on a long dn, servo inputs held on a long dn) and gave 17.6, 15.2 and
+   16.6 mV at ss, but each raised the up/down mismatch of the cp bench (12.0, 19.0 and
+   9.2% at ss, and 19.7 and 38.2% at tt and ff for the third), so none was kept. The 2 k
+   and 80 pF filter then met the row with the pump as it was (5.8, 6.1 and 8.5 mV at tt,
+   ss and ff, ``ref_stop`` bench, transistors).
 
 Charge pump and bias
 --------------------
@@ -525,6 +629,16 @@ Park through the ladder too slow for the bracket test
    inputs its mismatch gives about 5 mV (1 sigma), which moves the level, not the
    settling. The bench takes about 3 minutes of CPU a corner.
 
+Park buffer short of sink current with the 2 k filter
+   Parking C1 through R1 draws the level step over R1, so halving R1 doubled the current
+   the buffer must sink at vpark_lo. At ss, stepping from the window top to vpark_lo, vctrl
+   was still 2.45 mV off 249 ns after the select with R1 at 2 k and C1 at 80 pF, and
+   reached 2 mV only after 143 ns with 2.67 k and 60 pF (park bench, transistors). The
+   output stage and its sink switch are now twice as wide (768 fins each side, 512-fin
+   switch), so the buffer draws about 1.2 mA while it parks. The park bench reads 27.6,
+   46.7 and 17.7 ns at tt, ss and ff, and 1.9, 8.1 and 0.86 ohm. The vctrl-net leakage
+   at ss is 16.4 nA (``vctrl_leak`` bench), against 15.9 nA before.
+
 Leakage of the whole vctrl net
    ``benches/vctrl_leak.sp`` holds vctrl1 at 0.15 V, mid-supply and vdd - 0.15 V with
    the pump at code 4 and en low, the park buffer off, the filter, and the ring of
@@ -557,7 +671,9 @@ Pump bench at one point
    two measured cycles at -20 and +20 ps. The two worst settings then run over the 30
    seeds, and the figure is the larger ``|mean| + 3 sigma``. A code or level changes just
    after the measured window of the cycle before; changing it half a cycle early put
-   the switching charge into the measurement (0.25 ps). We chose the locking window
+   the switching charge into the measurement (0.25 ps). A code change now settles for one
+   cycle, since offsets after one and three cycles agreed to 0.02 ps in the tt sweep, and
+   the reset pulse is read on the last warm-up cycle. We chose the locking window
    over the control window because calibration puts the lock point there, and at the
    control window's top the first run at tt read 23.5 ps at 3 sigma where the loop does
    not lock.
@@ -750,10 +866,17 @@ NDIV write lost after reset
 
 A slip case that did not slip
    Bands that tune steeply at vpark_hi, released 12 to 38% fast, pulled in without a single
-   ref_missing, because the pump's step through R1 corrects the error within a cycle. The
-   R14 case now uses bands that are flat from 20 mV above vpark_mid, so vctrl must cross
-   the flat part with fb 25% fast. It fails if no ref_missing is seen. On the nominal tt
-   set it slips once, lor stays low and lock comes 3.4 us after reset release.
+   ref_missing, because the pump's step through R1 corrects the error within a cycle, and
+   bands flat from 20 mV above vpark_mid did the same on the tt fit (no slip, so the case
+   failed). A flat part that started 25 mV above vpark_lo did slip, but its 15 mV lock
+   slope was narrower than the loop's swing, and vctrl cycled across it without lock. The
+   R14 case now keeps the ring at a tenth of the target up to vpark_lo + 40 mV, so that the
+   low count stays low while the park settles, locks on a slope of 2 per volt 60 mV above
+   vpark_lo, and runs flat at 1.8 times the target from vpark_lo + 80 mV up. The pump is
+   released from vpark_hi with fb 80% fast. On the tt fit it slipped 5 times, lor stayed
+   low and lock came 3.88 us after reset release (``signoff sim ... logic``, model). With
+   the planted fault that lets lock through while lor is set, the bench reads
+   ``failures = 2`` (r7_locked_n16 and r7_locked_n24) on a patched copy.
 
 Drift followed below the window
    The model's tuning curves go on straight beyond their points, so after a 6% drift the

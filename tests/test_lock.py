@@ -196,3 +196,244 @@ def test_settle_length_covers_the_filter_zero_tail():
     vctrl = slow.lock_vctrl(13, lock.F_TARGET) or vctrl
     slow_length, _ = lock.settle_length(slow, 13, 15, vctrl)
     assert slow_length >= 4.2 * slow.r1 * slow.c1 > length * 1.2
+
+
+# settling run: edges from the stand-in's phase
+
+def phase_record(error, cycles=200, n=lock.N_DIV, fb_delay=100e-12, frequency=lock.F_TARGET):
+    """A settling-run record: reference, stand-in phase and frequency, with fb trailing the
+    reference by error(t) at the PFD."""
+    time_axis = np.arange(0.0, cycles * lock.T_REF, 4e-12)
+    phase = n * (time_axis - error(time_axis) + fb_delay) / lock.T_REF
+    return {
+        "time": time_axis,
+        "v(ref)": square(time_axis, time_axis / lock.T_REF),
+        "v(xcore.phase)": phase,
+        "v(xcore.fghz)": np.full(time_axis.size, frequency / 1e9),
+        "v(vctrl)": np.full(time_axis.size, 0.3),
+        "v(ctrl_lock)": np.where(time_axis > 0.5 * time_axis[-1], VDD, 0.0),
+    }
+
+
+def test_whole_crossings_of_a_ramp():
+    time_axis = np.linspace(0.0, 1e-9, 101)
+    edges = lock.whole_crossings(time_axis, 0.5 + 6.25e9 * time_axis)
+    assert edges == pytest.approx((np.arange(1, 7) - 0.5) / 6.25e9, abs=1e-16)
+
+
+def test_whole_crossings_refuses_a_falling_or_garbled_phase():
+    time_axis = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(lock.LockError):
+        lock.whole_crossings(time_axis, -6.25e9 * time_axis)
+    bad = 6.25e9 * time_axis
+    bad[50] = np.nan
+    with pytest.raises(lock.LockError):
+        lock.whole_crossings(time_axis, bad)
+    with pytest.raises(lock.LockError):
+        lock.whole_crossings(time_axis, bad[:-1])
+
+
+def test_phase_edges_place_fb_after_the_count():
+    time_axis = np.arange(0.0, 20e-9, 5e-12)
+    frequency = 6.0e9
+    data = {"time": time_axis, "v(xcore.phase)": frequency * time_axis,
+            "v(xcore.fghz)": np.full(time_axis.size, frequency / 1e9)}
+    ring, fb = lock.phase_edges(data, 100e-12, 20)
+    assert ring[:3] == pytest.approx(np.arange(3) / frequency, abs=1e-15)
+    assert fb[:3] == pytest.approx(np.arange(3) * 20 / frequency + 100e-12, abs=1e-15)
+    assert np.all(np.diff(fb) == pytest.approx(20 / frequency))
+
+
+def test_settling_record_reads_its_figures():
+    data = phase_record(lambda t: 5e-12 + 40e-12 * np.exp(-t / 10e-9))
+    figures = lock.judge_settling(data, VDD / 2, 0.0, 100e-12)
+    assert figures["locked"] == 1
+    assert figures["static_phase_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["spur_dbc"] < -60
+    assert figures["vctrl_locked_v"] == pytest.approx(0.3)
+    assert figures["ctrl_lock"] == 1
+
+
+def test_settling_record_with_a_lead_and_the_wrong_delay():
+    data = phase_record(lambda t: -5e-12 + 0 * t)
+    assert lock.judge_settling(data, VDD / 2, 0.0, 100e-12)["static_phase_error_ps"] == \
+        pytest.approx(5.0, abs=0.05)
+    # the same record read with a delay 3 ps longer puts fb 3 ps later
+    assert lock.judge_settling(data, VDD / 2, 0.0, 103e-12)["static_phase_error_ps"] == \
+        pytest.approx(2.0, abs=0.05)
+
+
+def test_settling_record_not_settled_reads_unlocked():
+    data = phase_record(lambda t: 60e-12 * np.exp(-t / 300e-9))
+    figures = lock.judge_settling(data, VDD / 2, 0.0, 100e-12)
+    assert figures["locked"] == 0
+
+
+def test_settling_spur_from_a_modulated_phase():
+    data = phase_record(lambda t: 5e-12 + 0 * t)
+    wobble = 0.2e-12 * np.sin(2 * np.pi * lock.F_REF * data["time"])
+    data["v(xcore.phase)"] = data["v(xcore.phase)"] - lock.F_TARGET * wobble
+    beta = 2 * np.pi * lock.F_TARGET * 0.2e-12
+    figures = lock.judge_settling(data, VDD / 2, 0.0, 100e-12)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_standins_follow_the_fit(tmp_path):
+    params = LoopParams.nominal("tt")
+    pairs = lock.tuning_table(params, 13)
+    assert pairs[0][0] == 0.0 and pairs[-1][0] == pytest.approx(params.vdd)
+    assert len(pairs) == round(params.vdd / lock.TUNING_SPACING) + 1
+    for level, frequency in pairs[::97]:
+        assert frequency * 1e9 == pytest.approx(params.frequency(13, level), rel=1e-7)
+    text = lock.standins(params, 13, 20)
+    assert "$" not in text and ".subckt pll_settle" in text
+    assert f"/ 20\n" in text and f"{params.fb_delay * 1e9:.6f}" in text
+    assert "cring" not in text
+    params.vctrl_load = 15e-15
+    assert "cring vctrl vss 1.5000e-14" in lock.standins(params, 13, 20)
+    template = tmp_path / "template.sp"
+    template.write_text("bfreq f 0 v = pwl(v(vctrl), $tuning) * $nokit_gain\n")
+    with pytest.raises(lock.LockError):
+        lock.standins(params, 13, 20, template)
+
+
+def test_standins_refuse_a_curve_that_does_not_rise():
+    params = LoopParams.nominal("tt")
+    params.band_freq[13] = list(reversed(params.band_freq[13]))
+    params = LoopParams(**{name: getattr(params, name) for name in vars(params)
+                           if not name.startswith("_")})
+    with pytest.raises(lock.LockError):
+        lock.tuning_table(params, 13)
+
+
+# transistor run: count and sign over ten cycles
+
+def released_record(error, vctrl, n=lock.N_DIV, release=6 * lock.T_REF, cycles=18,
+                    current=-2e-3):
+    """A short transistor record with the PFD released at release."""
+    time_axis = np.arange(0.0, cycles * lock.T_REF, STEP)
+    after = np.clip(time_axis - release, 0.0, None)
+    delayed = time_axis - error(after)
+    return {
+        "time": time_axis,
+        "v(ref)": square(time_axis, time_axis / lock.T_REF),
+        "v(fb)": square(time_axis, delayed / lock.T_REF),
+        "v(xcore.ph0)": square(time_axis, n * delayed / lock.T_REF + 0.3),
+        "i(vcore)": np.full(time_axis.size, current),
+        "v(vctrl)": vctrl(after),
+    }, release + 0.5 * lock.T_REF
+
+
+def test_ten_cycles_of_a_correct_loop():
+    data, t_release = released_record(lambda t: 60e-12 * np.exp(-t / 15e-9),
+                                      lambda t: 0.3 + 0.02 * t / (t + 5e-9))
+    checks, errors, fb_edges = lock.transistor_cycles(data, VDD / 2, t_release)
+    assert checks["count_right"] == 1 and checks["ring_count_min"] == 20
+    assert checks["phase_right"] == 1 and checks["vctrl_right"] == 1
+    assert checks["power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-3)
+    assert checks["vctrl_step_mv"] > 0
+    assert len(errors) == lock.TRANSISTOR_CYCLES
+    assert errors[0] == pytest.approx(60e-12 * np.exp(-lock.T_REF / 15e-9), abs=0.5e-12)
+    assert np.all(np.diff(errors) < 0)
+
+
+def test_ten_cycles_with_the_wrong_sign():
+    data, t_release = released_record(lambda t: 60e-12 * np.exp(t / 15e-9),
+                                      lambda t: 0.3 - 0.02 * t / (t + 5e-9))
+    checks, _, _ = lock.transistor_cycles(data, VDD / 2, t_release)
+    assert checks["count_right"] == 1
+    assert checks["phase_right"] == 0 and checks["vctrl_right"] == 0
+
+
+def test_ten_cycles_with_the_wrong_count():
+    data, t_release = released_record(lambda t: 60e-12 * np.exp(-t / 15e-9),
+                                      lambda t: 0.3 + 0.02 * t / (t + 5e-9), n=21)
+    checks, _, _ = lock.transistor_cycles(data, VDD / 2, t_release)
+    assert checks["count_right"] == 0 and checks["ring_count_max"] == 21
+
+
+def test_ten_cycles_need_the_whole_record():
+    data, t_release = released_record(lambda t: 60e-12 * np.exp(-t / 15e-9),
+                                      lambda t: 0.3 + 0 * t, cycles=12)
+    with pytest.raises(lock.LockError):
+        lock.transistor_cycles(data, VDD / 2, t_release)
+
+
+def test_correction_right_both_ways():
+    lag = [60e-12, 50e-12, 41e-12, 33e-12]
+    assert lock.correction_right(lag, 0.30, 0.31) == (True, True)
+    assert lock.correction_right(lag, 0.31, 0.30) == (True, False)
+    lead = [-value for value in lag]
+    assert lock.correction_right(lead, 0.31, 0.30) == (True, True)
+    assert lock.correction_right(lead, 0.30, 0.31) == (True, False)
+    assert lock.correction_right(lag[::-1], 0.30, 0.31) == (False, True)
+    # one cycle that moves away is enough to fail
+    assert lock.correction_right([60e-12, 50e-12, 52e-12, 40e-12], 0.30, 0.31)[0] is False
+
+
+def test_correction_right_refuses_garbled_input():
+    with pytest.raises(lock.LockError):
+        lock.correction_right([60e-12, 50e-12], 0.30, 0.31)
+    with pytest.raises(lock.LockError):
+        lock.correction_right([60e-12, np.nan, 41e-12, 33e-12], 0.30, 0.31)
+    with pytest.raises(lock.LockError):
+        lock.correction_right([0.0, 1e-12, 2e-12, 3e-12], 0.30, 0.31)
+    with pytest.raises(lock.LockError):
+        lock.correction_right([60e-12, 50e-12, 41e-12, 33e-12], 0.30, float("nan"))
+
+
+# route
+
+class Piece:
+    def __init__(self, cpu, warm_cpu):
+        self.cpu, self.warm_cpu = cpu, warm_cpu
+
+
+def test_route_from_the_timed_piece():
+    t_piece = lock.WARM_UP + 50e-9
+    rate, whole, runs = lock.route(400.0, Piece(600.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+    assert rate == pytest.approx(3.0)
+    assert whole == pytest.approx(400.0 + 450.0 + 3000.0)
+    assert runs == 2
+    rate, whole, runs = lock.route(400.0, Piece(475.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+    assert rate == pytest.approx(0.5)
+    assert whole == pytest.approx(1350.0) and runs == 1
+    # exactly at the limit the single run stays
+    _, whole, runs = lock.route(lock.ROUTE_LIMIT - 950.0, Piece(475.0, 450.0), t_piece,
+                                lock.WARM_UP + 1000e-9)
+    assert whole == pytest.approx(lock.ROUTE_LIMIT) and runs == 1
+
+
+def test_route_refuses_a_piece_it_cannot_read():
+    t_piece = lock.WARM_UP + 50e-9
+    with pytest.raises(lock.LockError):
+        lock.route(400.0, Piece(600.0, None), t_piece, lock.WARM_UP + 1000e-9)
+    with pytest.raises(lock.LockError):
+        lock.route(400.0, Piece(400.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+    with pytest.raises(lock.LockError):
+        lock.route(400.0, Piece(600.0, 450.0), lock.WARM_UP, lock.WARM_UP + 1000e-9)
+
+
+def test_process_cpu_reads_this_process():
+    import os
+    import time
+
+    spent = time.process_time()
+    assert lock.process_cpu(os.getpid()) == pytest.approx(spent, abs=0.1)
+
+
+# model started from the measured free-running frequency
+
+def test_model_from_the_measured_frequency():
+    params = LoopParams.nominal("tt")
+    band = 13
+    vctrl = params.lock_vctrl(band, lock.F_TARGET)
+    fitted = lock.model_record(params, band, 8, vctrl, 0.5 * lock.T_REF, 60e-12, 20)
+    same = lock.model_record(params, band, 8, vctrl, 0.5 * lock.T_REF, 60e-12, 20,
+                             free_hz=params.frequency(band, vctrl))
+    assert same == pytest.approx(fitted, abs=1e-15)
+    # a ring 0.1% faster gets its next fb edge 3.2 ps earlier
+    faster = lock.model_record(params, band, 8, vctrl, 0.5 * lock.T_REF, 60e-12, 20,
+                               free_hz=1.001 * params.frequency(band, vctrl))
+    assert faster[0] == pytest.approx(fitted[0], abs=1e-13)
+    assert faster[1] - fitted[1] == pytest.approx(-3.2e-12, abs=0.3e-12)

@@ -16,7 +16,7 @@ def locking_band(params, n):
             return band, vctrl
 
 
-def results_for(params, lock_us=2.0, code=4, no_lock=()):
+def results_for(params, lock_us=2.0, code=6, no_lock=()):
     results = {}
     for n in model.N_RANGE:
         band, vctrl = locking_band(params, n)

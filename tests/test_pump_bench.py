@@ -149,11 +149,28 @@ def test_worst_by_magnitude_both_orders():
 
 def test_deck_measures_each_cycle():
     cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)])
-    text = pump.deck("header.spice", "cells.spice", cycles, measured)
+    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.WARMUP - 1)
     assert text.count("integ i(vhold)") == 4
     assert re.search(r"^Bhold hold 0 v=v\(vpark_lo\)\*v\(pick_vpark_lo\)", text, re.M)
     stop = float(re.search(r"tran 1p (\S+)", text).group(1))
     assert stop == pytest.approx(pump.edge_time(len(cycles)), abs=1e-15, rel=0)
+
+
+def test_reset_pulse_read_on_the_last_warm_up_cycle():
+    cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)], warmup=pump.SEED_WARMUP)
+    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.SEED_WARMUP - 1)
+    start = float(re.search(r"pulse_start when both=\S+ rise=1 from=(\S+)", text).group(1))
+    expected = pump.edge_time(pump.SEED_WARMUP - 1) - pump.PERIOD / 4
+    assert start == pytest.approx(expected, abs=1e-15, rel=0)
+    assert start < pump.edge_time(measured[0][2]) - pump.PERIOD / 2
+
+
+@pytest.mark.parametrize("cycle", [-1, 12, 13, 100])
+def test_reset_pulse_refuses_a_measured_or_missing_cycle(cycle):
+    cycles, measured = pump.plan([("vpark_lo", 4)], warmup=12)
+    assert [index for _, _, index in measured] == [12, 13]
+    with pytest.raises(ValueError):
+        pump.deck("header.spice", "cells.spice", cycles, measured, cycle)
 
 
 def test_subcircuits_in_order_and_missing():

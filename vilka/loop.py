@@ -295,9 +295,9 @@ class LoopParams:
         icp = [[12.5e-6 * code] * len(pump_vctrl) for code in range(CODES)]
         return cls(corner=corner, vdd=vdd, f_ref=312.5e6, window=window, vctrl_points=points,
                    band_freq=band_freq, vpark_lo=vpark[0], vpark_mid=vpark[1], vpark_hi=vpark[2],
-                   park_resistance=200.0, pump_vctrl=pump_vctrl, icp_up=icp,
+                   park_resistance=2.0, pump_vctrl=pump_vctrl, icp_up=icp,
                    icp_dn=[list(row) for row in icp], reset_pulse=45e-12, leakage=0.0,
-                   r1=4e3 * res_scale, c1=40e-12 * cap_scale, c2=0.8e-12 * cap_scale,
+                   r1=2e3 * res_scale, c1=80e-12 * cap_scale, c2=0.8e-12 * cap_scale,
                    r3=12e3 * res_scale, c3=0.2e-12 * cap_scale, fb_delay=60e-12, fb_high=0.4e-9)
 
 

@@ -12,34 +12,56 @@ from vilka.benches import lock  # noqa: E402
 
 
 def read_errors(path):
-    """Phase error at each reference edge after the step, transistors and model, in ps."""
+    """Phase error at each reference edge after the step, a run and the model, in ps."""
     table = np.loadtxt(path, ndmin=2)
     if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
         raise ValueError(f"{path}: not two columns of phase error")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a phase error is not a number")
     return table[:, 0], table[:, 1]
 
 
-def lock_transient(run_dir, output, corner):
-    transistors, model = read_errors(Path(run_dir) / "phase_error_ps.txt")
-    data = lock.read_data(Path(run_dir) / "lock.dat")
-    cycles = np.arange(len(transistors)) * lock.T_REF * 1e9
-
-    figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, figsize=(6.4, 4.2))
-    phase_axis.plot(cycles, transistors, ".-", markersize=2, linewidth=0.8, label="transistors")
-    phase_axis.plot(cycles, model, linewidth=0.8, label="model")
-    phase_axis.axhline(0, color="grey", linewidth=0.5)
-    phase_axis.set_ylabel("fb - ref (ps)")
-    phase_axis.set_xlabel("time after the phase step (ns)")
-    phase_axis.set_title(f"Lock transient at {corner}, N = {lock.N_DIV}")
-    phase_axis.legend(fontsize=8)
-    # one mean a reference cycle, since vctrl carries the ring's ripple through the varactors
+def cycle_means(data):
+    """vctrl averaged over each reference cycle, since it carries the ring's ripple."""
     time_axis, vctrl = data["time"], data["v(vctrl)"]
     cycle = np.floor(time_axis / lock.T_REF).astype(int)
     counts = np.bincount(cycle)
     keep = counts > 0
     means = np.bincount(cycle, weights=vctrl)[keep] / counts[keep]
-    starts = np.arange(counts.size)[keep] * lock.T_REF
-    vctrl_axis.plot(starts * 1e9, means * 1e3, linewidth=0.8)
+    return np.arange(counts.size)[keep] * lock.T_REF, means
+
+
+def lock_transient(run_dir, output, corner):
+    """Phase error and vctrl after the step. A two-run folder holds the settling run
+    (settling.dat) and the transistor run's ten cycles (transistor.dat, with their own
+    phase-error file); a one-run folder holds lock.dat."""
+    run_dir = Path(run_dir)
+    first, model = read_errors(run_dir / "phase_error_ps.txt")
+    two_runs = (run_dir / "transistor_phase_error_ps.txt").exists()
+    label = "settling run (stand-in ring)" if two_runs else "transistors"
+    cycles = np.arange(len(first)) * lock.T_REF * 1e9
+
+    figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, figsize=(6.4, 4.2))
+    phase_axis.plot(cycles, first, ".-", markersize=2, linewidth=0.8, label=label)
+    phase_axis.plot(cycles, model, linewidth=0.8, label="model")
+    runs = [("settling.dat", "settling run")] if two_runs else [("lock.dat", None)]
+    if two_runs:
+        transistors, started = read_errors(run_dir / "transistor_phase_error_ps.txt")
+        short = np.arange(len(transistors)) * lock.T_REF * 1e9
+        phase_axis.plot(short, transistors, "o", markersize=3, label="transistors, ten cycles")
+        phase_axis.plot(short, started, "--", linewidth=0.8, label="model from their start")
+        runs.append(("transistor.dat", "transistors"))
+    phase_axis.axhline(0, color="grey", linewidth=0.5)
+    phase_axis.set_ylabel("fb - ref (ps)")
+    phase_axis.set_xlabel("time after the phase step (ns)")
+    phase_axis.set_title(f"Lock transient at {corner}, N = {lock.N_DIV}")
+    phase_axis.legend(fontsize=7)
+
+    for name, run_label in runs:
+        starts, means = cycle_means(lock.read_data(run_dir / name))
+        vctrl_axis.plot(starts * 1e9, means * 1e3, linewidth=0.8, label=run_label)
+    if two_runs:
+        vctrl_axis.legend(fontsize=7)
     vctrl_axis.set_ylabel("vctrl, cycle mean (mV)")
     vctrl_axis.set_xlabel("time from the start of the run (ns)")
     figure.tight_layout()
@@ -48,7 +70,8 @@ def lock_transient(run_dir, output, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lock transient plot from a lock run")
-    parser.add_argument("run_dir", help="folder of a lock run (phase_error_ps.txt, lock.dat)")
+    parser.add_argument("run_dir", help="folder of a lock run (phase_error_ps.txt and the "
+                                        "runs' waveforms)")
     parser.add_argument("output")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)

@@ -1,8 +1,10 @@
-"""Closed-loop lock run of the whole PLL at one corner, compared with the loop model."""
+"""Closed-loop lock runs at one corner: the settling run on fitted stand-ins for the ring and
+divider, ten reference cycles of the whole transistor deck, and the loop model against both."""
 import argparse
 import math
 import os
 import re
+import string
 import sys
 import time
 from pathlib import Path
@@ -11,7 +13,7 @@ import numpy as np
 
 from vilka import cosim, fit, measure, spice
 from vilka.benches import logic
-from vilka.loop import EdgeModel
+from vilka.loop import EdgeModel, LoopParams
 
 ROOT = spice.ROOT
 F_REF = 312.5e6
@@ -32,16 +34,30 @@ RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
 LOCK_FLAG_TIME = 720e-9
 PRESET_STEPS = 3
-# The run settles for 2.5 times the model's settle time, and for 4.2 R1 C1 at least. The
-# transistors overshoot further than the model (twice as far at ss) and leave a tail with
-# the time constant of the filter's zero, 236 ns at ss, which needs about 950 ns there to
-# fall within the hold window's tolerance.
+# The settling run settles for 2.5 times the model's settle time, and for 4.2 R1 C1 at
+# least. The loop leaves a tail with the time constant of the filter's zero, 236 ns at ss,
+# which needs about 950 ns there to fall within the hold window's tolerance.
 SETTLE_MARGIN = 2.5
 SETTLE_ZERO_TIMES = 4.2
 SETTLE_RANGE = (300e-9, 1100e-9)
 MODEL_CYCLES = 400
 
+# two-run route
+ROUTE_LIMIT = 30 * 60
+TRANSISTOR_CYCLES = 10
+SIGN_CYCLES = 3
+# The settling run has no ring waveform, so its step is set by the transistor cells alone.
+# Its steps stay at the maximum through the PFD's edges. At 10 ps the pump's first down
+# pulse after the release stopped the run on the time step (node ng of the bias), and at
+# 5 and 4 ps the PFD stopped it at ff on a falling fb edge after the release, so 3 ps.
+SETTLING_STEP = 3e-12
+TUNING_SPACING = 1e-3
+FB_RAMP = 20e-12
+WARM_UP_MARK = "warm_up_done"
+POLL = 0.2
+
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural.sp"
+STANDINS = ROOT / "spice" / "lock_standins.sp"
 
 
 class LockError(RuntimeError):
@@ -82,6 +98,49 @@ def circuit(netlist, behavioural):
         parts.append(stand_ins[name])
     parts.append((ROOT / "spice" / "pll_core.sp").read_text())
     return "\n".join(parts)
+
+
+def tuning_table(params, band, spacing=TUNING_SPACING):
+    """pwl pairs (vctrl in V, frequency in GHz) of one band's fitted curve from 0 V to vdd."""
+    points = np.linspace(0.0, params.vdd, int(round(params.vdd / spacing)) + 1)
+    frequencies = [params.frequency(band, level) / 1e9 for level in points]
+    if np.any(np.diff(frequencies) <= 0):
+        raise LockError(f"band {band} does not tune upwards over 0 V to {params.vdd} V")
+    return list(zip(points.tolist(), frequencies))
+
+
+def standins(params, band, n, template=STANDINS):
+    """The settling run's core, its ring and divider filled in from the fit."""
+    pairs = tuning_table(params, band)
+    # fits from before the load measurement carry no ring load
+    load = getattr(params, "vctrl_load", 0.0)
+    ring_load = f"cring vctrl vss {load:.4e}" if load > 0 else "* none in this fit"
+    rows = [", ".join(f"{level:.4f}, {frequency:.7f}" for level, frequency in pairs[at:at + 6])
+            for at in range(0, len(pairs), 6)]
+    fields = {
+        "band": band, "corner": params.corner, "spacing_mv": f"{TUNING_SPACING * 1e3:g}",
+        "tuning": ",\n+ ".join(rows), "divide": n,
+        "fb_delay_ps": f"{params.fb_delay * 1e12:.2f}",
+        "fb_delay_ns": f"{params.fb_delay * 1e9:.6f}",
+        "ramp": f"{FB_RAMP * params.f_ref:.6f}", "high": f"{params.fb_high * params.f_ref:.6f}",
+        "ring_load": ring_load,
+    }
+    try:
+        return string.Template(Path(template).read_text()).substitute(fields)
+    except KeyError as error:
+        raise LockError(f"{template}: no value for {error}") from None
+    except ValueError as error:
+        raise LockError(f"{template}: {error}") from None
+
+
+def settling_circuit(netlist, params, band, n=N_DIV):
+    """The transistor cells the settling run keeps, and its core with the stand-ins."""
+    cells, _ = subckt_blocks(Path(netlist).read_text())
+    kept = ("bias_beta", "pfd", "cp", "park_buf", "lpf")
+    missing = [name for name in kept if name not in cells]
+    if missing:
+        raise LockError(f"the netlist holds no {', '.join(missing)}")
+    return "\n".join([cells[name] for name in kept] + [standins(params, band, n)])
 
 
 def transistor_count(text):
@@ -125,10 +184,11 @@ def lpf_nodes(netlist):
 
 
 def deck(bench, t_stop, vctrl, kvco, save, name):
-    """The whole core, free-running with the PFD in reset until the warm-up ends. There the
-    run measures fb, and if vctrl is within VCTRL_TOLERANCE of the target it moves the
-    reference so that it leads the next fb edge by PHASE_STEP, releases the PFD half a
-    reference period before that edge and runs on to t_stop."""
+    """The core (whole, or the settling run's with its stand-ins), free-running with the PFD
+    in reset until the warm-up ends. There the run measures fb, and if vctrl is within
+    VCTRL_TOLERANCE of the target it moves the reference so that it leads the next fb edge
+    by PHASE_STEP, releases the PFD half a reference period before that edge and runs on to
+    t_stop."""
     vdd = vdd_level()
     level = 0.5 * vdd
     ic = [f"v(xcore.xlpf.{node})={vctrl:.5f}" for node in bench.lpf
@@ -154,7 +214,7 @@ crefw ref 0 {{1f*cap_scale*wire_scale}}
 * PFD held in reset until the release
 vrst rst 0 pwl(0 {vdd} 1 {vdd} 1.00000002 0)
 xcore ref rst en en_async band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3
-+ p0 p1 p2 p3 park_sel0 park_sel1 clk_out fb vctrl phase_ok ref_missing vdd_core 0 pll_core
++ p0 p1 p2 p3 park_sel0 park_sel1 clk_out fb vctrl phase_ok ref_missing vdd_core 0 {bench.core}
 cload clk_out 0 {{100f*cap_scale}}
 .ic {" ".join(ic)}
 .save {saves}
@@ -162,7 +222,9 @@ cload clk_out 0 {{100f*cap_scale}}
 set wr_singlescale
 set wr_vecnames
 stop when time > {WARM_UP:.6e}
-tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic
+tran {bench.step:.3e} {t_stop:.6e} 0 {bench.step:.3e} uic
+* the bench reads the CPU of the warm-up when this file appears
+shell touch {name}.{WARM_UP_MARK}
 
 * free-running fb over the last periods of the warm-up
 meas tran fb_last when v(fb)={level:.4f} rise=last
@@ -208,17 +270,48 @@ def read_data(path):
 class Bench:
     """What every run of one lock bench shares: header, circuit, controller, folder, presets."""
 
-    def __init__(self, header, body, controller, run_dir, lpf, extra_ic=()):
+    def __init__(self, header, body, controller, run_dir, lpf, extra_ic=(), core="pll_core",
+                 step=STEP):
         self.header, self.body, self.controller = header, body, controller
         self.run_dir, self.lpf, self.extra_ic = run_dir, lpf, extra_ic
+        self.core, self.step = core, step
+
+
+def process_cpu(pid):
+    """User and system CPU of a running process in seconds, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_timed(run_dir, name, text):
+    """Run one lock deck. Returns its exit code, its CPU in all and its CPU at the end of
+    the warm-up, read when the deck marks that point with a file."""
+    runner = fit.Runner(run_dir, slots=1)
+    mark = Path(run_dir) / f"{name}.{WARM_UP_MARK}"
+    mark.unlink(missing_ok=True)
+    process = runner.start(name, text)
+    warm_cpu = None
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if warm_cpu is None and mark.exists():
+            try:
+                warm_cpu = process_cpu(process.pid)
+            except (OSError, IndexError, ValueError):
+                warm_cpu = None
+        time.sleep(POLL)
+    cpu = usage.ru_utime + usage.ru_stime
+    if warm_cpu is None and mark.exists():
+        warm_cpu = cpu
+    return os.waitstatus_to_exitcode(status), cpu, warm_cpu
 
 
 def simulate(bench, name, t_stop, vctrl, kvco, save):
-    """Run the lock deck; it stops at the end of the warm-up when vctrl is off."""
+    """Run the lock deck; it stops at the end of the warm-up when vctrl is off. Returns the
+    waveforms, the log's figures, the CPU in all and the CPU of the warm-up."""
     text = deck(bench, t_stop, vctrl, kvco, save, name)
-    runner = fit.Runner(bench.run_dir, slots=1)
-    wall = time.time()
-    runner.run({name: text}, lenient=[name])
+    code, cpu, warm_cpu = run_timed(bench.run_dir, name, text)
     log = (Path(bench.run_dir) / f"{name}.log").read_text()
     found = spice.figures(log)
     for key in ("free_hz", "preset_error_mv"):
@@ -226,6 +319,8 @@ def simulate(bench, name, t_stop, vctrl, kvco, save):
             raise LockError(f"{name} measured no {key} at the end of the warm-up")
     released = "release_time" in found
     if released:
+        if code:
+            raise LockError(f"{name}: ngspice exited with {code}")
         spice.check_log(log, name)
     else:
         bad = [line for line in log.splitlines()
@@ -233,11 +328,13 @@ def simulate(bench, name, t_stop, vctrl, kvco, save):
                             line, re.I)]
         if bad:
             raise LockError(f"{name}: " + "; ".join(bad[:5]))
+    if warm_cpu is None:
+        raise LockError(f"{name} never marked the end of its warm-up")
     data = read_data(Path(bench.run_dir) / f"{name}.dat")
     end = t_stop if released else WARM_UP
     if data["time"][-1] < 0.99 * end:
         raise LockError(f"{name} stopped at {data['time'][-1]:.3e} s of {end:.3e} s")
-    return data, found, time.time() - wall, runner.cpu[name]
+    return data, found, cpu, warm_cpu
 
 
 def vdd_level():
@@ -285,16 +382,30 @@ def model_error_pct(transistor, model, step):
     return float(np.max(np.abs(transistor - model)) / step * 100)
 
 
-def model_record(params, band, code, vctrl, first_fb, step, cycles):
+def model_record(params, band, code, vctrl, first_fb, step, cycles, free_hz=None):
     """Phase errors of the model from the release, with the first fb edge first_fb after it
-    and the reference leading it by step."""
-    frequency = params.frequency(band, vctrl)
-    ring_phase = 1.0 - frequency * (first_fb - params.fb_delay) / N_DIV
+    and the reference leading it by step.
+
+    With free_hz the model's ring starts at that measured free-running frequency. The
+    fitted curve is shifted by a constant so that it passes through the measured point,
+    and keeps its own slope. Without the shift a fit error of 0.1% alone puts a phase ramp
+    of several ps a cycle on the model that the run does not have.
+    """
+    fitted = params.frequency(band, vctrl)
+    offset = 0.0 if free_hz is None else free_hz - fitted
+    if not fitted + offset > 0:
+        raise LockError(f"free-running frequency {free_hz} Hz is not positive")
+
+    def shifted(band_code, level):
+        return params.frequency(band_code, level) + offset
+
+    ring_phase = 1.0 - (fitted + offset) * (first_fb - params.fb_delay) / N_DIV
     ref_phase = (1.0 - (first_fb - step) / params.t_ref) % 1.0
     if not 0.0 <= ring_phase < 1.0:
         raise LockError(f"the model cannot start {first_fb * 1e12:.1f} ps before its fb edge")
     model = EdgeModel(params, n=N_DIV, band=band, vctrl=vctrl, ring_phase=ring_phase,
-                      ref_phase=ref_phase, icp_code=code, pump_en=True, pfd_rst=False, park=0)
+                      ref_phase=ref_phase, icp_code=code, pump_en=True, pfd_rst=False, park=0,
+                      band_freq_override=shifted)
     ref_edges, fb_edges = [], []
     while len(ref_edges) < cycles + 2:
         moment, name, level = model.next_event()
@@ -348,80 +459,38 @@ def table_preset(params, n, entries):
     raise LockError("no band brackets the target on the fitted curves")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop lock run")
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks replaced by stand-ins (development only)")
-    parser.add_argument("--settle-ns", type=float,
-                        help="settling part of the main run (default: from the model)")
-    parser.add_argument("--time-only", type=float, default=0.0,
-                        help="simulate only this many ns of the main run and report the cost")
-    parser.add_argument("--table-preset", action="store_true",
-                        help="band and code by the controller's rules on the fitted curves, "
-                             "in place of a cold start of the controller (development only)")
-    args = parser.parse_args(argv)
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    corner = corner_name()
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"lock-{corner}")
-    run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+class Released:
+    """A lock run that reached its release: waveforms, log figures, preset and CPU."""
 
-    # model parameters and the controller's own choice on them
-    params = fit.fit(run_dir / "fit", corner)
-    params_path = run_dir / "fit" / "loop_params.json"
-    if args.table_preset:
-        band, code, vctrl = table_preset(params, N_DIV, pump_table_entries())
-        log = [f"table preset on the fitted curves: band {band}, icp code {code}, "
-               f"vctrl {vctrl:.4f} V"]
-    else:
-        choice = logic.cold_start(params_path, N_DIV, 0.0, run_dir / "cold_start")
-        if choice["lock_us"] is None or choice["cal_fail"]:
-            raise LockError(f"the controller does not lock on the fitted model: {choice}")
-        band, code, vctrl = choice["band"], choice["icp"], choice["vctrl_locked"]
-        log = [f"cold start on the model: band {band}, icp code {code}, vctrl {vctrl:.4f} V, "
-               f"lock flag at {choice['lock_us']:.3f} us"]
+    def __init__(self, data, found, vctrl, cpu, warm_cpu, attempts_cpu):
+        self.data, self.found, self.vctrl = data, found, vctrl
+        self.cpu, self.warm_cpu, self.attempts_cpu = cpu, warm_cpu, attempts_cpu
 
-    header, netlist = spice.context(run_dir, corner)
-    if "ring" in behavioural:
-        extra_ic = ["v(xcore.xring.phase)=0"]
-    else:
-        extra_ic = ["v(xcore.ph0)=0", f"v(xcore.ph1)={vdd_level()}", "v(xcore.ph2)=0"]
-    shared_object = cosim.build(run_dir / "cosim")
-    controller = cosim.deck_lines(shared_object, band, code, N_DIV)
-    bench = Bench(header, circuit(netlist, behavioural), controller, run_dir, lpf_nodes(netlist),
-                  extra_ic)
-    kvco = params.kvco(band, vctrl)
-    size = transistor_count(deck(bench, WARM_UP, vctrl, kvco, ["v(fb)"], "count"))
-    log.append(f"deck holds {size} transistors")
+    @property
+    def t_release(self):
+        return self.found["release_time"]
 
-    if args.settle_ns:
-        settle = args.settle_ns * 1e-9
-    else:
-        settle, model_settle = settle_length(params, band, code, vctrl)
-        log.append(f"model settles in {model_settle * 1e9:.1f} ns")
-    t_start = WARM_UP + RELEASE_MARGIN + T_REF
-    t_stop = max(t_start + settle + HOLD_CYCLES * T_REF, LOCK_FLAG_TIME)
-    if args.time_only:
-        t_stop = t_start + args.time_only * 1e-9
-    save = ["v(ref)", "v(fb)", "v(xcore.ph0)", "v(clk_out)", "i(vcore)", "v(vctrl)",
-            "v(xcore.iref)", "v(ctrl_lock)"]
-    save += [f"v(band{bit})" for bit in range(5)] + [f"v(icp{bit})" for bit in range(4)]
-    save += [f"v(p{bit})" for bit in range(4)]
+    def vctrl_at(self, moment):
+        return float(np.interp(moment, self.data["time"], self.data["v(vctrl)"]))
 
-    # The run stops at the end of the warm-up when the free-running ring is more than
-    # VCTRL_TOLERANCE from the target, and runs again from a vctrl corrected by secant steps.
+
+def released_run(bench, name, t_stop, vctrl, kvco, save, band, code, log):
+    """Run the deck from vctrl until it releases. A run stops at the end of the warm-up when
+    the free-running ring is more than VCTRL_TOLERANCE from the target, and runs again
+    from a vctrl corrected by secant steps."""
     points = []
+    spent = 0.0
     for attempt in range(PRESET_STEPS):
-        data, found, wall, cpu = simulate(bench, f"lock{attempt}", t_stop, vctrl, kvco, save)
+        data, found, cpu, warm_cpu = simulate(bench, f"{name}{attempt}", t_stop, vctrl, kvco, save)
+        spent += cpu
         free = found["free_hz"]
-        log.append(f"free-running {free / 1e9:.4f} GHz at {vctrl:.4f} V, "
+        log.append(f"{name}: free-running {free / 1e9:.4f} GHz at {vctrl:.4f} V, "
                    f"{found['preset_error_mv']:.2f} mV from lock")
         check_bias(data)
         check_codes(data, band, code)
         if "release_time" in found:
-            # the plots read the released run as lock.dat
-            (run_dir / f"lock{attempt}.dat").replace(run_dir / "lock.dat")
-            break
+            (bench.run_dir / f"{name}{attempt}.dat").replace(bench.run_dir / f"{name}.dat")
+            return Released(data, found, vctrl, cpu, warm_cpu, spent)
         points.append((vctrl, free))
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             (v1, f1), (v2, f2) = points[-2:]
@@ -429,36 +498,220 @@ def main(argv=None):
         if not kvco > 0:
             raise LockError(f"tuning slope is {kvco:.3e} Hz/V, not positive")
         vctrl += (F_TARGET - free) / kvco
+    raise LockError(f"{name}: preset vctrl is {found['preset_error_mv']:.1f} mV from its "
+                    f"locked value")
+
+
+def route(setup_cpu, piece, t_piece, t_whole):
+    """CPU per simulated ns of the timed piece after its warm-up, the estimated CPU of the
+    whole bench with one transistor run of t_whole, and the number of runs that follow."""
+    if not t_piece > WARM_UP or not t_whole > WARM_UP:
+        raise LockError(f"runs of {t_piece:.3e} s and {t_whole:.3e} s end within the warm-up")
+    if piece.warm_cpu is None or not 0 <= piece.warm_cpu <= piece.cpu:
+        raise LockError(f"warm-up CPU {piece.warm_cpu} s does not fit the run's {piece.cpu} s")
+    rate = (piece.cpu - piece.warm_cpu) / ((t_piece - WARM_UP) * 1e9)
+    whole = setup_cpu + piece.warm_cpu + rate * (t_whole - WARM_UP) * 1e9
+    return rate, whole, 1 if whole <= ROUTE_LIMIT else 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop lock runs")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks of the whole deck replaced by stand-ins "
+                             "(development only)")
+    parser.add_argument("--settle-ns", type=float,
+                        help="settling part of the settling run (default: from the model)")
+    parser.add_argument("--table-preset", action="store_true",
+                        help="band and code by the controller's rules on the fitted curves, "
+                             "in place of a cold start of the controller (development only)")
+    parser.add_argument("--params", help="fitted parameters to use in place of a fit "
+                                         "(development only)")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="stop after the settling run (development only)")
+    args = parser.parse_args(argv)
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    corner = corner_name()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"lock-{corner}")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = []
+    cpu = {}
+    started = spice.cpu_seconds()
+
+    # model parameters and the controller's own choice on them
+    if args.params:
+        params_path = Path(args.params).resolve()
+        params = LoopParams.load(params_path)
+        log.append(f"parameters from {params_path}, not fitted in this run")
     else:
-        raise LockError(f"preset vctrl is {found['preset_error_mv']:.1f} mV from its locked value")
-    t_release = found["release_time"]
-    simulated_ns = t_stop * 1e9
-    log.append(f"main run {simulated_ns:.1f} ns in {wall:.1f} s wall and {cpu:.1f} s of CPU, "
-               f"{cpu / simulated_ns:.3f} CPU s per ns")
+        params = fit.fit(run_dir / "fit", corner)
+        params_path = run_dir / "fit" / "loop_params.json"
+    cpu["fit"] = spice.cpu_seconds() - started
+    if args.table_preset:
+        band, code, vctrl = table_preset(params, N_DIV, pump_table_entries())
+        log.append(f"table preset on the fitted curves: band {band}, icp code {code}, "
+                   f"vctrl {vctrl:.4f} V")
+    else:
+        choice = logic.cold_start(params_path, N_DIV, 0.0, run_dir / "cold_start")
+        if choice["lock_us"] is None or choice["cal_fail"]:
+            raise LockError(f"the controller does not lock on the fitted model: {choice}")
+        band, code, vctrl = choice["band"], choice["icp"], choice["vctrl_locked"]
+        log.append(f"cold start on the model: band {band}, icp code {code}, vctrl {vctrl:.4f} V, "
+                   f"lock flag at {choice['lock_us']:.3f} us")
+
+    header, netlist = spice.context(run_dir, corner)
+    if "ring" in behavioural:
+        ring_ic = ["v(xcore.xring.phase)=0"]
+    else:
+        ring_ic = ["v(xcore.ph0)=0", f"v(xcore.ph1)={vdd_level()}", "v(xcore.ph2)=0"]
+    shared_object = cosim.build(run_dir / "cosim")
+    controller = cosim.deck_lines(shared_object, band, code, N_DIV)
+    lpf = lpf_nodes(netlist)
+    whole = Bench(header, circuit(netlist, behavioural), controller, run_dir, lpf, ring_ic)
+    settling = Bench(header, settling_circuit(netlist, params, band), controller, run_dir, lpf,
+                     ["v(xcore.phase)=0"], core="pll_settle", step=SETTLING_STEP)
+    setup_cpu = spice.cpu_seconds() - started
+    cpu["cold_start_and_build"] = setup_cpu - cpu["fit"]
+    kvco = params.kvco(band, vctrl)
+    sizes = {run: transistor_count(deck(bench, WARM_UP, vctrl, kvco, ["v(fb)"], "count"))
+             for run, bench in (("settling", settling), ("transistor", whole))}
+    log.append(f"settling run deck holds {sizes['settling']} transistors, the whole deck "
+               f"{sizes['transistor']}")
+
+    if args.settle_ns:
+        settle = args.settle_ns * 1e-9
+    else:
+        settle, model_settle = settle_length(params, band, code, vctrl)
+        log.append(f"model settles in {model_settle * 1e9:.1f} ns")
+    t_start = WARM_UP + RELEASE_MARGIN + T_REF
+    t_settled = max(t_start + settle + HOLD_CYCLES * T_REF, LOCK_FLAG_TIME)
+    t_piece = t_start + (TRANSISTOR_CYCLES + 1) * T_REF
+    codes = [f"v(band{bit})" for bit in range(5)] + [f"v(icp{bit})" for bit in range(4)]
+    codes += [f"v(p{bit})" for bit in range(4)]
+    shared = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.iref)", "v(ctrl_lock)"] + codes
+    settling_save = shared + ["v(xcore.phase)", "v(xcore.fghz)"]
+    whole_save = shared + ["v(xcore.ph0)", "v(clk_out)", "i(vcore)"]
+    level = 0.5 * vdd_level()
+
+    # settling run on the stand-ins
+    mark = spice.cpu_seconds()
+    settled = released_run(settling, "settling", t_settled, vctrl, kvco, settling_save, band,
+                           code, log)
+    cpu["settling"] = spice.cpu_seconds() - mark
+    log.append(f"settling run {t_settled * 1e9:.1f} ns in {settled.cpu:.1f} s of CPU, "
+               f"{settled.cpu / (t_settled * 1e9):.3f} CPU s per ns")
+    settling_figures = judge_settling(settled.data, level, settled.t_release, params.fb_delay)
+    ref_edges = measure.crossings(settled.data["time"], settled.data["v(ref)"], level)
+    _, fb_edges = phase_edges(settled.data, params.fb_delay, N_DIV)
+    ref_edges = ref_edges[ref_edges > settled.t_release]
+    fb_edges = fb_edges[fb_edges > settled.t_release]
+    settling_errors = measure.phase_error(ref_edges, fb_edges)
+    released_vctrl = settled.vctrl_at(settled.t_release)
+    settling_model = model_record(params, band, code, released_vctrl,
+                                  fb_edges[0] - settled.t_release, settling_errors[0],
+                                  len(settling_errors), free_hz=settled.found["free_hz"])
+    np.savetxt(run_dir / "phase_error_ps.txt",
+               np.column_stack((settling_errors, settling_model)) * 1e12, fmt="%.4f",
+               header="settling model")
+    figures = {f"settling_{key}": value for key, value in settling_figures.items()}
+    figures["model_error_settling_pct"] = model_error_pct(settling_errors, settling_model,
+                                                          settling_errors[0])
+    figures["settling_phase_step_ps"] = settling_errors[0] * 1e12
+    figures["settling_cpu_s"] = cpu["settling"]
+    if args.settling_only:
+        finish(run_dir, log, figures, cpu, started)
+        return 0
+
+    # ten reference cycles of the whole deck, from the settling run's locked vctrl; this is
+    # also the timed piece of the route
+    preset = settling_figures["vctrl_locked_v"]
+    mark = spice.cpu_seconds()
+    piece = released_run(whole, "transistor", t_piece, preset, params.kvco(band, preset),
+                         whole_save, band, code, log)
+    cpu["transistor"] = spice.cpu_seconds() - mark
+    rate, one_run, runs = route(setup_cpu, piece, t_piece, t_settled)
+    log.append(f"transistor run {t_piece * 1e9:.1f} ns in {piece.cpu:.1f} s of CPU, "
+               f"{piece.warm_cpu:.1f} s of it in the warm-up, {rate:.3f} CPU s per ns after it")
+    log.append(f"one whole transistor run of {t_settled * 1e9:.1f} ns would take the bench "
+               f"{one_run / 60:.1f} minutes of CPU, so the route takes {runs} run(s)")
+    figures.update({"route_runs": runs, "one_run_estimate_min": one_run / 60,
+                    "transistor_cpu_s_per_ns": rate, "transistor_cpu_s": cpu["transistor"]})
+
+    if runs == 1:
+        mark = spice.cpu_seconds()
+        one = released_run(whole, "lock", t_settled, preset, params.kvco(band, preset),
+                           whole_save, band, code, log)
+        cpu["one_run"] = spice.cpu_seconds() - mark
+        figures.update(one_run_figures(one, params, band, code, level, run_dir))
+    else:
+        figures.update(two_run_figures(settling_figures, piece, params, band, code, level,
+                                       run_dir, log))
+        figures["model_error_pct"] = max(figures["model_error_pct"],
+                                         figures["model_error_settling_pct"])
+    figures["kvco_ghz_per_v"] = params.kvco(band, vctrl) / 1e9
+    figures["band_code"] = band
+    figures["icp_code"] = code
+    figures["vctrl_preset_v"] = vctrl
+    figures["vctrl_release_v"] = released_vctrl
+    finish(run_dir, log, figures, cpu, started)
+    return 0
+
+
+def two_run_figures(settling_figures, piece, params, band, code, level, run_dir, log):
+    """The rows' figures from the settling run and the transistor run's ten cycles."""
+    checks, errors, fb_edges = transistor_cycles(piece.data, level, piece.t_release)
+    released = piece.vctrl_at(piece.t_release)
+    first_fb = fb_edges[0] - piece.t_release
+    model = model_record(params, band, code, released, first_fb, errors[0], len(errors),
+                         free_hz=piece.found["free_hz"])
+    fitted_start = model_record(params, band, code, released, first_fb, errors[0], len(errors))
+    np.savetxt(run_dir / "transistor_phase_error_ps.txt",
+               np.column_stack((errors, model)) * 1e12, fmt="%.4f", header="transistors model")
+    figures = {key: settling_figures[key] for key in
+               ("locked", "static_phase_error_ps", "spur_dbc", "settle_ns", "vctrl_locked_v",
+                "ctrl_lock") if key in settling_figures}
+    figures["locked"] = int(settling_figures["locked"] and checks["count_right"]
+                            and checks["phase_right"] and checks["vctrl_right"])
+    figures["model_error_transistor_pct"] = model_error_pct(errors, model, errors[0])
+    figures["model_error_pct"] = figures["model_error_transistor_pct"]
+    figures["transistor_phase_step_ps"] = errors[0] * 1e12
+    figures["transistor_vctrl_release_v"] = released
+    figures["transistor_free_ghz"] = piece.found["free_hz"] / 1e9
+    figures["transistor_fitted_ghz"] = params.frequency(band, released) / 1e9
+    for key, value in checks.items():
+        figures["power_mw" if key == "power_mw" else f"transistor_{key}"] = value
+    log.append(f"model against the transistor run started on the fitted curve, not the "
+               f"measured free-running frequency: "
+               f"{model_error_pct(errors, fitted_start, errors[0]):.2f}% of the step")
+    log.append("locked, static_phase_error_ps, spur_dbc, settle_ns, vctrl_locked_v and "
+               "ctrl_lock come from the settling run (ring and divider fitted stand-ins), the "
+               "spur from the stand-in's phase; locked also needs the transistor run's count "
+               "and sign; power_mw comes from the transistor run's ten cycles")
+    return figures
+
+
+def one_run_figures(one, params, band, code, level, run_dir):
+    """The rows' figures from one whole transistor run, as before the two-run route."""
+    figures = judge(one.data, band, code, level, one.t_release)
+    _, fb_edges, errors = transistor_record(one.data, level, one.t_release)
+    released = one.vctrl_at(one.t_release)
+    model = model_record(params, band, code, released, fb_edges[0] - one.t_release, errors[0],
+                         len(errors), free_hz=one.found["free_hz"])
+    figures["model_error_pct"] = model_error_pct(errors, model, errors[0])
+    np.savetxt(run_dir / "phase_error_ps.txt", np.column_stack((errors, model)) * 1e12,
+               fmt="%.4f", header="transistors model")
+    return figures
+
+
+def finish(run_dir, log, figures, cpu, started):
+    figures["cpu_s"] = spice.cpu_seconds() - started
+    for name, seconds in cpu.items():
+        log.append(f"{name}: {seconds:.1f} s of CPU")
     (run_dir / "lock_summary.txt").write_text("\n".join(log) + "\n")
     for line in log:
         print(f"# {line}", file=sys.stderr)
-    if args.time_only:
-        return 0
-
-    level = 0.5 * vdd_level()
-    figures = judge(data, band, code, level, t_release)
-    ref_edges, fb_edges, errors = transistor_record(data, level, t_release)
-    step = errors[0]
-    released_vctrl = float(np.interp(t_release, data["time"], data["v(vctrl)"]))
-    model = model_record(params, band, code, released_vctrl, fb_edges[0] - t_release, step,
-                         len(errors))
-    figures["model_error_pct"] = model_error_pct(errors, model, step)
-    np.savetxt(run_dir / "phase_error_ps.txt", np.column_stack((errors, model)) * 1e12,
-               fmt="%.4f", header="transistors model")
-    figures["phase_step_ps"] = step * 1e12
-    figures["kvco_ghz_per_v"] = params.kvco(band, vctrl) / 1e9
-    figures["vctrl_preset_v"] = vctrl
-    figures["vctrl_release_v"] = released_vctrl
-    figures["cpu_s"] = spice.cpu_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0
 
 
 def transistor_record(data, level, t_release):
@@ -471,12 +724,35 @@ def transistor_record(data, level, t_release):
     return ref_edges, fb_edges, measure.phase_error(ref_edges, fb_edges)
 
 
-def judge(data, band, code, level, t_release):
-    time_axis = data["time"]
-    fb_edges = measure.crossings(time_axis, data["v(fb)"], level)
-    ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
-    out_edges = measure.crossings(time_axis, data["v(clk_out)"], level)
-    ref_edges = measure.crossings(time_axis, data["v(ref)"], level)
+def whole_crossings(time_axis, value):
+    """Times where a rising record passes each whole number, interpolated linearly."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != value.shape or time_axis.size < 2:
+        raise LockError(f"records of {time_axis.shape} and {value.shape} points")
+    if not (np.all(np.isfinite(time_axis)) and np.all(np.isfinite(value))):
+        raise LockError("a record holds NaN or infinite values")
+    # ngspice repeats a time point at some breakpoints
+    keep = np.concatenate(([True], np.diff(time_axis) > 0))
+    time_axis, value = time_axis[keep], value[keep]
+    if np.any(np.diff(value) <= 0):
+        raise LockError("the phase does not rise at every time point")
+    wholes = np.arange(math.ceil(value[0]), math.floor(value[-1]) + 1)
+    return np.interp(wholes, value, time_axis)
+
+
+def phase_edges(data, fb_delay, n):
+    """Ring and fb edges of the settling run from the stand-in's phase: a ring edge at each
+    whole cycle, an fb edge fb_delay after each whole multiple of n cycles."""
+    phase = data["v(xcore.phase)"]
+    ring = whole_crossings(data["time"], phase)
+    count = (phase - data["v(xcore.fghz)"] * 1e9 * fb_delay) / n
+    return ring, whole_crossings(data["time"], count)
+
+
+def hold_figures(ref_edges, fb_edges, ring_edges, out_edges, t_release):
+    """Lock figures in the hold window, the run's last HOLD_CYCLES reference cycles, with
+    the window's ends; None when the run has not settled before that window."""
     ref_edges = ref_edges[ref_edges > t_release]
     ref_edges, errors = measure.phase_error(ref_edges, fb_edges[fb_edges > t_release],
                                             return_times=True)
@@ -484,12 +760,11 @@ def judge(data, band, code, level, t_release):
         settled = measure.hold_window(ref_edges, errors, SETTLE_TOLERANCE, HOLD_CYCLES)
     except measure.NotSettledError as error:
         print(f"# not settled: {error}", file=sys.stderr)
-        return {"locked": 0, "ctrl_lock": int(data["v(ctrl_lock)"][-1] > level)}
+        return None
 
     # The hold window is the run's last 64 cycles, all after the settle time. Taken right at
     # the settle time it still holds the last 2 ps of the transient, which is not lock.
     window = slice(len(errors) - HOLD_CYCLES, len(errors))
-    settle_time = ref_edges[settled.start]
     hold_ref = ref_edges[window]
     hold_errors = errors[window]
     t_from, t_to = hold_ref[0], hold_ref[-1]
@@ -497,20 +772,120 @@ def judge(data, band, code, level, t_release):
     hold_ring = ring_edges[(ring_edges >= hold_fb[0] - T_REF) & (ring_edges <= hold_fb[-1] + T_REF)]
     locked = measure.locked(hold_fb, hold_ring, N_DIV, hold_errors, SETTLE_TOLERANCE)
     hold_out = out_edges[(out_edges >= t_from) & (out_edges <= t_to)]
-    keep = (time_axis >= t_from) & (time_axis <= t_to)
-    current = -np.trapezoid(data["i(vcore)"][keep], time_axis[keep]) / (t_to - t_from)
-    flag = data["v(ctrl_lock)"][np.searchsorted(time_axis, t_to)]
-    return {
+    figures = {
         "locked": int(bool(locked)),
         "static_phase_error_ps": abs(measure.static_phase_error(hold_errors)) * 1e12,
         "spur_dbc": measure.spur_dbc(hold_out, F_REF),
+        "settle_ns": (ref_edges[settled.start] - ref_edges[0]) * 1e9,
+    }
+    return figures, t_from, t_to
+
+
+def window_mean(time_axis, values, start, stop):
+    """Time-weighted mean of a record between start and stop."""
+    if not stop > start or start < time_axis[0] or stop > time_axis[-1]:
+        raise LockError(f"no record from {start:.4e} s to {stop:.4e} s")
+    inside = (time_axis > start) & (time_axis < stop)
+    points = np.concatenate(([start], time_axis[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time_axis, values), points) / (stop - start))
+
+
+def judge(data, band, code, level, t_release):
+    """Figures of a whole transistor run from its hold window."""
+    time_axis = data["time"]
+    fb_edges = measure.crossings(time_axis, data["v(fb)"], level)
+    ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
+    out_edges = measure.crossings(time_axis, data["v(clk_out)"], level)
+    ref_edges = measure.crossings(time_axis, data["v(ref)"], level)
+    held = hold_figures(ref_edges, fb_edges, ring_edges, out_edges, t_release)
+    if held is None:
+        return {"locked": 0, "ctrl_lock": int(data["v(ctrl_lock)"][-1] > level)}
+    figures, t_from, t_to = held
+    current = -window_mean(time_axis, data["i(vcore)"], t_from, t_to)
+    flag = data["v(ctrl_lock)"][np.searchsorted(time_axis, t_to)]
+    figures.update({
         "power_mw": current * vdd_level() * 1e3,
-        "settle_ns": (settle_time - ref_edges[0]) * 1e9,
         "band_code": band,
         "icp_code": code,
-        "vctrl_locked_v": float(np.mean(data["v(vctrl)"][keep])),
+        "vctrl_locked_v": window_mean(time_axis, data["v(vctrl)"], t_from, t_to),
         "ctrl_lock": int(flag > level),
-    }
+    })
+    return figures
+
+
+def judge_settling(data, level, t_release, fb_delay):
+    """Figures of the settling run from its hold window, with the ring and fb edges taken
+    from the stand-in's phase. The spur is that of the stand-in's phase, so it holds the
+    ripple on vctrl through the fitted tuning curve and nothing of the ring itself."""
+    time_axis = data["time"]
+    ring_edges, fb_edges = phase_edges(data, fb_delay, N_DIV)
+    ref_edges = measure.crossings(time_axis, data["v(ref)"], level)
+    held = hold_figures(ref_edges, fb_edges, ring_edges, ring_edges, t_release)
+    if held is None:
+        return {"locked": 0, "ctrl_lock": int(data["v(ctrl_lock)"][-1] > level),
+                "vctrl_locked_v": float(data["v(vctrl)"][-1])}
+    figures, t_from, t_to = held
+    flag = data["v(ctrl_lock)"][np.searchsorted(time_axis, t_to)]
+    figures.update({
+        "vctrl_locked_v": window_mean(time_axis, data["v(vctrl)"], t_from, t_to),
+        "ctrl_lock": int(flag > level),
+    })
+    return figures
+
+
+def correction_right(errors, vctrl_before, vctrl_after, cycles=SIGN_CYCLES):
+    """Whether the loop corrects a phase step the right way: over the first cycles every
+    error is nearer zero than the one before, and vctrl moves so as to speed the ring up
+    for a lagging fb (positive error) and slow it down for a leading one."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles + 1:
+        raise LockError(f"{errors.size} phase errors, {cycles + 1} needed")
+    if not (np.all(np.isfinite(errors[:cycles + 1])) and math.isfinite(vctrl_before)
+            and math.isfinite(vctrl_after)):
+        raise LockError("a phase error or vctrl is not a number")
+    sign = np.sign(errors[0])
+    if sign == 0:
+        raise LockError("the record starts with no phase error")
+    phase = bool(np.all(sign * np.diff(errors[:cycles + 1]) < 0))
+    vctrl = bool(sign * (vctrl_after - vctrl_before) > 0)
+    return phase, vctrl
+
+
+def ring_cycles(fb_edges, ring_edges, periods):
+    """Ring periods in each of the first fb periods."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < periods + 1:
+        raise LockError(f"{fb_edges.size} fb edges, {periods + 1} needed")
+    try:
+        return measure.ring_counts(fb_edges[:periods + 1], ring_edges)
+    except measure.MeasureError as error:
+        raise LockError(f"no ring count: {error}") from None
+
+
+def transistor_cycles(data, level, t_release, cycles=TRANSISTOR_CYCLES):
+    """Count, sign of the correction, phase errors and supply power over the first
+    reference cycles after the release of the transistor run."""
+    time_axis = data["time"]
+    ref_edges, fb_edges, _ = transistor_record(data, level, t_release)
+    ref_edges, errors = measure.phase_error(ref_edges, fb_edges, return_times=True)
+    if errors.size < cycles:
+        raise LockError(f"{errors.size} reference cycles after the release, {cycles} needed")
+    ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
+    counts = ring_cycles(fb_edges, ring_edges, cycles)
+    vctrl = data["v(vctrl)"]
+    before = window_mean(time_axis, vctrl, t_release - T_REF, t_release)
+    after = window_mean(time_axis, vctrl, ref_edges[0], ref_edges[SIGN_CYCLES])
+    phase, moves = correction_right(errors[:cycles], before, after)
+    current = -window_mean(time_axis, data["i(vcore)"], fb_edges[0], fb_edges[cycles])
+    return {
+        "count_right": int(bool(np.all(counts == N_DIV))),
+        "phase_right": int(phase),
+        "vctrl_right": int(moves),
+        "ring_count_min": int(counts.min()),
+        "ring_count_max": int(counts.max()),
+        "power_mw": current * vdd_level() * 1e3,
+        "vctrl_step_mv": (after - before) * 1e3,
+    }, errors[:cycles], fb_edges
 
 
 if __name__ == "__main__":

@@ -15,11 +15,14 @@ PERIOD = 3.2e-9
 START = 1.0e-9
 EDGE = 20e-12
 WARMUP = 20
-SETTLE_CODE = 3
+
+# Every run warms up 20 cycles, as the design review asks (two cycles read 1.3 ps off at ss).
+# Offsets 1 or 3 cycles after a code change agree to 0.02 ps (tt sweep), so codes settle short.
+SEED_WARMUP = WARMUP
+SETTLE_CODE = 1
 SETTLE_POINT = 10
 OFFSETS_PS = (-20.0, 20.0)
 CHANGE_AHEAD = PERIOD / 4 - 50e-12
-PULSE_CYCLE = WARMUP - 1
 WORST_COUNT = 2
 CELLS = ("bias_beta", "pfd", "cp")
 
@@ -31,6 +34,7 @@ DECK = """* PFD and pump: charge per reference cycle against the fb offset
 vsup vdd 0 pwl(0 0 0.3n {{vdd}})
 vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
 Rrst rst_src rst 100
+Crst rst 0 {{1f*cap_scale*wire_scale}}
 
 * reference and feedback through a 100 ohm source, fb offset per cycle
 vref ref_src 0 pulse(0 {{vdd}} {start} {edge} {edge} {high} {period})
@@ -83,7 +87,7 @@ def plan(configs, warmup=WARMUP, offsets_ps=OFFSETS_PS):
 
     The first setting gets the warm-up cycles and every later one its settle cycles, all
     at zero offset, and then one measured cycle at each offset. A new level needs more
-    settling than a new code, since the servo slews the 1 pF dummy node after it."""
+    settling than a new code, since the servo slews the dummy node after it."""
     if not configs:
         raise ValueError("no pump setting to measure")
     cycles = []
@@ -143,7 +147,10 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def deck(header, netlist, cycles, measured):
+def deck(header, netlist, cycles, measured, pulse_cycle):
+    """The deck, with the reset pulse read on the zero-offset cycle pulse_cycle."""
+    if not 0 <= pulse_cycle < len(cycles) or cycles[pulse_cycle][0] != 0.0:
+        raise ValueError(f"cycle {pulse_cycle} is not a zero-offset cycle of the run")
     offsets = [offset for offset, _, _ in cycles]
     measures = []
     for index, (_, _, cycle) in enumerate(measured):
@@ -151,7 +158,7 @@ def deck(header, netlist, cycles, measured):
         measures.append(f"meas tran q{index} integ i(vhold) from={begin:.6e} "
                         f"to={begin + PERIOD:.6e} > /dev/null")
         measures.append(f'echo "charge{index} = $&q{index}"')
-    pulse_from = edge_time(PULSE_CYCLE) - PERIOD / 4
+    pulse_from = edge_time(pulse_cycle) - PERIOD / 4
     return DECK.format(header=header, netlist=netlist, start=f"{START:.6e}",
                        edge=f"{EDGE:.6e}", high=f"{PERIOD / 2 - EDGE:.6e}",
                        period=f"{PERIOD:.6e}", fb_points=fb_points(offsets),
@@ -241,10 +248,10 @@ def subcircuits(text, names):
     return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
 
 
-def measure(header, netlist, configs, run_dir, name, timeout):
-    cycles, measured = plan(configs)
-    log = spice.run_text(deck(header, netlist, cycles, measured), run_dir, name=name,
-                         timeout=timeout)
+def measure(header, netlist, configs, run_dir, name, warmup):
+    cycles, measured = plan(configs, warmup=warmup)
+    log = spice.run_text(deck(header, netlist, cycles, measured, warmup - 1), run_dir,
+                         name=name)
     errors = offsets_by_config(measured, charges(log, len(measured)), len(configs))
     return errors, reset_pulse(log)
 
@@ -255,7 +262,7 @@ def run(run_dir):
 
     # every point and code without mismatch
     sweep = [(point, code) for point in POINTS for code in CODES]
-    errors, pulse = measure(header, netlist, sweep, run_dir, "sweep", timeout=3600)
+    errors, pulse = measure(header, netlist, sweep, run_dir, "sweep", WARMUP)
     for (point, code), error in zip(sweep, errors):
         print(f"offset at {point}, code {code}: {error:.3f} ps")
     chosen = worst(sweep, errors)
@@ -267,13 +274,14 @@ def run(run_dir):
         seed_netlist = run_dir / f"cells_seed{seed}.spice"
         seed_netlist.write_text(mismatch.apply(cells, seed))
         seed_errors, seed_pulse = measure(header, seed_netlist, chosen, run_dir,
-                                          f"seed{seed}", timeout=900)
+                                          f"seed{seed}", SEED_WARMUP)
         seeded.append(seed_errors)
         pulses.append(seed_pulse)
     return sweep, errors, pulse, chosen, np.array(seeded), pulses
 
 
 def main():
+    start = spice.cpu_seconds()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"pump-{corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -298,6 +306,7 @@ def main():
     print(f"reset_pulse_nominal_ps = {pulse:.4g}")
     print(f"reset_pulse_min_ps = {min(pulses):.4g}")
     print(f"reset_pulse_max_ps = {max(pulses):.4g}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.4g}")
     return 0
 
 
