@@ -37,9 +37,10 @@ model: netlist
 logic: netlist
 	$(PYTHON) -m vilka.benches.logic
 
-# the lock transient of the last tt lock run, for the documents (needs requirements-plots.txt)
+# the lock transient of the last tt lock run and the tuning curves of the last model runs, for the documents (needs requirements-plots.txt)
 plots:
 	$(PYTHON) -m vilka.plots build/runs/lock-tt doc/lock_transient_tt.png
+	$(PYTHON) -m vilka.plots doc/tuning_curves.png --tuning $(foreach c,tt ss ff,$(c)=build/runs/model-$(c)/fit/loop_params.json)
 
 # controller RTL
 RTL = $(sort $(wildcard rtl/*.sv))

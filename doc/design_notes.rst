@@ -662,6 +662,59 @@ Pump window judged against the tt currents
    high at the window bottom for every code, so the servo does not hold the dummy
    there. No change to the pump was tried in this round.
 
+Pump mismatch traced to the servo and to the window top
+   We read the branch currents and node voltages of the cp bench for each setting
+   (transistors, present pump). At ff the servo does hold the dummy. At code 4 and the
+   window bottom the dummy averages 0.151 V, and vctrl1 takes 40.2 fC up and 39.6 fC down
+   a cycle. The bench's 600 ps pulses reach the dummy one at a time, though, so it swings by
+   I x 0.6 ns / Cd (0.12 to 0.18 V at code 4, 0.07 to 0.27 V at code 15). A loop time
+   constant of 1 to 2 ns lets the servo follow that ripple. The down current is 42.7 uA into
+   the dummy during the up pulse and 74.5 uA into vctrl1 late in the down pulse, against
+   65.4 uA up. At ss and the window top the up source has 87 mV and its 24-fin switch 63 mV
+   at code 15. A 60 nm lvt pmos at 0.37 uA a fin gives 0.81 of its current at 85 mV, so the
+   up current falls to 127 uA. The servo tail sits 66 mV under vdd and cannot cut the down
+   current far enough. The dummy drifts 72 mV under vctrl1, where the up source still gives
+   141 uA, and the servo matches the down current (139 uA) to that.
+
+Pump attempt 1, degenerated servo (not kept)
+   To slow the servo within a cycle and keep its range, we split the tail into two 16-fin
+   halves with 40 k x res_scale between the pair's sources, so gm falls to about 2/R. On the
+   cp bench (transistors) ff improved to 7.6% window and 2.5% mismatch. tt gave 9.8% and
+   4.2%, and ss got worse at 17.0% and 12.5%. The lower gain leaves the dummy further from
+   vctrl1 (0.41 V against 0.515 V at code 15 and the top), so the headroom error at the top
+   grows. Leakage with en low was 1.3, 9.6 and 1.0 nA at tt, ss and ff. The pump bench's
+   sweep at ss (nominal, no seeds) gave 8.1 ps at the worst setting against 6.2 ps.
+
+Pump attempt 2, headroom at the window top (not kept)
+   The up source was given half the density (N10, N11 and N12 at 256, 1024 and 256 fins)
+   and the up switches 48 fins (their local inverter 8 fins). At ss and the top the switch
+   then drops about 36 mV and the source keeps 0.11 V. The window came to 7.0, 8.0 and
+   15.8% at tt, ss and ff, and the mismatch to 6.0, 5.8 and 12.2%. ff is unchanged because
+   the servo still follows the ripple. tt now misses the match row at code 4 and mid window
+   (52.0 uA up and 49.0 uA down, against 50.9 and 49.4 uA before). This is probably the
+   servo ripple again, but we did not trace it further. Pump-off leakage at ss rose from
+   9.4 to 17.5 nA with the doubled off switch and source. The pump bench's sweep at ss
+   (nominal, no seeds) gave 7.6 ps at the worst setting against 6.2 ps.
+
+Pump attempt 3, both changes (best on the cp bench, not kept)
+   We combined attempt 2's up side with the same halving on the down side (N13 256 and N14
+   1024 fins, down switches 64 fins, their inverter 8 fins), a 64-fin servo load mirror for
+   a lower diode voltage, and attempt 1's degenerated tail. On the cp bench (transistors)
+   the window is 7.4, 9.9 and 7.6% and the mismatch 3.2, 6.2 and 3.4% at tt, ss and ff.
+   The window row is met at every corner and the match row still misses at ss. There the
+   degenerated servo is slow and weak, because its gm is lowest at 125 C and R and Cd are
+   at their largest. At code 4 and mid window the dummy is 33 mV under vctrl1 and still
+   moving 2.4 mV a cycle at the end of the 24 ns setting, and it takes 65.4 fC up against
+   62.8 fC down in the last cycle. At the top with code 15 it sits 100 mV under vctrl1.
+   The pump-off leakage at ss is 18.8 nA on the cp bench, and the whole vctrl net gives
+   25.3 nA (vctrl_leak), against 9.4 and 15.9 nA before. ref_stop at ss reads 16.2 mV
+   against 20.5 mV before (4 k filter). The pfd bench is unchanged because it contains no pump.
+   The pump bench at ss rules the attempt out. The worst zero-charge offset of the sweep is
+   16.1 ps (vpark_mid, code 4) against 6.2 ps, and over the 30 seeds the static phase error
+   is 50.7 ps at 3 sigma against 17.1 ps, with sigma up from 3.4 to 11.0 ps. The likely
+   causes are the servo's lower gain and the mismatch of the split tail, which the resistor
+   turns into input offset. The pump was left as it was.
+
 Pump bench at one point
    The pump bench measured one vctrl and one code after two warm-up cycles. It now
    sweeps the three park levels (read by name from the bias, so the locking window the

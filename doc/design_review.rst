@@ -195,8 +195,9 @@ with short runs at one corner where a case needed one.
        1-fin slvt devices.
      - moderate
      - Not mended. A reset path centred in the window cut the pump's charge at ss, where
-       the up branch needs a pulse near 60 ps, so the first-cut path stays until the up
-       branch turns on faster.
+       the up branch needs a pulse near 60 ps, and longer delay stages and a resistor
+       delay stopped the ff pump run on the time step. The first-cut path stays until the
+       up branch turns on faster.
      - ``pump`` bench rows ``reset_pulse_min`` and ``reset_pulse_max`` over 30 seeds at
        every corner (open, listed in ``signoff/pending``).
    * - R14
@@ -210,10 +211,14 @@ with short runs at one corner where a case needed one.
    * - R15
      - The lock run took 25 minutes a corner and CI 40 minutes on 8 cores.
      - moderate
-     - Not met. The lock deck grew to 430 transistors with the tail currents, the level
-       shifts and the park buffer, and one run is over 30 minutes of one core. The two-run
-       route of the specification is the next step.
-     - CI time and the device count of the lock deck in the design notes.
+     - The lock deck grew to 428 transistors with the tail currents, the level shifts and
+       the park buffer, so one run would take 47 to 54 minutes of one core. The lock bench
+       now times ten cycles of the whole deck and takes the two-run route of the
+       specification: a settling run with the ring and divider as fitted stand-ins and the
+       controller in ``d_cosim``, then ten reference cycles of the whole deck from the
+       settled vctrl.
+     - ``lock`` bench (prints ``route_runs``, ``one_run_estimate_min`` and ``cpu_s``), CI
+       time and bench times in the design notes.
    * - R16
      - The leaf schematics are grids of devices joined by net labels.
      - moderate

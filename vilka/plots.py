@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from vilka.benches import lock  # noqa: E402
+from vilka.loop import LoopParams  # noqa: E402
 
 
 def read_errors(path):
@@ -68,14 +69,44 @@ def lock_transient(run_dir, output, corner):
     figure.savefig(output, dpi=90)
 
 
+def tuning_curves(param_files, output):
+    """Fitted tuning curves of every band at each corner, with the locking window shaded."""
+    figure, axes = plt.subplots(1, len(param_files), figsize=(3.2 * len(param_files), 3.4),
+                                sharey=True, squeeze=False)
+    for axis, (corner, path) in zip(axes[0], param_files):
+        params = LoopParams.load(path)
+        vctrl = np.linspace(params.window[0], params.window[1], 60)
+        for band in range(len(params.band_freq)):
+            axis.plot(vctrl, [params.frequency(band, v) / 1e9 for v in vctrl],
+                      color="tab:blue", linewidth=0.6)
+        axis.axvspan(params.vpark_lo, params.vpark_hi, color="tab:orange", alpha=0.15)
+        for edge in (5.0, 7.5):
+            axis.axhline(edge, color="black", linewidth=0.6, linestyle="--")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vctrl (V)")
+    axes[0][0].set_ylabel("ring frequency (GHz)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="lock transient plot from a lock run")
-    parser.add_argument("run_dir", help="folder of a lock run (phase_error_ps.txt and the "
-                                        "runs' waveforms)")
+    parser = argparse.ArgumentParser(description="plots for the documents")
+    parser.add_argument("run_dir", nargs="?", help="folder of a lock run (phase_error_ps.txt "
+                                                   "and the runs' waveforms)")
     parser.add_argument("output")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tuning", nargs="+", metavar="CORNER=PARAMS",
+                        help="tuning curves from fitted parameter files in place of a lock run")
     args = parser.parse_args(argv)
-    lock_transient(Path(args.run_dir), Path(args.output), args.corner)
+    if args.tuning:
+        pairs = [item.split("=", 1) for item in args.tuning]
+        if any(len(pair) != 2 for pair in pairs):
+            parser.error("--tuning takes CORNER=PARAMS")
+        tuning_curves([(corner, Path(path)) for corner, path in pairs], Path(args.output))
+    elif args.run_dir:
+        lock_transient(Path(args.run_dir), Path(args.output), args.corner)
+    else:
+        parser.error("give a lock run folder or --tuning")
 
 
 if __name__ == "__main__":
