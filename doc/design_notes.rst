@@ -253,16 +253,17 @@ Cost of the fit
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. Bench
-   times of the sign-off run, CPU of one core a corner, are below. The whole sign-off run
-   took 77 minutes on 8 cores, and the longer settling adds about 10 minutes at ss.
+   times of the sign-off run on a clean clone of commit ae262ef, CPU of one core a corner,
+   are below. The whole ``.ci/run`` took 38 minutes on 8 cores (77 minutes before the
+   two-run route).
 
    ============  ============================  ==========================================
    Bench         CPU a corner                  Source
    ============  ============================  ==========================================
-   lock          3140 to 3520 s                sign-off run and ss alone, fit included
-   model         440 to 540 s                  sign-off run, 370 to 460 s of it the fit
-   logic         450 s (one run)               ``signoff sim ... logic``, fit at tt included
-   pump          1070 to 1160 s                pump bench alone while designing
+   lock          1419 to 1468 s                sign-off run, fit included
+   model         281 to 293 s                  sign-off run, 229 to 243 s of it the fit
+   logic         324 s (one run)               sign-off run, fit at tt included
+   pump          964 to 985 s                  sign-off run
    divider       280 to 340 s (7 runs)         divider bench alone while designing
    ring          240 to 280 s (6 runs)         ring bench alone while designing
    park          about 180 s                   park bench alone while designing

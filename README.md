@@ -44,24 +44,28 @@ lock flag needs phase_ok for 64 cycles and a 128-cycle count within one.
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone of commit 56323cc (the sign-off
-run below), at tt, ss and ff, except where a row names a later run of its bench alone. All
-are simulations of the schematics with the stated wire loads, on transistors unless the
-bench is `model`, which is the edge-by-edge and linear loop model fitted to the block
-benches at that corner. Nothing is drawn, so no figure comes from an extracted layout.
+The figures come from the whole `.ci/run` on a clean clone of commit ae262ef (the sign-off
+run below), at tt, ss and ff. All are simulations of the schematics with the stated wire
+loads, on transistors unless the bench is `model`, which is the edge-by-edge and linear loop
+model fitted to the block benches at that corner and run with the controller RTL. The lock
+rows come from the two-run route of the `lock` bench: locked, static phase error, spur and
+the lock flag from the settling run (bias, PFD, pump, park buffer and filter on transistors,
+ring and divider as stand-ins fitted at the corner, the controller in `d_cosim`), power and
+the count and sign checks from ten cycles of the whole transistor deck. Nothing is drawn, so
+no figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Lock at N = 20, with the controller in the deck | locked | 1 | 1 | 1 | `lock` | met |
-| Static phase error | 20 ps | 1.87 ps | 11.8 ps | 4.08 ps | `lock` | met |
-| Reference spur at 6.25 GHz | -32 dBc | -89.5 dBc | -99.4 dBc | -95.4 dBc | `lock` | met |
-| Power at 6.25 GHz into 100 fF | 20 mW | 1.10 mW | | | `lock` | met |
+| Static phase error | 20 ps | 2.83 ps | 3.64 ps | 2.73 ps | `lock` | met |
+| Reference spur at 6.25 GHz | -32 dBc | -90.3 dBc | -89.5 dBc | -89.4 dBc | `lock` | met |
+| Power at 6.25 GHz into 100 fF | 20 mW | 1.12 mW | | | `lock` | met |
 | Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` | met |
-| Model against transistors after the step | 20% | 20.96% | 108.5% | 69.3% | `lock` | open |
-| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 11.6 to 17.0 MHz | 14.5 to 19.6 MHz | none (N = 19 does not calibrate) | `model` | open at ff |
-| Peaking | 2 dB | 1.03 dB | 1.87 dB | none (N = 19) | `model` | open at ff |
-| Cold start, reset release to lock flag | 5 us | 4.45 us | 4.61 us | 99 (no lock at some N and phases) | `model` | open at ff |
-| Logic bench failures | 0 | 1 (r14_slip_release) | | | `logic` (alone, after the fix of its cell list) | open |
+| Model against transistors after the step | 20% | 1.74% | 10.97% | 1.57% | `lock` | met |
+| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 8.50 to 10.91 MHz | 9.79 to 15.01 MHz | 8.36 to 10.38 MHz | `model` | met |
+| Peaking | 2 dB | 1.15 dB | 0.83 dB | 1.62 dB | `model` | met |
+| Cold start, reset release to lock flag | 5 us | 3.50 us | 4.76 us | 3.35 us | `model` | met |
+| Logic bench failures (RTL against the tt model) | 0 | 0 | | | `logic` | met |
 | Lowest frequency | 5.0 GHz | 2.52 GHz | 1.47 GHz | 4.38 GHz | `ring` | met |
 | Highest frequency | 7.5 GHz | 13.50 GHz | 9.18 GHz | 19.45 GHz | `ring` | met |
 | Band overlap | 3% | 9.87% | 5.66% | 16.78% | `ring` | met |
@@ -74,40 +78,38 @@ benches at that corner. Nothing is drawn, so no figure comes from an extracted l
 | Retimer setup, hold | 20%, 10 ps | 75.5%, 27.3 ps | 66.4%, 37.8 ps | 82.6%, 19.5 ps | `divider` | met |
 | Narrowest gated output pulse | 40% | 47.8% | 48.1% | 47.6% | `buffer` | met |
 | Static phase error with mismatch, 30 seeds | 20 ps | 15.5 ps | 17.1 ps | 16.5 ps | `pump` | met |
+| PFD reset pulse, nominal | 30 to 60 ps | 41.2 ps | 59.1 ps | 30.3 ps | `pfd` | met |
 | PFD reset pulse over 30 seeds | 30 to 60 ps | 38.9 to 42.4 ps | 56.0 to 61.9 ps | 28.6 to 31.0 ps | `pump` | open |
 | Icp R1 drift from -40 to 125 C | 10% | 4.0% | 3.4% | 3.7% | `bias` | met |
-| Park settling to 2 mV | 115 ns | 26.8 ns | 56.1 ns | 17.0 ns | `park` | met |
-| Leakage of the whole vctrl net | 50 nA | 2.6 nA | 15.9 nA | 7.1 nA | `vctrl_leak` | met |
-| vctrl step with the reference stopped | 20 mV | 14.1 mV | 20.5 mV | 14.9 mV | `ref_stop` (alone) | open at ss |
+| Park settling to 2 mV | 115 ns | 27.6 ns | 46.7 ns | 17.7 ns | `park` | met |
+| Leakage of the whole vctrl net | 50 nA | 2.6 nA | 16.4 nA | 7.1 nA | `vctrl_leak` | met |
+| vctrl step with the reference stopped | 20 mV | 5.8 mV | 6.1 mV | 8.5 mV | `ref_stop` | met |
 | Pump current over the window, up/down match | 10%, 5% | 9.8%, 3.9% | 16.2%, 8.8% | 13.1%, 13.2% | `cp` | open |
-| Range with doubled wire loads (stretch) | 7.5 GHz | | 7.10 GHz | | `ring` | printed |
+| Range with doubled wire loads (stretch) | 7.5 GHz | 10.94 GHz | 7.10 GHz | 16.61 GHz | `ring` | printed |
 
-The park, leakage and logic benches could not run in the sign-off run (an expression in vdd
-lost at a reset, and no cells given to the logic bench). Their figures come from
-`signoff sim` of each bench after the fix (park and leakage at ss, logic at tt), and at tt
-and ff from runs of the same decks through `python3 -m vilka.spice` while designing, before
-a fix that changed only how the window levels are written. The reference-stop
-figures come from `python3 -m vilka.spice benches/ref_stop.sp` at each corner after the
-bench went back to reading the eighth cycle after the stop. The ss lock figures come from the lock bench alone at ss (`signoff sim
-signoff/vilka.toml lock --corner ss`) after its run was lengthened; in the sign-off run the
-ss hold window still held the loop's slow tail and read `locked = 0`.
+The controller picked band 7, code 6 at tt, band 2, code 6 at ss and band 19, code 8 at ff
+for N = 20 on the fitted model. Over N = 16 to 24 it uses codes 5 to 7 at tt, 4 to 6 at ss
+and 6 to 10 at ff. Each lock bench took 24 minutes of one core with its fit (a whole
+transistor run would have taken 44 to 51 minutes, 428 transistors at about 2.7 CPU s per
+simulated ns). The figures are from a noiseless transient, so they say nothing of random
+jitter. The jitter estimate, the controller's OpenROAD flow and the doubled-wire study
+belong to later milestones. Rows not met, and parts not built yet, are listed in
+`signoff/pending` with their reasons.
 
-The controller picked band 7, code 4 at tt, band 2, code 4 at ss and band 20, code 6 at ff
-for N = 20 on the fitted model. Each lock run took 52 to 59 minutes of one core with the
-fit (428 transistors, 2.4 to 2.9 CPU s per simulated ns), which is over the 30 minutes after
-which the specification asks for the two-run route. The figures are from a noiseless
-transient, so they say nothing of random jitter. The jitter estimate, the controller's
-OpenROAD flow and the doubled-wire study belong to later milestones. Rows not met, and parts
-not built yet, are listed in `signoff/pending` with their reasons.
-
-The whole sign-off run took 77 minutes on 8 cores, with the three lock runs the longest
-part.
+The whole sign-off run (`.ci/run`, with the build and tests) took 38 minutes on 8 cores.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the phase error at the PFD after the 60 ps step, transistors against the
-model, and vctrl, from the tt lock run of the sign-off run. `make plots` redraws it from the
-last `make lock`.
+The plot shows the phase error at the PFD after the 60 ps step, in the settling run and in
+the ten cycles of the whole transistor deck, each against the model, and vctrl, from a tt
+run of the lock bench on the same design (`build/runs/lock3-tt`, whose figures match the
+sign-off run's). `make plots` redraws it from the last `make lock`.
+
+![Tuning curves at tt, ss and ff](doc/tuning_curves.png)
+
+The fitted tuning curves of all 32 bands at each corner, with the locking window shaded and
+the 5.0 and 7.5 GHz targets dashed (model parameters of the fits made for the pump table at
+tt and for the model runs at ss and ff, from the ring bench's deck on transistors).
 
 ## Running it
 
@@ -118,9 +120,8 @@ with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Y
 failed is all on the pending list.
 
 The main jobs are the model bench, which fits the loop model to the block benches at one
-corner and runs the controller RTL against it (about 8 minutes), and the lock run of the
-whole transistor-level PLL at N = 20 with the controller in the deck (about 45 minutes of
-one core):
+corner and runs the controller RTL against it (about 5 minutes), and the lock bench of the
+PLL at N = 20 with the controller in the deck (about 24 minutes of one core):
 
     make model CORNER=ss
     make lock CORNER=tt
