@@ -157,10 +157,10 @@ def test_deck_measures_each_cycle():
 
 
 def test_reset_pulse_read_on_the_last_warm_up_cycle():
-    cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)], warmup=pump.SEED_WARMUP)
-    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.SEED_WARMUP - 1)
+    cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)], warmup=pump.WARMUP)
+    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.WARMUP - 1)
     start = float(re.search(r"pulse_start when both=\S+ rise=1 from=(\S+)", text).group(1))
-    expected = pump.edge_time(pump.SEED_WARMUP - 1) - pump.PERIOD / 4
+    expected = pump.edge_time(pump.WARMUP - 1) - pump.PERIOD / 4
     assert start == pytest.approx(expected, abs=1e-15, rel=0)
     assert start < pump.edge_time(measured[0][2]) - pump.PERIOD / 2
 

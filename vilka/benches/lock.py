@@ -113,7 +113,7 @@ def standins(params, band, n, template=STANDINS):
     """The settling run's core, its ring and divider filled in from the fit."""
     pairs = tuning_table(params, band)
     # fits from before the load measurement carry no ring load
-    load = getattr(params, "vctrl_load", 0.0)
+    load = params.vctrl_load
     ring_load = f"cring vctrl vss {load:.4e}" if load > 0 else "* none in this fit"
     rows = [", ".join(f"{level:.4f}, {frequency:.7f}" for level, frequency in pairs[at:at + 6])
             for at in range(0, len(pairs), 6)]
@@ -460,11 +460,10 @@ def table_preset(params, n, entries):
 
 
 class Released:
-    """A lock run that reached its release: waveforms, log figures, preset and CPU."""
+    """A lock run that reached its release: waveforms, log figures and CPU."""
 
-    def __init__(self, data, found, vctrl, cpu, warm_cpu, attempts_cpu):
-        self.data, self.found, self.vctrl = data, found, vctrl
-        self.cpu, self.warm_cpu, self.attempts_cpu = cpu, warm_cpu, attempts_cpu
+    def __init__(self, data, found, cpu, warm_cpu):
+        self.data, self.found, self.cpu, self.warm_cpu = data, found, cpu, warm_cpu
 
     @property
     def t_release(self):
@@ -479,10 +478,8 @@ def released_run(bench, name, t_stop, vctrl, kvco, save, band, code, log):
     the free-running ring is more than VCTRL_TOLERANCE from the target, and runs again
     from a vctrl corrected by secant steps."""
     points = []
-    spent = 0.0
     for attempt in range(PRESET_STEPS):
         data, found, cpu, warm_cpu = simulate(bench, f"{name}{attempt}", t_stop, vctrl, kvco, save)
-        spent += cpu
         free = found["free_hz"]
         log.append(f"{name}: free-running {free / 1e9:.4f} GHz at {vctrl:.4f} V, "
                    f"{found['preset_error_mv']:.2f} mV from lock")
@@ -490,7 +487,7 @@ def released_run(bench, name, t_stop, vctrl, kvco, save, band, code, log):
         check_codes(data, band, code)
         if "release_time" in found:
             (bench.run_dir / f"{name}{attempt}.dat").replace(bench.run_dir / f"{name}.dat")
-            return Released(data, found, vctrl, cpu, warm_cpu, spent)
+            return Released(data, found, cpu, warm_cpu)
         points.append((vctrl, free))
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             (v1, f1), (v2, f2) = points[-2:]

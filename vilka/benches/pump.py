@@ -16,9 +16,7 @@ START = 1.0e-9
 EDGE = 20e-12
 WARMUP = 20
 
-# Every run warms up 20 cycles, as the design review asks (two cycles read 1.3 ps off at ss).
 # Offsets 1 or 3 cycles after a code change agree to 0.02 ps (tt sweep), so codes settle short.
-SEED_WARMUP = WARMUP
 SETTLE_CODE = 1
 SETTLE_POINT = 10
 OFFSETS_PS = (-20.0, 20.0)
@@ -274,7 +272,7 @@ def run(run_dir):
         seed_netlist = run_dir / f"cells_seed{seed}.spice"
         seed_netlist.write_text(mismatch.apply(cells, seed))
         seed_errors, seed_pulse = measure(header, seed_netlist, chosen, run_dir,
-                                          f"seed{seed}", SEED_WARMUP)
+                                          f"seed{seed}", WARMUP)
         seeded.append(seed_errors)
         pulses.append(seed_pulse)
     return sweep, errors, pulse, chosen, np.array(seeded), pulses
