@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -380,3 +381,62 @@ def test_park_resistance_refuses_a_path_that_pushes_the_wrong_way():
 def test_park_resistance_refuses_a_short_run():
     with pytest.raises(fit.FitError):
         fit.park_resistance(park_record(10.0, length=fit.PARK_SETTLE + fit.PARK_DWELL))
+
+
+# shared fit
+
+def test_fit_key_ignores_the_bench_line_and_follows_the_inputs():
+    netlist = "* The cells of bench model\n.subckt pfd a b\n.ends\n"
+    key = fit.fit_key("* tt\n.temp 25\n", netlist, "tt")
+    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("model", "lock"), "tt") == key
+    assert fit.fit_key("* tt\n.temp 125\n", netlist, "tt") != key
+    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("a b", "b a"), "tt") != key
+    assert fit.fit_key("* tt\n.temp 25\n", netlist, "ss") != key
+
+
+def test_fit_runs_once_for_equal_inputs(monkeypatch, tmp_path):
+    params = fit.LoopParams.nominal("tt")
+    calls = []
+
+    def fake_context(run_dir, corner=None, cells=None):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        header, netlist = run_dir / "header.spice", run_dir / "cells.spice"
+        header.write_text(f"* {corner}\n")
+        netlist.write_text(f"* The cells of bench {run_dir.name}\n.subckt ring\n.ends\n")
+        return header, netlist
+
+    def fake_measure(run_dir, corner=None):
+        calls.append(corner)
+        (run_dir / "fit_summary.txt").write_text("summary\n")
+        return {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}, None
+
+    monkeypatch.setattr(fit.spice, "context", fake_context)
+    monkeypatch.setattr(fit, "measure_blocks", fake_measure)
+    first = fit.fit(tmp_path / "model", "tt", cache=tmp_path / "cache")
+    second = fit.fit(tmp_path / "lock", "tt", cache=tmp_path / "cache")
+    assert calls == ["tt"]
+    assert second == first
+    assert (tmp_path / "lock" / "loop_params.json").read_text() == \
+        (tmp_path / "model" / "loop_params.json").read_text()
+    assert (tmp_path / "lock" / "fit_summary.txt").read_text() == "summary\n"
+
+    fit.fit(tmp_path / "other", "ss", cache=tmp_path / "cache")
+    assert calls == ["tt", "ss"]
+
+
+def test_failed_fit_leaves_nothing_to_share(monkeypatch, tmp_path):
+    def fake_context(run_dir, corner=None, cells=None):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / "header.spice").write_text("* tt\n")
+        (run_dir / "cells.spice").write_text("* bench\n")
+        return run_dir / "header.spice", run_dir / "cells.spice"
+
+    def failing(run_dir, corner=None):
+        raise fit.FitError("no ring edge")
+
+    monkeypatch.setattr(fit.spice, "context", fake_context)
+    monkeypatch.setattr(fit, "measure_blocks", failing)
+    for name in ("model", "lock"):
+        with pytest.raises(fit.FitError):
+            fit.fit(tmp_path / name, "tt", cache=tmp_path / "cache")
+    assert not list((tmp_path / "cache").glob("*/loop_params.json"))

@@ -178,3 +178,15 @@ def test_subcircuits_in_order_and_missing():
     assert pump.subcircuits(text, ["a", "b"]).splitlines()[0] == ".subckt a y"
     with pytest.raises(spice.SimulationError):
         pump.subcircuits(text, ["a", "c"])
+
+
+def test_seed_count_default_and_set():
+    assert pump.seed_count({}) == 30
+    assert pump.seed_count({"SIGNOFF_PUMP_SEEDS": "0"}) == 0
+    assert pump.seed_count({"SIGNOFF_PUMP_SEEDS": "12.0"}) == 12
+
+
+@pytest.mark.parametrize("text", ["", "ten", "2.5", "-1", "31"])
+def test_seed_count_refuses_bad_values(text):
+    with pytest.raises(ValueError):
+        pump.seed_count({"SIGNOFF_PUMP_SEEDS": text})

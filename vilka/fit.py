@@ -1,7 +1,10 @@
 """Loop model parameters from block runs at one corner."""
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -937,11 +940,49 @@ def measure_blocks(run_dir, corner=None):
         vctrl_load=vctrl_load, **filter_parts), cpu
 
 
-def fit(run_dir, corner=None):
-    """LoopParams of one corner, also saved as loop_params.json in run_dir."""
-    fields, _ = measure_blocks(run_dir, corner)
-    params = LoopParams(**fields)
-    params.save(Path(run_dir) / "loop_params.json")
+CACHE = spice.ROOT / "build" / "fit-cache"
+# everything a fit reads besides the header and the netlist
+FIT_SOURCES = ("vilka/fit.py", "vilka/loop.py", "vilka/measure.py", "vilka/spice.py")
+
+
+def fit_key(header_text, netlist_text, corner, sources_root=spice.ROOT):
+    """Digest of all that decides a fit. The netlist's first line names the bench, so it is left out."""
+    digest = hashlib.sha256()
+    digest.update(corner.encode())
+    digest.update(header_text.encode())
+    digest.update(netlist_text.split("\n", 1)[-1].encode())
+    for name in FIT_SOURCES:
+        digest.update((Path(sources_root) / name).read_bytes())
+    for path in sorted((Path(sources_root) / "spice").glob("*.sp")):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def fit(run_dir, corner=None, cache=CACHE):
+    """LoopParams of one corner, also saved as loop_params.json in run_dir.
+
+    The model, lock and logic benches of one corner start together and need the same fit, so
+    the first one fits and the others wait for it and read its result.
+    """
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header, netlist = spice.context(run_dir, corner)
+    key = fit_key(Path(header).read_text(), Path(netlist).read_text(), corner)
+    shared = Path(cache) / key
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (shared / "loop_params.json").exists():
+            fields, _ = measure_blocks(run_dir, corner)
+            LoopParams(**fields).save(shared / "loop_params.partial")
+            shutil.copy(run_dir / "fit_summary.txt", shared / "fit_summary.txt")
+            os.replace(shared / "loop_params.partial", shared / "loop_params.json")
+        else:
+            shutil.copy(shared / "fit_summary.txt", run_dir / "fit_summary.txt")
+            print(f"# fit {key} read from {shared}", file=sys.stderr)
+    params = LoopParams.load(shared / "loop_params.json")
+    params.save(run_dir / "loop_params.json")
     return params
 
 

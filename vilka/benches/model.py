@@ -162,6 +162,7 @@ def main(argv=None):
         settled, final = settle_time(params, reference["band"], reference["icp"],
                                      reference["vctrl_locked"], 20)
         print(f"# N=20: static phase error {final * 1e12:.2f} ps after a 50 ps step (edge model)")
+        figures["static_phase_error_ps"] = abs(final) * 1e12
         if settled is None:
             print("# N=20: the step does not settle within 2 ps in 3 us (edge model)")
         else:

@@ -254,7 +254,21 @@ def measure(header, netlist, configs, run_dir, name, warmup):
     return errors, reset_pulse(log)
 
 
-def run(run_dir):
+def seed_count(environ=os.environ):
+    """Seeds to run: all of them unless the row's pump_seeds parameter asks for fewer."""
+    text = environ.get("SIGNOFF_PUMP_SEEDS")
+    if text is None:
+        return len(SEEDS)
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"pump_seeds is not a number: {text!r}") from None
+    if value != int(value) or not 0 <= value <= len(SEEDS):
+        raise ValueError(f"pump_seeds must be a whole number from 0 to {len(SEEDS)}: {text}")
+    return int(value)
+
+
+def run(run_dir, seeds=SEEDS):
     header, netlist = spice.context(run_dir, cells=list(CELLS))
     cells = subcircuits(Path(netlist).read_text(), CELLS)
 
@@ -268,7 +282,7 @@ def run(run_dir):
     # the worst settings over the seeds
     seeded = []
     pulses = []
-    for seed in SEEDS:
+    for seed in seeds:
         seed_netlist = run_dir / f"cells_seed{seed}.spice"
         seed_netlist.write_text(mismatch.apply(cells, seed))
         seed_errors, seed_pulse = measure(header, seed_netlist, chosen, run_dir,
@@ -284,24 +298,30 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / f"pump-{corner}")
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        sweep, errors, pulse, chosen, seeded, pulses = run(run_dir)
-        figures = [spread(seeded[:, index]) for index in range(len(chosen))]
+        seeds = SEEDS[:seed_count()]
+        sweep, errors, pulse, chosen, seeded, pulses = run(run_dir, seeds)
+        figures = [spread(seeded[:, index]) for index in range(len(chosen))] if seeds else []
     except (spice.SimulationError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
+
+    # without seeds only the nominal sweep is judged (the doubled-wire rows)
+    print(f"spe_sweep_worst_ps = {max(abs(error) for error in errors):.4g}")
+    print(f"reset_pulse_nominal_ps = {pulse:.4g}")
+    if not seeds:
+        print(f"cpu_s = {spice.cpu_seconds() - start:.4g}")
+        return 0
     for (point, code), (mean, sigma, total) in zip(chosen, figures):
         print(f"over the seeds at {point}, code {code}: mean {mean:.3f} ps, "
               f"sigma {sigma:.3f} ps, |mean| + 3 sigma {total:.3f} ps")
     index = max(range(len(chosen)), key=lambda item: figures[item][2])
     mean, sigma, total = figures[index]
     point, code = chosen[index]
-    print(f"spe_sweep_worst_ps = {max(abs(error) for error in errors):.4g}")
     print(f"spe_worst_code = {code}")
     print(f"spe_worst_level = {POINTS.index(point)}")
     print(f"spe_mean_ps = {mean:.4g}")
     print(f"spe_sigma_ps = {sigma:.4g}")
     print(f"spe_3sigma_ps = {total:.4g}")
-    print(f"reset_pulse_nominal_ps = {pulse:.4g}")
     print(f"reset_pulse_min_ps = {min(pulses):.4g}")
     print(f"reset_pulse_max_ps = {max(pulses):.4g}")
     print(f"cpu_s = {spice.cpu_seconds() - start:.4g}")
