@@ -4,95 +4,172 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=d}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=ck}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=fb}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {devices/pmos_lvt.sym} 0 0 0 0 {name=N1 l=20n nfin=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {1 fin: true single-phase flop, minimum load on the level shift} 120 -10 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 520 0 0 0 {name=N2 l=20n nfin=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=x}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=ck}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=a}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {as N1} 640 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 0 0 0 {name=N3 l=20n nfin=1}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=x}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=d}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {as N1} 1160 -10 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1560 0 0 0 {name=N4 l=20n nfin=1}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=y}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=ck}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vdd}
-T {1 fin: precharges only two gates} 1680 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 140 0 0 {name=N5 l=20n nfin=2}
-C {lab_pin.sym} 20 110 0 0 {name=l17 lab=y}
-C {lab_pin.sym} -20 140 0 0 {name=l18 lab=x}
-C {lab_pin.sym} 20 170 0 0 {name=l19 lab=b}
-C {lab_pin.sym} 20 140 0 0 {name=l20 lab=vss}
-T {2 fins: two in series, evaluate as fast as the precharge} 120 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 140 0 0 {name=N6 l=20n nfin=2}
-C {lab_pin.sym} 540 110 0 0 {name=l21 lab=b}
-C {lab_pin.sym} 500 140 0 0 {name=l22 lab=ck}
-C {lab_pin.sym} 540 170 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 540 140 0 0 {name=l24 lab=vss}
-T {as N5} 640 130 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 140 0 0 {name=N7 l=20n nfin=2}
-C {lab_pin.sym} 1060 110 0 0 {name=l25 lab=fbn}
-C {lab_pin.sym} 1020 140 0 0 {name=l26 lab=y}
-C {lab_pin.sym} 1060 170 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1060 140 0 0 {name=l28 lab=vdd}
-T {2 fins: drives the 5 gate fins of N10 and N11} 1160 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 140 0 0 {name=N8 l=20n nfin=2}
-C {lab_pin.sym} 1580 110 0 0 {name=l29 lab=fbn}
-C {lab_pin.sym} 1540 140 0 0 {name=l30 lab=ck}
-C {lab_pin.sym} 1580 170 0 0 {name=l31 lab=c}
-C {lab_pin.sym} 1580 140 0 0 {name=l32 lab=vss}
-T {as N7} 1680 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 280 0 0 {name=N9 l=20n nfin=2}
-C {lab_pin.sym} 20 250 0 0 {name=l33 lab=c}
-C {lab_pin.sym} -20 280 0 0 {name=l34 lab=y}
-C {lab_pin.sym} 20 310 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 280 0 0 {name=l36 lab=vss}
-T {as N7} 120 270 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 280 0 0 {name=N10 l=20n nfin=2}
-C {lab_pin.sym} 540 250 0 0 {name=l37 lab=fb}
-C {lab_pin.sym} 500 280 0 0 {name=l38 lab=fbn}
-C {lab_pin.sym} 540 310 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 540 280 0 0 {name=l40 lab=vss}
-T {2 fins: static output into the 1 fF route and the PFD} 640 270 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 280 0 0 {name=N11 l=20n nfin=3}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 lab=fb}
-C {lab_pin.sym} 1020 280 0 0 {name=l42 lab=fbn}
-C {lab_pin.sym} 1060 310 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1060 280 0 0 {name=l44 lab=vdd}
-T {3 fins: as N10, pmos a third weaker a fin} 1160 270 0 0 0.2 0.2 {}
-C {capa.sym} 1560 280 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 250 0 0 {name=l45 lab=a}
-C {lab_pin.sym} 1560 310 0 0 {name=l46 lab=vss}
-C {capa.sym} 0 420 0 0 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 390 0 0 {name=l47 lab=x}
-C {lab_pin.sym} 0 450 0 0 {name=l48 lab=vss}
-C {capa.sym} 520 420 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 390 0 0 {name=l49 lab=y}
-C {lab_pin.sym} 520 450 0 0 {name=l50 lab=vss}
-C {capa.sym} 1040 420 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 390 0 0 {name=l51 lab=b}
-C {lab_pin.sym} 1040 450 0 0 {name=l52 lab=vss}
-C {capa.sym} 1560 420 0 0 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 390 0 0 {name=l53 lab=fbn}
-C {lab_pin.sym} 1560 450 0 0 {name=l54 lab=vss}
-C {capa.sym} 0 560 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 530 0 0 {name=l55 lab=c}
-C {lab_pin.sym} 0 590 0 0 {name=l56 lab=vss}
-C {capa.sym} 520 560 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 530 0 0 {name=l57 lab=fb}
-C {lab_pin.sym} 520 590 0 0 {name=l58 lab=vss}
+C {iopin.sym} -300 -220 2 0 {name=p1 lab=d}
+C {iopin.sym} -300 250 2 0 {name=p2 lab=ck}
+C {iopin.sym} 3600 -30 0 0 {name=p3 lab=fb}
+C {iopin.sym} -300 -300 2 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 300 2 0 {name=p5 lab=vss}
+N -300 -300 20 -300 {lab=vdd}
+N 20 -300 100 -300 {lab=vdd}
+N 100 -300 1020 -300 {lab=vdd}
+N 1020 -300 1100 -300 {lab=vdd}
+N 1100 -300 2020 -300 {lab=vdd}
+N 2020 -300 2100 -300 {lab=vdd}
+N 2100 -300 3020 -300 {lab=vdd}
+N 3020 -300 3100 -300 {lab=vdd}
+N -300 300 20 300 {lab=vss}
+N 20 300 100 300 {lab=vss}
+N 100 300 480 300 {lab=vss}
+N 480 300 880 300 {lab=vss}
+N 880 300 1020 300 {lab=vss}
+N 1020 300 1100 300 {lab=vss}
+N 1100 300 1480 300 {lab=vss}
+N 1480 300 1880 300 {lab=vss}
+N 1880 300 2020 300 {lab=vss}
+N 2020 300 2100 300 {lab=vss}
+N 2100 300 2480 300 {lab=vss}
+N 2480 300 2880 300 {lab=vss}
+N 2880 300 3020 300 {lab=vss}
+N 3020 300 3100 300 {lab=vss}
+N 3100 300 3500 300 {lab=vss}
+
+T {clock} -280 210 0 0 0.2 0.2 {}
+N -300 250 -60 250 {lab=ck}
+N -60 250 920 250 {lab=ck}
+N 920 250 1940 250 {lab=ck}
+N -60 250 -60 -120 {lab=ck}
+N -60 -120 -20 -120 {lab=ck}
+
+T {first stage: clocked inverter of d} -100 -400 0 0 0.3 0.3 {}
+N -300 -220 -100 -220 {lab=d}
+N -100 -220 -20 -220 {lab=d}
+N -100 -220 -100 60 {lab=d}
+N -100 60 -20 60 {lab=d}
+C {devices/pmos_lvt.sym} 0 -220 2 1 {name=N1 l=20n nfin=1}
+T {1 fin: true single-phase flop,
+minimum load on the level shift} 130 -250 0 0 0.2 0.2 {}
+N 20 -250 20 -300 {lab=vdd}
+N 20 -220 100 -220 {lab=vdd}
+N 100 -220 100 -300 {lab=vdd}
+N 20 -190 20 -170 {lab=a}
+N 20 -170 20 -150 {lab=a}
+C {lab_wire.sym} 20 -170 0 0 {name=l4 lab=a}
+C {devices/pmos_lvt.sym} 0 -120 2 1 {name=N2 l=20n nfin=1}
+T {as N1} 130 -130 0 0 0.2 0.2 {}
+N 20 -120 100 -120 {lab=vdd}
+N 100 -120 100 -220 {lab=vdd}
+N 20 -90 20 -30 {lab=x}
+N 20 -30 20 30 {lab=x}
+C {lab_wire.sym} 20 -30 0 0 {name=l1 lab=x}
+C {devices/nmos_lvt.sym} 0 60 0 0 {name=N3 l=20n nfin=1}
+T {as N1} 130 50 0 0 0.2 0.2 {}
+N 20 90 20 300 {lab=vss}
+N 20 60 100 60 {lab=vss}
+N 100 60 100 300 {lab=vss}
+N 20 -170 480 -170 {lab=a}
+C {capa.sym} 480 -140 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 480 -110 480 300 {lab=vss}
+N 20 -30 880 -30 {lab=x}
+N 880 -30 960 -30 {lab=x}
+C {capa.sym} 880 40 0 1 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 880 -30 880 10 {lab=x}
+N 880 70 880 300 {lab=vss}
+
+T {second stage: precharged while ck is low} 900 -400 0 0 0.3 0.3 {}
+N 960 -30 960 60 {lab=x}
+N 960 60 980 60 {lab=x}
+N 920 250 920 180 {lab=ck}
+N 920 180 980 180 {lab=ck}
+N 920 180 920 -220 {lab=ck}
+N 920 -220 980 -220 {lab=ck}
+C {devices/pmos_lvt.sym} 1000 -220 2 1 {name=N4 l=20n nfin=1}
+T {1 fin: precharges only two gates} 1130 -250 0 0 0.2 0.2 {}
+N 1020 -250 1020 -300 {lab=vdd}
+N 1020 -220 1100 -220 {lab=vdd}
+N 1100 -220 1100 -300 {lab=vdd}
+N 1020 -190 1020 -30 {lab=y}
+N 1020 -30 1020 30 {lab=y}
+C {lab_wire.sym} 1020 -30 0 0 {name=l2 lab=y}
+C {devices/nmos_lvt.sym} 1000 60 0 0 {name=N5 l=20n nfin=2}
+T {2 fins: two in series, evaluate
+as fast as the precharge} 1130 50 0 0 0.2 0.2 {}
+N 1020 60 1100 60 {lab=vss}
+N 1100 60 1100 180 {lab=vss}
+N 1020 90 1020 120 {lab=b}
+N 1020 120 1020 150 {lab=b}
+C {lab_wire.sym} 1020 120 0 0 {name=l5 lab=b}
+C {devices/nmos_lvt.sym} 1000 180 0 0 {name=N6 l=20n nfin=2}
+T {as N5} 1130 170 0 0 0.2 0.2 {}
+N 1020 210 1020 300 {lab=vss}
+N 1020 180 1100 180 {lab=vss}
+N 1100 180 1100 300 {lab=vss}
+N 1020 120 1480 120 {lab=b}
+C {capa.sym} 1480 150 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1480 180 1480 300 {lab=vss}
+N 1020 -30 1880 -30 {lab=y}
+N 1880 -30 1960 -30 {lab=y}
+C {capa.sym} 1880 40 0 1 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1880 -30 1880 10 {lab=y}
+N 1880 70 1880 300 {lab=vss}
+
+T {third stage: evaluates while ck is high} 1900 -400 0 0 0.3 0.3 {}
+N 1960 -30 1960 -220 {lab=y}
+N 1960 -220 1980 -220 {lab=y}
+N 1960 -30 1960 180 {lab=y}
+N 1960 180 1980 180 {lab=y}
+N 1940 250 1940 60 {lab=ck}
+N 1940 60 1980 60 {lab=ck}
+C {devices/pmos_lvt.sym} 2000 -220 2 1 {name=N7 l=20n nfin=2}
+T {2 fins: drives the 5 gate fins
+of N10 and N11} 2130 -250 0 0 0.2 0.2 {}
+N 2020 -250 2020 -300 {lab=vdd}
+N 2020 -220 2100 -220 {lab=vdd}
+N 2100 -220 2100 -300 {lab=vdd}
+N 2020 -190 2020 -30 {lab=fbn}
+N 2020 -30 2020 30 {lab=fbn}
+C {lab_wire.sym} 2020 -30 0 0 {name=l3 lab=fbn}
+C {devices/nmos_lvt.sym} 2000 60 0 0 {name=N8 l=20n nfin=2}
+T {as N7} 2130 50 0 0 0.2 0.2 {}
+N 2020 60 2100 60 {lab=vss}
+N 2100 60 2100 180 {lab=vss}
+N 2020 90 2020 120 {lab=c}
+N 2020 120 2020 150 {lab=c}
+C {lab_wire.sym} 2020 120 0 0 {name=l6 lab=c}
+C {devices/nmos_lvt.sym} 2000 180 0 0 {name=N9 l=20n nfin=2}
+T {as N7} 2130 170 0 0 0.2 0.2 {}
+N 2020 210 2020 300 {lab=vss}
+N 2020 180 2100 180 {lab=vss}
+N 2100 180 2100 300 {lab=vss}
+N 2020 120 2480 120 {lab=c}
+C {capa.sym} 2480 150 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 2480 180 2480 300 {lab=vss}
+N 2020 -30 2880 -30 {lab=fbn}
+N 2880 -30 2960 -30 {lab=fbn}
+C {capa.sym} 2880 40 0 1 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 2880 -30 2880 10 {lab=fbn}
+N 2880 70 2880 300 {lab=vss}
+
+T {output inverter} 2900 -400 0 0 0.3 0.3 {}
+N 2960 -30 2960 -220 {lab=fbn}
+N 2960 -220 2980 -220 {lab=fbn}
+N 2960 -30 2960 180 {lab=fbn}
+N 2960 180 2980 180 {lab=fbn}
+C {devices/pmos_lvt.sym} 3000 -220 2 1 {name=N11 l=20n nfin=3}
+T {3 fins: as N10, pmos a third
+weaker a fin} 3130 -250 0 0 0.2 0.2 {}
+N 3020 -250 3020 -300 {lab=vdd}
+N 3020 -220 3100 -220 {lab=vdd}
+N 3100 -220 3100 -300 {lab=vdd}
+N 3020 -190 3020 -30 {lab=fb}
+N 3020 -30 3020 150 {lab=fb}
+C {devices/nmos_lvt.sym} 3000 180 0 0 {name=N10 l=20n nfin=2}
+T {2 fins: static output into the
+1 fF route and the PFD} 3130 170 0 0 0.2 0.2 {}
+N 3020 210 3020 300 {lab=vss}
+N 3020 180 3100 180 {lab=vss}
+N 3100 180 3100 300 {lab=vss}
+N 3020 -30 3500 -30 {lab=fb}
+N 3500 -30 3600 -30 {lab=fb}
+C {capa.sym} 3500 40 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 3500 -30 3500 10 {lab=fb}
+N 3500 70 3500 300 {lab=vss}
