@@ -65,7 +65,7 @@ plots:
 # controller RTL
 RTL = $(sort $(wildcard rtl/*.sv))
 
-.PHONY: rtl-lint rtl-synth rtl-reset-test
+.PHONY: rtl-lint rtl-synth rtl-reset-test flow layout-plot
 
 rtl-lint:
 	verilator --lint-only -Wall -Irtl --top-module vilka_ctrl $(RTL)
@@ -85,6 +85,16 @@ rtl-reset-test:
 	iverilog -g2012 -Irtl -s reset_test -o build/rtl/reset_test.vvp tb/reset_test.sv $(RTL)
 	vvp -n build/rtl/reset_test.vvp > build/rtl/reset_test.log; status=$$?; cat build/rtl/reset_test.log; \
 	  test $$status -eq 0 && grep -q "^reset test passed" build/rtl/reset_test.log
+
+# controller through the stock ASAP7 flow into build/flow, and the routed block's picture
+flow:
+	$(PYTHON) -m vilka.benches.flow
+
+FLOW_GDS = build/flow/work/results/asap7/vilka_ctrl/base/6_final.gds
+
+layout-plot:
+	@test -s $(FLOW_GDS) || { echo "layout-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	klayout -zz -r doc/controller_layout.py -rd gds=$(FLOW_GDS) -rd out=doc/controller_layout.png
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
