@@ -4,270 +4,548 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=p}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=modin}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=modinb}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=out}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=modout}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=modoutb}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {devices/nmos_lvt.sym} 0 0 0 0 {name=N1 l=20n nfin=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=clkb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1 fin: two 2-fin footer gates and the local wire} 120 -10 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 520 0 0 0 {name=N2 l=20n nfin=1}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=clkb}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=clk}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {as N1} 640 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 0 0 0 {name=N3 l=20n nfin=2}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=th1}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=clk}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {2 fins: one write path at a time; one footer per latch, so that an idle footer node joins no two latches} 1160 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 0 0 0 {name=N4 l=20n nfin=2}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=tl1}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=clkb}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {as N3} 1680 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 140 0 0 {name=N34 l=20n nfin=2}
-C {lab_pin.sym} 20 110 0 0 {name=l17 lab=th2}
-C {lab_pin.sym} -20 140 0 0 {name=l18 lab=clk}
-C {lab_pin.sym} 20 170 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 140 0 0 {name=l20 lab=vss}
-T {as N3} 120 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 140 0 0 {name=N35 l=20n nfin=2}
-C {lab_pin.sym} 540 110 0 0 {name=l21 lab=tl2}
-C {lab_pin.sym} 500 140 0 0 {name=l22 lab=clkb}
-C {lab_pin.sym} 540 170 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 540 140 0 0 {name=l24 lab=vss}
-T {as N3} 640 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 140 0 0 {name=N5 l=20n nfin=1}
-C {lab_pin.sym} 1060 110 0 0 {name=l25 lab=q1}
-C {lab_pin.sym} 1020 140 0 0 {name=l26 lab=out}
-C {lab_pin.sym} 1060 170 0 0 {name=l27 lab=tl1}
-C {lab_pin.sym} 1060 140 0 0 {name=l28 lab=vss}
-T {1 fin lvt: writes through the footer against a 1-fin rvt keeper} 1160 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 140 0 0 {name=N6 l=20n nfin=1}
-C {lab_pin.sym} 1580 110 0 0 {name=l29 lab=q1}
-C {lab_pin.sym} 1540 140 0 0 {name=l30 lab=e2}
-C {lab_pin.sym} 1580 170 0 0 {name=l31 lab=tl1}
-C {lab_pin.sym} 1580 140 0 0 {name=l32 lab=vss}
-T {as N5} 1680 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 280 0 0 {name=N7 l=20n nfin=2}
-C {lab_pin.sym} 20 250 0 0 {name=l33 lab=q1b}
-C {lab_pin.sym} -20 280 0 0 {name=l34 lab=outb}
-C {lab_pin.sym} 20 310 0 0 {name=l35 lab=x1}
-C {lab_pin.sym} 20 280 0 0 {name=l36 lab=vss}
-T {2 fins: two in series, as strong as N5} 120 270 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 280 0 0 {name=N8 l=20n nfin=2}
-C {lab_pin.sym} 540 250 0 0 {name=l37 lab=x1}
-C {lab_pin.sym} 500 280 0 0 {name=l38 lab=e2b}
-C {lab_pin.sym} 540 310 0 0 {name=l39 lab=tl1}
-C {lab_pin.sym} 540 280 0 0 {name=l40 lab=vss}
-T {as N7} 640 270 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 280 0 0 {name=N9 l=20n nfin=1}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 lab=q1}
-C {lab_pin.sym} 1020 280 0 0 {name=l42 lab=q1b}
-C {lab_pin.sym} 1060 310 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 280 0 0 {name=l44 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 1160 270 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 280 0 0 {name=N10 l=20n nfin=1}
-C {lab_pin.sym} 1580 250 0 0 {name=l45 lab=q1b}
-C {lab_pin.sym} 1540 280 0 0 {name=l46 lab=q1}
-C {lab_pin.sym} 1580 310 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1580 280 0 0 {name=l48 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 1680 270 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 0 420 0 0 {name=N11 l=20n nfin=1}
-C {lab_pin.sym} 20 390 0 0 {name=l49 lab=q1}
-C {lab_pin.sym} -20 420 0 0 {name=l50 lab=q1b}
-C {lab_pin.sym} 20 450 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 420 0 0 {name=l52 lab=vdd}
-T {1 fin rvt: weak, so that a 1-fin lvt write wins} 120 410 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 520 420 0 0 {name=N12 l=20n nfin=1}
-C {lab_pin.sym} 540 390 0 0 {name=l53 lab=q1b}
-C {lab_pin.sym} 500 420 0 0 {name=l54 lab=q1}
-C {lab_pin.sym} 540 450 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 540 420 0 0 {name=l56 lab=vdd}
-T {as N11} 640 410 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 420 0 0 {name=N13 l=20n nfin=1}
-C {lab_pin.sym} 1060 390 0 0 {name=l57 lab=outb}
-C {lab_pin.sym} 1020 420 0 0 {name=l58 lab=q1}
-C {lab_pin.sym} 1060 450 0 0 {name=l59 lab=th1}
-C {lab_pin.sym} 1060 420 0 0 {name=l60 lab=vss}
-T {as N5} 1160 410 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 420 0 0 {name=N14 l=20n nfin=1}
-C {lab_pin.sym} 1580 390 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 1540 420 0 0 {name=l62 lab=q1b}
-C {lab_pin.sym} 1580 450 0 0 {name=l63 lab=th1}
-C {lab_pin.sym} 1580 420 0 0 {name=l64 lab=vss}
-T {as N5} 1680 410 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 560 0 0 {name=N15 l=20n nfin=1}
-C {lab_pin.sym} 20 530 0 0 {name=l65 lab=out}
-C {lab_pin.sym} -20 560 0 0 {name=l66 lab=outb}
-C {lab_pin.sym} 20 590 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 20 560 0 0 {name=l68 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 120 550 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 560 0 0 {name=N16 l=20n nfin=1}
-C {lab_pin.sym} 540 530 0 0 {name=l69 lab=outb}
-C {lab_pin.sym} 500 560 0 0 {name=l70 lab=out}
-C {lab_pin.sym} 540 590 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 540 560 0 0 {name=l72 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 640 550 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 1040 560 0 0 {name=N17 l=20n nfin=1}
-C {lab_pin.sym} 1060 530 0 0 {name=l73 lab=out}
-C {lab_pin.sym} 1020 560 0 0 {name=l74 lab=outb}
-C {lab_pin.sym} 1060 590 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1060 560 0 0 {name=l76 lab=vdd}
-T {as N11} 1160 550 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 1560 560 0 0 {name=N18 l=20n nfin=1}
-C {lab_pin.sym} 1580 530 0 0 {name=l77 lab=outb}
-C {lab_pin.sym} 1540 560 0 0 {name=l78 lab=out}
-C {lab_pin.sym} 1580 590 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1580 560 0 0 {name=l80 lab=vdd}
-T {as N11} 1680 550 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 700 0 0 {name=N19 l=20n nfin=1}
-C {lab_pin.sym} 20 670 0 0 {name=l81 lab=modout}
-C {lab_pin.sym} -20 700 0 0 {name=l82 lab=outb}
-C {lab_pin.sym} 20 730 0 0 {name=l83 lab=tl2}
-C {lab_pin.sym} 20 700 0 0 {name=l84 lab=vss}
-T {as N5} 120 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 700 0 0 {name=N20 l=20n nfin=1}
-C {lab_pin.sym} 540 670 0 0 {name=l85 lab=modout}
-C {lab_pin.sym} 500 700 0 0 {name=l86 lab=modinb}
-C {lab_pin.sym} 540 730 0 0 {name=l87 lab=tl2}
-C {lab_pin.sym} 540 700 0 0 {name=l88 lab=vss}
-T {as N5} 640 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 700 0 0 {name=N21 l=20n nfin=2}
-C {lab_pin.sym} 1060 670 0 0 {name=l89 lab=modoutb}
-C {lab_pin.sym} 1020 700 0 0 {name=l90 lab=out}
-C {lab_pin.sym} 1060 730 0 0 {name=l91 lab=x2}
-C {lab_pin.sym} 1060 700 0 0 {name=l92 lab=vss}
-T {two in series, so twice N19} 1160 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 700 0 0 {name=N22 l=20n nfin=2}
-C {lab_pin.sym} 1580 670 0 0 {name=l93 lab=x2}
-C {lab_pin.sym} 1540 700 0 0 {name=l94 lab=modin}
-C {lab_pin.sym} 1580 730 0 0 {name=l95 lab=tl2}
-C {lab_pin.sym} 1580 700 0 0 {name=l96 lab=vss}
-T {as N21} 1680 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 840 0 0 {name=N23 l=20n nfin=1}
-C {lab_pin.sym} 20 810 0 0 {name=l97 lab=modout}
-C {lab_pin.sym} -20 840 0 0 {name=l98 lab=modoutb}
-C {lab_pin.sym} 20 870 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 840 0 0 {name=l100 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 120 830 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 840 0 0 {name=N24 l=20n nfin=1}
-C {lab_pin.sym} 540 810 0 0 {name=l101 lab=modoutb}
-C {lab_pin.sym} 500 840 0 0 {name=l102 lab=modout}
-C {lab_pin.sym} 540 870 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 540 840 0 0 {name=l104 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 640 830 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 1040 840 0 0 {name=N25 l=20n nfin=1}
-C {lab_pin.sym} 1060 810 0 0 {name=l105 lab=modout}
-C {lab_pin.sym} 1020 840 0 0 {name=l106 lab=modoutb}
-C {lab_pin.sym} 1060 870 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1060 840 0 0 {name=l108 lab=vdd}
-T {as N11} 1160 830 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 1560 840 0 0 {name=N26 l=20n nfin=1}
-C {lab_pin.sym} 1580 810 0 0 {name=l109 lab=modoutb}
-C {lab_pin.sym} 1540 840 0 0 {name=l110 lab=modout}
-C {lab_pin.sym} 1580 870 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1580 840 0 0 {name=l112 lab=vdd}
-T {as N11} 1680 830 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 980 0 0 {name=N27 l=20n nfin=1}
-C {lab_pin.sym} 20 950 0 0 {name=l113 lab=e2}
-C {lab_pin.sym} -20 980 0 0 {name=l114 lab=modoutb}
-C {lab_pin.sym} 20 1010 0 0 {name=l115 lab=th2}
-C {lab_pin.sym} 20 980 0 0 {name=l116 lab=vss}
-T {as N5} 120 970 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 980 0 0 {name=N28 l=20n nfin=2}
-C {lab_pin.sym} 540 950 0 0 {name=l117 lab=e2b}
-C {lab_pin.sym} 500 980 0 0 {name=l118 lab=modout}
-C {lab_pin.sym} 540 1010 0 0 {name=l119 lab=x3}
-C {lab_pin.sym} 540 980 0 0 {name=l120 lab=vss}
-T {2 fins: two in series with the program bit, as strong as N27} 640 970 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 980 0 0 {name=N29 l=20n nfin=2}
-C {lab_pin.sym} 1060 950 0 0 {name=l121 lab=x3}
-C {lab_pin.sym} 1020 980 0 0 {name=l122 lab=p}
-C {lab_pin.sym} 1060 1010 0 0 {name=l123 lab=th2}
-C {lab_pin.sym} 1060 980 0 0 {name=l124 lab=vss}
-T {as N28} 1160 970 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 980 0 0 {name=N30 l=20n nfin=1}
-C {lab_pin.sym} 1580 950 0 0 {name=l125 lab=e2}
-C {lab_pin.sym} 1540 980 0 0 {name=l126 lab=e2b}
-C {lab_pin.sym} 1580 1010 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 1580 980 0 0 {name=l128 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 1680 970 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 1120 0 0 {name=N31 l=20n nfin=1}
-C {lab_pin.sym} 20 1090 0 0 {name=l129 lab=e2b}
-C {lab_pin.sym} -20 1120 0 0 {name=l130 lab=e2}
-C {lab_pin.sym} 20 1150 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 20 1120 0 0 {name=l132 lab=vss}
-T {1 fin: holds the low side, flipped by the write once the high side falls} 120 1110 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 520 1120 0 0 {name=N32 l=20n nfin=1}
-C {lab_pin.sym} 540 1090 0 0 {name=l133 lab=e2}
-C {lab_pin.sym} 500 1120 0 0 {name=l134 lab=e2b}
-C {lab_pin.sym} 540 1150 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 540 1120 0 0 {name=l136 lab=vdd}
-T {as N11} 640 1110 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 1040 1120 0 0 {name=N33 l=20n nfin=1}
-C {lab_pin.sym} 1060 1090 0 0 {name=l137 lab=e2b}
-C {lab_pin.sym} 1020 1120 0 0 {name=l138 lab=e2}
-C {lab_pin.sym} 1060 1150 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 1060 1120 0 0 {name=l140 lab=vdd}
-T {as N11} 1160 1110 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1120 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1090 0 0 {name=l141 lab=clkb}
-C {lab_pin.sym} 1560 1150 0 0 {name=l142 lab=vss}
-C {capa.sym} 0 1260 0 0 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1230 0 0 {name=l143 lab=th1}
-C {lab_pin.sym} 0 1290 0 0 {name=l144 lab=vss}
-C {capa.sym} 520 1260 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1230 0 0 {name=l145 lab=tl1}
-C {lab_pin.sym} 520 1290 0 0 {name=l146 lab=vss}
-C {capa.sym} 1040 1260 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1230 0 0 {name=l147 lab=q1}
-C {lab_pin.sym} 1040 1290 0 0 {name=l148 lab=vss}
-C {capa.sym} 1560 1260 0 0 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1230 0 0 {name=l149 lab=q1b}
-C {lab_pin.sym} 1560 1290 0 0 {name=l150 lab=vss}
-C {capa.sym} 0 1400 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l151 lab=x1}
-C {lab_pin.sym} 0 1430 0 0 {name=l152 lab=vss}
-C {capa.sym} 520 1400 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1370 0 0 {name=l153 lab=out}
-C {lab_pin.sym} 520 1430 0 0 {name=l154 lab=vss}
-C {capa.sym} 1040 1400 0 0 {name=C8 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1370 0 0 {name=l155 lab=outb}
-C {lab_pin.sym} 1040 1430 0 0 {name=l156 lab=vss}
-C {capa.sym} 1560 1400 0 0 {name=C9 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1370 0 0 {name=l157 lab=modout}
-C {lab_pin.sym} 1560 1430 0 0 {name=l158 lab=vss}
-C {capa.sym} 0 1540 0 0 {name=C10 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1510 0 0 {name=l159 lab=modoutb}
-C {lab_pin.sym} 0 1570 0 0 {name=l160 lab=vss}
-C {capa.sym} 520 1540 0 0 {name=C11 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1510 0 0 {name=l161 lab=x2}
-C {lab_pin.sym} 520 1570 0 0 {name=l162 lab=vss}
-C {capa.sym} 1040 1540 0 0 {name=C12 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1510 0 0 {name=l163 lab=e2}
-C {lab_pin.sym} 1040 1570 0 0 {name=l164 lab=vss}
-C {capa.sym} 1560 1540 0 0 {name=C13 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1510 0 0 {name=l165 lab=e2b}
-C {lab_pin.sym} 1560 1570 0 0 {name=l166 lab=vss}
-C {capa.sym} 0 1680 0 0 {name=C14 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l167 lab=x3}
-C {lab_pin.sym} 0 1710 0 0 {name=l168 lab=vss}
-C {capa.sym} 520 1680 0 0 {name=C15 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1650 0 0 {name=l169 lab=th2}
-C {lab_pin.sym} 520 1710 0 0 {name=l170 lab=vss}
-C {capa.sym} 1040 1680 0 0 {name=C16 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1650 0 0 {name=l171 lab=tl2}
-C {lab_pin.sym} 1040 1710 0 0 {name=l172 lab=vss}
+N -200 -720 220 -720 {lab=vdd}
+N 220 -720 700 -720 {lab=vdd}
+N 700 -720 1700 -720 {lab=vdd}
+N 1700 -720 2200 -720 {lab=vdd}
+N 2200 -720 3200 -720 {lab=vdd}
+N 3200 -720 3700 -720 {lab=vdd}
+N 3700 -720 4700 -720 {lab=vdd}
+N 4700 -720 5200 -720 {lab=vdd}
+N 5200 -720 6200 -720 {lab=vdd}
+N -200 900 220 900 {lab=vss}
+N 220 900 380 900 {lab=vss}
+N 380 900 700 900 {lab=vss}
+N 700 900 780 900 {lab=vss}
+N 780 900 980 900 {lab=vss}
+N 980 900 1180 900 {lab=vss}
+N 1180 900 1600 900 {lab=vss}
+N 1600 900 1700 900 {lab=vss}
+N 1700 900 1820 900 {lab=vss}
+N 1820 900 2200 900 {lab=vss}
+N 2200 900 2280 900 {lab=vss}
+N 2280 900 2480 900 {lab=vss}
+N 2480 900 2680 900 {lab=vss}
+N 2680 900 3100 900 {lab=vss}
+N 3100 900 3200 900 {lab=vss}
+N 3200 900 3320 900 {lab=vss}
+N 3320 900 3700 900 {lab=vss}
+N 3700 900 3780 900 {lab=vss}
+N 3780 900 3980 900 {lab=vss}
+N 3980 900 4600 900 {lab=vss}
+N 4600 900 4700 900 {lab=vss}
+N 4700 900 4820 900 {lab=vss}
+N 4820 900 5200 900 {lab=vss}
+N 5200 900 5280 900 {lab=vss}
+N 5280 900 5480 900 {lab=vss}
+N 5480 900 5680 900 {lab=vss}
+N 5680 900 6100 900 {lab=vss}
+N 6100 900 6200 900 {lab=vss}
+N 6200 900 6320 900 {lab=vss}
+N -200 -680 540 -680 {lab=p}
+N 100 -660 520 -660 {lab=clk}
+N 520 -660 3520 -660 {lab=clk}
+N 340 -640 2020 -640 {lab=clkb}
+N 2020 -640 5020 -640 {lab=clkb}
+N -200 -620 5040 -620 {lab=modin}
+N -200 -600 5080 -600 {lab=modinb}
+N 1020 -580 2080 -580 {lab=e2}
+N 1300 -560 2040 -560 {lab=e2b}
+N 2520 -540 3600 -540 {lab=q1}
+N 2800 -520 3560 -520 {lab=q1b}
+N 2100 -500 4300 -500 {lab=out}
+N 4300 -500 5060 -500 {lab=out}
+N 5060 -500 6600 -500 {lab=out}
+N 2060 -480 4020 -480 {lab=outb}
+N 4020 -480 5100 -480 {lab=outb}
+N 560 -460 5520 -460 {lab=modout}
+N 5520 -460 6600 -460 {lab=modout}
+N 600 -440 5800 -440 {lab=modoutb}
+N 5800 -440 6600 -440 {lab=modoutb}
+N -200 0 100 0 {lab=clk}
+N 100 0 180 0 {lab=clk}
+N 100 0 100 -660 {lab=clk}
+N 180 -100 180 0 {lab=clk}
+N 180 0 180 100 {lab=clk}
+N 220 -720 220 -160 {lab=vdd}
+N 220 -160 220 -130 {lab=vdd}
+N 220 -100 300 -100 {lab=vdd}
+N 300 -100 300 -160 {lab=vdd}
+N 300 -160 220 -160 {lab=vdd}
+N 220 -70 220 0 {lab=clkb}
+N 220 0 220 70 {lab=clkb}
+N 220 0 340 0 {lab=clkb}
+N 340 0 380 0 {lab=clkb}
+N 340 0 340 -640 {lab=clkb}
+N 380 0 380 470 {lab=clkb}
+N 380 530 380 900 {lab=vss}
+N 220 130 220 160 {lab=vss}
+N 220 160 220 900 {lab=vss}
+N 220 100 300 100 {lab=vss}
+N 300 100 300 160 {lab=vss}
+N 300 160 220 160 {lab=vss}
+N 700 -720 700 -330 {lab=vdd}
+N 700 -330 700 -280 {lab=vdd}
+N 700 -250 620 -250 {lab=vdd}
+N 620 -250 620 -330 {lab=vdd}
+N 620 -330 700 -330 {lab=vdd}
+N 1700 -720 1700 -330 {lab=vdd}
+N 1700 -330 1700 -280 {lab=vdd}
+N 1700 -250 1780 -250 {lab=vdd}
+N 1780 -250 1780 -330 {lab=vdd}
+N 1780 -330 1700 -330 {lab=vdd}
+N 700 780 700 820 {lab=vss}
+N 700 820 700 900 {lab=vss}
+N 700 750 620 750 {lab=vss}
+N 620 750 620 820 {lab=vss}
+N 620 820 700 820 {lab=vss}
+N 1700 780 1700 820 {lab=vss}
+N 1700 820 1700 900 {lab=vss}
+N 1700 750 1780 750 {lab=vss}
+N 1780 750 1780 820 {lab=vss}
+N 1780 820 1700 820 {lab=vss}
+N 700 -220 700 -150 {lab=e2}
+N 700 -150 700 600 {lab=e2}
+N 700 600 700 720 {lab=e2}
+N 1700 -220 1700 -130 {lab=e2b}
+N 1700 -130 1700 600 {lab=e2b}
+N 1700 600 1700 720 {lab=e2b}
+N 740 -250 740 -130 {lab=e2b}
+N 740 -130 740 750 {lab=e2b}
+N 1660 -250 1660 -150 {lab=e2}
+N 1660 -150 1660 750 {lab=e2}
+N 700 -150 840 -150 {lab=e2}
+N 840 -150 1020 -150 {lab=e2}
+N 1020 -150 1660 -150 {lab=e2}
+N 1700 -130 1400 -130 {lab=e2b}
+N 1400 -130 1300 -130 {lab=e2b}
+N 1300 -130 740 -130 {lab=e2b}
+N 1020 -150 1020 -580 {lab=e2}
+N 1300 -130 1300 -560 {lab=e2b}
+N 840 -150 840 -70 {lab=e2}
+N 840 -10 840 350 {lab=th2}
+N 840 -40 1600 -40 {lab=vss}
+N 1400 -130 1400 130 {lab=e2b}
+N 1400 190 1400 210 {lab=x3}
+N 1400 210 1400 230 {lab=x3}
+N 1400 210 1180 210 {lab=x3}
+N 1180 210 1180 620 {lab=x3}
+N 1180 680 1180 900 {lab=vss}
+N 1400 160 1600 160 {lab=vss}
+N 1400 260 1600 260 {lab=vss}
+N 1400 290 1400 350 {lab=th2}
+N 840 350 980 350 {lab=th2}
+N 980 350 1400 350 {lab=th2}
+N 1400 350 1520 350 {lab=th2}
+N 1520 390 1520 350 {lab=th2}
+N 1520 420 1600 420 {lab=vss}
+N 1520 450 1520 480 {lab=vss}
+N 1520 480 1600 480 {lab=vss}
+N 1600 -40 1600 160 {lab=vss}
+N 1600 160 1600 260 {lab=vss}
+N 1600 260 1600 420 {lab=vss}
+N 1600 420 1600 480 {lab=vss}
+N 1600 480 1600 900 {lab=vss}
+N 980 350 980 620 {lab=th2}
+N 980 680 980 900 {lab=vss}
+N 700 600 780 600 {lab=e2}
+N 780 600 780 620 {lab=e2}
+N 780 680 780 900 {lab=vss}
+N 1700 600 1820 600 {lab=e2b}
+N 1820 600 1820 620 {lab=e2b}
+N 1820 680 1820 900 {lab=vss}
+N 600 -440 600 -40 {lab=modoutb}
+N 600 -40 800 -40 {lab=modoutb}
+N 560 -460 560 160 {lab=modout}
+N 560 160 1360 160 {lab=modout}
+N 540 -680 540 260 {lab=p}
+N 540 260 1360 260 {lab=p}
+N 520 -660 520 420 {lab=clk}
+N 520 420 1480 420 {lab=clk}
+N 2200 -720 2200 -330 {lab=vdd}
+N 2200 -330 2200 -280 {lab=vdd}
+N 2200 -250 2120 -250 {lab=vdd}
+N 2120 -250 2120 -330 {lab=vdd}
+N 2120 -330 2200 -330 {lab=vdd}
+N 3200 -720 3200 -330 {lab=vdd}
+N 3200 -330 3200 -280 {lab=vdd}
+N 3200 -250 3280 -250 {lab=vdd}
+N 3280 -250 3280 -330 {lab=vdd}
+N 3280 -330 3200 -330 {lab=vdd}
+N 2200 780 2200 820 {lab=vss}
+N 2200 820 2200 900 {lab=vss}
+N 2200 750 2120 750 {lab=vss}
+N 2120 750 2120 820 {lab=vss}
+N 2120 820 2200 820 {lab=vss}
+N 3200 780 3200 820 {lab=vss}
+N 3200 820 3200 900 {lab=vss}
+N 3200 750 3280 750 {lab=vss}
+N 3280 750 3280 820 {lab=vss}
+N 3280 820 3200 820 {lab=vss}
+N 2200 -220 2200 -150 {lab=q1}
+N 2200 -150 2200 600 {lab=q1}
+N 2200 600 2200 720 {lab=q1}
+N 3200 -220 3200 -130 {lab=q1b}
+N 3200 -130 3200 600 {lab=q1b}
+N 3200 600 3200 720 {lab=q1b}
+N 2240 -250 2240 -130 {lab=q1b}
+N 2240 -130 2240 750 {lab=q1b}
+N 3160 -250 3160 -150 {lab=q1}
+N 3160 -150 3160 750 {lab=q1}
+N 2200 -150 2340 -150 {lab=q1}
+N 2340 -150 2520 -150 {lab=q1}
+N 2520 -150 2620 -150 {lab=q1}
+N 2620 -150 3160 -150 {lab=q1}
+N 3200 -130 2900 -130 {lab=q1b}
+N 2900 -130 2800 -130 {lab=q1b}
+N 2800 -130 2240 -130 {lab=q1b}
+N 2520 -150 2520 -540 {lab=q1}
+N 2800 -130 2800 -520 {lab=q1b}
+N 2340 -150 2340 -70 {lab=q1}
+N 2340 -10 2340 350 {lab=tl1}
+N 2340 -40 3100 -40 {lab=vss}
+N 2620 -150 2620 30 {lab=q1}
+N 2620 90 2620 350 {lab=tl1}
+N 2620 60 3100 60 {lab=vss}
+N 2900 -130 2900 130 {lab=q1b}
+N 2900 190 2900 210 {lab=x1}
+N 2900 210 2900 230 {lab=x1}
+N 2900 210 2680 210 {lab=x1}
+N 2680 210 2680 620 {lab=x1}
+N 2680 680 2680 900 {lab=vss}
+N 2900 160 3100 160 {lab=vss}
+N 2900 260 3100 260 {lab=vss}
+N 2900 290 2900 350 {lab=tl1}
+N 2340 350 2480 350 {lab=tl1}
+N 2480 350 2620 350 {lab=tl1}
+N 2620 350 2900 350 {lab=tl1}
+N 2900 350 3020 350 {lab=tl1}
+N 3020 390 3020 350 {lab=tl1}
+N 3020 420 3100 420 {lab=vss}
+N 3020 450 3020 480 {lab=vss}
+N 3020 480 3100 480 {lab=vss}
+N 3100 -40 3100 60 {lab=vss}
+N 3100 60 3100 160 {lab=vss}
+N 3100 160 3100 260 {lab=vss}
+N 3100 260 3100 420 {lab=vss}
+N 3100 420 3100 480 {lab=vss}
+N 3100 480 3100 900 {lab=vss}
+N 2480 350 2480 620 {lab=tl1}
+N 2480 680 2480 900 {lab=vss}
+N 2200 600 2280 600 {lab=q1}
+N 2280 600 2280 620 {lab=q1}
+N 2280 680 2280 900 {lab=vss}
+N 3200 600 3320 600 {lab=q1b}
+N 3320 600 3320 620 {lab=q1b}
+N 3320 680 3320 900 {lab=vss}
+N 2100 -500 2100 -40 {lab=out}
+N 2100 -40 2300 -40 {lab=out}
+N 2080 -580 2080 60 {lab=e2}
+N 2080 60 2580 60 {lab=e2}
+N 2060 -480 2060 160 {lab=outb}
+N 2060 160 2860 160 {lab=outb}
+N 2040 -560 2040 260 {lab=e2b}
+N 2040 260 2860 260 {lab=e2b}
+N 2020 -640 2020 420 {lab=clkb}
+N 2020 420 2980 420 {lab=clkb}
+N 3700 -720 3700 -330 {lab=vdd}
+N 3700 -330 3700 -280 {lab=vdd}
+N 3700 -250 3620 -250 {lab=vdd}
+N 3620 -250 3620 -330 {lab=vdd}
+N 3620 -330 3700 -330 {lab=vdd}
+N 4700 -720 4700 -330 {lab=vdd}
+N 4700 -330 4700 -280 {lab=vdd}
+N 4700 -250 4780 -250 {lab=vdd}
+N 4780 -250 4780 -330 {lab=vdd}
+N 4780 -330 4700 -330 {lab=vdd}
+N 3700 780 3700 820 {lab=vss}
+N 3700 820 3700 900 {lab=vss}
+N 3700 750 3620 750 {lab=vss}
+N 3620 750 3620 820 {lab=vss}
+N 3620 820 3700 820 {lab=vss}
+N 4700 780 4700 820 {lab=vss}
+N 4700 820 4700 900 {lab=vss}
+N 4700 750 4780 750 {lab=vss}
+N 4780 750 4780 820 {lab=vss}
+N 4780 820 4700 820 {lab=vss}
+N 3700 -220 3700 -150 {lab=outb}
+N 3700 -150 3700 600 {lab=outb}
+N 3700 600 3700 720 {lab=outb}
+N 4700 -220 4700 -130 {lab=out}
+N 4700 -130 4700 600 {lab=out}
+N 4700 600 4700 720 {lab=out}
+N 3740 -250 3740 -130 {lab=out}
+N 3740 -130 3740 750 {lab=out}
+N 4660 -250 4660 -150 {lab=outb}
+N 4660 -150 4660 750 {lab=outb}
+N 3700 -150 3840 -150 {lab=outb}
+N 3840 -150 4020 -150 {lab=outb}
+N 4020 -150 4660 -150 {lab=outb}
+N 4700 -130 4400 -130 {lab=out}
+N 4400 -130 4300 -130 {lab=out}
+N 4300 -130 3740 -130 {lab=out}
+N 4020 -150 4020 -480 {lab=outb}
+N 4300 -130 4300 -500 {lab=out}
+N 3840 -150 3840 -70 {lab=outb}
+N 3840 -10 3840 350 {lab=th1}
+N 3840 -40 4600 -40 {lab=vss}
+N 4400 -130 4400 130 {lab=out}
+N 4400 190 4400 350 {lab=th1}
+N 4400 160 4600 160 {lab=vss}
+N 3840 350 3980 350 {lab=th1}
+N 3980 350 4400 350 {lab=th1}
+N 4400 350 4520 350 {lab=th1}
+N 4520 390 4520 350 {lab=th1}
+N 4520 420 4600 420 {lab=vss}
+N 4520 450 4520 480 {lab=vss}
+N 4520 480 4600 480 {lab=vss}
+N 4600 -40 4600 160 {lab=vss}
+N 4600 160 4600 420 {lab=vss}
+N 4600 420 4600 480 {lab=vss}
+N 4600 480 4600 900 {lab=vss}
+N 3980 350 3980 620 {lab=th1}
+N 3980 680 3980 900 {lab=vss}
+N 3700 600 3780 600 {lab=outb}
+N 3780 600 3780 620 {lab=outb}
+N 3780 680 3780 900 {lab=vss}
+N 4700 600 4820 600 {lab=out}
+N 4820 600 4820 620 {lab=out}
+N 4820 680 4820 900 {lab=vss}
+N 3600 -540 3600 -40 {lab=q1}
+N 3600 -40 3800 -40 {lab=q1}
+N 3560 -520 3560 160 {lab=q1b}
+N 3560 160 4360 160 {lab=q1b}
+N 3520 -660 3520 420 {lab=clk}
+N 3520 420 4480 420 {lab=clk}
+N 5200 -720 5200 -330 {lab=vdd}
+N 5200 -330 5200 -280 {lab=vdd}
+N 5200 -250 5120 -250 {lab=vdd}
+N 5120 -250 5120 -330 {lab=vdd}
+N 5120 -330 5200 -330 {lab=vdd}
+N 6200 -720 6200 -330 {lab=vdd}
+N 6200 -330 6200 -280 {lab=vdd}
+N 6200 -250 6280 -250 {lab=vdd}
+N 6280 -250 6280 -330 {lab=vdd}
+N 6280 -330 6200 -330 {lab=vdd}
+N 5200 780 5200 820 {lab=vss}
+N 5200 820 5200 900 {lab=vss}
+N 5200 750 5120 750 {lab=vss}
+N 5120 750 5120 820 {lab=vss}
+N 5120 820 5200 820 {lab=vss}
+N 6200 780 6200 820 {lab=vss}
+N 6200 820 6200 900 {lab=vss}
+N 6200 750 6280 750 {lab=vss}
+N 6280 750 6280 820 {lab=vss}
+N 6280 820 6200 820 {lab=vss}
+N 5200 -220 5200 -150 {lab=modout}
+N 5200 -150 5200 600 {lab=modout}
+N 5200 600 5200 720 {lab=modout}
+N 6200 -220 6200 -130 {lab=modoutb}
+N 6200 -130 6200 600 {lab=modoutb}
+N 6200 600 6200 720 {lab=modoutb}
+N 5240 -250 5240 -130 {lab=modoutb}
+N 5240 -130 5240 750 {lab=modoutb}
+N 6160 -250 6160 -150 {lab=modout}
+N 6160 -150 6160 750 {lab=modout}
+N 5200 -150 5340 -150 {lab=modout}
+N 5340 -150 5520 -150 {lab=modout}
+N 5520 -150 5620 -150 {lab=modout}
+N 5620 -150 6160 -150 {lab=modout}
+N 6200 -130 5900 -130 {lab=modoutb}
+N 5900 -130 5800 -130 {lab=modoutb}
+N 5800 -130 5240 -130 {lab=modoutb}
+N 5520 -150 5520 -460 {lab=modout}
+N 5800 -130 5800 -440 {lab=modoutb}
+N 5340 -150 5340 -70 {lab=modout}
+N 5340 -10 5340 350 {lab=tl2}
+N 5340 -40 6100 -40 {lab=vss}
+N 5620 -150 5620 30 {lab=modout}
+N 5620 90 5620 350 {lab=tl2}
+N 5620 60 6100 60 {lab=vss}
+N 5900 -130 5900 130 {lab=modoutb}
+N 5900 190 5900 210 {lab=x2}
+N 5900 210 5900 230 {lab=x2}
+N 5900 210 5680 210 {lab=x2}
+N 5680 210 5680 620 {lab=x2}
+N 5680 680 5680 900 {lab=vss}
+N 5900 160 6100 160 {lab=vss}
+N 5900 260 6100 260 {lab=vss}
+N 5900 290 5900 350 {lab=tl2}
+N 5340 350 5480 350 {lab=tl2}
+N 5480 350 5620 350 {lab=tl2}
+N 5620 350 5900 350 {lab=tl2}
+N 5900 350 6020 350 {lab=tl2}
+N 6020 390 6020 350 {lab=tl2}
+N 6020 420 6100 420 {lab=vss}
+N 6020 450 6020 480 {lab=vss}
+N 6020 480 6100 480 {lab=vss}
+N 6100 -40 6100 60 {lab=vss}
+N 6100 60 6100 160 {lab=vss}
+N 6100 160 6100 260 {lab=vss}
+N 6100 260 6100 420 {lab=vss}
+N 6100 420 6100 480 {lab=vss}
+N 6100 480 6100 900 {lab=vss}
+N 5480 350 5480 620 {lab=tl2}
+N 5480 680 5480 900 {lab=vss}
+N 5200 600 5280 600 {lab=modout}
+N 5280 600 5280 620 {lab=modout}
+N 5280 680 5280 900 {lab=vss}
+N 6200 600 6320 600 {lab=modoutb}
+N 6320 600 6320 620 {lab=modoutb}
+N 6320 680 6320 900 {lab=vss}
+N 5100 -480 5100 -40 {lab=outb}
+N 5100 -40 5300 -40 {lab=outb}
+N 5080 -600 5080 60 {lab=modinb}
+N 5080 60 5580 60 {lab=modinb}
+N 5060 -500 5060 160 {lab=out}
+N 5060 160 5860 160 {lab=out}
+N 5040 -620 5040 260 {lab=modin}
+N 5040 260 5860 260 {lab=modin}
+N 5020 -640 5020 420 {lab=clkb}
+N 5020 420 5980 420 {lab=clkb}
+C {iopin.sym} -200 0 0 1 {name=p1 lab=clk}
+C {iopin.sym} -200 -680 0 1 {name=p2 lab=p}
+C {iopin.sym} -200 -620 0 1 {name=p3 lab=modin}
+C {iopin.sym} -200 -600 0 1 {name=p4 lab=modinb}
+C {iopin.sym} 6600 -500 0 0 {name=p5 lab=out}
+C {iopin.sym} 6600 -460 0 0 {name=p6 lab=modout}
+C {iopin.sym} 6600 -440 0 0 {name=p7 lab=modoutb}
+C {iopin.sym} -200 -720 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -200 900 0 1 {name=p9 lab=vss}
+C {devices/pmos_lvt.sym} 200 -100 2 1 {name=N2 l=20n nfin=1}
+T {as N1} 360 -110 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 200 100 0 0 {name=N1 l=20n nfin=1}
+T {1 fin: two 2-fin footer
+gates and the local wire} -180 120 0 0 0.2 0.2 {}
+C {lab_wire.sym} 340 0 0 0 {name=l1 lab=clkb}
+C {capa.sym} 380 500 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_rvt.sym} 720 -250 2 0 {name=N32 l=20n nfin=1}
+T {as N11} 760 -215 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 1680 -250 2 1 {name=N33 l=20n nfin=1}
+T {as N11} 1320 -215 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1020 -150 0 0 {name=l2 lab=e2}
+C {lab_wire.sym} 1300 -130 0 0 {name=l3 lab=e2b}
+C {devices/nmos_lvt.sym} 820 -40 0 0 {name=N27 l=20n nfin=1}
+T {as N5} 920 -118 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1380 160 0 0 {name=N28 l=20n nfin=2}
+T {2 fins: two in series
+with the program bit,
+as strong as N27} 1440 90 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1380 260 0 0 {name=N29 l=20n nfin=2}
+T {as N28} 1440 290 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1180 210 0 0 {name=l4 lab=x3}
+C {devices/nmos_lvt.sym} 1500 420 0 0 {name=N34 l=20n nfin=2}
+T {as N3} 1200 440 0 0 0.2 0.2 {}
+C {lab_wire.sym} 980 350 0 0 {name=l5 lab=th2}
+C {capa.sym} 780 650 0 0 {name=C12 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 980 650 0 0 {name=C15 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 1180 650 0 0 {name=C14 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 1820 650 0 0 {name=C13 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 720 750 0 1 {name=N30 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 800 700 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 1680 750 0 0 {name=N31 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 1360 700 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 2220 -250 2 0 {name=N11 l=20n nfin=1}
+T {1 fin rvt: weak, so that
+a 1-fin lvt write wins} 2260 -215 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 3180 -250 2 1 {name=N12 l=20n nfin=1}
+T {as N11} 2820 -215 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2520 -150 0 0 {name=l6 lab=q1}
+C {lab_wire.sym} 2800 -130 0 0 {name=l7 lab=q1b}
+C {devices/nmos_lvt.sym} 2320 -40 0 0 {name=N5 l=20n nfin=1}
+T {1 fin lvt: writes through
+the footer against a
+1-fin rvt keeper} 2420 -118 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 2600 60 0 0 {name=N6 l=20n nfin=1}
+T {as N5} 2700 -10 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 2880 160 0 0 {name=N7 l=20n nfin=2}
+T {2 fins: two in series,
+as strong as N5} 2940 90 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 2880 260 0 0 {name=N8 l=20n nfin=2}
+T {as N7} 2940 290 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2680 210 0 0 {name=l8 lab=x1}
+C {devices/nmos_lvt.sym} 3000 420 0 0 {name=N4 l=20n nfin=2}
+T {as N3} 2700 440 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2480 350 0 0 {name=l9 lab=tl1}
+C {capa.sym} 2280 650 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 2480 650 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 2680 650 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 3320 650 0 0 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 2220 750 0 1 {name=N9 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 2300 700 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 3180 750 0 0 {name=N10 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 2860 700 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 3720 -250 2 0 {name=N18 l=20n nfin=1}
+T {as N11} 3760 -215 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 4680 -250 2 1 {name=N17 l=20n nfin=1}
+T {as N11} 4320 -215 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4020 -150 0 0 {name=l10 lab=outb}
+C {lab_wire.sym} 4300 -130 0 0 {name=l11 lab=out}
+C {devices/nmos_lvt.sym} 3820 -40 0 0 {name=N13 l=20n nfin=1}
+T {as N5} 3920 -118 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 4380 160 0 0 {name=N14 l=20n nfin=1}
+T {as N5} 4440 90 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 4500 420 0 0 {name=N3 l=20n nfin=2}
+T {2 fins: one write path at a
+time; one footer per latch,
+so that an idle footer node
+joins no two latches} 4200 440 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3980 350 0 0 {name=l12 lab=th1}
+C {capa.sym} 3780 650 0 0 {name=C8 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 3980 650 0 0 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 4820 650 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 3720 750 0 1 {name=N16 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 3800 700 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 4680 750 0 0 {name=N15 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 4360 700 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 5220 -250 2 0 {name=N25 l=20n nfin=1}
+T {as N11} 5260 -215 0 0 0.2 0.2 {}
+C {devices/pmos_rvt.sym} 6180 -250 2 1 {name=N26 l=20n nfin=1}
+T {as N11} 5820 -215 0 0 0.2 0.2 {}
+C {lab_wire.sym} 5520 -150 0 0 {name=l13 lab=modout}
+C {lab_wire.sym} 5800 -130 0 0 {name=l14 lab=modoutb}
+C {devices/nmos_lvt.sym} 5320 -40 0 0 {name=N19 l=20n nfin=1}
+T {as N5} 5420 -118 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 5600 60 0 0 {name=N20 l=20n nfin=1}
+T {as N5} 5700 -10 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 5880 160 0 0 {name=N21 l=20n nfin=2}
+T {two in series, so twice
+N19} 5940 90 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 5880 260 0 0 {name=N22 l=20n nfin=2}
+T {as N21} 5940 290 0 0 0.2 0.2 {}
+C {lab_wire.sym} 5680 210 0 0 {name=l15 lab=x2}
+C {devices/nmos_lvt.sym} 6000 420 0 0 {name=N35 l=20n nfin=2}
+T {as N3} 5700 440 0 0 0.2 0.2 {}
+C {lab_wire.sym} 5480 350 0 0 {name=l16 lab=tl2}
+C {capa.sym} 5280 650 0 0 {name=C9 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 5480 650 0 0 {name=C16 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 5680 650 0 0 {name=C11 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {capa.sym} 6320 650 0 0 {name=C10 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 5220 750 0 1 {name=N23 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 5300 700 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 6180 750 0 0 {name=N24 l=20n nfin=1}
+T {1 fin: holds the low
+side, flipped by the
+write once the high
+side falls} 5860 700 0 0 0.2 0.2 {}
