@@ -250,6 +250,13 @@ Cost of the fit
    largest part, since coarser steps made ngspice reject more points and read up to 1%
    low, and dropping a vctrl point moved Kvco at vpark_hi by 8 to 13%.
 
+   The model, lock and logic benches of one corner fit the same netlist, and their fits
+   were equal to the byte in the sign-off run of ae262ef. They now share one fit through
+   ``build/fit-cache``. The first bench fits and the others wait on a file lock and read
+   its result. The cache is keyed by a digest of the corner's header, the netlist and the
+   fit's own sources, so a fault rerun with a patched cell, or a run at doubled wire loads,
+   fits again. This saves four fits of a sign-off run, about 16 minutes of one core.
+
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. Bench
@@ -903,6 +910,37 @@ Hidden library from vlnggen
    vlnggen names the shared object after the first ``.v`` source, so with SystemVerilog
    sources alone it wrote a file called ``.so`` into the run folder. ``vilka.cosim.build``
    now clears old libraries first and renames the one that appears to ``ctrl_cosim.so``.
+
+Controller layout
+-----------------
+
+The controller goes through the stock ASAP7 flow of OpenROAD-flow-scripts from
+``flow/run.sh`` (``make flow``, or the ``flow`` bench under sign-off). Synthesis reads the
+same ``rtl/*.sv`` through the flow's slang front end on the slow Liberty, and the flow
+repairs at the slow and fast corners with a 20 ps hold margin and 30% core utilisation.
+The SDC gives pclk 10 ns, ref_clk 3.2 ns and div_clk 1 ns (in ps, as the kit's Liberty
+counts), asynchronous groups between the three, and a 5% derate. The bench reads the
+routed database with the committed SDC and the extracted parasitics. These are static
+timing figures from the kit's NLDM Liberty, not transistor figures.
+
+With 30% utilisation the routed block holds 2,470 cells (289.7 um2, fill excluded) in a
+die of 1,115 um2. Setup slack is 0.278 ns (slow corner, the edge counter's increment on
+div_clk), hold slack 0.017 ns (fast corner, a synchroniser's second flop), and the router
+leaves 0 violations. One run takes about 370 s of wall time and 580 s of CPU on two threads.
+The picture in ``doc/controller_layout.png`` comes from ``make layout-plot``.
+
+Router count and check_drc disagree
+   At 40% utilisation the router ended with no violations, but OpenROAD's stand-alone
+   ``check_drc`` on the same database flagged 7 markers at two spots, each a net against
+   itself on M2 and M4. At 30% four remain at one spot, a 36 nm M2 stub from a tie cell to
+   a flop's set pin (Metal Spacing and Lef58EolKeepOut). The row takes the router's count,
+   and the ``check_drc`` count is printed beside it in the readout. We have not shown that
+   the markers are false, and no KLayout DRC was run on the block.
+
+A period in the wrong unit
+   The planted layout fault enters div_clk's period as 1, its value in ns, where the SDC
+   counts ps. The bench then reads a setup slack of -0.667 ns, so the row fails (run by
+   hand in a patched copy).
 
 Logic bench
 -----------
