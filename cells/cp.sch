@@ -4,320 +4,563 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=up}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=upb}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=dn}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=dnb}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=icp0}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=icp1}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=icp2}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=icp3}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=park_sel0}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=park_sel1}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=ref_missing}
-C {iopin.sym} -400 480 0 0 {name=p13 lab=iref}
-C {iopin.sym} -400 520 0 0 {name=p14 lab=vpark_lo}
-C {iopin.sym} -400 560 0 0 {name=p15 lab=vpark_mid}
-C {iopin.sym} -400 600 0 0 {name=p16 lab=vpark_hi}
-C {iopin.sym} -400 640 0 0 {name=p17 lab=vctrl1}
-C {iopin.sym} -400 680 0 0 {name=p18 lab=vdd}
-C {iopin.sym} -400 720 0 0 {name=p19 lab=vss}
-C {devices/nmos_lvt.sym} 0 0 0 0 {name=N1 l=60n nfin=32}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {diode for the 12.5 uA unit, 60 nm and 0.4 uA per fin for a soft knee} 120 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 0 0 0 {name=N2 l=60n nfin=8}
-C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=pg}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=b0}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vss}
-T {bit 0: quarter of the diode, 3.125 uA} 640 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 0 0 0 {name=N3 l=60n nfin=16}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=pg}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=b1}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {bit 1: 6.25 uA} 1160 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 0 0 0 {name=N4 l=60n nfin=32}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=pg}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=iref}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=b2}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {bit 2: 12.5 uA} 1680 -10 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 140 0 0 {name=N5 l=60n nfin=64}
-C {lab_pin.sym} 20 110 0 0 {name=l17 lab=pg}
-C {lab_pin.sym} -20 140 0 0 {name=l18 lab=iref}
-C {lab_pin.sym} 20 170 0 0 {name=l19 lab=b3}
-C {lab_pin.sym} 20 140 0 0 {name=l20 lab=vss}
-T {bit 3: 25 uA} 120 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 140 0 0 {name=N6 l=20n nfin=8}
-C {lab_pin.sym} 540 110 0 0 {name=l21 lab=b0}
-C {lab_pin.sym} 500 140 0 0 {name=l22 lab=icp0}
-C {lab_pin.sym} 540 170 0 0 {name=l23 lab=bs}
-C {lab_pin.sym} 540 140 0 0 {name=l24 lab=vss}
-T {bit switch: 1 mV here is 3% of current in weak inversion} 640 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 140 0 0 {name=N7 l=20n nfin=16}
-C {lab_pin.sym} 1060 110 0 0 {name=l25 lab=b1}
-C {lab_pin.sym} 1020 140 0 0 {name=l26 lab=icp1}
-C {lab_pin.sym} 1060 170 0 0 {name=l27 lab=bs}
-C {lab_pin.sym} 1060 140 0 0 {name=l28 lab=vss}
-T {bit switch: 1 mV here is 3% of current in weak inversion} 1160 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 140 0 0 {name=N8 l=20n nfin=32}
-C {lab_pin.sym} 1580 110 0 0 {name=l29 lab=b2}
-C {lab_pin.sym} 1540 140 0 0 {name=l30 lab=icp2}
-C {lab_pin.sym} 1580 170 0 0 {name=l31 lab=bs}
-C {lab_pin.sym} 1580 140 0 0 {name=l32 lab=vss}
-T {bit switch: 1 mV here is 3% of current in weak inversion} 1680 130 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 280 0 0 {name=N9 l=20n nfin=64}
-C {lab_pin.sym} 20 250 0 0 {name=l33 lab=b3}
-C {lab_pin.sym} -20 280 0 0 {name=l34 lab=icp3}
-C {lab_pin.sym} 20 310 0 0 {name=l35 lab=bs}
-C {lab_pin.sym} 20 280 0 0 {name=l36 lab=vss}
-T {bit switch: 1 mV here is 3% of current in weak inversion} 120 270 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 280 0 0 {name=N48 l=20n nfin=256}
-C {lab_pin.sym} 540 250 0 0 {name=l37 lab=bs}
-C {lab_pin.sym} 500 280 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 540 310 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 540 280 0 0 {name=l40 lab=vss}
-T {disable: cuts the reference so the up mirror gate reaches vdd, under 1 mV drop} 640 270 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 280 0 0 {name=N10 l=60n nfin=128}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 lab=pg}
-C {lab_pin.sym} 1020 280 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 1060 310 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1060 280 0 0 {name=l44 lab=vdd}
-T {reference diode for code x 3.125 uA, fins for matching} 1160 270 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1560 280 0 0 {name=N11 l=60n nfin=512}
-C {lab_pin.sym} 1580 250 0 0 {name=l45 lab=ps}
-C {lab_pin.sym} 1540 280 0 0 {name=l46 lab=pg}
-C {lab_pin.sym} 1580 310 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1580 280 0 0 {name=l48 lab=vdd}
-T {up source 4x the diode, 512 fins for 0.7 mV of mismatch} 1680 270 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 420 0 0 {name=N12 l=60n nfin=128}
-C {lab_pin.sym} 20 390 0 0 {name=l49 lab=ng}
-C {lab_pin.sym} -20 420 0 0 {name=l50 lab=pg}
-C {lab_pin.sym} 20 450 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 420 0 0 {name=l52 lab=vdd}
-T {feed of the down mirror, equal to the diode} 120 410 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 420 0 0 {name=N13 l=60n nfin=128}
-C {lab_pin.sym} 540 390 0 0 {name=l53 lab=ng}
-C {lab_pin.sym} 500 420 0 0 {name=l54 lab=ng}
-C {lab_pin.sym} 540 450 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 540 420 0 0 {name=l56 lab=vss}
-T {down mirror diode, same density as the sink} 640 410 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 420 0 0 {name=N14 l=60n nfin=512}
-C {lab_pin.sym} 1060 390 0 0 {name=l57 lab=ns}
-C {lab_pin.sym} 1020 420 0 0 {name=l58 lab=ng}
-C {lab_pin.sym} 1060 450 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1060 420 0 0 {name=l60 lab=vss}
-T {down sink 4x the diode, trimmed to the up current by the servo} 1160 410 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 1560 420 0 0 {name=N15 l=20n nfin=24}
-C {lab_pin.sym} 1580 390 0 0 {name=l61 lab=vctrl1}
-C {lab_pin.sym} 1540 420 0 0 {name=l62 lab=upb}
-C {lab_pin.sym} 1580 450 0 0 {name=l63 lab=ps}
-C {lab_pin.sym} 1580 420 0 0 {name=l64 lab=vdd}
-T {up switch, slvt for drive with only 0.35 V on its gate} 1680 410 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 0 560 0 0 {name=N16 l=20n nfin=24}
-C {lab_pin.sym} 20 530 0 0 {name=l65 lab=dummy}
-C {lab_pin.sym} -20 560 0 0 {name=l66 lab=upl}
-C {lab_pin.sym} 20 590 0 0 {name=l67 lab=ps}
-C {lab_pin.sym} 20 560 0 0 {name=l68 lab=vdd}
-T {dummy twin of the up switch} 120 550 0 0 0.2 0.2 {}
-C {devices/nmos_rvt.sym} 520 560 0 0 {name=N17 l=20n nfin=32}
-C {lab_pin.sym} 540 530 0 0 {name=l69 lab=vctrl1}
-C {lab_pin.sym} 500 560 0 0 {name=l70 lab=dn}
-C {lab_pin.sym} 540 590 0 0 {name=l71 lab=ns}
-C {lab_pin.sym} 540 560 0 0 {name=l72 lab=vss}
-T {down switch, rvt so it turns on as late as the slower PMOS side} 640 550 0 0 0.2 0.2 {}
-C {devices/nmos_rvt.sym} 1040 560 0 0 {name=N18 l=20n nfin=32}
-C {lab_pin.sym} 1060 530 0 0 {name=l73 lab=dummy}
-C {lab_pin.sym} 1020 560 0 0 {name=l74 lab=dnl}
-C {lab_pin.sym} 1060 590 0 0 {name=l75 lab=ns}
-C {lab_pin.sym} 1060 560 0 0 {name=l76 lab=vss}
-T {dummy twin of the down switch} 1160 550 0 0 0.2 0.2 {}
-C {capa.sym} 1560 560 0 0 {name=Cd value=\{1p*cap_scale\} m=1}
-C {lab_pin.sym} 1560 530 0 0 {name=l77 lab=dummy}
-C {lab_pin.sym} 1560 590 0 0 {name=l78 lab=vss}
-T {dominant pole of the current servo} 1680 550 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 700 0 0 {name=N39 l=20n nfin=4}
-C {lab_pin.sym} 20 670 0 0 {name=l79 lab=upl}
-C {lab_pin.sym} -20 700 0 0 {name=l80 lab=upb}
-C {lab_pin.sym} 20 730 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 20 700 0 0 {name=l82 lab=vdd}
-T {late up for the dummy: the branch makes before it breaks} 120 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 700 0 0 {name=N40 l=20n nfin=4}
-C {lab_pin.sym} 540 670 0 0 {name=l83 lab=upl}
-C {lab_pin.sym} 500 700 0 0 {name=l84 lab=upb}
-C {lab_pin.sym} 540 730 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 540 700 0 0 {name=l86 lab=vss}
-T {late up for the dummy, 4 fins for about 10 ps into the switch gate} 640 690 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 700 0 0 {name=N41 l=20n nfin=4}
-C {lab_pin.sym} 1060 670 0 0 {name=l87 lab=dnl}
-C {lab_pin.sym} 1020 700 0 0 {name=l88 lab=dn}
-C {lab_pin.sym} 1060 730 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1060 700 0 0 {name=l90 lab=vdd}
-T {late dnb for the dummy, mirror of the up side} 1160 690 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 700 0 0 {name=N42 l=20n nfin=4}
-C {lab_pin.sym} 1580 670 0 0 {name=l91 lab=dnl}
-C {lab_pin.sym} 1540 700 0 0 {name=l92 lab=dn}
-C {lab_pin.sym} 1580 730 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1580 700 0 0 {name=l94 lab=vss}
-T {late dnb for the dummy, mirror of the up side} 1680 690 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 0 840 0 0 {name=N43 l=60n nfin=64}
-C {lab_pin.sym} 20 810 0 0 {name=l95 lab=fa}
-C {lab_pin.sym} -20 840 0 0 {name=l96 lab=dummy}
-C {lab_pin.sym} 20 870 0 0 {name=l97 lab=ft}
-C {lab_pin.sym} 20 840 0 0 {name=l98 lab=vdd}
-T {servo input pair, PMOS so its output can sit at the down mirror gate} 120 830 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 520 840 0 0 {name=N44 l=60n nfin=64}
-C {lab_pin.sym} 540 810 0 0 {name=l99 lab=ng}
-C {lab_pin.sym} 500 840 0 0 {name=l100 lab=vctrl1}
-C {lab_pin.sym} 540 870 0 0 {name=l101 lab=ft}
-C {lab_pin.sym} 540 840 0 0 {name=l102 lab=vdd}
-T {servo input pair, 64 fins for 2.7 mV of offset} 640 830 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 840 0 0 {name=N45 l=60n nfin=32}
-C {lab_pin.sym} 1060 810 0 0 {name=l103 lab=fa}
-C {lab_pin.sym} 1020 840 0 0 {name=l104 lab=fa}
-C {lab_pin.sym} 1060 870 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 1060 840 0 0 {name=l106 lab=vss}
-T {servo load mirror} 1160 830 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 840 0 0 {name=N46 l=60n nfin=32}
-C {lab_pin.sym} 1580 810 0 0 {name=l107 lab=ng}
-C {lab_pin.sym} 1540 840 0 0 {name=l108 lab=fa}
-C {lab_pin.sym} 1580 870 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1580 840 0 0 {name=l110 lab=vss}
-T {servo load mirror, trims the down mirror current} 1680 830 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 980 0 0 {name=N47 l=60n nfin=32}
-C {lab_pin.sym} 20 950 0 0 {name=l111 lab=pt}
-C {lab_pin.sym} -20 980 0 0 {name=l112 lab=iref}
-C {lab_pin.sym} 20 1010 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 20 980 0 0 {name=l114 lab=vss}
-T {servo bias, one 12.5 uA unit from the diode} 120 970 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 520 980 0 0 {name=N49 l=60n nfin=32}
-C {lab_pin.sym} 540 950 0 0 {name=l115 lab=pt}
-C {lab_pin.sym} 500 980 0 0 {name=l116 lab=pt}
-C {lab_pin.sym} 540 1010 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 540 980 0 0 {name=l118 lab=vdd}
-T {servo bias diode} 640 970 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 980 0 0 {name=N50 l=60n nfin=32}
-C {lab_pin.sym} 1060 950 0 0 {name=l119 lab=ft}
-C {lab_pin.sym} 1020 980 0 0 {name=l120 lab=pt}
-C {lab_pin.sym} 1060 1010 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 1060 980 0 0 {name=l122 lab=vdd}
-T {servo tail, stays on when disabled so the dummy keeps following vctrl} 1160 970 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1560 980 0 0 {name=N23 l=20n nfin=2}
-C {lab_pin.sym} 1580 950 0 0 {name=l123 lab=rmb}
-C {lab_pin.sym} 1540 980 0 0 {name=l124 lab=ref_missing}
-C {lab_pin.sym} 1580 1010 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 1580 980 0 0 {name=l126 lab=vdd}
-T {ref_missing inverter, 2 fins} 1680 970 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 1120 0 0 {name=N24 l=20n nfin=2}
-C {lab_pin.sym} 20 1090 0 0 {name=l127 lab=rmb}
-C {lab_pin.sym} -20 1120 0 0 {name=l128 lab=ref_missing}
-C {lab_pin.sym} 20 1150 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 20 1120 0 0 {name=l130 lab=vss}
-T {ref_missing inverter} 120 1110 0 0 0.2 0.2 {}
-C {devices/pmos_rvt.sym} 520 1120 0 0 {name=N25 l=20n nfin=8}
-C {lab_pin.sym} 540 1090 0 0 {name=l131 lab=pg}
-C {lab_pin.sym} 500 1120 0 0 {name=l132 lab=en}
-C {lab_pin.sym} 540 1150 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 540 1120 0 0 {name=l134 lab=vdd}
-T {disable: up mirror gate to vdd once the reference is cut} 640 1110 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1040 1120 0 0 {name=N26 l=20n nfin=16}
-C {lab_pin.sym} 1060 1090 0 0 {name=l135 lab=pg}
-C {lab_pin.sym} 1020 1120 0 0 {name=l136 lab=rmb}
-C {lab_pin.sym} 1060 1150 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 1060 1120 0 0 {name=l138 lab=vdd}
-T {ref_missing: up mirror gate to vdd, 16 fins for a fast kill} 1160 1110 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1120 0 0 {name=N28 l=20n nfin=16}
-C {lab_pin.sym} 1580 1090 0 0 {name=l139 lab=ng}
-C {lab_pin.sym} 1540 1120 0 0 {name=l140 lab=ref_missing}
-C {lab_pin.sym} 1580 1150 0 0 {name=l141 lab=vss}
-C {lab_pin.sym} 1580 1120 0 0 {name=l142 lab=vss}
-T {ref_missing: down mirror gate to vss, 16 fins for a fast kill} 1680 1110 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1540 0 0 {name=Cw1 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1510 0 0 {name=l183 lab=iref}
-C {lab_pin.sym} 1040 1570 0 0 {name=l184 lab=vss}
-C {capa.sym} 1560 1540 0 0 {name=Cw2 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1510 0 0 {name=l185 lab=pg}
-C {lab_pin.sym} 1560 1570 0 0 {name=l186 lab=vss}
-C {capa.sym} 0 1680 0 0 {name=Cw3 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l187 lab=b0}
-C {lab_pin.sym} 0 1710 0 0 {name=l188 lab=vss}
-C {capa.sym} 520 1680 0 0 {name=Cw4 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1650 0 0 {name=l189 lab=b1}
-C {lab_pin.sym} 520 1710 0 0 {name=l190 lab=vss}
-C {capa.sym} 1040 1680 0 0 {name=Cw5 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1650 0 0 {name=l191 lab=b2}
-C {lab_pin.sym} 1040 1710 0 0 {name=l192 lab=vss}
-C {capa.sym} 1560 1680 0 0 {name=Cw6 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1650 0 0 {name=l193 lab=b3}
-C {lab_pin.sym} 1560 1710 0 0 {name=l194 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=Cw7 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l195 lab=icp0}
-C {lab_pin.sym} 0 1850 0 0 {name=l196 lab=vss}
-C {capa.sym} 520 1820 0 0 {name=Cw8 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1790 0 0 {name=l197 lab=icp1}
-C {lab_pin.sym} 520 1850 0 0 {name=l198 lab=vss}
-C {capa.sym} 1040 1820 0 0 {name=Cw9 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1790 0 0 {name=l199 lab=icp2}
-C {lab_pin.sym} 1040 1850 0 0 {name=l200 lab=vss}
-C {capa.sym} 1560 1820 0 0 {name=Cw10 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1790 0 0 {name=l201 lab=icp3}
-C {lab_pin.sym} 1560 1850 0 0 {name=l202 lab=vss}
-C {capa.sym} 0 1960 0 0 {name=Cw11 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1930 0 0 {name=l203 lab=ps}
-C {lab_pin.sym} 0 1990 0 0 {name=l204 lab=vss}
-C {capa.sym} 520 1960 0 0 {name=Cw12 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1930 0 0 {name=l205 lab=ng}
-C {lab_pin.sym} 520 1990 0 0 {name=l206 lab=vss}
-C {capa.sym} 1040 1960 0 0 {name=Cw13 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1930 0 0 {name=l207 lab=ns}
-C {lab_pin.sym} 1040 1990 0 0 {name=l208 lab=vss}
-C {capa.sym} 1560 1960 0 0 {name=Cw14 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1930 0 0 {name=l209 lab=vctrl1}
-C {lab_pin.sym} 1560 1990 0 0 {name=l210 lab=vss}
-C {capa.sym} 0 2100 0 0 {name=Cw15 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2070 0 0 {name=l211 lab=upb}
-C {lab_pin.sym} 0 2130 0 0 {name=l212 lab=vss}
-C {capa.sym} 520 2100 0 0 {name=Cw16 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2070 0 0 {name=l213 lab=dummy}
-C {lab_pin.sym} 520 2130 0 0 {name=l214 lab=vss}
-C {capa.sym} 1040 2100 0 0 {name=Cw17 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2070 0 0 {name=l215 lab=up}
-C {lab_pin.sym} 1040 2130 0 0 {name=l216 lab=vss}
-C {capa.sym} 1560 2100 0 0 {name=Cw18 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2070 0 0 {name=l217 lab=dn}
-C {lab_pin.sym} 1560 2130 0 0 {name=l218 lab=vss}
-C {capa.sym} 0 2240 0 0 {name=Cw19 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2210 0 0 {name=l219 lab=dnb}
-C {lab_pin.sym} 0 2270 0 0 {name=l220 lab=vss}
-C {capa.sym} 520 2240 0 0 {name=Cw21 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2210 0 0 {name=l221 lab=en}
-C {lab_pin.sym} 520 2270 0 0 {name=l222 lab=vss}
-C {capa.sym} 1040 2240 0 0 {name=Cw22 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2210 0 0 {name=l223 lab=rmb}
-C {lab_pin.sym} 1040 2270 0 0 {name=l224 lab=vss}
-C {capa.sym} 1560 2240 0 0 {name=Cw23 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2210 0 0 {name=l225 lab=ref_missing}
-C {lab_pin.sym} 1560 2270 0 0 {name=l226 lab=vss}
-C {capa.sym} 1040 2660 0 0 {name=Cw34 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2630 0 0 {name=l247 lab=upl}
-C {lab_pin.sym} 1040 2690 0 0 {name=l248 lab=vss}
-C {capa.sym} 1560 2660 0 0 {name=Cw35 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2630 0 0 {name=l249 lab=dnl}
-C {lab_pin.sym} 1560 2690 0 0 {name=l250 lab=vss}
-C {capa.sym} 0 2800 0 0 {name=Cw36 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2770 0 0 {name=l251 lab=fa}
-C {lab_pin.sym} 0 2830 0 0 {name=l252 lab=vss}
-C {capa.sym} 520 2800 0 0 {name=Cw37 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2770 0 0 {name=l253 lab=ft}
-C {lab_pin.sym} 520 2830 0 0 {name=l254 lab=vss}
-C {capa.sym} 1040 2800 0 0 {name=Cw38 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2770 0 0 {name=l255 lab=bs}
-C {lab_pin.sym} 1040 2830 0 0 {name=l256 lab=vss}
-C {capa.sym} 1560 2800 0 0 {name=Cw39 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2770 0 0 {name=l257 lab=pt}
-C {lab_pin.sym} 1560 2830 0 0 {name=l258 lab=vss}
+C {iopin.sym} -420 160 0 1 {name=p1 lab=up}
+C {iopin.sym} 3780 200 0 1 {name=p2 lab=upb}
+C {iopin.sym} 3780 650 0 1 {name=p3 lab=dn}
+C {iopin.sym} -420 100 0 1 {name=p4 lab=dnb}
+C {iopin.sym} 590 740 0 1 {name=p5 lab=icp0}
+C {iopin.sym} 1090 740 0 1 {name=p6 lab=icp1}
+C {iopin.sym} 1590 740 0 1 {name=p7 lab=icp2}
+C {iopin.sym} 2090 740 0 1 {name=p8 lab=icp3}
+C {iopin.sym} 440 260 0 1 {name=p9 lab=en}
+C {iopin.sym} -420 220 0 1 {name=p10 lab=park_sel0}
+C {iopin.sym} -420 260 0 1 {name=p11 lab=park_sel1}
+C {iopin.sym} 2800 500 0 1 {name=p12 lab=ref_missing}
+C {iopin.sym} -200 540 0 1 {name=p13 lab=iref}
+C {iopin.sym} -420 300 0 1 {name=p14 lab=vpark_lo}
+C {iopin.sym} -420 340 0 1 {name=p15 lab=vpark_mid}
+C {iopin.sym} -420 380 0 1 {name=p16 lab=vpark_hi}
+C {iopin.sym} 6200 480 0 0 {name=p17 lab=vctrl1}
+C {iopin.sym} -560 0 0 1 {name=p18 lab=vdd}
+C {iopin.sym} -560 1100 0 1 {name=p19 lab=vss}
+
+N -560 0 20 0 {lab=vdd}
+N 20 0 720 0 {lab=vdd}
+N 720 0 1220 0 {lab=vdd}
+N 1220 0 2920 0 {lab=vdd}
+N 2920 0 3220 0 {lab=vdd}
+N 3220 0 3520 0 {lab=vdd}
+N 3520 0 3920 0 {lab=vdd}
+N 3920 0 4220 0 {lab=vdd}
+N 4220 0 4580 0 {lab=vdd}
+N 4580 0 4920 0 {lab=vdd}
+N 4920 0 4980 0 {lab=vdd}
+N 4980 0 5480 0 {lab=vdd}
+N 5480 0 5620 0 {lab=vdd}
+N 5620 0 5880 0 {lab=vdd}
+N -560 1100 -340 1100 {lab=vss}
+N -340 1100 -300 1100 {lab=vss}
+N -300 1100 -80 1100 {lab=vss}
+N -80 1100 20 1100 {lab=vss}
+N 20 1100 100 1100 {lab=vss}
+N 100 1100 320 1100 {lab=vss}
+N 320 1100 500 1100 {lab=vss}
+N 500 1100 640 1100 {lab=vss}
+N 640 1100 720 1100 {lab=vss}
+N 720 1100 780 1100 {lab=vss}
+N 780 1100 860 1100 {lab=vss}
+N 860 1100 1140 1100 {lab=vss}
+N 1140 1100 1280 1100 {lab=vss}
+N 1280 1100 1360 1100 {lab=vss}
+N 1360 1100 1640 1100 {lab=vss}
+N 1640 1100 1780 1100 {lab=vss}
+N 1780 1100 1860 1100 {lab=vss}
+N 1860 1100 2140 1100 {lab=vss}
+N 2140 1100 2280 1100 {lab=vss}
+N 2280 1100 2360 1100 {lab=vss}
+N 2360 1100 2530 1100 {lab=vss}
+N 2530 1100 2660 1100 {lab=vss}
+N 2660 1100 2840 1100 {lab=vss}
+N 2840 1100 2920 1100 {lab=vss}
+N 2920 1100 3040 1100 {lab=vss}
+N 3040 1100 3260 1100 {lab=vss}
+N 3260 1100 3520 1100 {lab=vss}
+N 3520 1100 3800 1100 {lab=vss}
+N 3800 1100 3840 1100 {lab=vss}
+N 3840 1100 3920 1100 {lab=vss}
+N 3920 1100 4100 1100 {lab=vss}
+N 4100 1100 4220 1100 {lab=vss}
+N 4220 1100 4400 1100 {lab=vss}
+N 4400 1100 4580 1100 {lab=vss}
+N 4580 1100 4640 1100 {lab=vss}
+N 4640 1100 4700 1100 {lab=vss}
+N 4700 1100 4760 1100 {lab=vss}
+N 4760 1100 4920 1100 {lab=vss}
+N 4920 1100 4980 1100 {lab=vss}
+N 4980 1100 5100 1100 {lab=vss}
+N 5100 1100 5420 1100 {lab=vss}
+N 5420 1100 5520 1100 {lab=vss}
+N 5520 1100 5660 1100 {lab=vss}
+N 5660 1100 5820 1100 {lab=vss}
+N 5820 1100 5940 1100 {lab=vss}
+N 5940 1100 6060 1100 {lab=vss}
+T {not used in the pump} -560 420 0 0 0.2 0.2 {}
+N -420 220 -360 220 {lab=park_sel0}
+N -420 260 -360 260 {lab=park_sel1}
+N -420 300 -360 300 {lab=vpark_lo}
+N -420 340 -360 340 {lab=vpark_mid}
+N -420 380 -360 380 {lab=vpark_hi}
+N -420 100 -300 100 {lab=dnb}
+N -300 100 -300 890 {lab=dnb}
+N -300 950 -300 1100 {lab=vss}
+C {capa.sym} -300 920 0 0 {name=Cw19 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N -420 160 -340 160 {lab=up}
+N -340 160 -340 990 {lab=up}
+N -340 1050 -340 1100 {lab=vss}
+C {capa.sym} -340 1020 0 1 {name=Cw17 value=\{0.15f*cap_scale*wire_scale\} m=1}
+
+C {devices/pmos_lvt.sym} 0 260 2 1 {name=N49 l=60n nfin=32}
+T {servo bias diode} 130 250 0 0 0.2 0.2 {}
+N 20 0 20 230 {lab=vdd}
+N 20 260 20 230 {lab=vdd}
+N 20 290 20 310 {lab=pt}
+N 20 310 20 400 {lab=pt}
+N 20 400 20 570 {lab=pt}
+N -20 260 -20 310 {lab=pt}
+N -20 310 20 310 {lab=pt}
+N 20 400 100 400 {lab=pt}
+N 100 60 100 400 {lab=pt}
+C {lab_wire.sym} 100 400 0 0 {name=l1 lab=pt}
+C {devices/nmos_lvt.sym} 0 600 0 0 {name=N47 l=60n nfin=32}
+T {servo bias, one 12.5 uA
+unit from the diode} 40 650 0 0 0.2 0.2 {}
+N 20 600 20 630 {lab=vss}
+N 20 630 20 1100 {lab=vss}
+N -200 540 -80 540 {lab=iref}
+N -80 540 -20 540 {lab=iref}
+N -20 540 -20 600 {lab=iref}
+N -20 540 280 540 {lab=iref}
+N -80 540 -80 990 {lab=iref}
+N -80 1050 -80 1100 {lab=vss}
+C {capa.sym} -80 1020 0 1 {name=Cw1 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 300 600 0 0 {name=N1 l=60n nfin=32}
+T {diode for the 12.5 uA
+unit, 60 nm and 0.4 uA per
+fin for a soft knee} 330 650 0 0 0.2 0.2 {}
+N 320 600 320 630 {lab=vss}
+N 320 630 320 1100 {lab=vss}
+N 280 540 280 600 {lab=iref}
+N 280 540 320 540 {lab=iref}
+N 320 540 320 570 {lab=iref}
+N 320 540 680 540 {lab=iref}
+N 680 540 1180 540 {lab=iref}
+N 1180 540 1680 540 {lab=iref}
+N 1680 540 2180 540 {lab=iref}
+
+N 440 260 500 260 {lab=en}
+N 500 260 680 260 {lab=en}
+N 500 260 500 880 {lab=en}
+N 500 880 680 880 {lab=en}
+N 500 880 500 930 {lab=en}
+N 500 990 500 1100 {lab=vss}
+C {capa.sym} 500 960 0 1 {name=Cw21 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_rvt.sym} 700 260 2 1 {name=N25 l=20n nfin=8}
+T {disable: up mirror gate to
+vdd once the reference is
+cut} 800 230 0 0 0.2 0.2 {}
+N 720 0 720 230 {lab=vdd}
+N 720 260 720 230 {lab=vdd}
+N 720 290 720 320 {lab=pg}
+C {devices/nmos_lvt.sym} 700 880 0 0 {name=N48 l=20n nfin=256}
+T {disable: cuts the
+reference so the up
+mirror gate reaches
+vdd, under 1 mV drop} 380 760 0 0 0.2 0.2 {}
+N 720 880 720 910 {lab=vss}
+N 720 910 720 1100 {lab=vss}
+N 720 810 720 850 {lab=bs}
+C {devices/pmos_lvt.sym} 1200 260 2 1 {name=N10 l=60n nfin=128}
+T {reference diode for code
+x 3.125 uA, fins for
+matching} 1300 230 0 0 0.2 0.2 {}
+N 1220 0 1220 230 {lab=vdd}
+N 1220 260 1220 230 {lab=vdd}
+N 1220 290 1220 320 {lab=pg}
+N 1180 260 1180 320 {lab=pg}
+
+C {devices/nmos_lvt.sym} 700 600 0 0 {name=N2 l=60n nfin=8}
+T {bit 0: quarter of the
+diode, 3.125 uA} 880 560 0 0 0.2 0.2 {}
+N 720 320 720 570 {lab=pg}
+N 680 540 680 600 {lab=iref}
+N 720 600 780 600 {lab=vss}
+N 780 600 780 740 {lab=vss}
+N 720 740 780 740 {lab=vss}
+N 780 740 780 1100 {lab=vss}
+N 720 630 720 670 {lab=b0}
+N 720 670 720 710 {lab=b0}
+N 720 670 860 670 {lab=b0}
+N 860 670 860 990 {lab=b0}
+N 860 1050 860 1100 {lab=vss}
+C {capa.sym} 860 1020 0 0 {name=Cw3 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 860 670 0 0 {name=l2 lab=b0}
+C {devices/nmos_lvt.sym} 700 740 0 0 {name=N6 l=20n nfin=8}
+T {bit switch: 1 mV here is
+3% of current in weak
+inversion} 880 700 0 0 0.2 0.2 {}
+N 590 740 640 740 {lab=icp0}
+N 640 740 680 740 {lab=icp0}
+N 640 740 640 890 {lab=icp0}
+N 640 950 640 1100 {lab=vss}
+C {capa.sym} 640 920 0 1 {name=Cw7 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 720 770 720 810 {lab=bs}
+
+C {devices/nmos_lvt.sym} 1200 600 0 0 {name=N3 l=60n nfin=16}
+T {bit 1: 6.25 uA} 1380 560 0 0 0.2 0.2 {}
+N 1220 320 1220 570 {lab=pg}
+N 1180 540 1180 600 {lab=iref}
+N 1220 600 1280 600 {lab=vss}
+N 1280 600 1280 740 {lab=vss}
+N 1220 740 1280 740 {lab=vss}
+N 1280 740 1280 1100 {lab=vss}
+N 1220 630 1220 670 {lab=b1}
+N 1220 670 1220 710 {lab=b1}
+N 1220 670 1360 670 {lab=b1}
+N 1360 670 1360 990 {lab=b1}
+N 1360 1050 1360 1100 {lab=vss}
+C {capa.sym} 1360 1020 0 0 {name=Cw4 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 1360 670 0 0 {name=l3 lab=b1}
+C {devices/nmos_lvt.sym} 1200 740 0 0 {name=N7 l=20n nfin=16}
+T {bit switch: 1 mV here is
+3% of current in weak
+inversion} 1380 700 0 0 0.2 0.2 {}
+N 1090 740 1140 740 {lab=icp1}
+N 1140 740 1180 740 {lab=icp1}
+N 1140 740 1140 890 {lab=icp1}
+N 1140 950 1140 1100 {lab=vss}
+C {capa.sym} 1140 920 0 1 {name=Cw8 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1220 770 1220 810 {lab=bs}
+
+C {devices/nmos_lvt.sym} 1700 600 0 0 {name=N4 l=60n nfin=32}
+T {bit 2: 12.5 uA} 1880 560 0 0 0.2 0.2 {}
+N 1720 320 1720 570 {lab=pg}
+N 1680 540 1680 600 {lab=iref}
+N 1720 600 1780 600 {lab=vss}
+N 1780 600 1780 740 {lab=vss}
+N 1720 740 1780 740 {lab=vss}
+N 1780 740 1780 1100 {lab=vss}
+N 1720 630 1720 670 {lab=b2}
+N 1720 670 1720 710 {lab=b2}
+N 1720 670 1860 670 {lab=b2}
+N 1860 670 1860 990 {lab=b2}
+N 1860 1050 1860 1100 {lab=vss}
+C {capa.sym} 1860 1020 0 0 {name=Cw5 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 1860 670 0 0 {name=l4 lab=b2}
+C {devices/nmos_lvt.sym} 1700 740 0 0 {name=N8 l=20n nfin=32}
+T {bit switch: 1 mV here is
+3% of current in weak
+inversion} 1880 700 0 0 0.2 0.2 {}
+N 1590 740 1640 740 {lab=icp2}
+N 1640 740 1680 740 {lab=icp2}
+N 1640 740 1640 890 {lab=icp2}
+N 1640 950 1640 1100 {lab=vss}
+C {capa.sym} 1640 920 0 1 {name=Cw9 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1720 770 1720 810 {lab=bs}
+
+C {devices/nmos_lvt.sym} 2200 600 0 0 {name=N5 l=60n nfin=64}
+T {bit 3: 25 uA} 2380 560 0 0 0.2 0.2 {}
+N 2220 320 2220 570 {lab=pg}
+N 2180 540 2180 600 {lab=iref}
+N 2220 600 2280 600 {lab=vss}
+N 2280 600 2280 740 {lab=vss}
+N 2220 740 2280 740 {lab=vss}
+N 2280 740 2280 1100 {lab=vss}
+N 2220 630 2220 670 {lab=b3}
+N 2220 670 2220 710 {lab=b3}
+N 2220 670 2360 670 {lab=b3}
+N 2360 670 2360 990 {lab=b3}
+N 2360 1050 2360 1100 {lab=vss}
+C {capa.sym} 2360 1020 0 0 {name=Cw6 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 2360 670 0 0 {name=l5 lab=b3}
+C {devices/nmos_lvt.sym} 2200 740 0 0 {name=N9 l=20n nfin=64}
+T {bit switch: 1 mV here is
+3% of current in weak
+inversion} 2380 700 0 0 0.2 0.2 {}
+N 2090 740 2140 740 {lab=icp3}
+N 2140 740 2180 740 {lab=icp3}
+N 2140 740 2140 890 {lab=icp3}
+N 2140 950 2140 1100 {lab=vss}
+C {capa.sym} 2140 920 0 1 {name=Cw10 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 2220 770 2220 810 {lab=bs}
+
+N 720 810 1220 810 {lab=bs}
+N 1220 810 1720 810 {lab=bs}
+N 1720 810 2220 810 {lab=bs}
+N 2220 810 2530 810 {lab=bs}
+N 2530 810 2530 890 {lab=bs}
+N 2530 950 2530 1100 {lab=vss}
+C {capa.sym} 2530 920 0 1 {name=Cw38 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 2530 810 0 0 {name=l6 lab=bs}
+
+N 720 320 1180 320 {lab=pg}
+N 1180 320 1220 320 {lab=pg}
+N 1220 320 1720 320 {lab=pg}
+N 1720 320 2220 320 {lab=pg}
+N 2220 320 2660 320 {lab=pg}
+N 2660 320 3220 320 {lab=pg}
+N 3220 320 3480 320 {lab=pg}
+N 3480 320 4880 320 {lab=pg}
+N 2660 320 2660 990 {lab=pg}
+N 2660 1050 2660 1100 {lab=vss}
+C {capa.sym} 2660 1020 0 0 {name=Cw2 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 2660 320 0 0 {name=l7 lab=pg}
+
+N 2800 500 2840 500 {lab=ref_missing}
+N 2840 500 2880 500 {lab=ref_missing}
+N 2840 500 2840 890 {lab=ref_missing}
+N 2840 950 2840 1100 {lab=vss}
+C {capa.sym} 2840 920 0 1 {name=Cw23 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_lvt.sym} 2900 260 2 1 {name=N23 l=20n nfin=2}
+T {ref_missing inverter, 2
+fins} 3000 225 0 0 0.2 0.2 {}
+N 2920 0 2920 230 {lab=vdd}
+N 2920 260 2920 230 {lab=vdd}
+N 2880 260 2880 500 {lab=ref_missing}
+N 2880 500 2880 600 {lab=ref_missing}
+N 2880 600 2880 680 {lab=ref_missing}
+N 2920 290 2920 440 {lab=rmb}
+N 2920 440 2920 570 {lab=rmb}
+C {devices/nmos_lvt.sym} 2900 600 0 0 {name=N24 l=20n nfin=2}
+T {ref_missing
+inverter} 2950 700 0 0 0.2 0.2 {}
+N 2920 600 2920 630 {lab=vss}
+N 2920 630 2920 1100 {lab=vss}
+N 2920 440 3040 440 {lab=rmb}
+N 3040 440 3140 440 {lab=rmb}
+N 3140 440 3140 260 {lab=rmb}
+N 3140 260 3180 260 {lab=rmb}
+N 3040 440 3040 990 {lab=rmb}
+N 3040 1050 3040 1100 {lab=vss}
+C {capa.sym} 3040 1020 0 0 {name=Cw22 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 3040 440 0 0 {name=l8 lab=rmb}
+C {devices/pmos_lvt.sym} 3200 260 2 1 {name=N26 l=20n nfin=16}
+T {ref_missing: up mirror gate
+to vdd, 16 fins for a fast
+kill} 3300 225 0 0 0.2 0.2 {}
+N 3220 0 3220 230 {lab=vdd}
+N 3220 260 3220 230 {lab=vdd}
+N 3220 290 3220 320 {lab=pg}
+C {devices/nmos_lvt.sym} 3240 600 0 0 {name=N28 l=20n nfin=16}
+T {ref_missing: down mirror
+gate to vss, 16 fins for a
+fast kill} 3100 720 0 0 0.2 0.2 {}
+N 3260 600 3260 630 {lab=vss}
+N 3260 630 3260 1100 {lab=vss}
+N 2880 680 3200 680 {lab=ref_missing}
+N 3200 680 3200 600 {lab=ref_missing}
+N 3200 600 3220 600 {lab=ref_missing}
+N 3260 520 3260 570 {lab=ng}
+N 3260 520 3280 520 {lab=ng}
+N 3280 520 3480 520 {lab=ng}
+N 3480 520 3520 520 {lab=ng}
+N 3280 140 3280 520 {lab=ng}
+C {devices/pmos_lvt.sym} 3500 260 2 1 {name=N12 l=60n nfin=128}
+T {feed of the down mirror,
+equal to the diode} 3600 225 0 0 0.2 0.2 {}
+N 3520 0 3520 230 {lab=vdd}
+N 3520 260 3520 230 {lab=vdd}
+N 3480 260 3480 320 {lab=pg}
+N 3520 290 3520 520 {lab=ng}
+N 3520 520 3520 570 {lab=ng}
+C {devices/nmos_lvt.sym} 3500 600 0 0 {name=N13 l=60n nfin=128}
+T {down mirror diode, same
+density as the sink} 3600 580 0 0 0.2 0.2 {}
+N 3520 600 3520 630 {lab=vss}
+N 3520 630 3520 1100 {lab=vss}
+N 3480 520 3480 600 {lab=ng}
+C {lab_wire.sym} 3280 520 0 0 {name=l9 lab=ng}
+
+N 3780 200 3840 200 {lab=upb}
+N 3840 200 3880 200 {lab=upb}
+N 3840 200 3840 890 {lab=upb}
+N 3840 950 3840 1100 {lab=vss}
+C {capa.sym} 3840 920 0 1 {name=Cw15 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 3880 200 3880 260 {lab=upb}
+N 3880 260 3880 600 {lab=upb}
+N 3880 200 4840 200 {lab=upb}
+N 4840 200 4840 420 {lab=upb}
+N 4840 420 4880 420 {lab=upb}
+C {devices/pmos_lvt.sym} 3900 260 2 1 {name=N39 l=20n nfin=4}
+T {late up for the dummy: the
+branch makes before it
+breaks} 4000 225 0 0 0.2 0.2 {}
+N 3920 0 3920 230 {lab=vdd}
+N 3920 260 3920 230 {lab=vdd}
+N 3920 290 3920 420 {lab=upl}
+N 3920 420 3920 570 {lab=upl}
+C {devices/nmos_lvt.sym} 3900 600 0 0 {name=N40 l=20n nfin=4}
+T {late up for the dummy,
+4 fins for about 10 ps
+into the switch gate} 3960 700 0 0 0.2 0.2 {}
+N 3920 600 3920 630 {lab=vss}
+N 3920 630 3920 1100 {lab=vss}
+N 3920 420 4100 420 {lab=upl}
+N 4100 420 4480 420 {lab=upl}
+N 4100 420 4100 990 {lab=upl}
+N 4100 1050 4100 1100 {lab=vss}
+C {capa.sym} 4100 1020 0 1 {name=Cw34 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 4100 420 0 0 {name=l10 lab=upl}
+
+N 3780 650 3800 650 {lab=dn}
+N 3800 650 4180 650 {lab=dn}
+N 4180 650 4840 650 {lab=dn}
+N 4840 650 4840 600 {lab=dn}
+N 4840 600 4880 600 {lab=dn}
+N 3800 650 3800 990 {lab=dn}
+N 3800 1050 3800 1100 {lab=vss}
+C {capa.sym} 3800 1020 0 1 {name=Cw18 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_lvt.sym} 4200 260 2 1 {name=N41 l=20n nfin=4}
+T {late dnb for the dummy,
+mirror of the up side} 4300 225 0 0 0.2 0.2 {}
+N 4220 0 4220 230 {lab=vdd}
+N 4220 260 4220 230 {lab=vdd}
+N 4180 260 4180 600 {lab=dn}
+N 4180 600 4180 650 {lab=dn}
+N 4220 290 4220 500 {lab=dnl}
+N 4220 500 4220 570 {lab=dnl}
+C {devices/nmos_lvt.sym} 4200 600 0 0 {name=N42 l=20n nfin=4}
+T {late dnb for the dummy,
+mirror of the up side} 4240 700 0 0 0.2 0.2 {}
+N 4220 600 4220 630 {lab=vss}
+N 4220 630 4220 1100 {lab=vss}
+N 4220 500 4400 500 {lab=dnl}
+N 4400 500 4440 500 {lab=dnl}
+N 4440 500 4440 600 {lab=dnl}
+N 4440 600 4480 600 {lab=dnl}
+N 4400 500 4400 990 {lab=dnl}
+N 4400 1050 4400 1100 {lab=vss}
+C {capa.sym} 4400 1020 0 0 {name=Cw35 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 4400 500 0 0 {name=l11 lab=dnl}
+
+C {devices/pmos_slvt.sym} 4500 420 2 1 {name=N16 l=20n nfin=24}
+T {dummy twin of the up
+switch} 4600 380 0 0 0.2 0.2 {}
+N 4520 420 4580 420 {lab=vdd}
+N 4580 420 4580 0 {lab=vdd}
+N 4520 340 4520 390 {lab=ps}
+N 4520 450 4520 510 {lab=dummy}
+N 4520 510 4520 570 {lab=dummy}
+C {devices/nmos_rvt.sym} 4500 600 0 0 {name=N18 l=20n nfin=32}
+T {dummy twin of the down
+switch} 4600 560 0 0 0.2 0.2 {}
+N 4520 600 4580 600 {lab=vss}
+N 4580 600 4580 1100 {lab=vss}
+N 4520 630 4520 670 {lab=ns}
+N 4520 510 4700 510 {lab=dummy}
+N 4700 510 5100 510 {lab=dummy}
+N 5100 510 5360 510 {lab=dummy}
+N 5360 510 5360 420 {lab=dummy}
+N 5360 420 5380 420 {lab=dummy}
+N 4700 510 4700 990 {lab=dummy}
+N 4700 1050 4700 1100 {lab=vss}
+C {capa.sym} 4700 1020 0 0 {name=Cw16 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 4700 510 0 0 {name=l12 lab=dummy}
+N 5100 510 5100 990 {lab=dummy}
+N 5100 1050 5100 1100 {lab=vss}
+C {capa.sym} 5100 1020 0 1 {name=Cd value=\{1p*cap_scale\} m=1}
+T {dominant pole of the
+current servo} 5120 920 0 0 0.2 0.2 {}
+
+C {devices/pmos_lvt.sym} 4900 260 2 1 {name=N11 l=60n nfin=512}
+T {up source 4x the diode, 512 fins
+for 0.7 mV of mismatch} 5120 225 0 0 0.2 0.2 {}
+N 4920 0 4920 230 {lab=vdd}
+N 4920 260 4920 230 {lab=vdd}
+N 4880 260 4880 320 {lab=pg}
+N 4920 290 4920 340 {lab=ps}
+N 4920 340 4920 390 {lab=ps}
+N 4520 340 4760 340 {lab=ps}
+N 4760 340 4920 340 {lab=ps}
+N 4760 340 4760 890 {lab=ps}
+N 4760 950 4760 1100 {lab=vss}
+C {capa.sym} 4760 920 0 0 {name=Cw11 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 4760 340 0 0 {name=l13 lab=ps}
+C {devices/pmos_slvt.sym} 4900 420 2 1 {name=N15 l=20n nfin=24}
+T {up switch, slvt for drive with
+only 0.35 V on its gate} 5120 380 0 0 0.2 0.2 {}
+N 4920 420 4980 420 {lab=vdd}
+N 4980 420 4980 0 {lab=vdd}
+N 4920 450 4920 480 {lab=vctrl1}
+N 4920 480 4920 570 {lab=vctrl1}
+C {devices/nmos_rvt.sym} 4900 600 0 0 {name=N17 l=20n nfin=32}
+T {down switch, rvt so it turns on as
+late as the slower PMOS side} 5120 560 0 0 0.2 0.2 {}
+N 4920 600 4980 600 {lab=vss}
+N 4980 600 4980 1100 {lab=vss}
+N 4920 630 4920 670 {lab=ns}
+N 4920 670 4920 710 {lab=ns}
+N 4520 670 4640 670 {lab=ns}
+N 4640 670 4920 670 {lab=ns}
+N 4640 670 4640 750 {lab=ns}
+N 4640 810 4640 1100 {lab=vss}
+C {capa.sym} 4640 780 0 1 {name=Cw13 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 4640 670 0 0 {name=l14 lab=ns}
+C {devices/nmos_lvt.sym} 4940 740 0 1 {name=N14 l=60n nfin=512}
+T {down sink 4x the diode, trimmed to
+the up current by the servo} 5120 760 0 0 0.2 0.2 {}
+N 4920 740 4920 770 {lab=vss}
+N 4920 770 4920 1100 {lab=vss}
+N 4960 740 5040 740 {lab=ng}
+N 5040 140 5040 740 {lab=ng}
+
+C {devices/pmos_lvt.sym} 5400 420 2 1 {name=N43 l=60n nfin=64}
+T {servo input pair, PMOS so
+its output can sit at the
+down mirror gate} 5540 400 0 0 0.2 0.2 {}
+N 5420 420 5480 420 {lab=vdd}
+N 5480 420 5480 0 {lab=vdd}
+C {devices/pmos_lvt.sym} 5600 260 2 1 {name=N50 l=60n nfin=32}
+T {servo tail, stays on when
+disabled so the dummy keeps
+following vctrl} 5680 225 0 0 0.2 0.2 {}
+N 5620 0 5620 230 {lab=vdd}
+N 5620 260 5620 230 {lab=vdd}
+N 5580 60 5580 260 {lab=pt}
+N 5620 290 5620 350 {lab=ft}
+N 5420 350 5520 350 {lab=ft}
+N 5520 350 5620 350 {lab=ft}
+N 5620 350 5820 350 {lab=ft}
+N 5420 350 5420 390 {lab=ft}
+N 5820 350 5820 390 {lab=ft}
+N 5520 350 5520 890 {lab=ft}
+N 5520 950 5520 1100 {lab=vss}
+C {capa.sym} 5520 920 0 1 {name=Cw37 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 5520 350 0 0 {name=l15 lab=ft}
+C {devices/pmos_lvt.sym} 5800 420 2 1 {name=N44 l=60n nfin=64}
+T {servo input pair, 64 fins
+for 2.7 mV of offset} 5960 380 0 0 0.2 0.2 {}
+N 5820 420 5880 420 {lab=vdd}
+N 5880 420 5880 0 {lab=vdd}
+N 5740 420 5780 420 {lab=vctrl1}
+N 5740 480 5740 420 {lab=vctrl1}
+C {devices/nmos_lvt.sym} 5400 600 0 0 {name=N45 l=60n nfin=32}
+T {servo load mirror} 5540 650 0 0 0.2 0.2 {}
+N 5420 600 5420 630 {lab=vss}
+N 5420 630 5420 1100 {lab=vss}
+N 5420 450 5420 520 {lab=fa}
+N 5420 520 5420 570 {lab=fa}
+N 5380 600 5380 520 {lab=fa}
+N 5380 520 5420 520 {lab=fa}
+N 5420 520 5660 520 {lab=fa}
+N 5660 520 5760 520 {lab=fa}
+N 5760 520 5760 600 {lab=fa}
+N 5760 600 5780 600 {lab=fa}
+N 5660 520 5660 750 {lab=fa}
+N 5660 810 5660 1100 {lab=vss}
+C {capa.sym} 5660 780 0 1 {name=Cw36 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 5660 520 0 0 {name=l16 lab=fa}
+C {devices/nmos_lvt.sym} 5800 600 0 0 {name=N46 l=60n nfin=32}
+T {servo load mirror, trims the
+down mirror current} 5960 580 0 0 0.2 0.2 {}
+N 5820 600 5820 630 {lab=vss}
+N 5820 630 5820 1100 {lab=vss}
+N 5820 450 5820 540 {lab=ng}
+N 5820 540 5820 570 {lab=ng}
+N 5820 540 5940 540 {lab=ng}
+N 5940 140 5940 540 {lab=ng}
+N 5940 540 5940 990 {lab=ng}
+N 5940 1050 5940 1100 {lab=vss}
+C {capa.sym} 5940 1020 0 0 {name=Cw12 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 3280 140 5040 140 {lab=ng}
+N 5040 140 5940 140 {lab=ng}
+N 4920 480 5740 480 {lab=vctrl1}
+N 5740 480 6060 480 {lab=vctrl1}
+N 6060 480 6200 480 {lab=vctrl1}
+N 6060 480 6060 890 {lab=vctrl1}
+N 6060 950 6060 1100 {lab=vss}
+C {capa.sym} 6060 920 0 0 {name=Cw14 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {lab_wire.sym} 5940 140 0 0 {name=l17 lab=ng}
+N 100 60 5580 60 {lab=pt}
+N 100 400 100 990 {lab=pt}
+N 100 1050 100 1100 {lab=vss}
+C {capa.sym} 100 1020 0 0 {name=Cw39 value=\{0.15f*cap_scale*wire_scale\} m=1}
