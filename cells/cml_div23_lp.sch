@@ -4,359 +4,602 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=clkb}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=p}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=modin}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=modinb}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=out}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=outb}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=modout}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=modoutb}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vbn_cml}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
-C {res.sym} 0 0 0 0 {name=R1 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=q1}
-T {10k: half of cell 1's tail gives the same swing, at half the rate} 120 -10 0 0 0.2 0.2 {}
-C {res.sym} 520 0 0 0 {name=R2 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 520 30 0 0 {name=l4 lab=q1b}
-T {as R1} 640 -10 0 0 0.2 0.2 {}
-C {res.sym} 1040 0 0 0 {name=R3 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 1040 30 0 0 {name=l6 lab=out}
-T {as R1} 1160 -10 0 0 0.2 0.2 {}
-C {res.sym} 1560 0 0 0 {name=R4 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 1560 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 1560 30 0 0 {name=l8 lab=outb}
-T {as R1} 1680 -10 0 0 0.2 0.2 {}
-C {res.sym} 0 140 0 0 {name=R5 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 0 110 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 0 170 0 0 {name=l10 lab=modout}
-T {as R1} 120 130 0 0 0.2 0.2 {}
-C {res.sym} 520 140 0 0 {name=R6 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 520 110 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 520 170 0 0 {name=l12 lab=modoutb}
-T {as R1} 640 130 0 0 0.2 0.2 {}
-C {res.sym} 1040 140 0 0 {name=R7 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 1040 110 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1040 170 0 0 {name=l14 lab=e2}
-T {as R1} 1160 130 0 0 0.2 0.2 {}
-C {res.sym} 1560 140 0 0 {name=R8 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} 1560 110 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1560 170 0 0 {name=l16 lab=e2b}
-T {as R1} 1680 130 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 280 0 0 {name=N1 l=20n nfin=4}
-C {lab_pin.sym} 20 250 0 0 {name=l17 lab=s1}
-C {lab_pin.sym} -20 280 0 0 {name=l18 lab=clkb}
-C {lab_pin.sym} 20 310 0 0 {name=l19 lab=t1}
-C {lab_pin.sym} 20 280 0 0 {name=l20 lab=vss}
-T {4 fins: clock switch of the tail, rail clocks from the converters} 120 270 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 280 0 0 {name=N2 l=20n nfin=4}
-C {lab_pin.sym} 540 250 0 0 {name=l21 lab=q1b}
-C {lab_pin.sym} 500 280 0 0 {name=l22 lab=outb}
-C {lab_pin.sym} 540 310 0 0 {name=l23 lab=s1}
-C {lab_pin.sym} 540 280 0 0 {name=l24 lab=vss}
-T {4 slvt fins: a 0.3 V split steers the whole tail} 640 270 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 280 0 0 {name=N3 l=20n nfin=4}
-C {lab_pin.sym} 1060 250 0 0 {name=l25 lab=q1}
-C {lab_pin.sym} 1020 280 0 0 {name=l26 lab=out}
-C {lab_pin.sym} 1060 310 0 0 {name=l27 lab=s1}
-C {lab_pin.sym} 1060 280 0 0 {name=l28 lab=vss}
-T {as N2} 1160 270 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 280 0 0 {name=N4 l=20n nfin=4}
-C {lab_pin.sym} 1580 250 0 0 {name=l29 lab=q1}
-C {lab_pin.sym} 1540 280 0 0 {name=l30 lab=e2}
-C {lab_pin.sym} 1580 310 0 0 {name=l31 lab=s1}
-C {lab_pin.sym} 1580 280 0 0 {name=l32 lab=vss}
-T {OR of out and e2, no extra stack level} 1680 270 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 0 420 0 0 {name=N30 l=20n nfin=6}
-C {lab_pin.sym} 20 390 0 0 {name=l33 lab=x1}
-C {lab_pin.sym} -20 420 0 0 {name=l34 lab=e2b}
-C {lab_pin.sym} 20 450 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 20 420 0 0 {name=l36 lab=vdd}
-T {swallow: holds q1b up while N2 and N4 share the tail, two 6-fin slvt in series} 120 410 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 520 420 0 0 {name=N32 l=20n nfin=6}
-C {lab_pin.sym} 540 390 0 0 {name=l37 lab=q1b}
-C {lab_pin.sym} 500 420 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 540 450 0 0 {name=l39 lab=x1}
-C {lab_pin.sym} 540 420 0 0 {name=l40 lab=vdd}
-T {only while the master is open, so the held state is never disturbed} 640 410 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 420 0 0 {name=N5 l=20n nfin=4}
-C {lab_pin.sym} 1060 390 0 0 {name=l41 lab=h1}
-C {lab_pin.sym} 1020 420 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 1060 450 0 0 {name=l43 lab=t1}
-C {lab_pin.sym} 1060 420 0 0 {name=l44 lab=vss}
-T {as N1} 1160 410 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 420 0 0 {name=N6 l=20n nfin=3}
-C {lab_pin.sym} 1580 390 0 0 {name=l45 lab=q1b}
-C {lab_pin.sym} 1540 420 0 0 {name=l46 lab=q1}
-C {lab_pin.sym} 1580 450 0 0 {name=l47 lab=h1}
-C {lab_pin.sym} 1580 420 0 0 {name=l48 lab=vss}
-T {3 fins: gm R above one at ss with R 0.8x} 1680 410 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 560 0 0 {name=N7 l=20n nfin=3}
-C {lab_pin.sym} 20 530 0 0 {name=l49 lab=q1}
-C {lab_pin.sym} -20 560 0 0 {name=l50 lab=q1b}
-C {lab_pin.sym} 20 590 0 0 {name=l51 lab=h1}
-C {lab_pin.sym} 20 560 0 0 {name=l52 lab=vss}
-T {as N6} 120 550 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 560 0 0 {name=N8 l=20n nfin=4}
-C {lab_pin.sym} 540 530 0 0 {name=l53 lab=s2}
-C {lab_pin.sym} 500 560 0 0 {name=l54 lab=clk}
-C {lab_pin.sym} 540 590 0 0 {name=l55 lab=t2}
-C {lab_pin.sym} 540 560 0 0 {name=l56 lab=vss}
-T {as N1} 640 550 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 560 0 0 {name=N9 l=20n nfin=4}
-C {lab_pin.sym} 1060 530 0 0 {name=l57 lab=outb}
-C {lab_pin.sym} 1020 560 0 0 {name=l58 lab=q1}
-C {lab_pin.sym} 1060 590 0 0 {name=l59 lab=s2}
-C {lab_pin.sym} 1060 560 0 0 {name=l60 lab=vss}
-T {as N2} 1160 550 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 560 0 0 {name=N10 l=20n nfin=4}
-C {lab_pin.sym} 1580 530 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 1540 560 0 0 {name=l62 lab=q1b}
-C {lab_pin.sym} 1580 590 0 0 {name=l63 lab=s2}
-C {lab_pin.sym} 1580 560 0 0 {name=l64 lab=vss}
-T {as N2} 1680 550 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 700 0 0 {name=N11 l=20n nfin=4}
-C {lab_pin.sym} 20 670 0 0 {name=l65 lab=h2}
-C {lab_pin.sym} -20 700 0 0 {name=l66 lab=clkb}
-C {lab_pin.sym} 20 730 0 0 {name=l67 lab=t2}
-C {lab_pin.sym} 20 700 0 0 {name=l68 lab=vss}
-T {as N1} 120 690 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 700 0 0 {name=N12 l=20n nfin=3}
-C {lab_pin.sym} 540 670 0 0 {name=l69 lab=outb}
-C {lab_pin.sym} 500 700 0 0 {name=l70 lab=out}
-C {lab_pin.sym} 540 730 0 0 {name=l71 lab=h2}
-C {lab_pin.sym} 540 700 0 0 {name=l72 lab=vss}
-T {as N6} 640 690 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 700 0 0 {name=N13 l=20n nfin=3}
-C {lab_pin.sym} 1060 670 0 0 {name=l73 lab=out}
-C {lab_pin.sym} 1020 700 0 0 {name=l74 lab=outb}
-C {lab_pin.sym} 1060 730 0 0 {name=l75 lab=h2}
-C {lab_pin.sym} 1060 700 0 0 {name=l76 lab=vss}
-T {as N6} 1160 690 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 700 0 0 {name=N14 l=20n nfin=4}
-C {lab_pin.sym} 1580 670 0 0 {name=l77 lab=s3}
-C {lab_pin.sym} 1540 700 0 0 {name=l78 lab=clkb}
-C {lab_pin.sym} 1580 730 0 0 {name=l79 lab=t3}
-C {lab_pin.sym} 1580 700 0 0 {name=l80 lab=vss}
-T {as N1} 1680 690 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 840 0 0 {name=N15 l=20n nfin=4}
-C {lab_pin.sym} 20 810 0 0 {name=l81 lab=modoutb}
-C {lab_pin.sym} -20 840 0 0 {name=l82 lab=modin}
-C {lab_pin.sym} 20 870 0 0 {name=l83 lab=s3}
-C {lab_pin.sym} 20 840 0 0 {name=l84 lab=vss}
-T {as N2} 120 830 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 840 0 0 {name=N16 l=20n nfin=4}
-C {lab_pin.sym} 540 810 0 0 {name=l85 lab=modout}
-C {lab_pin.sym} 500 840 0 0 {name=l86 lab=outb}
-C {lab_pin.sym} 540 870 0 0 {name=l87 lab=s3}
-C {lab_pin.sym} 540 840 0 0 {name=l88 lab=vss}
-T {OR of outb and modinb, no extra stack level} 640 830 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 840 0 0 {name=N17 l=20n nfin=4}
-C {lab_pin.sym} 1060 810 0 0 {name=l89 lab=modout}
-C {lab_pin.sym} 1020 840 0 0 {name=l90 lab=modinb}
-C {lab_pin.sym} 1060 870 0 0 {name=l91 lab=s3}
-C {lab_pin.sym} 1060 840 0 0 {name=l92 lab=vss}
-T {as N16} 1160 830 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 1560 840 0 0 {name=N31 l=20n nfin=6}
-C {lab_pin.sym} 1580 810 0 0 {name=l93 lab=x2}
-C {lab_pin.sym} 1540 840 0 0 {name=l94 lab=out}
-C {lab_pin.sym} 1580 870 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1580 840 0 0 {name=l96 lab=vdd}
-T {holds modoutb up against N15 while out is low, as N30} 1680 830 0 0 0.2 0.2 {}
-C {devices/pmos_slvt.sym} 0 980 0 0 {name=N33 l=20n nfin=6}
-C {lab_pin.sym} 20 950 0 0 {name=l97 lab=modoutb}
-C {lab_pin.sym} -20 980 0 0 {name=l98 lab=clk}
-C {lab_pin.sym} 20 1010 0 0 {name=l99 lab=x2}
-C {lab_pin.sym} 20 980 0 0 {name=l100 lab=vdd}
-T {as N32} 120 970 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 980 0 0 {name=N18 l=20n nfin=4}
-C {lab_pin.sym} 540 950 0 0 {name=l101 lab=h3}
-C {lab_pin.sym} 500 980 0 0 {name=l102 lab=clk}
-C {lab_pin.sym} 540 1010 0 0 {name=l103 lab=t3}
-C {lab_pin.sym} 540 980 0 0 {name=l104 lab=vss}
-T {as N1} 640 970 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 980 0 0 {name=N19 l=20n nfin=3}
-C {lab_pin.sym} 1060 950 0 0 {name=l105 lab=modoutb}
-C {lab_pin.sym} 1020 980 0 0 {name=l106 lab=modout}
-C {lab_pin.sym} 1060 1010 0 0 {name=l107 lab=h3}
-C {lab_pin.sym} 1060 980 0 0 {name=l108 lab=vss}
-T {as N6} 1160 970 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 980 0 0 {name=N20 l=20n nfin=3}
-C {lab_pin.sym} 1580 950 0 0 {name=l109 lab=modout}
-C {lab_pin.sym} 1540 980 0 0 {name=l110 lab=modoutb}
-C {lab_pin.sym} 1580 1010 0 0 {name=l111 lab=h3}
-C {lab_pin.sym} 1580 980 0 0 {name=l112 lab=vss}
-T {as N6} 1680 970 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 1120 0 0 {name=N21 l=20n nfin=4}
-C {lab_pin.sym} 20 1090 0 0 {name=l113 lab=s4}
-C {lab_pin.sym} -20 1120 0 0 {name=l114 lab=clk}
-C {lab_pin.sym} 20 1150 0 0 {name=l115 lab=t4}
-C {lab_pin.sym} 20 1120 0 0 {name=l116 lab=vss}
-T {as N1} 120 1110 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 1120 0 0 {name=N22 l=20n nfin=4}
-C {lab_pin.sym} 540 1090 0 0 {name=l117 lab=e2b}
-C {lab_pin.sym} 500 1120 0 0 {name=l118 lab=modout}
-C {lab_pin.sym} 540 1150 0 0 {name=l119 lab=s4}
-C {lab_pin.sym} 540 1120 0 0 {name=l120 lab=vss}
-T {as N2} 640 1110 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1040 1120 0 0 {name=N23 l=20n nfin=4}
-C {lab_pin.sym} 1060 1090 0 0 {name=l121 lab=e2}
-C {lab_pin.sym} 1020 1120 0 0 {name=l122 lab=modoutb}
-C {lab_pin.sym} 1060 1150 0 0 {name=l123 lab=s4}
-C {lab_pin.sym} 1060 1120 0 0 {name=l124 lab=vss}
-T {as N2} 1160 1110 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1560 1120 0 0 {name=N24 l=20n nfin=4}
-C {lab_pin.sym} 1580 1090 0 0 {name=l125 lab=h4}
-C {lab_pin.sym} 1540 1120 0 0 {name=l126 lab=clkb}
-C {lab_pin.sym} 1580 1150 0 0 {name=l127 lab=t4}
-C {lab_pin.sym} 1580 1120 0 0 {name=l128 lab=vss}
-T {as N1} 1680 1110 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 0 1260 0 0 {name=N25 l=20n nfin=3}
-C {lab_pin.sym} 20 1230 0 0 {name=l129 lab=e2b}
-C {lab_pin.sym} -20 1260 0 0 {name=l130 lab=e2}
-C {lab_pin.sym} 20 1290 0 0 {name=l131 lab=h4}
-C {lab_pin.sym} 20 1260 0 0 {name=l132 lab=vss}
-T {as N6} 120 1250 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 520 1260 0 0 {name=N26 l=20n nfin=3}
-C {lab_pin.sym} 540 1230 0 0 {name=l133 lab=e2}
-C {lab_pin.sym} 500 1260 0 0 {name=l134 lab=e2b}
-C {lab_pin.sym} 540 1290 0 0 {name=l135 lab=h4}
-C {lab_pin.sym} 540 1260 0 0 {name=l136 lab=vss}
-T {as N6} 640 1250 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 1260 0 0 {name=N34 l=40n nfin=12}
-C {lab_pin.sym} 1060 1230 0 0 {name=l137 lab=t1}
-C {lab_pin.sym} 1020 1260 0 0 {name=l138 lab=vbn_cml}
-C {lab_pin.sym} 1060 1290 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 1060 1260 0 0 {name=l140 lab=vss}
-T {tail: 12 fins at 40 nm, three times the diode in cell 1} 1160 1250 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1260 0 0 {name=N35 l=40n nfin=12}
-C {lab_pin.sym} 1580 1230 0 0 {name=l141 lab=t2}
-C {lab_pin.sym} 1540 1260 0 0 {name=l142 lab=vbn_cml}
-C {lab_pin.sym} 1580 1290 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1580 1260 0 0 {name=l144 lab=vss}
-T {as N34} 1680 1250 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 1400 0 0 {name=N36 l=40n nfin=12}
-C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=t3}
-C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=vbn_cml}
-C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=vss}
-T {as N34} 120 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 520 1400 0 0 {name=N37 l=40n nfin=12}
-C {lab_pin.sym} 540 1370 0 0 {name=l149 lab=t4}
-C {lab_pin.sym} 500 1400 0 0 {name=l150 lab=g4}
-C {lab_pin.sym} 540 1430 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 540 1400 0 0 {name=l152 lab=vss}
-T {as N34, off while p is low} 640 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 1400 0 0 {name=N38 l=20n nfin=1}
-C {lab_pin.sym} 1060 1370 0 0 {name=l153 lab=g4}
-C {lab_pin.sym} 1020 1400 0 0 {name=l154 lab=p}
-C {lab_pin.sym} 1060 1430 0 0 {name=l155 lab=vbn_cml}
-C {lab_pin.sym} 1060 1400 0 0 {name=l156 lab=vss}
-T {1 fin: passes the tail bias while p is high} 1160 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1560 1400 0 0 {name=N39 l=20n nfin=1}
-C {lab_pin.sym} 1580 1370 0 0 {name=l157 lab=g4}
-C {lab_pin.sym} 1540 1400 0 0 {name=l158 lab=pb}
-C {lab_pin.sym} 1580 1430 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 1580 1400 0 0 {name=l160 lab=vss}
-T {1 fin: swallow latch off while p is low, so that no current runs from e2b through the pairs into the clamped e2} 1680 1390 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 1540 0 0 {name=N27 l=20n nfin=2}
-C {lab_pin.sym} 20 1510 0 0 {name=l161 lab=e2}
-C {lab_pin.sym} -20 1540 0 0 {name=l162 lab=pb}
-C {lab_pin.sym} 20 1570 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 20 1540 0 0 {name=l164 lab=vss}
-T {2 fins: pulls e2 low against 10k while p is low} 120 1530 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 520 1540 0 0 {name=N40 l=20n nfin=2}
-C {lab_pin.sym} 540 1510 0 0 {name=l165 lab=e2b}
-C {lab_pin.sym} 500 1540 0 0 {name=l166 lab=p}
-C {lab_pin.sym} 540 1570 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 540 1540 0 0 {name=l168 lab=vdd}
-T {2 fins: holds e2b at vdd while p is low, so N30 stays off} 640 1530 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 1040 1540 0 0 {name=N28 l=20n nfin=1}
-C {lab_pin.sym} 1060 1510 0 0 {name=l169 lab=pb}
-C {lab_pin.sym} 1020 1540 0 0 {name=l170 lab=p}
-C {lab_pin.sym} 1060 1570 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 1060 1540 0 0 {name=l172 lab=vss}
-T {1 fin: static program bit, one gate load} 1160 1530 0 0 0.2 0.2 {}
-C {devices/pmos_lvt.sym} 1560 1540 0 0 {name=N29 l=20n nfin=1}
-C {lab_pin.sym} 1580 1510 0 0 {name=l173 lab=pb}
-C {lab_pin.sym} 1540 1540 0 0 {name=l174 lab=p}
-C {lab_pin.sym} 1580 1570 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 1580 1540 0 0 {name=l176 lab=vdd}
-T {as N28} 1680 1530 0 0 0.2 0.2 {}
-C {capa.sym} 0 1680 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l177 lab=q1}
-C {lab_pin.sym} 0 1710 0 0 {name=l178 lab=vss}
-C {capa.sym} 520 1680 0 0 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1650 0 0 {name=l179 lab=q1b}
-C {lab_pin.sym} 520 1710 0 0 {name=l180 lab=vss}
-C {capa.sym} 1040 1680 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1650 0 0 {name=l181 lab=out}
-C {lab_pin.sym} 1040 1710 0 0 {name=l182 lab=vss}
-C {capa.sym} 1560 1680 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1650 0 0 {name=l183 lab=outb}
-C {lab_pin.sym} 1560 1710 0 0 {name=l184 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l185 lab=modout}
-C {lab_pin.sym} 0 1850 0 0 {name=l186 lab=vss}
-C {capa.sym} 520 1820 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1790 0 0 {name=l187 lab=modoutb}
-C {lab_pin.sym} 520 1850 0 0 {name=l188 lab=vss}
-C {capa.sym} 1040 1820 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1790 0 0 {name=l189 lab=e2}
-C {lab_pin.sym} 1040 1850 0 0 {name=l190 lab=vss}
-C {capa.sym} 1560 1820 0 0 {name=C8 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1790 0 0 {name=l191 lab=e2b}
-C {lab_pin.sym} 1560 1850 0 0 {name=l192 lab=vss}
-C {capa.sym} 0 1960 0 0 {name=C9 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 1930 0 0 {name=l193 lab=s1}
-C {lab_pin.sym} 0 1990 0 0 {name=l194 lab=vss}
-C {capa.sym} 520 1960 0 0 {name=C10 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 1930 0 0 {name=l195 lab=s2}
-C {lab_pin.sym} 520 1990 0 0 {name=l196 lab=vss}
-C {capa.sym} 1040 1960 0 0 {name=C11 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 1930 0 0 {name=l197 lab=s3}
-C {lab_pin.sym} 1040 1990 0 0 {name=l198 lab=vss}
-C {capa.sym} 1560 1960 0 0 {name=C12 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 1930 0 0 {name=l199 lab=s4}
-C {lab_pin.sym} 1560 1990 0 0 {name=l200 lab=vss}
-C {capa.sym} 0 2100 0 0 {name=C13 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2070 0 0 {name=l201 lab=h1}
-C {lab_pin.sym} 0 2130 0 0 {name=l202 lab=vss}
-C {capa.sym} 520 2100 0 0 {name=C14 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2070 0 0 {name=l203 lab=h2}
-C {lab_pin.sym} 520 2130 0 0 {name=l204 lab=vss}
-C {capa.sym} 1040 2100 0 0 {name=C15 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2070 0 0 {name=l205 lab=h3}
-C {lab_pin.sym} 1040 2130 0 0 {name=l206 lab=vss}
-C {capa.sym} 1560 2100 0 0 {name=C16 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2070 0 0 {name=l207 lab=h4}
-C {lab_pin.sym} 1560 2130 0 0 {name=l208 lab=vss}
-C {capa.sym} 0 2240 0 0 {name=C17 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2210 0 0 {name=l209 lab=pb}
-C {lab_pin.sym} 0 2270 0 0 {name=l210 lab=vss}
-C {capa.sym} 520 2240 0 0 {name=C18 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2210 0 0 {name=l211 lab=x1}
-C {lab_pin.sym} 520 2270 0 0 {name=l212 lab=vss}
-C {capa.sym} 1040 2240 0 0 {name=C19 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2210 0 0 {name=l213 lab=x2}
-C {lab_pin.sym} 1040 2270 0 0 {name=l214 lab=vss}
-C {capa.sym} 1560 2240 0 0 {name=C20 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2210 0 0 {name=l215 lab=t1}
-C {lab_pin.sym} 1560 2270 0 0 {name=l216 lab=vss}
-C {capa.sym} 0 2380 0 0 {name=C21 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 0 2350 0 0 {name=l217 lab=t2}
-C {lab_pin.sym} 0 2410 0 0 {name=l218 lab=vss}
-C {capa.sym} 520 2380 0 0 {name=C22 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 520 2350 0 0 {name=l219 lab=t3}
-C {lab_pin.sym} 520 2410 0 0 {name=l220 lab=vss}
-C {capa.sym} 1040 2380 0 0 {name=C23 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1040 2350 0 0 {name=l221 lab=t4}
-C {lab_pin.sym} 1040 2410 0 0 {name=l222 lab=vss}
-C {capa.sym} 1560 2380 0 0 {name=C24 value=\{0.15f*cap_scale*wire_scale\} m=1}
-C {lab_pin.sym} 1560 2350 0 0 {name=l223 lab=g4}
-C {lab_pin.sym} 1560 2410 0 0 {name=l224 lab=vss}
+C {iopin.sym} -1300 -220 0 1 {name=p1 lab=clk}
+C {iopin.sym} -1300 -140 0 1 {name=p2 lab=clkb}
+C {iopin.sym} -1300 20 0 1 {name=p3 lab=p}
+C {iopin.sym} -1300 -260 0 1 {name=p4 lab=modin}
+C {iopin.sym} -1300 -310 0 1 {name=p5 lab=modinb}
+C {iopin.sym} 7500 -500 0 0 {name=p6 lab=out}
+C {iopin.sym} 7500 -460 0 0 {name=p7 lab=outb}
+C {iopin.sym} 7500 -400 0 0 {name=p8 lab=modout}
+C {iopin.sym} 7500 -340 0 0 {name=p9 lab=modoutb}
+C {iopin.sym} -1300 -80 0 1 {name=p10 lab=vbn_cml}
+C {iopin.sym} -1300 -640 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -1300 60 0 1 {name=p12 lab=vss}
+T {latch 3: modin into modout} -200 -700 0 0 0.3 0.3 {}
+T {latch 4: modout into e2} 1600 -700 0 0 0.3 0.3 {}
+T {program p} 3080 -700 0 0 0.3 0.3 {}
+T {latch 1: master, swallow on e2} 4200 -700 0 0 0.3 0.3 {}
+T {latch 2: slave, out} 6000 -700 0 0 0.3 0.3 {}
+N -1300 -640 -180 -640 {lab=vdd}
+N -180 -640 -120 -640 {lab=vdd}
+N -120 -640 140 -640 {lab=vdd}
+N 140 -640 380 -640 {lab=vdd}
+N 380 -640 1740 -640 {lab=vdd}
+N 1740 -640 1980 -640 {lab=vdd}
+N 1980 -640 3120 -640 {lab=vdd}
+N 3120 -640 3420 -640 {lab=vdd}
+N 3420 -640 4220 -640 {lab=vdd}
+N 4220 -640 4280 -640 {lab=vdd}
+N 4280 -640 4540 -640 {lab=vdd}
+N 4540 -640 4780 -640 {lab=vdd}
+N 4780 -640 6140 -640 {lab=vdd}
+N 6140 -640 6380 -640 {lab=vdd}
+N -1300 60 -100 60 {lab=vss}
+N -100 60 80 60 {lab=vss}
+N 80 60 140 60 {lab=vss}
+N 140 60 320 60 {lab=vss}
+N 320 60 400 60 {lab=vss}
+N 400 60 560 60 {lab=vss}
+N 560 60 620 60 {lab=vss}
+N 620 60 800 60 {lab=vss}
+N 800 60 920 60 {lab=vss}
+N 920 60 1080 60 {lab=vss}
+N 1080 60 1120 60 {lab=vss}
+N 1120 60 1300 60 {lab=vss}
+N 1300 60 1680 60 {lab=vss}
+N 1680 60 1860 60 {lab=vss}
+N 1860 60 1920 60 {lab=vss}
+N 1920 60 1980 60 {lab=vss}
+N 1980 60 2160 60 {lab=vss}
+N 2160 60 2340 60 {lab=vss}
+N 2340 60 2420 60 {lab=vss}
+N 2420 60 2480 60 {lab=vss}
+N 2480 60 2660 60 {lab=vss}
+N 2660 60 2840 60 {lab=vss}
+N 2840 60 3120 60 {lab=vss}
+N 3120 60 3200 60 {lab=vss}
+N 3200 60 3400 60 {lab=vss}
+N 3400 60 3620 60 {lab=vss}
+N 3620 60 3780 60 {lab=vss}
+N 3780 60 3920 60 {lab=vss}
+N 3920 60 4300 60 {lab=vss}
+N 4300 60 4480 60 {lab=vss}
+N 4480 60 4540 60 {lab=vss}
+N 4540 60 4720 60 {lab=vss}
+N 4720 60 4800 60 {lab=vss}
+N 4800 60 4960 60 {lab=vss}
+N 4960 60 5020 60 {lab=vss}
+N 5020 60 5200 60 {lab=vss}
+N 5200 60 5320 60 {lab=vss}
+N 5320 60 5480 60 {lab=vss}
+N 5480 60 5520 60 {lab=vss}
+N 5520 60 5700 60 {lab=vss}
+N 5700 60 6080 60 {lab=vss}
+N 6080 60 6260 60 {lab=vss}
+N 6260 60 6320 60 {lab=vss}
+N 6320 60 6380 60 {lab=vss}
+N 6380 60 6560 60 {lab=vss}
+N 6560 60 6740 60 {lab=vss}
+N 6740 60 6820 60 {lab=vss}
+N 6820 60 6880 60 {lab=vss}
+N 6880 60 7060 60 {lab=vss}
+N 7060 60 7240 60 {lab=vss}
+N -1300 -220 -1200 -220 {lab=clk}
+N -1200 -220 -1200 -180 {lab=clk}
+N -1200 -180 -1200 -480 {lab=clk}
+N -1200 -480 -220 -480 {lab=clk}
+N -220 -480 4180 -480 {lab=clk}
+N -1200 -180 820 -180 {lab=clk}
+N 820 -180 1700 -180 {lab=clk}
+N 1700 -180 5220 -180 {lab=clk}
+N 5220 -180 6100 -180 {lab=clk}
+N -1300 -140 -1240 -140 {lab=clkb}
+N -1240 -140 -1240 -160 {lab=clkb}
+N -1240 -160 340 -160 {lab=clkb}
+N 340 -160 2180 -160 {lab=clkb}
+N 2180 -160 4740 -160 {lab=clkb}
+N 4740 -160 6580 -160 {lab=clkb}
+N -1300 -80 -1260 -80 {lab=vbn_cml}
+N -1260 -80 -1260 -40 {lab=vbn_cml}
+N -1260 -40 580 -40 {lab=vbn_cml}
+N 580 -40 3860 -40 {lab=vbn_cml}
+N 3860 -40 4980 -40 {lab=vbn_cml}
+N 4980 -40 6340 -40 {lab=vbn_cml}
+N -1300 20 -1240 20 {lab=p}
+N -1240 20 -1240 -20 {lab=p}
+N -1240 -20 3080 -20 {lab=p}
+N 3080 -20 3360 -20 {lab=p}
+N 3360 -20 3820 -20 {lab=p}
+N -1300 -260 -20 -260 {lab=modin}
+N -1300 -310 460 -310 {lab=modinb}
+N 460 -310 460 -260 {lab=modinb}
+N -260 -440 4620 -440 {lab=out}
+N 4620 -440 7360 -440 {lab=out}
+N 7360 -440 7420 -440 {lab=out}
+N 7420 -440 7420 -500 {lab=out}
+N 7420 -500 7500 -500 {lab=out}
+N 220 -420 4380 -420 {lab=outb}
+N 4380 -420 7300 -420 {lab=outb}
+N 7300 -420 7440 -420 {lab=outb}
+N 7440 -420 7440 -460 {lab=outb}
+N 7440 -460 7500 -460 {lab=outb}
+N 1440 -400 7500 -400 {lab=modout}
+N 1400 -380 7440 -380 {lab=modoutb}
+N 7440 -380 7440 -340 {lab=modoutb}
+N 7440 -340 7500 -340 {lab=modoutb}
+C {devices/pmos_slvt.sym} -200 -610 2 1 {name=N31 l=20n nfin=6}
+T {holds modoutb up against N15 while
+out is low, as N30} -110 -630 0 0 0.2 0.2 {}
+C {devices/pmos_slvt.sym} -200 -530 2 1 {name=N33 l=20n nfin=6}
+T {as N32} -90 -540 0 0 0.2 0.2 {}
+N -180 -610 -180 -640 {lab=vdd}
+N -180 -530 -120 -530 {lab=vdd}
+N -120 -530 -120 -640 {lab=vdd}
+N -220 -610 -260 -610 {lab=out}
+N -260 -610 -260 -440 {lab=out}
+N -220 -530 -220 -480 {lab=clk}
+N -180 -580 -180 -570 {lab=x2}
+N -180 -570 -180 -560 {lab=x2}
+N -180 -570 -100 -570 {lab=x2}
+N -100 -570 -100 0 {lab=x2}
+C {lab_wire.sym} -150 -570 0 0 {name=l1 lab=x2}
+C {capa.sym} -100 30 0 0 {name=C19 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N -180 -500 -180 -360 {lab=modoutb}
+C {res.sym} 140 -610 0 0 {name=R6 value=\{10k*res_scale\} m=1}
+T {as R1} 160 -570 0 0 0.2 0.2 {}
+N 140 -580 140 -360 {lab=modoutb}
+C {res.sym} 380 -610 0 0 {name=R5 value=\{10k*res_scale\} m=1}
+T {as R1} 400 -570 0 0 0.2 0.2 {}
+N 380 -580 380 -340 {lab=modout}
+N -180 -360 20 -360 {lab=modoutb}
+N 20 -360 140 -360 {lab=modoutb}
+N 140 -360 740 -360 {lab=modoutb}
+N 740 -360 940 -360 {lab=modoutb}
+N 940 -360 1120 -360 {lab=modoutb}
+N 1120 -360 1400 -360 {lab=modoutb}
+N 1400 -360 1540 -360 {lab=modoutb}
+N 260 -340 380 -340 {lab=modout}
+N 380 -340 500 -340 {lab=modout}
+N 500 -340 700 -340 {lab=modout}
+N 700 -340 980 -340 {lab=modout}
+N 980 -340 1300 -340 {lab=modout}
+N 1300 -340 1440 -340 {lab=modout}
+N 1440 -340 1580 -340 {lab=modout}
+N 1400 -360 1400 -380 {lab=modoutb}
+N 1440 -340 1440 -400 {lab=modout}
+C {devices/nmos_slvt.sym} 0 -260 0 0 {name=N15 l=20n nfin=4}
+T {as N2} 30 -240 0 0 0.2 0.2 {}
+N 20 -290 20 -360 {lab=modoutb}
+N 20 -260 80 -260 {lab=vss}
+N 80 -260 80 60 {lab=vss}
+C {devices/nmos_slvt.sym} 240 -260 0 0 {name=N16 l=20n nfin=4}
+T {OR of outb and modinb,
+no extra stack level} 330 -300 0 0 0.2 0.2 {}
+N 260 -290 260 -340 {lab=modout}
+N 260 -260 320 -260 {lab=vss}
+N 320 -260 320 60 {lab=vss}
+N 220 -420 220 -260 {lab=outb}
+C {devices/nmos_slvt.sym} 480 -260 0 0 {name=N17 l=20n nfin=4}
+T {as N16} 510 -240 0 0 0.2 0.2 {}
+N 500 -290 500 -340 {lab=modout}
+N 500 -260 560 -260 {lab=vss}
+N 560 -260 560 -110 {lab=vss}
+N 560 -110 560 60 {lab=vss}
+N 20 -230 20 -200 {lab=s3}
+N 20 -200 140 -200 {lab=s3}
+N 140 -200 260 -200 {lab=s3}
+N 260 -230 260 -200 {lab=s3}
+N 260 -200 380 -200 {lab=s3}
+N 380 -200 380 -140 {lab=s3}
+N 380 -200 500 -200 {lab=s3}
+N 500 -230 500 -200 {lab=s3}
+N 140 -200 140 0 {lab=s3}
+C {lab_wire.sym} 200 -200 0 0 {name=l2 lab=s3}
+C {capa.sym} 140 30 0 0 {name=C11 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 360 -110 0 0 {name=N14 l=20n nfin=4}
+T {as N1} 390 -90 0 0 0.2 0.2 {}
+N 340 -160 340 -110 {lab=clkb}
+N 380 -110 560 -110 {lab=vss}
+N 380 -80 380 -60 {lab=t3}
+N 380 -60 400 -60 {lab=t3}
+N 400 -60 620 -60 {lab=t3}
+N 400 -60 400 0 {lab=t3}
+N 620 -60 620 0 {lab=t3}
+N 620 -60 860 -60 {lab=t3}
+N 860 -60 860 -80 {lab=t3}
+C {lab_wire.sym} 520 -60 0 0 {name=l3 lab=t3}
+C {capa.sym} 400 30 0 0 {name=C22 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 600 30 0 0 {name=N36 l=40n nfin=12}
+T {as N34} 700 10 0 0 0.2 0.2 {}
+N 580 -40 580 30 {lab=vbn_cml}
+N 620 30 620 60 {lab=vss}
+C {devices/nmos_slvt.sym} 720 -260 0 0 {name=N19 l=20n nfin=3}
+T {as N6} 750 -240 0 0 0.2 0.2 {}
+N 740 -290 740 -360 {lab=modoutb}
+N 700 -260 700 -340 {lab=modout}
+N 740 -260 800 -260 {lab=vss}
+N 800 -260 800 60 {lab=vss}
+C {devices/nmos_slvt.sym} 960 -260 0 0 {name=N20 l=20n nfin=3}
+T {as N6} 990 -240 0 0 0.2 0.2 {}
+N 980 -290 980 -340 {lab=modout}
+N 940 -260 940 -360 {lab=modoutb}
+N 980 -260 1080 -260 {lab=vss}
+N 1080 -260 1080 -110 {lab=vss}
+N 1080 -110 1080 60 {lab=vss}
+N 740 -230 740 -200 {lab=h3}
+N 740 -200 860 -200 {lab=h3}
+N 860 -200 860 -140 {lab=h3}
+N 860 -200 920 -200 {lab=h3}
+N 920 -200 980 -200 {lab=h3}
+N 980 -230 980 -200 {lab=h3}
+N 920 -200 920 0 {lab=h3}
+C {lab_wire.sym} 830 -200 0 0 {name=l4 lab=h3}
+C {capa.sym} 920 30 0 0 {name=C15 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 840 -110 0 0 {name=N18 l=20n nfin=4}
+T {as N1} 870 -90 0 0 0.2 0.2 {}
+N 820 -180 820 -110 {lab=clk}
+N 860 -110 1080 -110 {lab=vss}
+N 1120 -360 1120 0 {lab=modoutb}
+C {capa.sym} 1120 30 0 0 {name=C6 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1300 -340 1300 0 {lab=modout}
+C {capa.sym} 1300 30 0 0 {name=C5 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 1540 -360 1540 -310 {lab=modoutb}
+N 1540 -310 1820 -310 {lab=modoutb}
+N 1820 -310 1820 -260 {lab=modoutb}
+N 1580 -340 1580 -260 {lab=modout}
+C {res.sym} 1740 -610 0 0 {name=R8 value=\{10k*res_scale\} m=1}
+T {as R1} 1760 -570 0 0 0.2 0.2 {}
+N 1740 -580 1740 -360 {lab=e2b}
+C {res.sym} 1980 -610 0 0 {name=R7 value=\{10k*res_scale\} m=1}
+T {as R1} 2000 -570 0 0 0.2 0.2 {}
+N 1980 -580 1980 -340 {lab=e2}
+N 1620 -360 1740 -360 {lab=e2b}
+N 1740 -360 2100 -360 {lab=e2b}
+N 2100 -360 2300 -360 {lab=e2b}
+N 2300 -360 2840 -360 {lab=e2b}
+N 2840 -360 3420 -360 {lab=e2b}
+N 1860 -340 1980 -340 {lab=e2}
+N 1980 -340 2060 -340 {lab=e2}
+N 2060 -340 2340 -340 {lab=e2}
+N 2340 -340 2660 -340 {lab=e2}
+N 2660 -340 3620 -340 {lab=e2}
+C {lab_wire.sym} 3250 -360 0 0 {name=l5 lab=e2b}
+C {lab_wire.sym} 2950 -340 0 0 {name=l6 lab=e2}
+C {devices/nmos_slvt.sym} 1600 -260 0 0 {name=N22 l=20n nfin=4}
+T {as N2} 1630 -240 0 0 0.2 0.2 {}
+N 1620 -290 1620 -360 {lab=e2b}
+N 1620 -260 1680 -260 {lab=vss}
+N 1680 -260 1680 60 {lab=vss}
+C {devices/nmos_slvt.sym} 1840 -260 0 0 {name=N23 l=20n nfin=4}
+T {as N2} 1870 -240 0 0 0.2 0.2 {}
+N 1860 -290 1860 -340 {lab=e2}
+N 1860 -260 1920 -260 {lab=vss}
+N 1920 -260 1920 -110 {lab=vss}
+N 1920 -110 1920 60 {lab=vss}
+N 1620 -230 1620 -200 {lab=s4}
+N 1620 -200 1740 -200 {lab=s4}
+N 1740 -200 1740 -140 {lab=s4}
+N 1740 -200 1860 -200 {lab=s4}
+N 1860 -230 1860 -200 {lab=s4}
+N 1860 -200 1860 0 {lab=s4}
+C {lab_wire.sym} 1800 -200 0 0 {name=l7 lab=s4}
+C {capa.sym} 1860 30 0 1 {name=C12 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 1720 -110 0 0 {name=N21 l=20n nfin=4}
+T {as N1} 1750 -90 0 0 0.2 0.2 {}
+N 1700 -180 1700 -110 {lab=clk}
+N 1740 -110 1920 -110 {lab=vss}
+N 1740 -80 1740 -60 {lab=t4}
+N 1740 -60 1980 -60 {lab=t4}
+N 1980 -60 1980 0 {lab=t4}
+N 1980 -60 2220 -60 {lab=t4}
+N 2220 -60 2220 -80 {lab=t4}
+N 2220 -60 2480 -60 {lab=t4}
+N 2480 -60 2480 0 {lab=t4}
+C {lab_wire.sym} 2100 -60 0 0 {name=l8 lab=t4}
+C {capa.sym} 2480 30 0 0 {name=C23 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 1960 30 0 0 {name=N37 l=40n nfin=12}
+T {as N34, off while
+p is low} 2060 0 0 0 0.2 0.2 {}
+N 1940 -30 1940 30 {lab=g4}
+N 1980 30 1980 60 {lab=vss}
+C {devices/nmos_slvt.sym} 2080 -260 0 0 {name=N25 l=20n nfin=3}
+T {as N6} 2110 -240 0 0 0.2 0.2 {}
+N 2100 -290 2100 -360 {lab=e2b}
+N 2060 -260 2060 -340 {lab=e2}
+N 2100 -260 2160 -260 {lab=vss}
+N 2160 -260 2160 60 {lab=vss}
+C {devices/nmos_slvt.sym} 2320 -260 0 0 {name=N26 l=20n nfin=3}
+T {as N6} 2350 -240 0 0 0.2 0.2 {}
+N 2340 -290 2340 -340 {lab=e2}
+N 2300 -260 2300 -360 {lab=e2b}
+N 2340 -260 2420 -260 {lab=vss}
+N 2420 -260 2420 -110 {lab=vss}
+N 2420 -110 2420 60 {lab=vss}
+N 2100 -230 2100 -200 {lab=h4}
+N 2100 -200 2220 -200 {lab=h4}
+N 2220 -200 2220 -140 {lab=h4}
+N 2220 -200 2340 -200 {lab=h4}
+N 2340 -230 2340 -200 {lab=h4}
+N 2340 -200 2340 0 {lab=h4}
+C {lab_wire.sym} 2280 -200 0 0 {name=l9 lab=h4}
+C {capa.sym} 2340 30 0 1 {name=C16 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 2200 -110 0 0 {name=N24 l=20n nfin=4}
+T {as N1} 2230 -90 0 0 0.2 0.2 {}
+N 2180 -160 2180 -110 {lab=clkb}
+N 2220 -110 2420 -110 {lab=vss}
+N 2660 -340 2660 0 {lab=e2}
+C {capa.sym} 2660 30 0 0 {name=C7 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 2840 -360 2840 0 {lab=e2b}
+C {capa.sym} 2840 30 0 0 {name=C8 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_lvt.sym} 3100 -610 2 1 {name=N29 l=20n nfin=1}
+T {as N28} 3200 -600 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 3100 30 0 0 {name=N28 l=20n nfin=1}
+T {1 fin: static program bit,
+one gate load} 3130 -90 0 0 0.2 0.2 {}
+N 3120 -610 3120 -640 {lab=vdd}
+N 3120 30 3120 60 {lab=vss}
+N 3080 -610 3080 -20 {lab=p}
+N 3080 -20 3080 30 {lab=p}
+N 3120 -580 3120 -10 {lab=pb}
+N 3120 -10 3120 0 {lab=pb}
+N 3120 -10 3200 -10 {lab=pb}
+N 3200 -10 3560 -10 {lab=pb}
+N 3560 -10 3720 -10 {lab=pb}
+N 3200 -10 3200 0 {lab=pb}
+C {lab_wire.sym} 3300 -10 0 0 {name=l10 lab=pb}
+C {capa.sym} 3200 30 0 0 {name=C17 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_lvt.sym} 3400 -610 2 1 {name=N40 l=20n nfin=2}
+T {2 fins: holds e2b at vdd while
+p is low, so N30 stays off} 3500 -630 0 0 0.2 0.2 {}
+N 3420 -610 3420 -640 {lab=vdd}
+N 3380 -610 3360 -610 {lab=p}
+N 3360 -610 3360 -20 {lab=p}
+N 3420 -580 3420 -560 {lab=e2b}
+N 3420 -560 3420 -360 {lab=e2b}
+N 3420 -560 4140 -560 {lab=e2b}
+N 4140 -560 4140 -610 {lab=e2b}
+N 4140 -610 4180 -610 {lab=e2b}
+C {devices/nmos_lvt.sym} 3600 30 0 0 {name=N27 l=20n nfin=2}
+T {2 fins: pulls e2 low against
+10k while p is low} 3430 -130 0 0 0.2 0.2 {}
+N 3620 30 3620 60 {lab=vss}
+N 3560 -10 3560 30 {lab=pb}
+N 3560 30 3580 30 {lab=pb}
+N 3620 -340 3620 -460 {lab=e2}
+N 3620 -340 3620 0 {lab=e2}
+N 3620 -460 4860 -460 {lab=e2}
+N 4860 -460 4860 -260 {lab=e2}
+C {devices/nmos_lvt.sym} 3760 30 0 0 {name=N39 l=20n nfin=1}
+T {1 fin: swallow latch off while p is low, so that no
+current runs from e2b through the pairs into the
+clamped e2} 3930 0 0 0 0.2 0.2 {}
+N 3780 30 3780 60 {lab=vss}
+N 3720 -10 3720 30 {lab=pb}
+N 3720 30 3740 30 {lab=pb}
+C {devices/nmos_lvt.sym} 3840 -90 0 0 {name=N38 l=20n nfin=1}
+T {1 fin: passes the tail bias
+while p is high} 3930 -120 0 0 0.2 0.2 {}
+N 3860 -60 3860 -40 {lab=vbn_cml}
+N 3820 -90 3820 -20 {lab=p}
+N 3860 -90 3920 -90 {lab=vss}
+N 3920 -90 3920 60 {lab=vss}
+N 3860 -120 3860 -140 {lab=g4}
+N 3860 -140 3780 -140 {lab=g4}
+N 3780 -140 3780 -30 {lab=g4}
+N 3780 -30 3780 0 {lab=g4}
+N 3780 -30 3400 -30 {lab=g4}
+N 3400 -30 1940 -30 {lab=g4}
+N 3400 -30 3400 0 {lab=g4}
+C {lab_wire.sym} 2600 -30 0 0 {name=l11 lab=g4}
+C {capa.sym} 3400 30 0 0 {name=C24 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/pmos_slvt.sym} 4200 -610 2 1 {name=N30 l=20n nfin=6}
+T {swallow: holds q1b up while N2 and N4
+share the tail, two 6-fin slvt in series} 4290 -630 0 0 0.2 0.2 {}
+C {devices/pmos_slvt.sym} 4200 -530 2 1 {name=N32 l=20n nfin=6}
+T {only while the master is open, so
+the held state is never disturbed} 4310 -550 0 0 0.2 0.2 {}
+N 4220 -610 4220 -640 {lab=vdd}
+N 4220 -530 4280 -530 {lab=vdd}
+N 4280 -530 4280 -640 {lab=vdd}
+N 4180 -530 4180 -480 {lab=clk}
+N 4220 -580 4220 -570 {lab=x1}
+N 4220 -570 4220 -560 {lab=x1}
+N 4220 -570 4300 -570 {lab=x1}
+N 4300 -570 4300 0 {lab=x1}
+C {lab_wire.sym} 4250 -570 0 0 {name=l12 lab=x1}
+C {capa.sym} 4300 30 0 0 {name=C18 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 4220 -500 4220 -360 {lab=q1b}
+C {res.sym} 4540 -610 0 0 {name=R2 value=\{10k*res_scale\} m=1}
+T {as R1} 4560 -570 0 0 0.2 0.2 {}
+N 4540 -580 4540 -360 {lab=q1b}
+C {res.sym} 4780 -610 0 0 {name=R1 value=\{10k*res_scale\} m=1}
+T {10k: half of cell 1's tail gives the same
+swing, at half the rate} 4900 -630 0 0 0.2 0.2 {}
+N 4780 -580 4780 -340 {lab=q1}
+N 4220 -360 4420 -360 {lab=q1b}
+N 4420 -360 4540 -360 {lab=q1b}
+N 4540 -360 5140 -360 {lab=q1b}
+N 5140 -360 5340 -360 {lab=q1b}
+N 5340 -360 5520 -360 {lab=q1b}
+N 5520 -360 5940 -360 {lab=q1b}
+N 4660 -340 4780 -340 {lab=q1}
+N 4780 -340 4900 -340 {lab=q1}
+N 4900 -340 5100 -340 {lab=q1}
+N 5100 -340 5380 -340 {lab=q1}
+N 5380 -340 5700 -340 {lab=q1}
+N 5700 -340 5980 -340 {lab=q1}
+C {lab_wire.sym} 5620 -360 0 0 {name=l13 lab=q1b}
+C {lab_wire.sym} 5860 -340 0 0 {name=l14 lab=q1}
+C {devices/nmos_slvt.sym} 4400 -260 0 0 {name=N2 l=20n nfin=4}
+T {4 slvt fins: a 0.3 V
+split steers the
+whole tail} 4490 -300 0 0 0.2 0.2 {}
+N 4420 -290 4420 -360 {lab=q1b}
+N 4420 -260 4480 -260 {lab=vss}
+N 4480 -260 4480 60 {lab=vss}
+N 4380 -420 4380 -260 {lab=outb}
+C {devices/nmos_slvt.sym} 4640 -260 0 0 {name=N3 l=20n nfin=4}
+T {as N2} 4670 -240 0 0 0.2 0.2 {}
+N 4660 -290 4660 -340 {lab=q1}
+N 4660 -260 4720 -260 {lab=vss}
+N 4720 -260 4720 60 {lab=vss}
+N 4620 -440 4620 -260 {lab=out}
+C {devices/nmos_slvt.sym} 4880 -260 0 0 {name=N4 l=20n nfin=4}
+T {OR of out and e2, no
+extra stack level} 4970 -300 0 0 0.2 0.2 {}
+N 4900 -290 4900 -340 {lab=q1}
+N 4900 -260 4960 -260 {lab=vss}
+N 4960 -260 4960 -110 {lab=vss}
+N 4960 -110 4960 60 {lab=vss}
+N 4420 -230 4420 -200 {lab=s1}
+N 4420 -200 4540 -200 {lab=s1}
+N 4540 -200 4660 -200 {lab=s1}
+N 4660 -230 4660 -200 {lab=s1}
+N 4660 -200 4780 -200 {lab=s1}
+N 4780 -200 4780 -140 {lab=s1}
+N 4780 -200 4900 -200 {lab=s1}
+N 4900 -230 4900 -200 {lab=s1}
+N 4540 -200 4540 0 {lab=s1}
+C {lab_wire.sym} 4600 -200 0 0 {name=l15 lab=s1}
+C {capa.sym} 4540 30 0 0 {name=C9 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 4760 -110 0 0 {name=N1 l=20n nfin=4}
+T {4 fins: clock switch of
+the tail, rail clocks
+from the converters} 4550 -150 0 0 0.2 0.2 {}
+N 4740 -160 4740 -110 {lab=clkb}
+N 4780 -110 4960 -110 {lab=vss}
+N 4780 -80 4780 -60 {lab=t1}
+N 4780 -60 4800 -60 {lab=t1}
+N 4800 -60 5020 -60 {lab=t1}
+N 4800 -60 4800 0 {lab=t1}
+N 5020 -60 5020 0 {lab=t1}
+N 5020 -60 5260 -60 {lab=t1}
+N 5260 -60 5260 -80 {lab=t1}
+C {lab_wire.sym} 4920 -60 0 0 {name=l16 lab=t1}
+C {capa.sym} 4800 30 0 0 {name=C20 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 5000 30 0 0 {name=N34 l=40n nfin=12}
+T {tail: 12 fins at
+40 nm, three times
+the diode in cell 1} 5100 0 0 0 0.2 0.2 {}
+N 4980 -40 4980 30 {lab=vbn_cml}
+N 5020 30 5020 60 {lab=vss}
+C {devices/nmos_slvt.sym} 5120 -260 0 0 {name=N6 l=20n nfin=3}
+T {3 fins: gm R above
+one at ss with R
+0.8x} 5210 -300 0 0 0.2 0.2 {}
+N 5140 -290 5140 -360 {lab=q1b}
+N 5100 -260 5100 -340 {lab=q1}
+N 5140 -260 5200 -260 {lab=vss}
+N 5200 -260 5200 60 {lab=vss}
+C {devices/nmos_slvt.sym} 5360 -260 0 0 {name=N7 l=20n nfin=3}
+T {as N6} 5390 -240 0 0 0.2 0.2 {}
+N 5380 -290 5380 -340 {lab=q1}
+N 5340 -260 5340 -360 {lab=q1b}
+N 5380 -260 5480 -260 {lab=vss}
+N 5480 -260 5480 -110 {lab=vss}
+N 5480 -110 5480 60 {lab=vss}
+N 5140 -230 5140 -200 {lab=h1}
+N 5140 -200 5260 -200 {lab=h1}
+N 5260 -200 5260 -140 {lab=h1}
+N 5260 -200 5320 -200 {lab=h1}
+N 5320 -200 5380 -200 {lab=h1}
+N 5380 -230 5380 -200 {lab=h1}
+N 5320 -200 5320 0 {lab=h1}
+C {lab_wire.sym} 5230 -200 0 0 {name=l17 lab=h1}
+C {capa.sym} 5320 30 0 0 {name=C13 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 5240 -110 0 0 {name=N5 l=20n nfin=4}
+T {as N1} 5270 -90 0 0 0.2 0.2 {}
+N 5220 -180 5220 -110 {lab=clk}
+N 5260 -110 5480 -110 {lab=vss}
+N 5520 -360 5520 0 {lab=q1b}
+C {capa.sym} 5520 30 0 0 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 5700 -340 5700 0 {lab=q1}
+C {capa.sym} 5700 30 0 0 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 5940 -360 5940 -310 {lab=q1b}
+N 5940 -310 6220 -310 {lab=q1b}
+N 6220 -310 6220 -260 {lab=q1b}
+N 5980 -340 5980 -260 {lab=q1}
+C {res.sym} 6140 -610 0 0 {name=R4 value=\{10k*res_scale\} m=1}
+T {as R1} 6160 -570 0 0 0.2 0.2 {}
+N 6140 -580 6140 -360 {lab=outb}
+C {res.sym} 6380 -610 0 0 {name=R3 value=\{10k*res_scale\} m=1}
+T {as R1} 6400 -570 0 0 0.2 0.2 {}
+N 6380 -580 6380 -340 {lab=out}
+N 6020 -360 6140 -360 {lab=outb}
+N 6140 -360 6500 -360 {lab=outb}
+N 6500 -360 6700 -360 {lab=outb}
+N 6700 -360 7240 -360 {lab=outb}
+N 7240 -360 7300 -360 {lab=outb}
+N 6260 -340 6380 -340 {lab=out}
+N 6380 -340 6460 -340 {lab=out}
+N 6460 -340 6740 -340 {lab=out}
+N 6740 -340 7060 -340 {lab=out}
+N 7060 -340 7360 -340 {lab=out}
+N 7300 -360 7300 -420 {lab=outb}
+N 7360 -340 7360 -440 {lab=out}
+C {devices/nmos_slvt.sym} 6000 -260 0 0 {name=N9 l=20n nfin=4}
+T {as N2} 6030 -240 0 0 0.2 0.2 {}
+N 6020 -290 6020 -360 {lab=outb}
+N 6020 -260 6080 -260 {lab=vss}
+N 6080 -260 6080 60 {lab=vss}
+C {devices/nmos_slvt.sym} 6240 -260 0 0 {name=N10 l=20n nfin=4}
+T {as N2} 6270 -240 0 0 0.2 0.2 {}
+N 6260 -290 6260 -340 {lab=out}
+N 6260 -260 6320 -260 {lab=vss}
+N 6320 -260 6320 -110 {lab=vss}
+N 6320 -110 6320 60 {lab=vss}
+N 6020 -230 6020 -200 {lab=s2}
+N 6020 -200 6140 -200 {lab=s2}
+N 6140 -200 6140 -140 {lab=s2}
+N 6140 -200 6260 -200 {lab=s2}
+N 6260 -230 6260 -200 {lab=s2}
+N 6260 -200 6260 0 {lab=s2}
+C {lab_wire.sym} 6200 -200 0 0 {name=l18 lab=s2}
+C {capa.sym} 6260 30 0 1 {name=C10 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 6120 -110 0 0 {name=N8 l=20n nfin=4}
+T {as N1} 6150 -90 0 0 0.2 0.2 {}
+N 6100 -180 6100 -110 {lab=clk}
+N 6140 -110 6320 -110 {lab=vss}
+N 6140 -80 6140 -60 {lab=t2}
+N 6140 -60 6380 -60 {lab=t2}
+N 6380 -60 6380 0 {lab=t2}
+N 6380 -60 6620 -60 {lab=t2}
+N 6620 -60 6620 -80 {lab=t2}
+N 6620 -60 6880 -60 {lab=t2}
+N 6880 -60 6880 0 {lab=t2}
+C {lab_wire.sym} 6500 -60 0 0 {name=l19 lab=t2}
+C {capa.sym} 6880 30 0 0 {name=C21 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_lvt.sym} 6360 30 0 0 {name=N35 l=40n nfin=12}
+T {as N34} 6460 10 0 0 0.2 0.2 {}
+N 6340 -40 6340 30 {lab=vbn_cml}
+N 6380 30 6380 60 {lab=vss}
+C {devices/nmos_slvt.sym} 6480 -260 0 0 {name=N12 l=20n nfin=3}
+T {as N6} 6510 -240 0 0 0.2 0.2 {}
+N 6500 -290 6500 -360 {lab=outb}
+N 6460 -260 6460 -340 {lab=out}
+N 6500 -260 6560 -260 {lab=vss}
+N 6560 -260 6560 60 {lab=vss}
+C {devices/nmos_slvt.sym} 6720 -260 0 0 {name=N13 l=20n nfin=3}
+T {as N6} 6750 -240 0 0 0.2 0.2 {}
+N 6740 -290 6740 -340 {lab=out}
+N 6700 -260 6700 -360 {lab=outb}
+N 6740 -260 6820 -260 {lab=vss}
+N 6820 -260 6820 -110 {lab=vss}
+N 6820 -110 6820 60 {lab=vss}
+N 6500 -230 6500 -200 {lab=h2}
+N 6500 -200 6620 -200 {lab=h2}
+N 6620 -200 6620 -140 {lab=h2}
+N 6620 -200 6740 -200 {lab=h2}
+N 6740 -230 6740 -200 {lab=h2}
+N 6740 -200 6740 0 {lab=h2}
+C {lab_wire.sym} 6680 -200 0 0 {name=l20 lab=h2}
+C {capa.sym} 6740 30 0 1 {name=C14 value=\{0.15f*cap_scale*wire_scale\} m=1}
+C {devices/nmos_slvt.sym} 6600 -110 0 0 {name=N11 l=20n nfin=4}
+T {as N1} 6630 -90 0 0 0.2 0.2 {}
+N 6580 -160 6580 -110 {lab=clkb}
+N 6620 -110 6820 -110 {lab=vss}
+N 7060 -340 7060 0 {lab=out}
+C {capa.sym} 7060 30 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
+N 7240 -360 7240 0 {lab=outb}
+C {capa.sym} 7240 30 0 0 {name=C4 value=\{0.15f*cap_scale*wire_scale\} m=1}

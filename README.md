@@ -149,5 +149,5 @@ does all of it as CI does.
 | `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge and linear loop model), `fit` (block runs to model parameters), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
 | `signoff/` | `vilka.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest, with `tests/cases`; `tests/faults` holds the planted faults |
-| `doc/` | `design_review.rst` and `design_notes.rst`, and the lock transient plot |
-| `tools/` | `spice2sch.py`, which placed the first-cut schematics from their draft netlists |
+| `flow/` | the controller through the stock ASAP7 OpenROAD flow: `config.mk`, the SDC and `run.sh` |
+| `doc/` | `design_review.rst` and `design_notes.rst`, the plots and their generators |
