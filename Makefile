@@ -37,25 +37,11 @@ model: netlist
 logic: netlist
 	$(PYTHON) -m vilka.benches.logic
 
-# Crossings of the specification's ranges, outside CI: each block's shortest bench (and the loop
-# model) at ss cold, ff hot at low supply, and passives against transistors.
-CROSSING_BENCHES = bias pfd cp lpf park ring divider buffer model
+# each block's shortest bench and the loop model at the crossings of the specification's ranges, outside CI
 CROSSING_JOBS ?= 2
-CROSSINGS = ss_cold:ss:temp=-40 \
-            ff_hot_low_supply:ff:vdd=0.665,temp=125 \
-            ss_passives_low:ss:res_scale=0.8,cap_scale=0.8 \
-            ff_passives_high:ff:res_scale=1.2,cap_scale=1.2
 
 crossings: netlist
-	@for case in $(CROSSINGS); do \
-	  name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
-	  args=$$(echo $$settings | tr ',' '\n' | sed 's/^/--at /' | tr '\n' ' '); \
-	  echo "== crossing $$name: corner $$corner, $$settings"; \
-	  signoff sim signoff/vilka.toml $(CROSSING_BENCHES) --corner $$corner $$args \
-	    -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings-$$name.log 2>&1 \
-	    || echo "crossing $$name: signoff sim exited $$?"; \
-	  cat build/crossings/$$name/spec/table.md || echo "crossing $$name: no table"; \
-	done
+	tools/crossings.sh $(CROSSING_JOBS)
 
 # the lock transient of the last tt lock run and the tuning curves of the last model runs, for the documents (needs requirements-plots.txt)
 plots:
