@@ -993,6 +993,32 @@ Gaps between the nominal bands
    overlap. With a count that happens to read 125, band 8 passes and the loop locks, so
    these cases pass or fail with the counting phase.
 
+Leaf schematics
+---------------
+
+The first-cut leaf cells were grids of devices joined by net labels, placed by a script
+from draft netlists. Every cell is now drawn by hand: vdd rail at the top, vss rail at
+the bottom, PMOS above NMOS, signal from left to right, devices joined by wires, and ports
+where their nets leave the drawing. Internal nets that a bench, the fit or a designer
+needs by name (``xlpf.nz``, ``xgate.m1``, ``xbiasc.pg`` and the like) carry a name tag on
+one of their wires. Large cells are drawn as their blocks, so the PFD is six bands (the
+two phase_ok samples, the up and down state flops, the reset path and the ref_missing
+flop), and each CML cell is a row of latches in signal order. Some wires still cross
+where the circuit forces it (keepers, cross-coupled pairs, clock buses), never over a
+device.
+
+Check of the redraw
+   Each cell's new netlist was compared once with its netlist from before the redraw
+   (``make netlist`` at commit a79a2e3), by a comparison that matches devices by
+   instance name, model and parameters, and nets by the set of device terminals each
+   one reaches, with the port names and order kept. All 15 cells matched with no
+   difference: 620 devices and 282 nets in all, from cmos2cml (3 devices) to the PFD
+   (126). Since every named net kept its name, each new netlist holds exactly the old
+   lines in another order. One bench a cell then ran at tt on the new netlists (pfd,
+   lpf, cp, bias, park, ring, divider and buffer) and gave the figures of the old ones.
+   The pump leakage (cp) and the gate power (buffer) moved in their seventh digit, which
+   we put down to ngspice meeting the devices in another order.
+
 Measurement code
 ----------------
 

@@ -222,8 +222,11 @@ with short runs at one corner where a case needed one.
    * - R16
      - The leaf schematics are grids of devices joined by net labels.
      - moderate
-     - Redraw with wires, PMOS above NMOS and signal left to right.
-     - Third milestone (listed in ``signoff/pending``).
+     - Every leaf cell was redrawn by hand with wires, supplies at the top and bottom,
+       PMOS above NMOS and signal left to right, with the sizing reasons beside the
+       devices. The placement script was removed.
+     - Each redrawn netlist compared once with its netlist from before the redraw, device
+       by device and net by net (design notes, leaf schematics), and one bench a cell at tt.
 
 Review of the locking window
 ----------------------------
