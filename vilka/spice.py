@@ -51,10 +51,18 @@ def netlist_text(cells=None):
 
 
 def spiceinit(run_dir):
+    """The run folder's .spiceinit. Decks of one folder start side by side, and one that
+    read the file while it was being rewritten came up without the device models, so the
+    file is written once and replaced whole."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    path = Path(run_dir) / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def context(run_dir, corner=None, cells=None):
