@@ -879,6 +879,30 @@ Figures after the rework
    824 mV p-p). The case of finding R9 (ss, R 0.9x, C 1.0x,
    N = 20, 6.25 GHz, whole divider) gives an fb edge every 20 ring periods.
 
+Divider with doubled wire loads
+   With every wire load doubled the divider still meets every row at tt, ss and ff, with
+   nominal resistors and with R 0.8x and 1.2x (``signoff sim ... divider --at
+   wire_scale=2`` at each corner, transistors, on the ring of commit a79a2e3). Cell 1's
+   limit falls from 31.5, 25.0 and 43.0 GHz to 20.0, 15.0 and 29.0 GHz at tt, ss and ff,
+   while the ring's top falls from 14.85, 10.10 and 21.30 GHz to 11.70, 7.58 and 17.79
+   GHz, so cell 1 stays at least 1.3 times above the ring (ff, R 1.2x, 23.0 against
+   17.6 GHz). Doubling one group of loads at a time in copies of the ss deck showed that
+   the 1 fF wires on cell 1's outputs and the nets they drive cost the most (16.0 GHz
+   with those alone doubled). The data edge at the retimer moves later against ckn, so
+   setup falls (66.4 to 48.4% at ss) and hold grows (19.5 to 26.4 ps at ff). Cell 2's
+   swing drops by up to 40 mV and the divider's power rises by 3 to 6%. The doubled-wire
+   rows add one divider run of 4 to 5.5 minutes of one core at each corner.
+
+A retimer on the wrong phase passes the divider bench
+   The planted circuit fault was first meant to clock the retimer from ckp in place of
+   ckn. That divider met every row at tt (setup 75.2%, hold 28.0 ps, no ratio error),
+   because the bench reads the margins against ckn whichever phase clocks the flop, and
+   fb keeps its period. A check of fb's edge against the ckn edge that launches it would
+   catch it. It is listed in ``signoff/pending``. The planted fault now feeds the program
+   bits to the cells in reverse order (p3 to cell 1), as if the bus were read MSB first.
+   N = 16 and 22 still divide right, and the divider bench counts 9 ratio errors at tt,
+   ss and ff (run by hand on a patched copy), so the divider_ratio row catches it.
+
 Clock gate and output buffer
 ----------------------------
 
@@ -1021,6 +1045,13 @@ Check of the redraw
 
 Measurement code
 ----------------
+
+Models missing in one deck of a fit
+   A model bench at tt stopped in the fit's leakage deck with "Unknown model type
+   bsimcmg_va" while ten simulations shared the machine. The fit starts two decks side by
+   side in one folder, and each start rewrote the folder's ``.spiceinit``, so a deck that
+   read it in the middle of a rewrite came up without the OSDI models. ``spice.spiceinit``
+   now writes the file once and replaces it whole.
 
 Sign checks passed with the sign flipped
    ``pytest.approx`` and ``np.allclose`` have absolute tolerances near or above a
