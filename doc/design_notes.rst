@@ -351,6 +351,57 @@ Park levels at the ends of the control window
    gives 0.18 and 0.36 V at tt, where the bandwidth moves by under 20% between the two
    levels at every N. The bench prints both park levels for every N.
 
+Doubled wire loads and crossings
+--------------------------------
+
+Every stated wire load doubled (``wire_scale = 2``) moves the figures below, all from
+transistor runs of the schematics except the model's. Single-wire figures are from the
+sign-off run of commit a79a2e3. The doubled ones are from that run for the ring, from
+``signoff sim ... divider --at wire_scale=2`` on a79a2e3 for the divider, and from
+``signoff sim ... pump --at wire_scale=2 --at pump_seeds=0`` and ``signoff sim ... model
+--at wire_scale=2`` on commit 596427e for the static error. The pump figure is the worst
+over the three window points and codes 4 to 15 without mismatch, and the model figure is
+the edge model's error at N = 20 after a 50 ps step.
+
+======  ==============  ===============  ==================  ============  ============  ============
+Corner  Band overlap    Window overlap   Cell 1 / ring top   Setup, hold   Pump error    Model error
+======  ==============  ===============  ==================  ============  ============  ============
+tt      9.87 / 9.68%    6.97 / 6.36%     2.12 / 1.71         75.5 / 65.7%  5.85 / 5.69   2.39 / 0.55
+                                                             27.3 / 38.3   ps            ps
+ss      5.66 / 5.57%    5.60 / 4.22%     2.48 / 1.98         66.4 / 48.4%  6.23 / 7.56   1.46 / 3.23
+                                                             37.8 / 56.9   ps            ps
+ff      16.78 / 16.34%  7.22 / 7.29%     2.02 / 1.63         82.6 / 75.7%  8.58 / 7.49   2.70 / 2.13
+                                                             19.5 / 26.4   ps            ps
+======  ==============  ===============  ==================  ============  ============  ============
+
+Each pair is single / doubled. "Cell 1 / ring top" is the first CML cell's highest input
+over the ring's fastest frequency. The ring loses most: at ss the locking-window overlap
+and the fastest band at vpark_hi (6.33 GHz against 7.56 GHz) miss, so the model at ss
+with doubled wires finds no band for N = 21 to 24 (cal_fail). The divider keeps a factor
+of 1.6 or more with nominal resistors (1.3 with R 1.2x at ff), and the static error stays under 8 ps. The ring notes give the trace and
+the two attempts at a wider ring.
+
+The crossings of the specification's ranges were run once with ``make crossings``
+(``tools/crossings.sh`` and its first form in the Makefile, on the circuits of commit
+a79a2e3, since the leaf redraw that came in during the runs changes no netlist): ss at -40 C,
+ff at 0.665 V and 125 C, ss with R and C 0.8x, and ff with R and C 1.2x. Each ran the
+bias, PFD, pump, filter, park, ring, divider and buffer benches and the loop model. signoff
+refuses ``--at res_scale`` for a deck that leaves the resistors to its cells, so at the
+two passives crossings the bias, PFD, pump, filter and park decks ran through
+``python3 -m vilka.spice`` with the parameters written after the deck. What failed:
+
+* ss at -40 C: locking-window overlap 4.60% against 5% (ring). Everything else held,
+  including cold start 4.80 us against 5 us and the window at vpark_hi (9.75 GHz).
+* ff at 0.665 V and 125 C: pump mismatch 5.56% and window deviation 14.9% (cp), the two
+  pump rows already open at the corners. Pump leakage rose to 14.9 nA against 50 nA.
+* ss with R and C 0.8x: pump window deviation 27.4% and mismatch 20.2% (cp). The lower
+  resistors raise iref to 17.3 uA, and code 15 then asks 138 uA, for which the pump runs
+  out of headroom at the window ends. The loop model there gave 8.80 MHz and 1.56 dB.
+* ff with R and C 1.2x: nothing failed. Icp R1 drift was 9.21% against 10%, the closest.
+
+Each case is listed in ``signoff/pending``. The wider ring of ring attempt 2 gave 5.15%
+at ss and -40 C.
+
 Ring
 ----
 
@@ -533,6 +584,47 @@ vctrl step on reference loss, traced to the dn charge
    9.2% at ss, and 19.7 and 38.2% at tt and ff for the third), so none was kept. The 2 k
    and 80 pF filter then met the row with the pump as it was (5.8, 6.1 and 8.5 mV at tt,
    ss and ff, ``ref_stop`` bench, transistors).
+
+Doubled wire loads cost a quarter of band 0 at ss
+   With every wire load doubled the ring bench gave 7.10 GHz at the top of band 0 at ss
+   against 9.18 GHz, 6.33 GHz at vpark_hi against the 7.56 GHz that the bracket test needs
+   at N = 24, and a locking-window overlap of 4.22% against 5%. A copy of the ring with
+   parts that can be switched out, calibrated at 12.7 ps of period per fF on each phase
+   node, split the band 0 node at ss (window top) into 3.45 fF of inverters, 2.55 fF of
+   stated wires, 1.65 fF of varactor through Cc, 1.37 fF of bank with every switch off
+   and 0.30 fF of loads. The wires are as large as the whole fixed share, so doubling
+   them makes the period 29% longer. The phase-node wires give 61% of that and the
+   0.15 fF wires inside each stage 37%, because in band 0 each sits in series with a much
+   larger bit capacitor or with Cc. The loss is 23% at ss, 19% at tt and 15% at ff,
+   since the wires follow cap_scale and the devices do not.
+
+Ring attempt 1, twice as wide
+   Every stage device, bank bit and varactor part was doubled (32-fin inverters, bits of
+   2.52 to 35.52 fF on switches of 4 to 64 fins, a 96-fin varactor through 60 fF, Rvu and
+   Rvd at 10 k and 22 k), with the wires left as they are. With doubled wires at ss the
+   ring bench gave 9.33 GHz at the top, 8.10 GHz at vpark_hi and 5.12% window overlap.
+   With single wires the window overlap at ss fell from 5.60 to 4.86%, because the faster
+   ring moves the bands in use at ss to 1 to 6, and band 6 has more bank capacitance
+   switched in, so it tunes less across the window. Not kept.
+
+Ring attempt 2, wider with a stronger varactor
+   Attempt 1 with the varactor branch 12.5% larger (108 fins through 67.5 fF) met every
+   ring row at tt, ss and ff with single and doubled wires (ring bench, transistors). At ss
+   with doubled wires it gave 9.05 GHz at the top, 7.78 GHz at vpark_hi and 6.85% window
+   overlap, and with single wires the least window overlap rose to 8.10, 6.80 and 8.26% at
+   tt, ss and ff. At ss and -40 C it gave 5.15% where the present ring gives 4.60%. The
+   costs are twice the ring current (0.39 against 0.19 mW at tt, so about 1.3 mW for the
+   PLL), a slope spread of 1.22 at ff against 1.12, and 2.25 times the varactor on vctrl.
+   The varactors' return current then puts a ripple of 18 mV at tt and up to 30 mV at ff
+   on vctrl in the fit's ring deck (100 ohm source and C3), at three times the ring
+   frequency. The fit finds each step of its staircase where vctrl first crosses halfway
+   to the next level, so the ripple cut band 0's first step short and the fit stopped
+   ("band 0: 0 rising edges at 0.15 V"). Averaging vctrl over one ring period before the
+   crossing let the tt and ss fits through (model bench at ss: 9.79 to 13.89 MHz, 0.84 dB,
+   cold start 4.69 us), but at ff the ring's start-up still crossed the threshold. The
+   loop was not closed on this ring at every corner, and a ripple of that size on vctrl
+   wants its own look at the spur, so the ring stays as it was. The doubled-wire rows
+   window_overlap_doubled and range_park_high_doubled stay open at ss.
 
 Charge pump and bias
 --------------------
