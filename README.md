@@ -86,17 +86,50 @@ no figure comes from an extracted layout.
 | vctrl step with the reference stopped | 20 mV | 5.8 mV | 6.1 mV | 8.5 mV | `ref_stop` | met |
 | Pump current over the window, up/down match | 10%, 5% | 9.8%, 3.9% | 16.2%, 8.8% | 13.1%, 13.2% | `cp` | open |
 | Range with doubled wire loads (stretch) | 7.5 GHz | 10.94 GHz | 7.10 GHz | 16.61 GHz | `ring` | printed |
+| Overlap over the locking window, doubled wires | 5% | 6.36% | 4.22% | 7.29% | `ring` | open |
+| Fastest band at vpark_hi, doubled wires | 7.56 GHz | 9.52 GHz | 6.33 GHz | 14.05 GHz | `ring` | open |
+| Band overlap, doubled wires | 3% | 9.68% | 5.57% | 16.34% | `ring` | met |
+| Setup slack of the routed controller (slow and fast Liberty) | 0 ns | 0.278 ns | | | `flow` | met |
+| Hold slack of the routed controller (slow and fast Liberty) | 0 ns | 0.017 ns | | | `flow` | met |
+| Detailed-route violations | 0 | 0 | | | `flow` | met |
 
 The controller picked band 7, code 6 at tt, band 2, code 6 at ss and band 19, code 8 at ff
 for N = 20 on the fitted model. Over N = 16 to 24 it uses codes 5 to 7 at tt, 4 to 6 at ss
 and 6 to 10 at ff. Each lock bench took 24 minutes of one core with its fit (a whole
 transistor run would have taken 44 to 51 minutes, 428 transistors at about 2.7 CPU s per
 simulated ns). The figures are from a noiseless transient, so they say nothing of random
-jitter. The jitter estimate, the controller's OpenROAD flow and the doubled-wire study
-belong to later milestones. Rows not met, and parts not built yet, are listed in
+jitter, and the jitter estimate belongs to a later milestone. The three doubled-wire ring
+rows and the `flow` rows are not from the sign-off run of ae262ef: the ring rows come from
+its ring runs at `wire_scale = 2`, which that run made for the stretch rows, and the `flow`
+rows from `signoff sim signoff/vilka.toml flow` on the flow's commit (static timing from
+the kit's Liberty on the routed block, not transistors). Rows not met, and parts not built yet, are listed in
 `signoff/pending` with their reasons.
 
 The whole sign-off run (`.ci/run`, with the build and tests) took 38 minutes on 8 cores.
+
+### Doubled wire loads
+
+With every stated wire load doubled (`wire_scale = 2`), single / doubled, on transistors
+except the model's error. The ring and single-wire figures are from the sign-off runs above,
+the divider's from `signoff sim signoff/vilka.toml divider --at wire_scale=2`, and the
+static errors from `signoff sim ... pump --at wire_scale=2 --at pump_seeds=0` (worst over
+window points and codes, no mismatch) and `signoff sim ... model --at wire_scale=2` (edge
+model at N = 20), each at every corner. `doc/design_notes.rst` gives the trace.
+
+| Corner | Band overlap | Locking-window overlap | Cell 1 limit over ring top | Retimer setup | Static error, pump | Static error, model |
+|---|---|---|---|---|---|---|
+| tt | 9.87 / 9.68% | 6.97 / 6.36% | 2.12 / 1.71 | 75.5 / 65.7% | 5.85 / 5.69 ps | 2.39 / 0.55 ps |
+| ss | 5.66 / 5.57% | 5.60 / 4.22% | 2.48 / 1.98 | 66.4 / 48.4% | 6.23 / 7.56 ps | 1.46 / 3.23 ps |
+| ff | 16.78 / 16.34% | 7.22 / 7.29% | 2.02 / 1.63 | 82.6 / 75.7% | 8.58 / 7.49 ps | 2.70 / 2.13 ps |
+
+The ring loses most, and at ss its fastest band no longer reaches N = 24 at vpark_hi. Two
+wider rings were tried (design notes, ring); the second met every ring row with doubled
+wires, but its ripple on vctrl stopped the fit at ff and the loop was not closed on it.
+
+The crossings of the ranges (`make crossings`, outside CI: ss at -40 C, ff at 0.665 V and
+125 C, and R and C at 0.8x on ss and 1.2x on ff) are recorded in the design notes. The
+window overlap at ss and -40 C (4.60%) and the pump at two crossings miss, and are listed in
+`signoff/pending`.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -110,6 +143,11 @@ sign-off run's). `make plots` redraws it from the last `make lock`.
 The fitted tuning curves of all 32 bands at each corner, with the locking window shaded and
 the 5.0 and 7.5 GHz targets dashed (model parameters of the fits made for the pump table at
 tt and for the model runs at ss and ff, from the ring bench's deck on transistors).
+
+![Routed controller](doc/controller_layout.png)
+
+The controller after the stock ASAP7 OpenROAD flow (`make flow`, then `make layout-plot`):
+2,470 cells in a die of 1,115 um2, routed on M1 to M7.
 
 ## Running it
 
@@ -134,7 +172,9 @@ Other targets: `make netlist`, `make rtl-lint`, `make rtl-synth` (generic cells,
 `build/rtl/cells.txt`), `make rtl-reset-test`, `make logic` (the cocotb bench),
 `make bench-ring` (and `bench-divider`, `bench-buffer`, `bench-pfd`, `bench-cp`,
 `bench-bias`, `bench-lpf`, `bench-ref_stop`, `bench-park`, `bench-vctrl_leak`) with
-`CORNER=tt|ss|ff`, `make pump`, and `make signoff` for the whole sign-off run. `.ci/run`
+`CORNER=tt|ss|ff`, `make pump`, `make flow` (the controller through the OpenROAD flow, about 10 minutes on
+two cores), `make crossings` (outside CI, about an hour of one core), and `make signoff`
+for the whole sign-off run. `.ci/run`
 does all of it as CI does.
 
 ## Repository
