@@ -14,7 +14,9 @@ export TMPDIR=/tmp TERM=${TERM:-dumb}
 cores=$(nproc)
 (( cores > 2 )) && cores=2
 
-orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+test -f "$flow_home/Makefile" || { echo "run.sh: no OpenROAD-flow-scripts in $flow_home"; exit 1; }
+orfs=(make --no-print-directory -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$run_dir/work" NUM_CORES="$cores")
 
 # flow, from scratch since make would keep steps that a changed SDC or config.mk invalidates
