@@ -60,18 +60,13 @@ def test_garbled_readout_fails(tmp_path, text):
         flow.read_readout(path)
 
 
-def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("body", [
+    "printf 'setup slow 1e-10 s\\n' > \"$1/readout.txt\"\nexit 2\n",   # the flow failed
+    "exit 0\n",                                                          # no readout
+])
+def test_flow_without_a_whole_readout_prints_no_figure(tmp_path, monkeypatch, capsys, body):
     script = tmp_path / "run.sh"
-    script.write_text("printf 'setup slow 1e-10 s\\n' > \"$1/readout.txt\"\nexit 2\n")
-    monkeypatch.setattr(flow, "SCRIPT", script)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert flow.main() == 1
-    assert "=" not in capsys.readouterr().out
-
-
-def test_flow_without_readout_prints_no_figure(tmp_path, monkeypatch, capsys):
-    script = tmp_path / "run.sh"
-    script.write_text("exit 0\n")
+    script.write_text(body)
     monkeypatch.setattr(flow, "SCRIPT", script)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert flow.main() == 1
