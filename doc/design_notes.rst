@@ -620,10 +620,13 @@ Ring attempt 2, wider with a stronger varactor
    frequency. The fit finds each step of its staircase where vctrl first crosses halfway
    to the next level, so the ripple cut band 0's first step short and the fit stopped
    ("band 0: 0 rising edges at 0.15 V"). Averaging vctrl over one ring period before the
-   crossing let the tt and ss fits through (model bench at ss: 9.79 to 13.89 MHz, 0.84 dB,
-   cold start 4.69 us), but at ff the ring's start-up still crossed the threshold. The
-   loop was not closed on this ring at every corner, and a ripple of that size on vctrl
-   wants its own look at the spur, so the ring stays as it was. The doubled-wire rows
+   crossing let the tt and ss fits through. On them the model bench gave 7.95 to 10.51 MHz,
+   1.21 dB and a 4.51 us cold start at tt, and 9.79 to 13.89 MHz, 0.84 dB and 4.69 us at
+   ss, and the lock bench locked on transistors at tt and ss (static phase error 2.64 and
+   1.02 ps, spur -91.8 and -90.5 dBc, model error 1.7 and 5.2%, 1.30 mW at tt), with a
+   new pump table. At ff the ring's start-up still crossed the threshold and the fit
+   stopped, so the loop was not closed on this ring at ff, and the ring stays as it was
+   until the fit reads its staircase at every corner. The doubled-wire rows
    window_overlap_doubled and range_park_high_doubled stay open at ss.
 
 Charge pump and bias
