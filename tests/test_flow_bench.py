@@ -1,8 +1,9 @@
 import pytest
 
+from vilka import spice
 from vilka.benches import flow
 
-CASES = flow.ROOT / "tests" / "cases"
+CASES = spice.ROOT / "tests" / "cases"
 
 
 def readout_text(setup_slow, setup_fast, hold_slow, hold_fast, violations=0):

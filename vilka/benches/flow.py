@@ -9,8 +9,7 @@ from pathlib import Path
 
 from vilka import spice
 
-ROOT = Path(__file__).resolve().parents[2]
-SCRIPT = ROOT / "flow" / "run.sh"
+SCRIPT = spice.ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
@@ -110,7 +109,7 @@ def run_flow(run_dir):
 
     # the script's own output goes to stderr, where it cannot pass for a figure
     try:
-        done = subprocess.run(["bash", str(SCRIPT), str(run_dir)], cwd=ROOT, stdout=sys.stderr)
+        done = subprocess.run(["bash", str(SCRIPT), str(run_dir)], cwd=spice.ROOT, stdout=sys.stderr)
     except OSError as error:
         raise FlowError(f"{SCRIPT} could not run: {error}") from error
     if done.returncode != 0:
@@ -119,7 +118,7 @@ def run_flow(run_dir):
 
 
 def main(argv=None):
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "flow").resolve()
     start = time.monotonic()
     try:
         readout = run_flow(run_dir)
