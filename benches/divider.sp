@@ -80,6 +80,8 @@ let fmax = 60
 let errors = 0
 let setup_worst = 100
 let hold_worst = 1e3
+let launch_low = 1e3
+let launch_high = -1e3
 let swing2_worst = 1e4
 let power = 0
 
@@ -272,12 +274,17 @@ while run < 12
     let d = v(xdiv.mod1c) - vmid
     let d0 = d[0,n-2]
     let d1 = d[1,n-1]
+    let q = v(fb) - vmid
+    let q0 = q[0,n-2]
+    let q1 = q[1,n-1]
     let edge = 0
     while edge < 2
       if edge eq 0
         let change = (d0 le 0) and (d1 gt 0)
+        let fbchange = (q0 le 0) and (q1 gt 0)
       else
         let change = (d0 ge 0) and (d1 lt 0)
+        let fbchange = (q0 ge 0) and (q1 lt 0)
       end
       let tch = t0 + (t1 - t0)*(-d0)/(d1 - d0 + 1 - change)
       let chwin = change and (tch gt tstop - (nratio + 2)*per) and (tch le tstop - 2*per)
@@ -290,9 +297,22 @@ while run < 12
         let tprev = vecmax(before*tck)
         let setup = 100*(tnext - td)/per
         let hold = 1e12*(td - tprev)
+        * fb must follow the ckn edge that captures the change, within half a period; a
+        * flop on the other phase launches half a period early or late
+        let tfb = t0 + (t1 - t0)*(-q0)/(q1 - q0 + 1 - fbchange)
+        let fbafter = fbchange and (tfb gt td)
+        let tlaunch = vecmin(fbafter*tfb + (1 - fbafter))
+        let launch = 100*(tlaunch - tnext)/per
       else
         let setup = fail_margin
         let hold = fail_margin
+        let launch = fail_margin
+      end
+      if launch lt launch_low
+        let launch_low = launch
+      end
+      if launch gt launch_high
+        let launch_high = launch
       end
       if setup lt setup_worst
         let setup_worst = setup
@@ -314,6 +334,8 @@ echo ratio_errors = $&errors
 echo cell2_swing_mv = $&swing2_worst
 echo setup_margin_pct = $&setup_worst
 echo hold_margin_ps = $&hold_worst
+echo launch_min_pct = $&launch_low
+echo launch_max_pct = $&launch_high
 echo divider_power_mw = $&power
 .endc
 .end

@@ -998,6 +998,16 @@ A retimer on the wrong phase passes the divider bench
    N = 16 and 22 still divide right, and the divider bench counts 9 ratio errors at tt,
    ss and ff (run by hand on a patched copy), so the divider_ratio row catches it.
 
+Retimer launch edge
+   The divider bench now also finds, for each data change at the retimer, the fb edge that
+   follows it and reads its delay after the ckn edge that captures the change, as a share of
+   the ring period. A correct flop launches on that edge, so the delay is its clock-to-output
+   time. A flop on ckp launches on the ckn edge half a period away, so the delay is either
+   negative or over half a period. The rows want 0 to 50% at every corner. On transistors at
+   tt (a copy of the bench with only the three retimer runs, N = 16, 20 and 24) the divider
+   reads 7.7 to 16.6%, and the same divider with the retimer on ckp reads -41.8 to -32.2%,
+   with setup 75.2% and hold 28.0 ps, which the setup and hold rows still pass.
+
 Clock gate and output buffer
 ----------------------------
 

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "divider.sp"
 IDEAL = ROOT / "tests" / "cases" / "divider_ideal.sp"
 
+PERIOD_16 = 1e12 / (16 * 312.5e6)
+PERIOD_20 = 1e12 / (20 * 312.5e6)
 PERIOD_24 = 1e12 / (24 * 312.5e6)
 RUNS = 12
 
@@ -36,6 +38,25 @@ def test_known_answers(tmp_path):
     assert found["hold_margin_ps"] == pytest.approx(30, abs=0.5)
     assert found["setup_margin_pct"] == pytest.approx(100 * (PERIOD_24 - 30) / PERIOD_24, abs=0.5)
     assert found["divider_power_mw"] == pytest.approx(0.49, rel=0.01)
+    assert found["launch_min_pct"] == pytest.approx(100 * 20 / PERIOD_16, abs=0.3)
+    assert found["launch_max_pct"] == pytest.approx(100 * 20 / PERIOD_24, abs=0.3)
+
+
+def test_launch_worst_taken_from_the_first_run_too(tmp_path):
+    found = run_bench(tmp_path, launch16="15p")
+    assert found["launch_max_pct"] == pytest.approx(100 * 35 / PERIOD_16, abs=0.3)
+    assert found["launch_min_pct"] == pytest.approx(100 * 20 / PERIOD_20, abs=0.3)
+
+
+def test_fb_launched_before_the_capturing_edge(tmp_path):
+    found = run_bench(tmp_path, launch="-60p")
+    assert found["launch_min_pct"] == pytest.approx(-100 * 60 / PERIOD_24, abs=0.3)
+
+
+def test_fb_launched_half_a_period_late(tmp_path):
+    found = run_bench(tmp_path, launch="90p")
+    assert found["launch_max_pct"] == pytest.approx(100 * 90 / PERIOD_24, abs=0.3)
+    assert found["launch_max_pct"] > 50
 
 
 @pytest.mark.parametrize("limit_by2, limit_by3", [("11g", "9g"), ("9g", "11g")])
@@ -91,6 +112,7 @@ def test_dead_cells_ring_and_stopped_data_fail(tmp_path):
     assert found["cell2_swing_mv"] == pytest.approx(0, abs=1)
     assert found["setup_margin_pct"] < 0
     assert found["hold_margin_ps"] < 0
+    assert found["launch_min_pct"] < 0
 
 
 def test_missing_divider_fails(tmp_path):

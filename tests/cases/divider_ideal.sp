@@ -2,8 +2,10 @@
 * Cell 1 divides by 2 + pcell up to flimit0 (p = 0) or flimit1 (p = 1) and follows its
 * clock above. The divider gives fb at N + ratio_offset ring periods, cell 2's output at
 * floor(N/4) + cell2_offset periods in each of them, and changes the retimer data dchange
-* after a ring edge. It draws 1 mA/V from its supply. The ring runs at fring when powered.
+* after a ring edge. fb follows the next ring edge by launch, and by launch16 more at N = 16.
+* It draws 1 mA/V from its supply. The ring runs at fring when powered.
 .param flimit0=11g flimit1=11g ratio_offset=0 cell2_offset=0 dchange=30p fring=10.2g
+.param launch=20p launch16=0
 
 .subckt ck_split ck ckp ckn vdd vss
 Bckp ckp vss V = v(ck, vss)
@@ -43,10 +45,11 @@ Ry y vss 1k
 .subckt divider ck p0 p1 p2 p3 fb vdd vss
 .func bits() {floor((8 * v(p3, vss) + 4 * v(p2, vss) + 2 * v(p1, vss) + v(p0, vss)) / v(vdd, vss) + 0.5)}
 .func fb_ratio() {16 + bits() + ratio_offset}
+.func fb_launch() {launch + (bits() < 0.5 ? launch16 : 0)}
 .func cell2_periods() {floor((16 + bits()) / 4) + cell2_offset}
 Bckn ckn vss V = v(vdd, vss) / 2 * (1 + sin(6.283185307 * time * fck))
 Bdata mod1c vss V = v(vdd, vss) / 2 * (1 + sin(6.283185307 * (time - dchange) * fck / fb_ratio()))
-Bfb fb vss V = v(vdd, vss) / 2 * (1 + sin(6.283185307 * time * fck / fb_ratio()))
+Bfb fb vss V = v(vdd, vss) / 2 * (1 + sin(6.283185307 * (time - 1 / fck - fb_launch()) * fck / fb_ratio()))
 Bout2 out2 vss V = v(vdd, vss) / 2 * (1 + sin(6.283185307 * time * fck * cell2_periods() / fb_ratio()))
 Bout2b out2b vss V = v(vdd, vss) / 2 * (1 - sin(6.283185307 * time * fck * cell2_periods() / fb_ratio()))
 Rload vdd vss 1k
