@@ -17,6 +17,8 @@ BANDWIDTH_LIMITS = (6e6, 24e6)
 NO_LOCK_US = 99.0
 STEP = 50e-12
 SETTLE_TOLERANCE = 2e-12
+# the specification states the jitter at the slow corner
+JITTER_CORNER = "ss"
 
 
 class ModelError(RuntimeError):
@@ -128,6 +130,29 @@ def judge(params, results):
     return figures, lines
 
 
+def jitter_estimate(params, reference, corner, run_dir, figures):
+    """jitter_ps at the lock point of N = 20, at the corner and wire loads the jitter rows
+    name; CPU seconds spent."""
+    from vilka import fit, jitter
+
+    wire_scale = float(fit.corner_scales(corner).get("wire_scale", 1.0))
+    if corner != JITTER_CORNER or wire_scale != 1.0:
+        print(f"# jitter: estimated at {JITTER_CORNER} with the stated wire loads only, "
+              f"where its rows are; not at {corner} with wire_scale {wire_scale:g}")
+        return 0.0
+    if reference.get("lock_us") is None or reference.get("vctrl_locked") is None:
+        print("# jitter: no figure, since N = 20 has no lock point")
+        return 0.0
+    result, lines, cpu = jitter.estimate(run_dir / "noise", params, reference["band"],
+                                         reference["icp"], reference["vctrl_locked"], 20,
+                                         corner)
+    result.to_json(run_dir / "jitter.json")
+    for line in lines:
+        print(line)
+    figures["jitter_ps"] = result.total * 1e12
+    return sum(cpu.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model at one corner")
     parser.add_argument("--params", help="parameter file to use in place of the fit")
@@ -168,8 +193,11 @@ def main(argv=None):
         else:
             figures["settle_ns"] = settled * 1e9
 
+    noise_cpu = jitter_estimate(params, reference, corner, run_dir, figures)
+
     cpu = spice.cpu_seconds() - start
-    print(f"# cpu {cpu:.0f} s ({fit_cpu:.0f} s fit), wall {time.time() - wall:.0f} s")
+    print(f"# cpu {cpu:.0f} s ({fit_cpu:.0f} s fit, {noise_cpu:.0f} s noise), "
+          f"wall {time.time() - wall:.0f} s")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     missing = [name for name in ("bandwidth_mhz", "peaking_db", "cold_start_us") if name not in figures]
