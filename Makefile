@@ -43,10 +43,14 @@ CROSSING_JOBS ?= 2
 crossings: netlist
 	tools/crossings.sh $(CROSSING_JOBS)
 
-# the lock transient of the last tt lock run and the tuning curves of the last model runs, for the documents (needs requirements-plots.txt)
+# the documents' plots from the last runs (needs requirements-plots.txt): lock transient of make lock at tt,
+# tuning curves and the ss phase noise of make model, and the routed controller where make flow left its GDS
 plots:
 	$(PYTHON) -m vilka.plots build/runs/lock-tt doc/lock_transient_tt.png
 	$(PYTHON) -m vilka.plots doc/tuning_curves.png --tuning $(foreach c,tt ss ff,$(c)=build/runs/model-$(c)/fit/loop_params.json)
+	$(PYTHON) -m vilka.plots doc/phase_noise_ss.png --phase-noise build/runs/model-ss/jitter.json
+	@if test -s $(FLOW_GDS); then $(MAKE) --no-print-directory layout-plot; \
+	  else echo "plots: no $(FLOW_GDS), so doc/controller_layout.png is left as it is"; fi
 
 # controller RTL
 RTL = $(sort $(wildcard rtl/*.sv))
