@@ -158,8 +158,9 @@ with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Y
 failed is all on the pending list.
 
 The main jobs are the model bench, which fits the loop model to the block benches at one
-corner and runs the controller RTL against it (about 5 minutes), and the lock bench of the
-PLL at N = 20 with the controller in the deck (about 24 minutes of one core):
+corner and runs the controller RTL against it (about 5 minutes, and 5 more at ss for the
+jitter estimate), and the lock bench of the PLL at N = 20 with the controller in the deck
+(about 24 minutes of one core):
 
     make model CORNER=ss
     make lock CORNER=tt
@@ -186,8 +187,8 @@ does all of it as CI does.
 | `benches/` | plain ngspice decks, one for each block; `cosim/` holds the controller's wrapper for the lock deck; `dev/` holds the behavioural stand-ins of the development loop |
 | `rtl/` | the controller in SystemVerilog, one module a file, and the generated pump table |
 | `tb/` | the cocotb logic bench, its driver around the loop model, and the Icarus reset test |
-| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge and linear loop model), `fit` (block runs to model parameters), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
+| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge and linear loop model), `fit` (block runs to model parameters), `noise` (device noise from `.noise`, impulse sensitivity from charge kicks, the ring's phase noise), `jitter` (the other sources and the jitter budget through the fitted loop), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
 | `signoff/` | `vilka.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest, with `tests/cases`; `tests/faults` holds the planted faults |
 | `flow/` | the controller through the stock ASAP7 OpenROAD flow: `config.mk`, the SDC and `run.sh` |
-| `doc/` | `design_review.rst` and `design_notes.rst`, the plots and their generators |
+| `doc/` | `datasheet.rst`, `design_review.rst` and `design_notes.rst`, the plots and their generators |
