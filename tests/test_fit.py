@@ -273,9 +273,10 @@ def test_garbled_net_loads_fail(line):
 
 # ring staircase
 
-def staircase(points, dwell, period_at, step=1e-12, stop_steps=None):
-    """ph0 and vctrl of a ring whose period follows vctrl, the first level held twice."""
-    levels = [points[0]] + list(points)
+def staircase(points, dwell, period_at, step=1e-12, stop_steps=None, levels=None, ripple=()):
+    """ph0 and vctrl of a ring whose period follows vctrl, the first level held twice, with
+    a ripple of (harmonic, amplitude, angle) terms locked to the ring's phase."""
+    levels = levels or [points[0]] + list(points)
     steps = stop_steps or len(levels)
     time_axis = np.arange(0, steps * dwell, step)
     index = np.minimum((time_axis // dwell).astype(int), len(levels) - 1)
@@ -284,31 +285,83 @@ def staircase(points, dwell, period_at, step=1e-12, stop_steps=None):
     previous = np.asarray(levels)[np.maximum(index - 1, 0)]
     vctrl = previous + (vctrl - previous) * ramp
     phase = np.cumsum(step / np.array([period_at(level) for level in vctrl]))
+    for harmonic, amplitude, angle in ripple:
+        vctrl = vctrl + amplitude * np.sin(2 * np.pi * harmonic * phase + angle)
     return {"time": time_axis, "v(ph0)": VDD * (0.5 + 0.5 * np.sin(2 * np.pi * phase)),
             "v(vctrl)": vctrl}
 
 
+STEPS = [0.15, 0.2, 0.3, 0.4, 0.55]
+# the varactors' return current, as the wider ring puts it on vctrl
+RIPPLE = ((1, 0.03, 0.4), (2, 0.03, 2.1), (3, 0.03, 4.4))
+
+
+def ring_period(level):
+    return 1 / (5e9 + 4e9 * (level - 0.15))
+
+
 def test_band_curve_reads_each_step():
-    points = [0.15, 0.2, 0.3, 0.4, 0.55]
-    def period_at(level):
-        return 1 / (5e9 + 4e9 * (level - 0.15))
-    table = staircase(points, 1.0e-9, period_at)
-    assert fit.step_length(table, points) == pytest.approx(1.0e-9, abs=20e-12)
-    assert fit.ring_complete(table, points)
-    curve = fit.band_curve(table, points, 7, VDD)
-    assert curve == pytest.approx([1 / period_at(level) for level in points], rel=2e-3)
+    table = staircase(STEPS, 1.0e-9, ring_period)
+    assert fit.step_length(table, STEPS, VDD) == pytest.approx(1.0e-9, abs=20e-12)
+    assert fit.ring_complete(table, STEPS, VDD)
+    curve = fit.band_curve(table, STEPS, 7, VDD)
+    assert curve == pytest.approx([1 / ring_period(level) for level in STEPS], rel=2e-3)
+
+
+def test_staircase_read_through_ripple():
+    table = staircase(STEPS, 1.0e-9, ring_period, ripple=RIPPLE)
+    # the ripple alone crosses halfway to the second level within the first dwell
+    assert fit.measure.crossings(table["time"], table["v(vctrl)"], 0.175)[0] < 1.0e-9
+    dwell, levels = fit.read_staircase(table, STEPS, VDD)
+    assert dwell == pytest.approx(1.0e-9, abs=2e-12)
+    assert levels == pytest.approx(STEPS, abs=1e-3)
+    assert fit.ring_complete(table, STEPS, VDD)
+    curve = fit.band_curve(table, STEPS, 7, VDD)
+    assert curve == pytest.approx([1 / ring_period(level) for level in STEPS], rel=2e-3)
+
+
+def test_staircase_dwell_follows_the_record():
+    table = staircase(STEPS, 1.5e-9, ring_period, ripple=RIPPLE)
+    assert fit.step_length(table, STEPS, VDD) == pytest.approx(1.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("levels", [[0.15, 0.15, 0.2, 0.2, 0.4, 0.55],
+                                    [0.15, 0.15, 0.2, 0.3, 0.4, 0.4],
+                                    [0.15, 0.15, 0.2, 0.3, 0.37, 0.55]])
+def test_staircase_with_a_missing_or_wrong_step_fails(levels):
+    table = staircase(STEPS, 1.0e-9, ring_period, levels=levels, ripple=RIPPLE)
+    with pytest.raises(fit.FitError):
+        fit.read_staircase(table, STEPS, VDD)
+    assert not fit.ring_complete(table, STEPS, VDD)
+    with pytest.raises(fit.FitError):
+        fit.band_curve(table, STEPS, 7, VDD)
 
 
 def test_short_or_flat_staircase_fails():
-    points = [0.15, 0.2, 0.3, 0.4, 0.55]
-    def period_at(level):
-        return 1 / (5e9 + 4e9 * (level - 0.15))
-    short = staircase(points, 1.0e-9, period_at, stop_steps=4)
-    assert not fit.ring_complete(short, points)
+    short = staircase(STEPS, 1.0e-9, ring_period, stop_steps=4)
+    assert not fit.ring_complete(short, STEPS, VDD)
     flat = dict(short, **{"v(vctrl)": np.full(short["time"].size, 0.15)})
-    assert not fit.ring_complete(flat, points)
+    assert not fit.ring_complete(flat, STEPS, VDD)
     with pytest.raises(fit.FitError):
-        fit.band_curve(flat, points, 7, VDD)
+        fit.band_curve(flat, STEPS, 7, VDD)
+
+
+def garbled_staircases():
+    table = staircase(STEPS, 1.0e-9, ring_period, ripple=RIPPLE)
+    holed = dict(table, **{"v(vctrl)": np.where(table["time"] > 3e-9, np.nan, table["v(vctrl)"])})
+    reversed_time = dict(table, time=table["time"][::-1])
+    cut = dict(table, **{"v(vctrl)": table["v(vctrl)"][:-10]})
+    still = dict(table, **{"v(ph0)": np.zeros(table["time"].size)})
+    unnamed = {"time": table["time"], "v(ph0)": table["v(ph0)"]}
+    return [(holed, STEPS), (reversed_time, STEPS), (cut, STEPS), (still, STEPS),
+            (unnamed, STEPS), (table, STEPS[::-1]), (table, STEPS[:3])]
+
+
+@pytest.mark.parametrize("table, points", garbled_staircases())
+def test_garbled_staircase_fails(table, points):
+    with pytest.raises(fit.FitError):
+        fit.read_staircase(table, points, VDD)
+    assert not fit.ring_complete(table, points, VDD)
 
 
 # charge per event

@@ -131,6 +131,42 @@ def test_periods_refuse_garbled(bad):
         measure.frequency(bad)
 
 
+# cycle means
+
+def test_cycle_means_of_a_locked_ripple_and_a_ramp():
+    # the cycles shorten by half over the record, and the ripple follows their phase
+    edges = np.cumsum(np.linspace(200 * PS, 100 * PS, 40))
+    t = np.arange(edges[0], edges[-1] + PS, 0.5 * PS)
+    phase = np.interp(t, edges, np.arange(edges.size))
+    ripple = 0.2 + 0.03 * np.sin(2 * np.pi * phase) + 0.03 * np.cos(6 * np.pi * phase)
+    middles, means = measure.cycle_means(t, ripple, edges)
+    assert middles == pytest.approx(0.5 * (edges[1:] + edges[:-1]))
+    assert means == pytest.approx(0.2, abs=1e-5)
+    # windows across two cycles of unequal length keep a small part of the ripple
+    middles, means = measure.cycle_means(t, ripple, edges, per_cycle=8)
+    assert middles.size == 8 * (edges.size - 1) - 7
+    assert means == pytest.approx(0.2, abs=5e-4)
+    middles, means = measure.cycle_means(t, 3.0 * t, edges, per_cycle=4)
+    assert means == pytest.approx(3.0 * middles, rel=1e-3)
+
+
+def test_cycle_means_refuse_garbled():
+    t = np.arange(0, 1e-9, PS)
+    v = np.sin(2 * np.pi * t / (100 * PS))
+    edges = np.arange(1, 9) * 100 * PS
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(t, v, np.append(edges, 2e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(t, v, edges[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(t, np.where(t > 5e-10, np.nan, v), edges)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(t[:-1], v, edges)
+    for per_cycle in (0, 2.0, None):
+        with pytest.raises(measure.MeasureError):
+            measure.cycle_means(t, v, edges, per_cycle)
+
+
 # pulse widths
 
 def test_square_wave_30_percent_duty():
@@ -275,6 +311,44 @@ def test_spur_refuses_bad_input():
     for bad in (None, [], edges[:5], np.where(edges > 1e-9, np.nan, edges), edges[::-1]):
         with pytest.raises(ValueError):
             measure.spur_dbc(bad, F_REF)
+
+
+# tones
+
+def test_tone_amplitudes_of_known_tones():
+    f_ref, f_ring = 312.5e6, 6.25e9
+
+    def vctrl(t):
+        return (0.28 + 2e5 * t + 1.5e-3 * np.sin(2 * np.pi * f_ref * t + 0.3)
+                + 20e-3 * np.cos(2 * np.pi * 3 * f_ring * t) + 4e-3 * np.sin(2 * np.pi * f_ring * t))
+
+    t = np.arange(0, 32e-9, 3.2 * PS)
+    tones = [f_ref, 2 * f_ref, f_ring, 3 * f_ring]
+    found = measure.tone_amplitudes(t, vctrl(t), tones, 3.2e-9, 28.8e-9)
+    assert found == pytest.approx([1.5e-3, 0.0, 4e-3, 20e-3], abs=5e-5)
+    # a span that is not a whole number of cycles still reads the reference tone
+    found = measure.tone_amplitudes(t, vctrl(t), [f_ref, 3 * f_ring], 3.3e-9, 29.0e-9)
+    assert found == pytest.approx([1.5e-3, 20e-3], abs=1e-4)
+    # uneven time steps, as the simulator takes them
+    uneven = np.cumsum(np.random.default_rng(5).uniform(0.5, 3.5, 15500)) * PS
+    found = measure.tone_amplitudes(uneven, vctrl(uneven), tones, 3.2e-9, 28.8e-9)
+    assert found == pytest.approx([1.5e-3, 0.0, 4e-3, 20e-3], abs=5e-5)
+
+
+def test_tone_amplitudes_refuse_garbled():
+    t = np.arange(0, 10e-9, 3.2 * PS)
+    v = np.sin(2 * np.pi * 312.5e6 * t)
+    for frequencies in ([], [-1e9], [np.nan]):
+        with pytest.raises(measure.MeasureError):
+            measure.tone_amplitudes(t, v, frequencies, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(t, v, [312.5e6], 1e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(t, v, [312.5e6], 1e-9, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(t, v, [100e9], 1e-9, 9e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(t, np.where(t > 5e-9, np.nan, v), [312.5e6], 1e-9, 9e-9)
 
 
 # settling and hold window

@@ -34,6 +34,11 @@ PROBE_CYCLES = 2.5
 # 0.3% low after three periods at 6 GHz.
 SETTLE_CYCLES = 3.0
 MEASURE_CYCLES = 2.0
+# averaging windows a ring cycle, and how far a step may lie off the fitted dwell
+STEP_WINDOWS = 16
+STEP_SLIP = 0.1
+# a settled step must lie within a quarter of the least gap of its own level
+LEVEL_SHARE = 0.25
 BAND_GROUPS = (range(0, 16), range(16, 32))
 # Time points a ring period for each group. ASAP7 aborts the slowest bands on the time step
 # at 60 (bands 28 to 31 at tt, 26 to 31 at ss) but not at 80; a band that stops short still
@@ -361,24 +366,64 @@ end
 """
 
 
-def step_length(table, points):
-    """Dwell of each step, from where vctrl first crosses halfway to the second level. The
-    first level is held for two steps."""
+def read_staircase(table, points, vdd):
+    """Dwell of a band's staircase and the settled level of each step, the first level held
+    for two steps.
+
+    The varactors' return current ripples vctrl at the ring's harmonics by tens of mV, more
+    than half a small step, so vctrl is averaged over whole ring cycles first. Each step is
+    where that average last rises through the halfway point to its level, and the dwell is
+    fitted to all the steps.
+    """
+    levels = [points[0]] + list(points)
+    if len(points) < 4 or np.any(np.diff(points) <= 0):
+        raise FitError(f"the staircase needs four rising levels or more, got {points}")
+    missing = [name for name in ("time", "v(ph0)", "v(vctrl)") if name not in table]
+    if missing:
+        raise FitError(f"the ring run wrote no {', '.join(missing)}")
+    steps = np.arange(2, len(levels))
     try:
-        change = measure.crossings(table["time"], table["v(vctrl)"],
-                                   0.5 * (points[0] + points[1]))
+        edges = measure.crossings(table["time"], table["v(ph0)"], vdd / 2)
+        middles, means = measure.cycle_means(table["time"], table["v(vctrl)"], edges,
+                                             STEP_WINDOWS)
+        rising = [measure.crossings(middles, means, 0.5 * (levels[step - 1] + levels[step]))
+                  for step in steps]
     except measure.MeasureError as error:
-        raise FitError(f"vctrl never leaves its first level: {error}") from None
-    if change.size == 0:
-        raise FitError("vctrl never leaves its first level")
-    # the 20 ps ramp of the source, and its RC, put the halfway point about 30 ps late
-    return float(change[0] - 30e-12) / 2
+        raise FitError(f"no cycle average of vctrl: {error}") from None
+    for step, found in zip(steps, rising):
+        if found.size == 0:
+            raise FitError(f"vctrl never rises to its level of {levels[step]} V")
+    times = np.array([found[-1] for found in rising])
+    # the source's 20 ps ramp and its RC put each step some 30 ps late, so the delay is fitted too
+    dwell, delay = (float(value) for value in np.polyfit(steps, times, 1))
+    slip = np.abs(times - steps * dwell - delay)
+    if not (dwell > 0 and 0 <= delay < dwell / 2) or np.any(slip > STEP_SLIP * dwell):
+        raise FitError(f"steps at {times} s do not follow one dwell")
+
+    settled = []
+    tolerance = LEVEL_SHARE * float(np.min(np.diff(points)))
+    for index, level in enumerate(points):
+        step_start = (index + 1) * dwell
+        start = step_start + SETTLE_CYCLES / (SETTLE_CYCLES + MEASURE_CYCLES) * dwell
+        inside = edges[(edges >= start) & (edges <= step_start + dwell)]
+        if inside.size < 2:
+            raise FitError(f"no whole ring cycle on the settled step at {level} V")
+        average = float(measure.cycle_means(table["time"], table["v(vctrl)"],
+                                            inside[[0, -1]])[1][0])
+        if abs(average - level) > tolerance:
+            raise FitError(f"the step at {level} V settles at {average:.4f} V")
+        settled.append(average)
+    return dwell, settled
 
 
-def ring_complete(table, points):
+def step_length(table, points, vdd):
+    return read_staircase(table, points, vdd)[0]
+
+
+def ring_complete(table, points, vdd):
     """True when the staircase ran to its end."""
     try:
-        dwell = step_length(table, points)
+        dwell = step_length(table, points, vdd)
     except FitError:
         return False
     return table["time"][-1] >= 0.99 * (len(points) + 1) * dwell
@@ -387,7 +432,7 @@ def ring_complete(table, points):
 def band_curve(table, points, band, vdd):
     """Ring frequency at each step of one band's staircase (the first step is doubled), from
     the last whole period of the step."""
-    dwell = step_length(table, points)
+    dwell = step_length(table, points, vdd)
     try:
         edges = measure.crossings(table["time"], table["v(ph0)"], vdd / 2)
     except measure.MeasureError as error:
@@ -890,7 +935,7 @@ def measure_blocks(run_dir, corner=None):
         for band in group:
             path = run_dir / f"ring{index}_band{band}"
             table = read_table(path) if path.exists() else None
-            if table is not None and ring_complete(table, points):
+            if table is not None and ring_complete(table, points, vdd):
                 tables[band] = table
     failed = [band for band in range(BANDS) if band not in tables]
     if failed:
@@ -899,7 +944,7 @@ def measure_blocks(run_dir, corner=None):
         for band in failed:
             path = run_dir / f"ring_retry_band{band}"
             tables[band] = read_table(path) if path.exists() else None
-            if tables[band] is None or not ring_complete(tables[band], points):
+            if tables[band] is None or not ring_complete(tables[band], points, vdd):
                 raise FitError(f"band {band} stopped short at both time steps")
     band_freq = [band_curve(tables[band], points, band, vdd) for band in range(BANDS)]
     for band, curve in enumerate(band_freq):

@@ -98,6 +98,25 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cycle_means(t, v, edges, per_cycle=1):
+    """Time-weighted mean of v over whole cycles between edges, with the middle of each
+    window. A window ends at every 1/per_cycle of a cycle, the phase taken as linear in time
+    between edges, so that a ripple locked to the edges averages out however fast the
+    cycles change."""
+    t, v = _series(t, v, least=2)
+    edges = _times(edges, "edges", least=2)
+    per_cycle = _count(per_cycle, "per_cycle")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("the edges lie outside the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (v[1:] + v[:-1]))))
+    index = np.arange(edges.size)
+    phase = np.arange(per_cycle, (edges.size - 1) * per_cycle + 1) / per_cycle
+    ends = np.interp(phase, index, edges)
+    starts = np.interp(phase - 1, index, edges)
+    means = (np.interp(ends, t, integral) - np.interp(starts, t, integral)) / (ends - starts)
+    return 0.5 * (starts + ends), means
+
+
 def pulse_widths(t, v, level):
     """High and low widths of the complete pulses, each bounded by two crossings."""
     times, rising = _all_crossings(t, v, level)
@@ -182,6 +201,37 @@ def spur_dbc(edge_times, f_ref):
     if beta == 0:
         return float("-inf")
     return 20 * math.log10(beta / 2)
+
+
+def tone_amplitudes(t, v, frequencies, start, stop):
+    """Peak amplitude of v at each frequency between start and stop, fitted together with a
+    straight line by least squares on the record's own samples, each weighted by its share
+    of the time. The span must hold a whole cycle of the lowest tone and four samples or
+    more a cycle of the highest."""
+    t, v = _series(t, v, least=2)
+    tones = _array(frequencies, "frequencies")
+    if np.any(tones <= 0):
+        raise MeasureError("frequencies must be positive")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"span {start:g} to {stop:g} s lies outside the record")
+    if (stop - start) * tones.min() < 1:
+        raise MeasureError("the span holds less than one cycle of the lowest tone")
+    inside = (t >= start) & (t <= stop)
+    times = t[inside]
+    if times.size < 2 or np.diff(np.concatenate(([start], times, [stop]))).max() > 0.25 / tones.max():
+        raise MeasureError("the record has fewer than four samples a cycle of the highest tone")
+
+    edges = np.concatenate(([start], 0.5 * (times[1:] + times[:-1]), [stop]))
+    weight = np.sqrt(np.diff(edges))
+    columns = [np.ones_like(times), (times - start) / (stop - start)]
+    for tone in tones:
+        angle = 2 * np.pi * tone * (times - start)
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns) * weight[:, None]
+    solution, *_ = np.linalg.lstsq(basis, v[inside] * weight, rcond=None)
+    return np.hypot(solution[2::2], solution[3::2])
 
 
 # settling
