@@ -278,7 +278,26 @@ def test_settling_spur_from_a_modulated_phase():
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
 
 
+def test_settling_ripple_at_the_reference():
+    data = phase_record(lambda t: 5e-12 + 0 * t)
+    data["v(vctrl)"] = 0.3 + 0.8e-3 * np.sin(2 * np.pi * lock.F_REF * data["time"] + 1.0)
+    figures = lock.judge_settling(data, VDD / 2, 0.0, 100e-12)
+    assert figures["vctrl_ref_mv"] == pytest.approx(0.8, abs=0.02)
+    assert figures["vctrl_locked_v"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_spur_of_a_vctrl_tone():
+    # 1 mV through 6.25 GHz/V is 6.25 MHz of deviation at 312.5 MHz: beta 0.02
+    assert lock.tone_spur_dbc(1e-3, 6.25e9) == pytest.approx(-40.0, abs=1e-9)
+    assert lock.tone_spur_dbc(2e-3, 6.25e9) == pytest.approx(-40.0 + 20 * np.log10(2), abs=1e-9)
+    assert lock.tone_spur_dbc(0.0, 6.25e9) == float("-inf")
+    for amplitude, kvco in ((-1e-3, 6.25e9), (1e-3, 0.0), (np.nan, 6.25e9)):
+        with pytest.raises(lock.LockError):
+            lock.tone_spur_dbc(amplitude, kvco)
+
+
 def test_standins_follow_the_fit(tmp_path):
+
     params = LoopParams.nominal("tt")
     pairs = lock.tuning_table(params, 13)
     assert pairs[0][0] == 0.0 and pairs[-1][0] == pytest.approx(params.vdd)
@@ -357,6 +376,31 @@ def test_ten_cycles_need_the_whole_record():
                                       lambda t: 0.3 + 0 * t, cycles=12)
     with pytest.raises(lock.LockError):
         lock.transistor_cycles(data, VDD / 2, t_release)
+
+
+def test_ripple_before_and_after_the_release():
+    data, t_release = released_record(lambda t: 5e-12 + 0 * t, lambda t: 0.3 + 0 * t)
+    after = np.clip(data["time"] - (t_release - 0.5 * lock.T_REF), 0.0, None)
+    # ripple locked to the ring's phase as released_record draws it, and a reference tone
+    # once the PFD is released
+    phase = lock.N_DIV * (data["time"] - 5e-12 * (after > 0)) / lock.T_REF + 0.3
+    data["v(vctrl)"] = (0.3 + 20e-3 * np.sin(6 * np.pi * phase) + 5e-3 * np.cos(2 * np.pi * phase)
+                        + np.where(after > 0, 1.5e-3 * np.sin(2 * np.pi * lock.F_REF * after), 0.0))
+    _, _, fb_edges = lock.transistor_cycles(data, VDD / 2, t_release)
+    figures = lock.ripple_figures(data, VDD / 2, t_release, fb_edges[:lock.TRANSISTOR_CYCLES + 1])
+    assert figures["free_vctrl_ring3_mv"] == pytest.approx(20.0, abs=0.2)
+    assert figures["free_vctrl_ring1_mv"] == pytest.approx(5.0, abs=0.2)
+    assert figures["free_vctrl_ring2_mv"] == pytest.approx(0.0, abs=0.2)
+    assert figures["free_vctrl_ref_mv"] == pytest.approx(0.0, abs=0.05)
+    assert figures["transistor_vctrl_ring3_mv"] == pytest.approx(20.0, abs=0.2)
+    assert figures["transistor_vctrl_ref_mv"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_ripple_needs_the_free_running_periods():
+    data, t_release = released_record(lambda t: 5e-12 + 0 * t, lambda t: 0.3 + 0 * t)
+    _, _, fb_edges = lock.transistor_cycles(data, VDD / 2, t_release)
+    with pytest.raises(lock.LockError):
+        lock.ripple_figures(data, VDD / 2, 0.5 * lock.T_REF, fb_edges[:lock.TRANSISTOR_CYCLES + 1])
 
 
 def test_correction_right_both_ways():

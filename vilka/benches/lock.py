@@ -52,6 +52,7 @@ SIGN_CYCLES = 3
 # 5 and 4 ps the PFD stopped it at ff on a falling fb edge after the release, so 3 ps.
 SETTLING_STEP = 3e-12
 TUNING_SPACING = 1e-3
+RING_HARMONICS = (1, 2, 3)
 FB_RAMP = 20e-12
 WARM_UP_MARK = "warm_up_done"
 POLL = 0.2
@@ -677,6 +678,13 @@ def two_run_figures(settling_figures, piece, params, band, code, level, run_dir,
     figures["transistor_fitted_ghz"] = params.frequency(band, released) / 1e9
     for key, value in checks.items():
         figures["power_mw" if key == "power_mw" else f"transistor_{key}"] = value
+    figures.update(ripple_figures(piece.data, level, piece.t_release,
+                                  fb_edges[:TRANSISTOR_CYCLES + 1]))
+    if "vctrl_ref_mv" in settling_figures:
+        figures["vctrl_ref_mv"] = settling_figures["vctrl_ref_mv"]
+        kvco = params.kvco(band, settling_figures["vctrl_locked_v"])
+        figures["vctrl_ref_spur_dbc"] = tone_spur_dbc(settling_figures["vctrl_ref_mv"] * 1e-3,
+                                                      kvco)
     log.append(f"model against the transistor run started on the fitted curve, not the "
                f"measured free-running frequency: "
                f"{model_error_pct(errors, fitted_start, errors[0]):.2f}% of the step")
@@ -826,7 +834,51 @@ def judge_settling(data, level, t_release, fb_delay):
     figures.update({
         "vctrl_locked_v": window_mean(time_axis, data["v(vctrl)"], t_from, t_to),
         "ctrl_lock": int(flag > level),
+        "vctrl_ref_mv": vctrl_tones(data, ref_edges, t_from, t_to, (1,))[0],
     })
+    return figures
+
+
+def vctrl_tones(data, edges, start, stop, harmonics):
+    """vctrl's content between start and stop in mV peak, at harmonics of the clock whose
+    rising edges are given, its frequency read from those edges."""
+    inside = np.asarray(edges)[(edges >= start) & (edges <= stop)]
+    try:
+        clock = measure.frequency(inside)
+        tones = [harmonic * clock for harmonic in harmonics]
+        return measure.tone_amplitudes(data["time"], data["v(vctrl)"], tones, start, stop) * 1e3
+    except measure.MeasureError as error:
+        raise LockError(f"no vctrl content from {start:.4e} to {stop:.4e} s: {error}") from None
+
+
+def tone_spur_dbc(amplitude, kvco, f_tone=F_REF):
+    """Sideband of the ring's frequency modulation by a vctrl tone of amplitude (V peak)."""
+    if not (amplitude >= 0 and kvco > 0):
+        raise LockError(f"a tone of {amplitude} V through {kvco} Hz/V")
+    if amplitude == 0:
+        return float("-inf")
+    return 20 * math.log10(kvco * amplitude / f_tone / 2)
+
+
+def ripple_figures(data, level, t_release, fb_edges):
+    """vctrl's content in the transistor run: at the divided clock and the ring's harmonics
+    over the last free-running fb periods of the warm-up, with the PFD in reset, and at the
+    reference and the ring's harmonics over the fb periods after the release."""
+    time_axis = data["time"]
+    ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
+    free_fb = measure.crossings(time_axis, data["v(fb)"], level)
+    free_fb = free_fb[(free_fb > t_release - (FREE_PERIODS + 0.5) * T_REF) & (free_fb <= t_release)]
+    if free_fb.size < 2:
+        raise LockError(f"{free_fb.size} free-running fb edges before the release")
+    figures = {}
+    for name, start, stop in (("free", free_fb[0], free_fb[-1]),
+                              ("transistor", fb_edges[0], fb_edges[-1])):
+        ref_edges = free_fb if name == "free" else measure.crossings(time_axis, data["v(ref)"],
+                                                                     level)
+        figures[f"{name}_vctrl_ref_mv"] = vctrl_tones(data, ref_edges, start, stop, (1,))[0]
+        ring = vctrl_tones(data, ring_edges, start, stop, RING_HARMONICS)
+        for harmonic, amplitude in zip(RING_HARMONICS, ring):
+            figures[f"{name}_vctrl_ring{harmonic}_mv"] = amplitude
     return figures
 
 
