@@ -123,70 +123,73 @@ C {iopin.sym} 3180 260 0 1 {name=p7 lab=b3}
 C {iopin.sym} 3780 260 0 1 {name=p8 lab=b4}
 C {iopin.sym} -300 -300 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -300 500 0 1 {name=p10 lab=vss}
-C {devices/pmos_lvt.sym} 0 -100 2 1 {name=Nup l=50n nfin=16}
-T {16 fins at 50 nm: balanced with the
-pull-down, long enough for flicker noise,
-short enough that band 0 reaches 7.9 GHz
-at vpark_hi at ss} 120 -260 0 0 0.2 0.2 {}
-C {devices/nmos_lvt.sym} 0 100 0 0 {name=Ndn l=50n nfin=16}
-T {16 fins at 50 nm: full-swing inverter,
-not starved, wide enough that the wire
-loads stay a small part of each node} 120 230 0 0 0.2 0.2 {}
-C {capa.sym} 300 60 0 0 {name=Cc value=\{30f*cap_scale\} m=1}
-T {30 fF, well above the varactor's own
-capacitance, so g follows most of the
-output swing} 320 100 0 0 0.2 0.2 {}
-C {res.sym} 640 -200 0 0 {name=Rvu value=\{20k*res_scale\} m=1}
+C {devices/pmos_lvt.sym} 0 -100 2 1 {name=Nup l=50n nfin=32}
+T {32 fins at 50 nm: twice the first cut,
+so the stated wires are a smaller share
+of each node and band 0 still reaches
+7.78 GHz at vpark_hi at ss with doubled
+wires; long enough for flicker noise} 120 -260 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 0 100 0 0 {name=Ndn l=50n nfin=32}
+T {32 fins at 50 nm: full-swing inverter,
+not starved, balanced with the pull-up} 120 230 0 0 0.2 0.2 {}
+C {capa.sym} 300 60 0 0 {name=Cc value=\{67.5f*cap_scale\} m=1}
+T {67.5 fF, scaled with the varactor and
+well above its own capacitance, so g
+follows most of the output swing} 320 100 0 0 0.2 0.2 {}
+C {res.sym} 640 -200 0 0 {name=Rvu value=\{10k*res_scale\} m=1}
 T {with Rvd holds g at 0.69 vdd, which
 centres the varactor's steepest tuning
 in the locking window} 660 -150 0 0 0.2 0.2 {}
-C {res.sym} 640 300 0 0 {name=Rvd value=\{44k*res_scale\} m=1}
-T {with Rvu, 14 k into about 40 fF at g:
-a corner near 300 MHz, far above the
+C {res.sym} 640 300 0 0 {name=Rvd value=\{22k*res_scale\} m=1}
+T {with Rvu, 6.9 k into about 90 fF at g:
+a corner near 260 MHz, far above the
 loop bandwidth} 380 300 0 0 0.2 0.2 {}
 C {lab_wire.sym} 640 200 0 0 {name=l1 lab=g}
 C {capa.sym} 840 260 0 0 {name=Cw5 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 850 280 0 0 0.2 0.2 {}
-C {devices/nmos_slvt.sym} 1060 200 0 0 {name=Nvar l=100n nfin=48}
-T {slvt 100 nm x 48 fins, gate on g: 17%
-tuning over the locking window in band 0
-at ss} 1000 80 0 0 0.2 0.2 {}
-C {capa.sym} 1500 100 0 0 {name=Cb0 value=\{1.26f*cap_scale\} m=1}
-T {1.26 fF: unit bit, more than half of bit 1
-because the switch-node wire cap sits in
-series when off} 1520 140 0 0 0.2 0.2 {}
+C {devices/nmos_slvt.sym} 1060 200 0 0 {name=Nvar l=100n nfin=108}
+T {slvt 100 nm x 108 fins, gate on g:
+12.5% above twice the first cut, which
+keeps the window overlap at ss once the
+bands in use carry more bank; 23% tuning
+over the locking window in band 0 at ss} 1000 80 0 0 0.2 0.2 {}
+C {capa.sym} 1500 100 0 0 {name=Cb0 value=\{2.52f*cap_scale\} m=1}
+T {2.52 fF: unit bit, doubled with the
+inverters; more than half of bit 1 because
+the switch-node wire cap sits in series
+when off} 1520 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1640 200 0 0 {name=l2 lab=s0}
-C {devices/nmos_lvt.sym} 1480 260 0 0 {name=Ns0 l=20n nfin=2}
-T {2 fins: on-resistance times
+C {devices/nmos_lvt.sym} 1480 260 0 0 {name=Ns0 l=20n nfin=4}
+T {4 fins: on-resistance times
 cap well under 10 ps} 1650 320 0 0 0.2 0.2 {}
 C {capa.sym} 1640 250 0 0 {name=Cw0 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 1650 280 0 0 0.2 0.2 {}
-C {capa.sym} 2100 100 0 0 {name=Cb1 value=\{2.38f*cap_scale\} m=1}
-T {2.38 fF: weight 2 after the series wire cap} 2120 140 0 0 0.2 0.2 {}
+C {capa.sym} 2100 100 0 0 {name=Cb1 value=\{4.76f*cap_scale\} m=1}
+T {4.76 fF: weight 2 after the series wire cap} 2120 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2240 200 0 0 {name=l3 lab=s1}
-C {devices/nmos_lvt.sym} 2080 260 0 0 {name=Ns1 l=20n nfin=4}
+C {devices/nmos_lvt.sym} 2080 260 0 0 {name=Ns1 l=20n nfin=8}
 T {4 fins: scaled with its bit} 2250 320 0 0 0.2 0.2 {}
 C {capa.sym} 2240 250 0 0 {name=Cw1 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 2250 280 0 0 0.2 0.2 {}
-C {capa.sym} 2700 100 0 0 {name=Cb2 value=\{4.57f*cap_scale\} m=1}
-T {4.57 fF: weight 4 after the series wire cap} 2720 140 0 0 0.2 0.2 {}
+C {capa.sym} 2700 100 0 0 {name=Cb2 value=\{9.14f*cap_scale\} m=1}
+T {9.14 fF: weight 4 after the series wire cap} 2720 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2840 200 0 0 {name=l4 lab=s2}
-C {devices/nmos_lvt.sym} 2680 260 0 0 {name=Ns2 l=20n nfin=8}
+C {devices/nmos_lvt.sym} 2680 260 0 0 {name=Ns2 l=20n nfin=16}
 T {8 fins: scaled with its bit} 2850 320 0 0 0.2 0.2 {}
 C {capa.sym} 2840 250 0 0 {name=Cw2 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 2850 280 0 0 0.2 0.2 {}
-C {capa.sym} 3300 100 0 0 {name=Cb3 value=\{8.98f*cap_scale\} m=1}
-T {8.98 fF: weight 8 after the series wire cap} 3320 140 0 0 0.2 0.2 {}
+C {capa.sym} 3300 100 0 0 {name=Cb3 value=\{17.96f*cap_scale\} m=1}
+T {17.96 fF: weight 8 after the series wire cap} 3320 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3440 200 0 0 {name=l5 lab=s3}
-C {devices/nmos_lvt.sym} 3280 260 0 0 {name=Ns3 l=20n nfin=16}
+C {devices/nmos_lvt.sym} 3280 260 0 0 {name=Ns3 l=20n nfin=32}
 T {16 fins: scaled with its bit} 3450 320 0 0 0.2 0.2 {}
 C {capa.sym} 3440 250 0 0 {name=Cw3 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 3450 280 0 0 0.2 0.2 {}
-C {capa.sym} 3900 100 0 0 {name=Cb4 value=\{17.76f*cap_scale\} m=1}
-T {17.76 fF: weight 16, sets band 31 at ff
+C {capa.sym} 3900 100 0 0 {name=Cb4 value=\{35.52f*cap_scale\} m=1}
+T {35.52 fF: weight 16, sets band 31 at ff
 under 4.96 GHz at vpark_lo} 3920 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4040 200 0 0 {name=l6 lab=s4}
-C {devices/nmos_lvt.sym} 3880 260 0 0 {name=Ns4 l=20n nfin=32}
+C {devices/nmos_lvt.sym} 3880 260 0 0 {name=Ns4 l=20n nfin=64}
 T {32 fins: scaled with its bit} 4050 320 0 0 0.2 0.2 {}
 C {capa.sym} 4040 250 0 0 {name=Cw4 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {local wire} 4050 280 0 0 0.2 0.2 {}
