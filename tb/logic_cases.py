@@ -394,10 +394,12 @@ async def ndiv_change(dut):
 # drift beyond one band, then recalibration
 
 def drift_scale(params, band, target):
-    """A frequency scale near 6% that the band cannot follow inside the control window."""
+    """The smallest frequency scale from 6% on that the band cannot follow inside the
+    control window. The wider ring's bands span 0.90 to 1.25 times the target at tt, so the
+    list runs on to 15%."""
     tuning = curve(params, band)
     low, high = tuning(params.window[0]), tuning(params.window[1])
-    for scale in (0.94, 1.06, 0.92, 1.08, 0.90, 1.10):
+    for scale in (0.94, 1.06, 0.92, 1.08, 0.90, 1.10, 0.88, 1.12, 0.85, 1.15):
         if not scale * low <= target <= scale * high:
             return scale
     return None
@@ -421,7 +423,7 @@ async def drift_recalibration(dut):
     band = bench.applied["band"]
     scale = drift_scale(params, band, 20 * params.f_ref)
     if scale is None:
-        problems.append(f"band {band} follows a 10% drift")
+        problems.append(f"band {band} follows a 15% drift")
         scale = 0.94
 
     start = bench.model.time
