@@ -379,7 +379,8 @@ over the ring's fastest frequency. The ring loses most: at ss the locking-window
 and the fastest band at vpark_hi (6.33 GHz against 7.56 GHz) miss, so the model at ss
 with doubled wires finds no band for N = 21 to 24 (cal_fail). The divider keeps a factor
 of 1.6 or more with nominal resistors (1.3 with R 1.2x at ff), and the static error stays under 8 ps. The ring notes give the trace and
-the two attempts at a wider ring.
+the attempts at a wider ring. Ring attempt 3, adopted since, meets the two ring rows
+with doubled wires at ss (6.85% and 7.78 GHz).
 
 The crossings of the specification's ranges were run once with ``make crossings``
 (``tools/crossings.sh`` and its first form in the Makefile, on the circuits of commit
@@ -399,8 +400,8 @@ two passives crossings the bias, PFD, pump, filter and park decks ran through
   out of headroom at the window ends. The loop model there gave 8.80 MHz and 1.56 dB.
 * ff with R and C 1.2x: nothing failed. Icp R1 drift was 9.21% against 10%, the closest.
 
-Each case is listed in ``signoff/pending``. The wider ring of ring attempt 2 gave 5.15%
-at ss and -40 C.
+Each case is listed in ``signoff/pending``. The wider ring of ring attempt 3, adopted
+since, gives 5.15% at ss and -40 C (ring notes), so the first case is met.
 
 Ring
 ----
@@ -628,6 +629,116 @@ Ring attempt 2, wider with a stronger varactor
    stopped, so the loop was not closed on this ring at ff, and the ring stays as it was
    until the fit reads its staircase at every corner. The doubled-wire rows
    window_overlap_doubled and range_park_high_doubled stay open at ss.
+
+Ring attempt 3, the wider ring with a fit that reads through the ripple
+   Ring attempt 2 was built again in ``cells/ring_stage.sch`` from its recorded sizes:
+   32-fin inverters at 50 nm, bits of 2.52 to 35.52 fF on switches of 4 to 64 fins, a
+   108-fin varactor through 67.5 fF, and Rvu and Rvd at 10 k and 22 k. The gate stays at
+   0.69 vdd, and 6.9 k into about 90 fF puts its corner near 260 MHz. The fit now finds
+   each step of its staircase on vctrl averaged over one ring cycle (a window ending at
+   every sixteenth of a cycle of ph0's rising crossings), fits the dwell and the step
+   delay to all the steps, and checks every settled level against its point, so a
+   missing step fails instead of shifting the others (measurement code).
+
+   On the present ring at ss the new read moved the fit's parameters by at most 0.021%,
+   all of it in band_freq (``python3 -m vilka.fit`` at ss before and after the change,
+   220 and 238 s of CPU). On the wider ring the fit's ring deck carries 22.9, 13.6 and
+   35.8 mV peak to peak of ripple at tt, ss and ff (band 0 at 0.15 V, where the first
+   step is 21 to 39 mV), and the old first crossing would have read a wrong dwell for
+   bands 0 to 6, 0 to 1 and 0 to 24. With the new read no band needed the retry at the
+   finer time step at any corner.
+
+   The ring bench (``python3 -m vilka.spice benches/ring.sp --corner C --param
+   wire_scale=W``, transistors) gives, single / doubled wires:
+
+   ===================  ===============  ===============  ===============  ==============
+   Figure               tt               ss               ff               Limit
+   ===================  ===============  ===============  ===============  ==============
+   f_low_ghz            2.54 / 2.50      1.49 / 1.46      4.38 / 4.32      5.0 or less
+   f_high_ghz           15.09 / 13.33    10.60 / 9.05     21.06 / 19.26    7.5 or more
+   overlap_pct          11.32 / 11.22    6.65 / 6.65      18.94 / 18.70    3 or more
+   f_park_lo_ghz        2.57 / 2.53      1.50 / 1.47      4.48 / 4.41      4.96 or less
+   f_park_hi_ghz        12.45 / 11.20    8.91 / 7.78      17.09 / 15.86    7.56 or more
+   window_overlap_pct   8.10 / 8.11      6.80 / 6.85      8.26 / 8.23      5 or more
+   slope_spread         1.120 / 1.123    1.091 / 1.070    1.217 / 1.218    1.6 or less
+   ring_power_mw        0.386 / 0.385    0.235 / 0.234    0.650 / 0.649
+   CPU                  219 / 255 s      230 / 225 s      284 / 284 s
+   ===================  ===============  ===============  ===============  ==============
+
+   At ss and -40 C (``signoff sim signoff/vilka.toml ring --corner ss --at temp=-40``,
+   447 s of CPU for both runs) the locking-window overlap is 5.15% with single wires and
+   5.62% with doubled ones, and every other ring row holds. The other crossings, and ss
+   at 25 C, were not run on this ring. The divider bench
+   (``benches/divider.sp``, transistors) reads a ring top of 17.27, 12.21 and 23.80 GHz at
+   tt, ss and ff, so cell 1 (31.5, 25.0 and 43.0 GHz) stays 1.8 times above it or more,
+   with no ratio error, setup 75.5, 66.4 and 82.6% and hold 27.3, 37.8 and 19.5 ps (274,
+   260 and 280 s of CPU). The leakage of the whole vctrl net at ss is 16.4 nA (13.7 pump,
+   2.7 park, 0.01 ring; ``vctrl_leak`` bench, 141 s of CPU).
+
+   The pump table made from the tt fit (``python3 -m vilka.pump_table``, 217 s of CPU
+   with the fit) now holds 107 to 120. The model bench (``python3 -m vilka.benches.model``
+   on the fit at each corner, model figures) gives:
+
+   ==========================  ===============  ===============  ===============
+   Figure                      tt               ss               ff
+   ==========================  ===============  ===============  ===============
+   Bandwidth, N = 16 to 24     7.95 to 10.51    9.79 to 13.89    8.12 to 9.92
+                               MHz              MHz              MHz
+   Peaking                     1.21 dB          0.84 dB          1.64 dB
+   Cold start                  4.51 us          4.69 us          4.41 us
+   Codes over N                4 to 6           4 to 5           5 to 8
+   Static error, N = 20        2.41 ps          1.67 ps          3.21 ps
+   CPU                         38 s and the     248 s, 201 s     253 s, 215 s
+                               217 s tt fit     of it the fit    of it the fit
+   ==========================  ===============  ===============  ===============
+
+   At N = 20 the controller picks band 8 and code 5 at tt, band 2 and code 4 at ss, and
+   band 19 and code 6 at ff. With every wire load doubled (``signoff sim
+   signoff/vilka.toml model --corner tt,ss,ff --at wire_scale=2``, 757 s of CPU for the
+   three with their fits) every N calibrates and locks at every corner, where the
+   present ring found no band for N = 21 to 24 at ss (doubled wire loads, above). The bandwidth is 8.35 to 10.61,
+   10.32 to 13.12 and 7.81 to 9.71 MHz, the peaking 1.18, 0.82 and 1.72 dB, the cold
+   start 4.49, 4.73 and 3.36 us and the static error at N = 20 0.45, 5.96 and 1.87 ps at
+   tt, ss and ff. The logic bench (``python3 -m vilka.benches.logic``, 44 s of
+   CPU) first failed its drift case, because band 8 at tt spans 0.90 to 1.25 times the
+   N = 20 target over the control window and followed every drift the case tried, up to
+   10%. The case now goes on to 15% and drifts by 12%, loses lock, calibrates again to
+   band 10 and relocks 6.60 us after the loss, and the bench reads 0 failures.
+
+   The lock bench (``python3 -m vilka.benches.lock``, the three corners side by side)
+   locked at every corner:
+
+   ==========================  ===========  ===========  ===========
+   Figure                      tt           ss           ff
+   ==========================  ===========  ===========  ===========
+   Locked, lock flag           1, 1         1, 1         1, 1
+   Static phase error          2.64 ps      1.02 ps      3.15 ps
+   Reference spur              -91.9 dBc    -90.5 dBc    -90.1 dBc
+   Power (ten cycles)          1.30 mW      1.02 mW      1.76 mW
+   Model against transistors   1.39%        5.23%        1.84%
+   CPU, fit from the cache     1078 s       1122 s       1099 s
+   ==========================  ===========  ===========  ===========
+
+   The bench now also reads vctrl's content (peak). In the settling run's hold window,
+   with the transistor PFD, pump and filter and the fitted ring, the tone at the
+   reference is 2.8, 2.6 and 4.3 uV at tt, ss and ff, which through Kvco gives -91.9,
+   -90.5 and -90.1 dBc, within 0.1 dB of the spur read from the stand-in's phase. In the
+   whole transistor deck over the last six free-running fb periods before the release
+   (PFD in reset), the tone at the divided clock is 1.1, 1.8 and 4.1 uV, while the ring's
+   harmonics are 0.25, 0.30 and 0.23 mV (first), 0.12, 0.16 and 0.09 mV (second) and
+   4.32, 3.43 and 8.81 mV (third). Over the ten cycles after the 60 ps step the third
+   harmonic reads 3.67, 3.14 and 7.96 mV, and the reference tone 72, 30 and 55 uV, most of
+   which is the step's own correction. The ring's ripple falls on the harmonics of the
+   carrier, not at the reference offset, so it makes no reference spur. At the reference
+   the -32 dBc row would need 2.74, 2.20 and 3.47 mV at tt, ss and ff, over 800 times
+   what the loop puts there, so the spur needs no local decoupling on vctrl.
+
+   Nothing failed on the wider ring apart from the logic bench's drift case above, so it
+   was adopted. It costs twice the ring's power (0.39 mW at tt against the 0.19 mW recorded
+   for the present ring in ring attempt 2, and 1.30 mW for the PLL in the lock bench
+   against 1.12 mW in the sign-off run), a slope spread of 1.22 at ff against 1.12, and
+   2.25 times the varactor on vctrl. The lower Rvu and Rvd and the larger varactor change
+   the gate divider's noise in the tuning path, which has not been simulated.
 
 Charge pump and bias
 --------------------
@@ -1163,6 +1274,20 @@ Sign checks passed with the sign flipped
    ``pytest.approx`` and ``np.allclose`` have absolute tolerances near or above a
    picosecond, so +12 ps matched -12 ps. Every time comparison now gives an absolute
    tolerance in picoseconds and ``rtol=0``.
+
+Ring staircase read through the varactor ripple
+   The fit found each band's step length where vctrl first crossed halfway to its second
+   level. The varactors' return current ripples vctrl at the ring's harmonics, by 6 mV
+   peak to peak on the present ring at ss and up to 36 mV on the wider one at ff, which
+   crosses that point before the step. ``fit.read_staircase`` now averages vctrl over
+   one ring cycle, with a window ending at every sixteenth of a cycle and the phase taken
+   as linear between ph0's rising crossings, so that a ripple locked to the ring averages
+   out even while its period changes. Each step is where that average last rises through
+   the halfway point, and the dwell and the delay are fitted to every step (one cycle
+   averages alone put the steps up to 50 ps off, at the cycle middles). A step more than
+   a tenth of a dwell off the fit, or a settled level more than a quarter of the least
+   gap from its point, fails. The tests carry 30 mV at each of the first three ring
+   harmonics, a missing step, a wrong level and garbled records.
 
 A decaying phase record read as settled
    A slow exponential stays within 2 ps of the mean of its own tail, so it read as
