@@ -359,71 +359,76 @@ jitter is built from sensitivities and device noise, and every figure in this se
 an estimate. The model bench runs it at ss, at the band, code and vctrl where the
 controller locks N = 20 on the fitted model, and prints ``jitter_ps`` for the jitter rows.
 ``python3 -m vilka.jitter`` runs the same estimate from a parameter file. The figures below
-come from the model bench at ss (``SIGNOFF_CORNER=ss python3 -m vilka.benches.model`` with
-the parameters of its own fit, band 2, code 6, vctrl 0.2822 V, run folder
-``build/runs/model-ss``). Device noise and sensitivities come from the schematics on
-transistors, and the loop's shaping from the fitted linear model.
+come from the model bench at ss on the wider ring of ring attempt 3
+(``SIGNOFF_CORNER=ss python3 -m vilka.benches.model``, with its own fit, run folder
+``build/runs/model-ss``), where N = 20 locks on band 2, code 4 and 0.2093 V with a
+10.7 MHz loop. Device noise and sensitivities come from the schematics on transistors,
+and the loop's shaping from the fitted linear model.
 
 Ring
    Charge kicks of 0.02 fC, 24 across one cycle and three cycles apart, in one transient
    for each stage output and each varactor gate give the impulse sensitivity of that node
    in seconds per coulomb. The shift is read on ph0's edges against an unkicked run with
-   the same breakpoints. Half and double the charge move the shift by 0.9 and 1.8% from
-   linear (0.05 fC was 5% off, so the charge was cut). ``.noise`` at 24 points of one
-   cycle, with the stage outputs, the gates and vctrl held at their voltages there and
-   every other node held through 1 GH, gives each device's short-circuit noise current
-   into each held node, white at f0 and flicker from the model's own 1/f part. The ring
-   runs at 6.278 GHz there (the model's curve says 6.25 GHz). Free running it gives
-   -75.8 dBc/Hz at 1 MHz with a 1/f^3 corner of 129 kHz. Of the white part the inverters
-   give 55%, R3 28% (vctrl is fed through R3 in the ring's deck), the varactor gate bias
-   resistors 15% and the bank switches 2%. The inverters give all the flicker. The budget
-   counts R3 through the loop instead, so the ring's own level is -77.0 dBc/Hz at 1 MHz.
-   The ring's part takes 164 s of CPU.
+   the same breakpoints. Half and double the charge stay within 0.4 and 1.6% of a linear
+   shift (0.05 fC was 5% off on the first ring, so the charge was cut). ``.noise`` at 24
+   points of one cycle, with the stage outputs, the gates and vctrl held at their voltages
+   there and every other node held through 1 GH, gives each device's short-circuit noise
+   current into each held node, white at f0 and flicker from the model's own 1/f part.
+   The ring runs at 6.267 GHz there (the model's curve says 6.25 GHz). vctrl is fed through
+   R3 in the ring's deck, and of the white part R3 gives 51%, the inverters 35%, the
+   varactor gate bias resistors 12% and the bank switches 1.5%. The inverters give all
+   the flicker. The budget counts R3 through the loop instead, so the ring's own noise is
+   -80.1 dBc/Hz at 1 MHz free running, with a 1/f^3 corner of 87 kHz. The ring's part
+   takes 158 s of CPU.
 
 Other sources
    The pump, PFD and bias give their current noise into vctrl1 while both switches are
    on, from ``.noise`` at five held points of that window in a run with ref and fb in
-   phase at code 6 (49 ps on). White noise is scaled by the on fraction (0.0182, the
-   fitted reset pulse over the reference period) and flicker by its square, since slow
+   phase at the chosen code (49 ps on). White noise is scaled by the on fraction (0.0182,
+   the fitted reset pulse over the reference period) and flicker by its square, since slow
    noise is the same in every pulse. The PFD's and retimer's edge jitter come from kicks
    of 5 aC on the nodes of each path where they move, with ``.noise`` at held points
-   2.5 ps apart: 232.5 fs a fb edge for ck_split and the retimer, and 374 and 365 fs on
+   2.5 ps apart: 240 fs a fb edge for ck_split and the retimer, and 374 and 365 fs on
    the PFD's upb and dn. Each is taken as white time jitter sampled once a reference
    cycle. R1 and R3 give 4kT/R through the fitted filter and Kvco. The reference is an
-   assumed floor of -150 dBc/Hz at 312.5 MHz. These runs take 116 s of CPU.
+   assumed floor of -150 dBc/Hz at 312.5 MHz. These runs take about 116 s of CPU.
 
    ========================  ==========  ====================================================
    Source                    ps rms      Shaping
    ========================  ==========  ====================================================
-   ring                      2.57        1/(1 + G)
-   R3                        1.49        Kvco through the filter, 1/(1 + G)
-   R1                        0.58        Kvco through the filter, 1/(1 + G)
-   pump current              0.42        2 pi N / Icp, G/(1 + G)
-   bias current              0.21        as the pump
-   PFD edges                 0.18        N H
-   PFD current               0.16        as the pump
-   reference (assumed)       0.10        N H
-   ck_split and retimer      0.08        N H
-   total (root sum)          3.07
+   ring                      2.01        1/(1 + G)
+   R3                        1.80        Kvco through the filter, 1/(1 + G)
+   R1                        0.71        Kvco through the filter, 1/(1 + G)
+   pump current              0.45        2 pi N / Icp, G/(1 + G)
+   bias current              0.17        as the pump
+   PFD edges                 0.15        N H
+   PFD current               0.15        as the pump
+   reference (assumed)       0.08        N H
+   ck_split and retimer      0.07        N H
+   total (root sum)          2.83
    ========================  ==========  ====================================================
 
-   The total meets the 4 ps limit and misses the 3 ps stretch goal. The model bench took
-   272 s of CPU for the estimate at ss.
+   The total meets the 4 ps limit and the 3 ps stretch goal. The model bench took 274 s of
+   CPU for the estimate at ss. On the first ring (half as wide, the design before ring
+   attempt 3) the same bench gave 3.07 ps: 2.57 ps from the ring, whose own noise was
+   -77.0 dBc/Hz at 1 MHz, and 1.49 ps from R3.
 
 What moves the estimate
-   The plan's budget gave the ring 0.6 ps and R1 0.3 ps and had no R3 term. A ring of
-   this power (0.19 mW at tt) with -75.8 dBc/Hz at 1 MHz has a figure of merit of about
-   159 dB, usual for an inverter ring, so the budget's ring was about 15 dB too optimistic.
-   The ring and R3 make up 93% of the variance. R3 (14.4 k at ss) puts 17.8 nV per root Hz
-   on vctrl, which Kvco of 6.6 GHz/V turns into about -82 dBc/Hz at 1 MHz, and the loop
-   only suppresses it below its bandwidth. Halving R3 and doubling C3 keeps the pole and
-   halves that noise power, which would take the total to about 2.89 ps (computed from the
-   figures above, not run). It changes the filter's loads on the pump and ring, so the
-   model, the pump table and the lock runs would have to follow. A ring with twice the
-   current would lower the ring's part by about 3 dB. Neither change was made.
-   The ring's deck takes the gate and vctrl sensitivities at low frequency, which
-   overstates their noise above about 100 MHz and 45 MHz, and the devices' noises are
-   taken as uncorrelated. The supply's noise is not in the budget.
+   The plan's budget gave the ring 0.6 ps and R1 0.3 ps and had no R3 term. The first
+   ring (0.19 mW at tt) with -75.8 dBc/Hz at 1 MHz in its deck had a figure of merit of
+   about 159 dB, usual for an inverter ring, so the budget's ring was about 15 dB too
+   optimistic. The ring and R3 make up 90% of the variance. R3 (14.4 k at ss) puts
+   17.8 nV per root Hz on vctrl, which Kvco of 7.1 GHz/V turns into about -81 dBc/Hz at
+   1 MHz, and the loop only suppresses it below its bandwidth. Halving R3 and doubling C3
+   keeps the pole and halves that noise power, which would take the total to about
+   2.53 ps (computed from the figures above, not run). It changes the filter's loads on
+   the pump and the ring, so the model, the pump table and the lock runs would have to
+   follow, and it was not made. The ring's deck takes the gate and vctrl sensitivities at
+   low frequency, which overstates their noise above about 100 MHz and 45 MHz, and the
+   devices' noises are taken as uncorrelated. The supply's noise is not in the budget.
+   The ring's reference run must not drift by more than 1e-3 of a period (a check that
+   the warm-up was long enough), and it drifts by 7.9e-4 on the wider ring against
+   1.7e-4 on the first, so that margin is thin.
 
 Doubled wire loads and crossings
 --------------------------------
