@@ -388,18 +388,11 @@ no analog figure comes from an extracted layout.
 
    * - Run
      - What was run
-   * - ae262ef sign-off
-     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit ae262ef, at tt,
-       ss and ff.
-   * - ae262ef doubled wires
-     - The ring bench runs at ``wire_scale = 2`` that the same sign-off run made for its
-       stretch rows.
-   * - flow run
-     - ``signoff sim signoff/vilka.toml flow`` on the commit that brought in the
-       controller's flow. Static timing from the kit's Liberty on the routed block with
-       extracted parasitics.
-   * - model at ss, development
-     - ``python3 -m vilka.benches.model`` at ss, a development run outside sign-off.
+   * - 3f0a929 sign-off
+     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit 3f0a929, at tt,
+       ss and ff, with the rows at ``wire_scale = 2`` in the same run. The ``flow`` rows
+       are static timing from the kit's Liberty on the routed controller with extracted
+       parasitics.
 
 The lock rows come from the two runs of the lock bench at N = 20. Locked, the static
 phase error, the spur and the lock flag are from the settling run, in which the bias, PFD,
@@ -420,147 +413,147 @@ of the whole core on transistors. A blank cell is a row held at one corner.
      - Run
    * - Lowest frequency (slowest band, slow end of the control window)
      - 5.0 GHz
-     - 2.52 GHz
-     - 1.47 GHz
+     - 2.54 GHz
+     - 1.49 GHz
      - 4.38 GHz
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Highest frequency (fastest band, fast end of the control window)
      - 7.5 GHz
-     - 13.50 GHz
-     - 9.18 GHz
-     - 19.45 GHz
+     - 15.09 GHz
+     - 10.60 GHz
+     - 21.06 GHz
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Band overlap
      - 3%
-     - 9.87%
-     - 5.66%
-     - 16.78%
+     - 11.32%
+     - 6.65%
+     - 18.94%
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Fastest band at vpark_hi
      - 7.56 GHz
-     - 11.43 GHz
-     - 7.95 GHz
-     - 16.07 GHz
+     - 12.45 GHz
+     - 8.91 GHz
+     - 17.09 GHz
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Slowest band at vpark_lo
      - 4.96 GHz
-     - 2.55 GHz
-     - 1.48 GHz
-     - 4.47 GHz
+     - 2.57 GHz
+     - 1.50 GHz
+     - 4.48 GHz
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Overlap over the locking window
      - 5%
-     - 6.97%
-     - 5.60%
-     - 7.22%
+     - 8.10%
+     - 6.80%
+     - 8.26%
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Lock at N = 20 with the controller in the deck
      - locked
-     - locked
-     - locked
-     - locked
+     - 1
+     - 1
+     - 1
      - ``lock``, transistors and fitted stand-ins
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Static phase error
      - 20 ps
-     - 2.83 ps
-     - 3.64 ps
-     - 2.73 ps
+     - 2.64 ps
+     - 1.02 ps
+     - 3.15 ps
      - ``lock``, transistors and fitted stand-ins
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Static phase error with mismatch, 30 seeds
      - 20 ps
      - 15.5 ps
      - 17.1 ps
      - 16.5 ps
      - ``pump``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Reference spur at 6.25 GHz
      - -32 dBc
-     - -90.3 dBc
-     - -89.5 dBc
-     - -89.4 dBc
+     - -91.9 dBc
+     - -90.5 dBc
+     - -90.1 dBc
      - ``lock``, transistors and fitted stand-ins
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Controller's lock flag in the hold window
      - 1
      - 1
      - 1
      - 1
      - ``lock``, transistors and fitted stand-ins
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Power at 6.25 GHz into 100 fF
      - 20 mW
-     - 1.12 mW
+     - 1.30 mW
      -
      -
      - ``lock``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Loop bandwidth over N = 16 to 24
      - 6 to 24 MHz
-     - 8.50 to 10.91 MHz
-     - 9.79 to 15.01 MHz
-     - 8.36 to 10.38 MHz
+     - 7.95 to 10.51 MHz
+     - 9.79 to 13.89 MHz
+     - 8.12 to 9.92 MHz
      - ``model``, model
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Peaking of the closed loop
      - 2 dB
-     - 1.15 dB
-     - 0.83 dB
-     - 1.62 dB
+     - 1.21 dB
+     - 0.84 dB
+     - 1.64 dB
      - ``model``, model
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Cold start, reset release to lock flag
      - 5 us
-     - 3.50 us
-     - 4.76 us
-     - 3.35 us
+     - 4.51 us
+     - 4.69 us
+     - 4.41 us
      - ``model``, model with the controller RTL
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Model against transistors after a phase step
      - 20%
-     - 1.74%
-     - 10.97%
-     - 1.57%
+     - 1.39%
+     - 5.23%
+     - 1.84%
      - ``lock``, model against transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Integrated jitter at 6.25 GHz, 100 kHz to 156 MHz (estimate)
      - 4 ps (stretch 3 ps)
      -
      - 2.83 ps
      -
      - ``model``, transistor noise through the model, estimate
-     - model at ss, development
+     - 3f0a929 sign-off
    * - Narrowest gated output pulse
      - 40%
      - 47.8%
      - 48.1%
      - 47.6%
      - ``buffer``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - vctrl step with the reference stopped
      - 20 mV
      - 5.8 mV
      - 6.1 mV
      - 8.5 mV
      - ``ref_stop``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Leakage of the whole vctrl net
      - 50 nA
-     - 2.6 nA
+     - 5.9 nA
      - 16.4 nA
-     - 7.1 nA
+     - 14.8 nA
      - ``vctrl_leak``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
 
-At N = 20 the controller picked band 7 and code 6 at tt, band 2 and code 6 at ss, and
-band 19 and code 8 at ff on the fitted model. The lock rows come from a noiseless
+At N = 20 the controller picked band 8 and code 5 at tt, band 2 and code 4 at ss, and
+band 19 and code 6 at ff on the fitted model. The lock rows come from a noiseless
 transient and say nothing of random jitter. The jitter figure is an estimate at ss from
 device noise and impulse sensitivities on transistors, shaped by the fitted loop model.
 It meets the 4 ps limit and the 3 ps stretch goal. The ring gives 2.01 ps and the
@@ -591,83 +584,90 @@ sits from its limit.
      - 25.0 GHz
      - 43.0 GHz
      - ``divider``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Divider ratio errors, N = 16 to 24
      - 0
      - 0
      - 0
      - 0
      - ``divider``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Retimer setup, hold
      - 20%, 10 ps
      - 75.5%, 27.3 ps
      - 66.4%, 37.8 ps
      - 82.6%, 19.5 ps
      - ``divider``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
+   * - Retimer launch after the ckn edge that captures its data (share of a ring period)
+     - 0 to 50%
+     - 7.7 to 16.6%
+     - 11.5 to 25.0%
+     - 5.2 to 11.3%
+     - ``divider``, transistors
+     - 3f0a929 sign-off
    * - Tuning slope spread over the locking window
      - 1.6
-     - 1.08
-     - 1.08
      - 1.12
+     - 1.09
+     - 1.22
      - ``ring``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - PFD reset pulse, nominal
      - 30 to 60 ps
      - 41.2 ps
      - 59.1 ps
      - 30.3 ps
      - ``pfd``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Icp R1 drift from -40 to 125 C
      - 10%
      - 4.0%
      - 3.4%
      - 3.7%
      - ``bias``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Park settling to 2 mV
      - 115 ns
      - 27.6 ns
      - 46.7 ns
      - 17.7 ns
      - ``park``, transistors
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Logic bench failures (RTL against the tt model)
      - 0
      - 0
      -
      -
      - ``logic``, RTL against the model
-     - ae262ef sign-off
+     - 3f0a929 sign-off
    * - Setup slack of the routed controller (slow and fast Liberty)
      - 0 ns
-     - 0.278 ns
+     - 0.253 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - flow run
+     - 3f0a929 sign-off
    * - Hold slack of the routed controller (slow and fast Liberty)
      - 0 ns
-     - 0.017 ns
+     - 0.019 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - flow run
+     - 3f0a929 sign-off
    * - Detailed-route violations
      - 0
      - 0
      -
      -
      - ``flow``
-     - flow run
+     - 3f0a929 sign-off
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
 
-With every stated wire load doubled the ring loses most of its margin. The range row is a
-stretch row, printed and not judged, and the last two rows are open at ss.
+Every stated wire load doubled, as a margin for the wires that layout will add. The range
+row is a stretch row, printed and not judged. Every row holds.
 
 .. list-table::
    :header-rows: 1
@@ -681,40 +681,40 @@ stretch row, printed and not judged, and the last two rows are open at ss.
      - Bench, from
      - Run
    * - Range with doubled wire loads (stretch)
-     - 7.5 GHz
-     - 10.94 GHz
-     - 7.10 GHz
-     - 16.61 GHz
+     - 5.0 to 7.5 GHz
+     - 2.50 to 13.33 GHz
+     - 1.46 to 9.05 GHz
+     - 4.32 to 19.26 GHz
      - ``ring``, transistors
-     - ae262ef doubled wires
+     - 3f0a929 sign-off
    * - Band overlap, doubled wires
      - 3%
-     - 9.68%
-     - 5.57%
-     - 16.34%
+     - 11.22%
+     - 6.65%
+     - 18.70%
      - ``ring``, transistors
-     - ae262ef doubled wires
+     - 3f0a929 sign-off
    * - Overlap over the locking window, doubled wires
      - 5%
-     - 6.36%
-     - 4.22%
-     - 7.29%
+     - 8.11%
+     - 6.85%
+     - 8.23%
      - ``ring``, transistors
-     - ae262ef doubled wires
+     - 3f0a929 sign-off
    * - Fastest band at vpark_hi, doubled wires
      - 7.56 GHz
-     - 9.52 GHz
-     - 6.33 GHz
-     - 14.05 GHz
+     - 11.20 GHz
+     - 7.78 GHz
+     - 15.86 GHz
      - ``ring``, transistors
-     - ae262ef doubled wires
+     - 3f0a929 sign-off
 
 What is not met
 ---------------
 
-These rows and parts are open. The figures of the design as it stands are from the
-ae262ef sign-off, and those of the attempts that were not kept are from the runs recorded
-in the design notes.
+These rows are open. The figures of the design as it stands are from the 3f0a929
+sign-off, and those of the attempts that were not kept are from the runs recorded in the
+design notes.
 
 * PFD reset pulse over 30 mismatch seeds, 30 to 60 ps. It reads 38.9 to 42.4 ps at tt,
   56.0 to 61.9 ps at ss and 28.6 to 31.0 ps at ff (pump bench, transistors). It falls
@@ -726,14 +726,8 @@ in the design notes.
 * Pump current over the window, 10%. Each code moves 9.8, 16.2 and 13.1% from its
   mid-window current at tt, ss and ff (cp bench, transistors). The same pump attempt gave
   7.4, 9.9 and 7.6% and was not kept for the same reason.
-* With doubled wire loads at ss, the overlap over the locking window is 4.22% against 5%
-  and the fastest band at vpark_hi reaches 6.33 GHz against 7.56 GHz (ae262ef doubled
-  wires). A wider ring with a stronger varactor (design notes, ring attempt 2) gave
-  6.85% and 7.78 GHz there. It put up to 30 mV of ripple on vctrl, which stopped the fit
-  at ff, and since the loop could not be closed on it there it was not kept.
 * At the crossings of the specification's ranges (``make crossings``, run once outside
-  sign-off and recorded in the design notes), ss at -40 C gives a locking-window overlap
-  of 4.60% against 5%, and 5.15% with the wider ring. ff at 0.665 V and 125 C gives a
+  sign-off and recorded in the design notes), ff at 0.665 V and 125 C gives a
   pump mismatch of 5.56% and a window deviation of 14.9%. ss with R and C at 0.8x gives
   a pump window deviation of 27.4% and a mismatch of 20.2%, because code 15 runs out of
   headroom at the ends of the window.
@@ -747,17 +741,15 @@ Plots
    :alt: Tuning curves at tt, ss and ff
 
 The fitted tuning curves of the 32 bands at tt, ss and ff, with the locking window shaded
-and the 5.0 and 7.5 GHz targets dashed. They are model parameters fitted to the ring
-bench's deck on transistors, from the fit made for the pump table at tt and from the
-model runs at ss and ff.
+and the 5.0 and 7.5 GHz targets dashed. They are model parameters fitted to the ring's
+deck on transistors by the model bench of the 3f0a929 sign-off at each corner.
 
 .. image:: lock_transient_tt.png
    :alt: Lock transient at tt
 
 The phase error at the PFD after a 60 ps step at tt, in the settling run and in the ten
 cycles of the whole core on transistors, each against the model, and vctrl averaged over
-each reference cycle. It comes from a tt run of the lock bench on the same design
-(``lock3-tt``), whose figures match the sign-off run's.
+each reference cycle. It comes from the lock bench of the 3f0a929 sign-off at tt.
 
 .. image:: phase_noise_ss.png
    :alt: Phase noise by source at ss (estimate)
@@ -765,11 +757,11 @@ each reference cycle. It comes from a tt run of the lock bench on the same desig
 Phase noise L(f) of each source at the output and of their sum at ss, with the ring's
 free-running phase noise dashed and the jitter band shaded. The legend gives each
 source's integrated jitter. It is an estimate from the impulse sensitivity and .noise
-through the loop model, drawn by ``make plots`` from the model bench's run at ss
-(development run, band 2, code 4, vctrl 0.2093 V).
+through the loop model, from the model bench of the 3f0a929 sign-off at ss (band 2,
+code 4, vctrl 0.2093 V). ``make plots`` redraws it from the last model run at ss.
 
 .. image:: controller_layout.png
    :alt: Routed controller
 
-The controller after the stock ASAP7 OpenROAD flow, 2,470 cells in a die of 1,115 um2,
-routed on M1 to M7.
+The controller after the stock ASAP7 OpenROAD flow in the 3f0a929 sign-off, 2,420
+standard cells of 285.7 um2, routed on M1 to M7.

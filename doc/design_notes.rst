@@ -259,23 +259,37 @@ Cost of the fit
 
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
-   reference, the differential level shifts and the park buffer added the rest. Bench
-   times of the sign-off run on a clean clone of commit ae262ef, CPU of one core a corner,
-   are below. The whole ``.ci/run`` took 38 minutes on 8 cores (77 minutes before the
-   two-run route).
+   reference, the differential level shifts and the park buffer added the rest. The whole
+   ``.ci/run`` on a clean clone of commit 3f0a929 took 52.6 minutes on 8 cores and
+   337 minutes of CPU (``/usr/bin/time``), against the 200 minutes that would keep a 2-core
+   machine within 120 minutes, so CI is over its CPU budget. The command benches print their
+   own CPU. A deck bench runs one single-threaded ngspice, so its figure is the span from
+   its deck to its log, which stands for its CPU on a machine with a core free for it.
 
-   ============  ============================  ==========================================
-   Bench         CPU a corner                  Source
-   ============  ============================  ==========================================
-   lock          1419 to 1468 s                sign-off run, fit included
-   model         281 to 293 s                  sign-off run, 229 to 243 s of it the fit
-   logic         324 s (one run)               sign-off run, fit at tt included
-   pump          964 to 985 s                  sign-off run
-   divider       280 to 340 s (7 runs)         divider bench alone while designing
-   ring          240 to 280 s (6 runs)         ring bench alone while designing
-   park          about 180 s                   park bench alone while designing
-   vctrl_leak    about 120 s                   leakage bench alone while designing
-   ============  ============================  ==========================================
+   =================  ======================================  ==========================
+   Bench              Runs                                    CPU, all runs
+   =================  ======================================  ==========================
+   lock               tt, ss, ff (1258 to 1323 s)             65 minutes
+   pump               three corners, three doubled sweeps     56 minutes
+   divider            three corners, three doubled, four      54 minutes
+                      resistor spreads (253 to 370 s)
+   model              three corners, three doubled (268 to    34 minutes
+                      306 s, 605 s at ss with the jitter)
+   ring               three corners, three doubled            24 minutes
+   park, vctrl_leak   three corners each                      21 minutes
+   pfd, ref_stop,     three corners each                      14 minutes
+   cp, bias, buffer
+   flow               one run, two threads                    about 10 minutes
+   logic              one run                                 1 minute
+   faults             lpf at three corners (1582 s, 426 s of  about 53 minutes
+                      it the jitter at ss), divider at three,
+                      flow, logic
+   pytest and build                                           about 4 minutes
+   =================  ======================================  ==========================
+
+   The model, lock and logic benches of a corner still share one fit through
+   ``build/fit-cache``, and which bench fits first varies, so the lock and model figures
+   above hold the fit in some runs and not in others.
 
 Loop model
 ----------
@@ -453,7 +467,9 @@ ff      16.78 / 16.34%  7.22 / 7.29%     2.02 / 1.63         82.6 / 75.7%  8.58 
                                                              19.5 / 26.4   ps            ps
 ======  ==============  ===============  ==================  ============  ============  ============
 
-Each pair is single / doubled. "Cell 1 / ring top" is the first CML cell's highest input
+Each pair is single / doubled. These are figures of the first-cut ring, before ring
+attempt 3; the README gives the same table for the present ring from the sign-off run of
+commit 3f0a929. "Cell 1 / ring top" is the first CML cell's highest input
 over the ring's fastest frequency. The ring loses most: at ss the locking-window overlap
 and the fastest band at vpark_hi (6.33 GHz against 7.56 GHz) miss, so the model at ss
 with doubled wires finds no band for N = 21 to 24 (cal_fail). The divider keeps a factor

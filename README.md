@@ -44,110 +44,119 @@ lock flag needs phase_ok for 64 cycles and a 128-cycle count within one.
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone of commit ae262ef (the sign-off
+The figures come from the whole `.ci/run` on a clean clone of commit 3f0a929 (the sign-off
 run below), at tt, ss and ff. All are simulations of the schematics with the stated wire
 loads, on transistors unless the bench is `model`, which is the edge-by-edge and linear loop
 model fitted to the block benches at that corner and run with the controller RTL. The lock
 rows come from the two-run route of the `lock` bench: locked, static phase error, spur and
 the lock flag from the settling run (bias, PFD, pump, park buffer and filter on transistors,
 ring and divider as stand-ins fitted at the corner, the controller in `d_cosim`), power and
-the count and sign checks from ten cycles of the whole transistor deck. Nothing is drawn, so
-no figure comes from an extracted layout.
+the count and sign checks from ten cycles of the whole transistor deck. The jitter is an
+estimate: device noise from `.noise` and impulse sensitivities from charge kicks on the
+transistor schematics, shaped by the fitted loop model at ss. Nothing analog is drawn, so no
+analog figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Lock at N = 20, with the controller in the deck | locked | 1 | 1 | 1 | `lock` | met |
-| Static phase error | 20 ps | 2.83 ps | 3.64 ps | 2.73 ps | `lock` | met |
-| Reference spur at 6.25 GHz | -32 dBc | -90.3 dBc | -89.5 dBc | -89.4 dBc | `lock` | met |
-| Power at 6.25 GHz into 100 fF | 20 mW | 1.12 mW | | | `lock` | met |
+| Static phase error | 20 ps | 2.64 ps | 1.02 ps | 3.15 ps | `lock` | met |
+| Reference spur at 6.25 GHz | -32 dBc | -91.9 dBc | -90.5 dBc | -90.1 dBc | `lock` | met |
+| Power at 6.25 GHz into 100 fF | 20 mW | 1.30 mW | | | `lock` | met |
 | Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` | met |
-| Model against transistors after the step | 20% | 1.74% | 10.97% | 1.57% | `lock` | met |
-| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 8.50 to 10.91 MHz | 9.79 to 15.01 MHz | 8.36 to 10.38 MHz | `model` | met |
-| Peaking | 2 dB | 1.15 dB | 0.83 dB | 1.62 dB | `model` | met |
-| Cold start, reset release to lock flag | 5 us | 3.50 us | 4.76 us | 3.35 us | `model` | met |
+| Model against transistors after the step | 20% | 1.39% | 5.23% | 1.84% | `lock` | met |
+| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 7.95 to 10.51 MHz | 9.79 to 13.89 MHz | 8.12 to 9.92 MHz | `model` | met |
+| Peaking | 2 dB | 1.21 dB | 0.84 dB | 1.64 dB | `model` | met |
+| Cold start, reset release to lock flag | 5 us | 4.51 us | 4.69 us | 4.41 us | `model` | met |
+| Integrated jitter, 100 kHz to 156 MHz (estimate) | 4 ps, stretch 3 ps | | 2.83 ps | | `model` | met |
 | Logic bench failures (RTL against the tt model) | 0 | 0 | | | `logic` | met |
-| Lowest frequency | 5.0 GHz | 2.52 GHz | 1.47 GHz | 4.38 GHz | `ring` | met |
-| Highest frequency | 7.5 GHz | 13.50 GHz | 9.18 GHz | 19.45 GHz | `ring` | met |
-| Band overlap | 3% | 9.87% | 5.66% | 16.78% | `ring` | met |
-| Fastest band at vpark_hi | 7.56 GHz | 11.43 GHz | 7.95 GHz | 16.07 GHz | `ring` | met |
-| Slowest band at vpark_lo | 4.96 GHz | 2.55 GHz | 1.48 GHz | 4.47 GHz | `ring` | met |
-| Overlap over the locking window | 5% | 6.97% | 5.60% | 7.22% | `ring` | met |
-| Tuning slope spread over the locking window | 1.6 | 1.08 | 1.08 | 1.12 | `ring` | met |
+| Lowest frequency | 5.0 GHz | 2.54 GHz | 1.49 GHz | 4.38 GHz | `ring` | met |
+| Highest frequency | 7.5 GHz | 15.09 GHz | 10.60 GHz | 21.06 GHz | `ring` | met |
+| Band overlap | 3% | 11.32% | 6.65% | 18.94% | `ring` | met |
+| Fastest band at vpark_hi | 7.56 GHz | 12.45 GHz | 8.91 GHz | 17.09 GHz | `ring` | met |
+| Slowest band at vpark_lo | 4.96 GHz | 2.57 GHz | 1.50 GHz | 4.48 GHz | `ring` | met |
+| Overlap over the locking window | 5% | 8.10% | 6.80% | 8.26% | `ring` | met |
+| Tuning slope spread over the locking window | 1.6 | 1.12 | 1.09 | 1.22 | `ring` | met |
 | First CML cell divides up to | 9 GHz | 31.5 GHz | 25.0 GHz | 43.0 GHz | `divider` | met |
 | Divider ratio errors, N = 16 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
 | Retimer setup, hold | 20%, 10 ps | 75.5%, 27.3 ps | 66.4%, 37.8 ps | 82.6%, 19.5 ps | `divider` | met |
+| Retimer launch after the capturing ckn edge | 0 to 50% | 7.7 to 16.6% | 11.5 to 25.0% | 5.2 to 11.3% | `divider` | met |
 | Narrowest gated output pulse | 40% | 47.8% | 48.1% | 47.6% | `buffer` | met |
 | Static phase error with mismatch, 30 seeds | 20 ps | 15.5 ps | 17.1 ps | 16.5 ps | `pump` | met |
 | PFD reset pulse, nominal | 30 to 60 ps | 41.2 ps | 59.1 ps | 30.3 ps | `pfd` | met |
 | PFD reset pulse over 30 seeds | 30 to 60 ps | 38.9 to 42.4 ps | 56.0 to 61.9 ps | 28.6 to 31.0 ps | `pump` | open |
 | Icp R1 drift from -40 to 125 C | 10% | 4.0% | 3.4% | 3.7% | `bias` | met |
 | Park settling to 2 mV | 115 ns | 27.6 ns | 46.7 ns | 17.7 ns | `park` | met |
-| Leakage of the whole vctrl net | 50 nA | 2.6 nA | 16.4 nA | 7.1 nA | `vctrl_leak` | met |
+| Leakage of the whole vctrl net | 50 nA | 5.9 nA | 16.4 nA | 14.8 nA | `vctrl_leak` | met |
 | vctrl step with the reference stopped | 20 mV | 5.8 mV | 6.1 mV | 8.5 mV | `ref_stop` | met |
 | Pump current over the window, up/down match | 10%, 5% | 9.8%, 3.9% | 16.2%, 8.8% | 13.1%, 13.2% | `cp` | open |
-| Range with doubled wire loads (stretch) | 7.5 GHz | 10.94 GHz | 7.10 GHz | 16.61 GHz | `ring` | printed |
-| Overlap over the locking window, doubled wires | 5% | 6.36% | 4.22% | 7.29% | `ring` | open |
-| Fastest band at vpark_hi, doubled wires | 7.56 GHz | 9.52 GHz | 6.33 GHz | 14.05 GHz | `ring` | open |
-| Band overlap, doubled wires | 3% | 9.68% | 5.57% | 16.34% | `ring` | met |
-| Setup slack of the routed controller (slow and fast Liberty) | 0 ns | 0.278 ns | | | `flow` | met |
-| Hold slack of the routed controller (slow and fast Liberty) | 0 ns | 0.017 ns | | | `flow` | met |
+| Range with doubled wire loads (stretch) | 5.0 to 7.5 GHz | 2.50 to 13.33 GHz | 1.46 to 9.05 GHz | 4.32 to 19.26 GHz | `ring` | met |
+| Overlap over the locking window, doubled wires | 5% | 8.11% | 6.85% | 8.23% | `ring` | met |
+| Fastest band at vpark_hi, doubled wires | 7.56 GHz | 11.20 GHz | 7.78 GHz | 15.86 GHz | `ring` | met |
+| Band overlap, doubled wires | 3% | 11.22% | 6.65% | 18.70% | `ring` | met |
+| Setup slack of the routed controller (slow and fast Liberty) | 0 ns | 0.253 ns | | | `flow` | met |
+| Hold slack of the routed controller (slow and fast Liberty) | 0 ns | 0.019 ns | | | `flow` | met |
 | Detailed-route violations | 0 | 0 | | | `flow` | met |
 
-The controller picked band 7, code 6 at tt, band 2, code 6 at ss and band 19, code 8 at ff
-for N = 20 on the fitted model. Over N = 16 to 24 it uses codes 5 to 7 at tt, 4 to 6 at ss
-and 6 to 10 at ff. Each lock bench took 24 minutes of one core with its fit (a whole
-transistor run would have taken 44 to 51 minutes, 428 transistors at about 2.7 CPU s per
-simulated ns). The figures are from a noiseless transient, so they say nothing of random
-jitter, and the jitter estimate belongs to a later milestone. The three doubled-wire ring
-rows and the `flow` rows are not from the sign-off run of ae262ef: the ring rows come from
-its ring runs at `wire_scale = 2`, which that run made for the stretch rows, and the `flow`
-rows from `signoff sim signoff/vilka.toml flow` on the flow's commit (static timing from
-the kit's Liberty on the routed block, not transistors). Rows not met, and parts not built yet, are listed in
-`signoff/pending` with their reasons.
+The controller picked band 8, code 5 at tt, band 2, code 4 at ss and band 19, code 6 at ff
+for N = 20 on the fitted model. Over N = 16 to 24 it uses codes 4 to 6 at tt, 4 to 5 at ss
+(the lowest code the registers allow, from N = 18 up) and 5 to 8 at ff. The lock rows'
+figures are from a noiseless transient, so they say nothing of random jitter. The jitter
+row's sources at ss are the ring (2.01 ps), the filter's R3 (1.80 ps) and R1 (0.71 ps),
+the pump, bias and PFD currents (0.45, 0.17 and 0.15 ps), the PFD's edges (0.15 ps), the
+retimer (0.07 ps) and an assumed reference floor of -150 dBc/Hz (0.08 ps), added as the
+root sum of squares. The `flow` rows are static timing from the kit's Liberty on the routed
+controller, not transistors. Rows not met are listed in `signoff/pending` with their
+reasons.
 
-The whole sign-off run (`.ci/run`, with the build and tests) took 38 minutes on 8 cores.
+The whole sign-off run (`.ci/run`, with the build and tests) took 52.6 minutes on 8 cores
+and 337 minutes of CPU, which is over the 200 CPU minutes that a 2-core machine would need
+to stay within 120 minutes. `doc/design_notes.rst` gives the CPU of each bench.
 
 ### Doubled wire loads
 
-With every stated wire load doubled (`wire_scale = 2`), single / doubled, on transistors
-except the model's error. The ring and single-wire figures are from the sign-off runs above,
-the divider's from `signoff sim signoff/vilka.toml divider --at wire_scale=2`, and the
-static errors from `signoff sim ... pump --at wire_scale=2 --at pump_seeds=0` (worst over
-window points and codes, no mismatch) and `signoff sim ... model --at wire_scale=2` (edge
-model at N = 20), each at every corner. `doc/design_notes.rst` gives the trace.
+With every stated wire load doubled (`wire_scale = 2`), single / doubled, from the same
+sign-off run, on transistors except the model's error. The pump figure is the worst over
+window points and codes without mismatch (`pump_seeds = 0`), and the model's is the edge
+model at N = 20.
 
 | Corner | Band overlap | Locking-window overlap | Cell 1 limit over ring top | Retimer setup | Static error, pump | Static error, model |
 |---|---|---|---|---|---|---|
-| tt | 9.87 / 9.68% | 6.97 / 6.36% | 2.12 / 1.71 | 75.5 / 65.7% | 5.85 / 5.69 ps | 2.39 / 0.55 ps |
-| ss | 5.66 / 5.57% | 5.60 / 4.22% | 2.48 / 1.98 | 66.4 / 48.4% | 6.23 / 7.56 ps | 1.46 / 3.23 ps |
-| ff | 16.78 / 16.34% | 7.22 / 7.29% | 2.02 / 1.63 | 82.6 / 75.7% | 8.58 / 7.49 ps | 2.70 / 2.13 ps |
+| tt | 11.32 / 11.22% | 8.10 / 8.11% | 1.82 / 1.34 | 75.5 / 65.7% | 5.85 / 5.69 ps | 2.41 / 0.45 ps |
+| ss | 6.65 / 6.65% | 6.80 / 6.85% | 2.05 / 1.48 | 66.4 / 48.4% | 6.23 / 7.56 ps | 1.67 / 5.96 ps |
+| ff | 18.94 / 18.70% | 8.26 / 8.23% | 1.81 / 1.36 | 82.6 / 75.7% | 8.58 / 7.49 ps | 3.21 / 1.87 ps |
 
-The ring loses most, and at ss its fastest band no longer reaches N = 24 at vpark_hi. Two
-wider rings were tried (design notes, ring); the second met every ring row with doubled
-wires, but its ripple on vctrl stopped the fit at ff and the loop was not closed on it.
+The ring is twice as wide as the first cut's, with a varactor branch 12.5% stronger than
+twice (design notes, ring attempt 3), so the wires are a smaller share of its nodes and every
+ring row holds with doubled wires. The faster ring takes some of the first CML cell's margin,
+which still divides at 1.34 times the ring's top or more.
 
 The crossings of the ranges (`make crossings`, outside CI: ss at -40 C, ff at 0.665 V and
-125 C, and R and C at 0.8x on ss and 1.2x on ff) are recorded in the design notes. The
-window overlap at ss and -40 C (4.60%) and the pump at two crossings miss, and are listed in
-`signoff/pending`.
+125 C, and R and C at 0.8x on ss and 1.2x on ff) are recorded in the design notes. The pump
+misses at two crossings, as at the corners, and these are listed in `signoff/pending`.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
 The plot shows the phase error at the PFD after the 60 ps step, in the settling run and in
-the ten cycles of the whole transistor deck, each against the model, and vctrl, from a tt
-run of the lock bench on the same design (`build/runs/lock3-tt`, whose figures match the
-sign-off run's). `make plots` redraws it from the last `make lock`.
+the ten cycles of the whole transistor deck, each against the model, and vctrl, from the
+sign-off run's lock bench at tt. `make plots` redraws it from the last `make lock`.
 
 ![Tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
-The fitted tuning curves of all 32 bands at each corner, with the locking window shaded and
-the 5.0 and 7.5 GHz targets dashed (model parameters of the fits made for the pump table at
-tt and for the model runs at ss and ff, from the ring bench's deck on transistors).
+The fitted tuning curves of all 32 bands at each corner, with the locking window shaded
+and the 5.0 and 7.5 GHz targets dashed (model parameters fitted to the ring's deck on
+transistors by the sign-off run's model benches; `make plots` redraws them from the last
+model runs).
+
+![Phase noise by source at ss](doc/phase_noise_ss.png)
+
+Phase noise of each source at the output at ss and their sum, an estimate, from the
+sign-off run's model bench at ss.
 
 ![Routed controller](doc/controller_layout.png)
 
-The controller after the stock ASAP7 OpenROAD flow (`make flow`, then `make layout-plot`):
-2,470 cells in a die of 1,115 um2, routed on M1 to M7.
+The controller after the stock ASAP7 OpenROAD flow, from the sign-off run's flow bench
+(`make flow`, then `make layout-plot`, redraws it): 2,420 standard cells of 285.7 um2,
+routed on M1 to M7.
 
 ## Running it
 
