@@ -940,8 +940,7 @@ def readout(result, pump, edges, ring_note):
 
 def ring_note(ring):
     """The ring line's source, for the readout."""
-    own = ring.diffusion - ring.parts.get("filter_r3", {}).get("diffusion", 0.0)
-    level = noise.l_dbc(noise.free_running_s_phi(1e6, ring.f0, own, ring.flicker))
+    level = noise.l_dbc(ring_own(ring, np.array([1e6]))[0][0])
     return (f"schematic, ISF and .noise at band {ring.band}, {ring.f0 / 1e9:.4f} GHz, "
             f"free running {float(level):.1f} dBc/Hz at 1 MHz, 1/f^3 corner "
             f"{ring.flicker_corner / 1e3:.0f} kHz, without its R3 part")
