@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from vilka import loop
 from vilka.loop import EdgeModel, Filter, LoopParams, ParameterError
 
+CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 N = 20
 BAND = 12
@@ -22,7 +24,7 @@ def locked_vctrl(params, band=BAND, n=N):
     return params.lock_vctrl(band, n * params.f_ref)
 
 
-# linear loop
+# continuous loop
 
 def second_order(icp, kvco, n, r1, c1):
     """Natural frequency, damping, -3 dB bandwidth (Hz) and peaking (dB) of the type-II
@@ -61,25 +63,101 @@ def test_third_order_filter_against_hand_value():
 
 def test_third_order_loop_against_hand_value():
     # |G| = Icp Kvco |Z| / (2 pi f N) = 100 uA 2.5 GHz/V 3742.6 ohm / (62.83 M 20) = 0.7446,
-    # phase -0.4859 - pi/2 - 0.1005 (half the reference period) = -2.1573 rad,
-    # so |G / (1 + G)| = 0.8713
+    # phase -0.4859 - pi/2 = -2.0567 rad, so |1 + G| = |0.6528 - j 0.6587| = 0.9274 and
+    # |G / (1 + G)| = 0.8029
     filter = Filter(4e3, 40e-12, 0.8e-12, 12e3, 0.2e-12)
-    gain = loop.open_loop(10e6, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
+    gain = loop.open_loop(10e6, 100e-6, 2.5e9, N, filter)
     assert abs(gain) == pytest.approx(0.7446, rel=2e-3)
-    assert np.angle(gain) == pytest.approx(-2.1573, abs=2e-3)
-    closed = loop.closed_loop(10e6, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
-    assert abs(closed) == pytest.approx(0.8713, rel=2e-3)
-    bandwidth = loop.bandwidth_hz(100e-6, 2.5e9, N, filter, t_ref=3.2e-9)
-    assert bandwidth > 10e6
-    level = abs(loop.closed_loop(bandwidth, 100e-6, 2.5e9, N, filter, t_ref=3.2e-9))
+    assert np.angle(gain) == pytest.approx(-2.0567, abs=2e-3)
+    closed = loop.closed_loop(10e6, 100e-6, 2.5e9, N, filter)
+    assert abs(closed) == pytest.approx(0.8029, rel=2e-3)
+    bandwidth = loop.bandwidth_hz(100e-6, 2.5e9, N, filter)
+    level = abs(loop.closed_loop(bandwidth, 100e-6, 2.5e9, N, filter))
     assert level == pytest.approx(1 / math.sqrt(2), rel=1e-4)
 
 
-def test_delay_raises_peaking():
-    filter = Filter(4e3, 40e-12, 0.8e-12, 12e3, 0.2e-12)
-    plain = loop.peaking_db(200e-6, 2.5e9, N, filter)
-    delayed = loop.peaking_db(200e-6, 2.5e9, N, filter, t_ref=3.2e-9)
-    assert delayed > plain + 0.1
+# sampled loop
+
+T_REF = 3.2e-9
+# C2 and C3 small enough that the filter is R1 and C1 alone within 1e-3 of a period
+BARE = Filter(r1=4e3, c1=40e-12, c2=1e-16, r3=10.0, c3=1e-17)
+
+
+def phase_margin_deg(icp, kvco, n, r1, c1):
+    """180 degrees plus the phase of Icp Kvco (1 + s R1 C1) / (N C1 s^2) where its
+    magnitude is 1."""
+    k, tau = icp * kvco / (n * c1), r1 * c1
+    unity = math.sqrt(0.5 * (k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * k**2)))
+    return math.degrees(math.atan(unity * tau))
+
+
+@pytest.mark.parametrize("icp, kvco", [(5e-6, 2.5e9), (2e-6, 1e9), (10e-6, 0.5e9)])
+def test_sampled_loop_meets_the_continuous_one_far_below_the_reference(icp, kvco):
+    _, _, bandwidth, peaking = second_order(icp, kvco, N, 4e3, 40e-12)
+    assert bandwidth < 2e6
+    figures = loop.sampled_figures(icp, kvco, N, BARE, T_REF)
+    assert figures.bandwidth == pytest.approx(bandwidth, rel=0.01)
+    assert figures.peaking == pytest.approx(peaking, abs=0.02)
+    assert figures.phase_margin == pytest.approx(phase_margin_deg(icp, kvco, N, 4e3, 40e-12),
+                                                 abs=1.0)
+
+
+def test_sampled_loop_against_the_charge_pump_closed_form():
+    # With R1 and C1 alone the charge Icp e moves the ring by Kvco R1 Icp e over the next
+    # period and leaves Icp e / C1 on vctrl, so L(z) = (Icp Kvco T / N)
+    # (R1 / (z - 1) + T z / (C1 (z - 1)^2)).
+    icp, kvco = 100e-6, 2.5e9
+    frequency = np.array([1e5, 3e6, 12e6, 40e6, 150e6])
+    z = np.exp(2j * np.pi * frequency * T_REF)
+    expected = icp * kvco * T_REF / N * (4e3 / (z - 1) + T_REF * z / (40e-12 * (z - 1)**2))
+    sampled = loop.SampledLoop(icp, kvco, N, BARE, T_REF)
+    assert sampled.open_loop(frequency) == pytest.approx(expected, rel=2e-3)
+    # With the charge landing on C1 at once, the sampling costs about half a period of
+    # delay: 6.8 degrees at 12 MHz against pi f T = 6.9 degrees.
+    continuous = loop.open_loop(12e6, icp, kvco, N, BARE)
+    assert math.degrees(np.angle(expected[2] / continuous)) == pytest.approx(-6.84, abs=0.05)
+
+
+def test_sampled_bandwidth_follows_the_pump_current():
+    filter = Filter(2e3, 80e-12, 1.0e-12, 12e3, 0.25e-12)
+    nominal = loop.sampled_figures(60e-6, 5e9, N, filter, T_REF)
+    doubled = loop.sampled_figures(120e-6, 5e9, N, filter, T_REF)
+    assert 6e6 < nominal.bandwidth < 24e6
+    assert doubled.bandwidth > 1.3 * nominal.bandwidth
+    assert doubled.unity_gain > 1.3 * nominal.unity_gain
+    half = loop.sampled_figures(30e-6, 5e9, N, filter, T_REF)
+    assert half.bandwidth < nominal.bandwidth / 1.3
+
+
+@pytest.mark.parametrize("icp", [100e-6, 400e-6])
+def test_sampled_phase_margin_is_the_zero_less_half_a_period(icp):
+    # on R1 and C1 alone: atan(2 pi fu R1 C1) less 180 fu T_ref degrees, fu the sampled
+    # loop's own unity-gain frequency (8.1 and 32.8 MHz)
+    figures = loop.sampled_figures(icp, 2.5e9, N, BARE, T_REF)
+    unity = figures.unity_gain
+    zero = math.degrees(math.atan(2 * math.pi * unity * 4e3 * 40e-12))
+    assert figures.phase_margin == pytest.approx(zero - 180 * unity * T_REF, abs=0.3)
+    assert zero - figures.phase_margin > 4
+
+
+@pytest.mark.parametrize("icp, kvco, n, filter, t_ref", [
+    (100e-6, 2.5e9, N, Filter(4e3, 40e-12, -1e-12, 12e3, 0.2e-12), T_REF),
+    (100e-6, 2.5e9, N, Filter(4e3, 40e-12, 1e-12, 12e3, 0.0), T_REF),
+    (100e-6, 2.5e9, N, Filter(4e3, float("nan"), 1e-12, 12e3, 0.2e-12), T_REF),
+    (float("nan"), 2.5e9, N, BARE, T_REF),
+    (100e-6, -2.5e9, N, BARE, T_REF),
+    (100e-6, 2.5e9, 0, BARE, T_REF),
+    (100e-6, 2.5e9, N, BARE, float("inf")),
+    (100e-6, 2.5e9, N, BARE, "3.2n"),
+])
+def test_garbled_sampled_loop_fails(icp, kvco, n, filter, t_ref):
+    with pytest.raises(ParameterError):
+        loop.SampledLoop(icp, kvco, n, filter, t_ref)
+
+
+def test_sampled_loop_with_no_unity_gain_below_half_the_reference_fails():
+    with pytest.raises(ValueError):
+        loop.sampled_figures(100e-3, 5e9, N, BARE, T_REF)
 
 
 # parameters
@@ -135,11 +213,11 @@ def test_missing_parameter_file_fails(tmp_path):
 
 # edge-by-edge model
 
-def step_run(params, step, code=4, duration=2e-6):
+def step_run(params, step, band=BAND, code=4, duration=2e-6):
     """Locked loop whose reference steps later by step at t = 0."""
-    vctrl = locked_vctrl(params)
-    ring_phase = (params.fb_delay + step) / params.t_ref
-    model = EdgeModel(params, n=N, band=BAND, vctrl=vctrl, ring_phase=ring_phase,
+    vctrl = locked_vctrl(params, band)
+    ring_phase = (params.fb_delay + step) / params.t_ref % 1.0
+    model = EdgeModel(params, n=N, band=band, vctrl=vctrl, ring_phase=ring_phase,
                       icp_code=code, pump_en=True)
     while model.time < duration:
         model.next_event()
@@ -148,19 +226,33 @@ def step_run(params, step, code=4, duration=2e-6):
     return vctrl, times, errors
 
 
-@pytest.mark.parametrize("step", [5 * PS, -3 * PS])
-def test_edge_model_follows_linear_loop_on_a_small_step(params, step):
-    vctrl, times, errors = step_run(params, step)
-    assert errors[0] == pytest.approx(-step, abs=0.01 * PS, rel=0)
-    icp = params.pump_current(4, vctrl)
-    kvco = params.kvco(BAND, vctrl)
-    linear = loop.phase_step_response(times, step, icp, kvco, N, params.filter, params.t_ref)
+@pytest.fixture(scope="module")
+def fitted():
+    """Parameters of a fit at ss: band 2 and code 4 lock N = 20 there."""
+    return LoopParams.load(CASES / "loop_params_ss.json")
 
-    # within 8% of the step at every reference edge
-    assert np.max(np.abs(errors - linear)) < 0.08 * abs(step)
-    doubled = loop.phase_step_response(times, step, 2 * icp, kvco, N, params.filter, params.t_ref)
-    assert np.max(np.abs(errors - doubled)) > 0.15 * abs(step)
-    assert abs(errors[-1]) < 0.01 * abs(step)
+
+@pytest.mark.parametrize("step", [5 * PS, -3 * PS])
+@pytest.mark.parametrize("which, band, code", [("nominal", BAND, 4), ("nominal", BAND, 8),
+                                               ("fitted", 2, 4)])
+def test_edge_model_follows_the_sampled_loop_on_a_small_step(request, step, which, band, code):
+    params = request.getfixturevalue("params" if which == "nominal" else "fitted")
+    _, _, still = step_run(params, 0.0, band, code)
+    vctrl, times, errors = step_run(params, step, band, code)
+    assert errors[0] == pytest.approx(-step, abs=0.01 * PS, rel=0)
+    count = min(len(errors), len(still))
+    # the fitted pump leaves a static error of its own, which the linear loop has not
+    moved = errors[:count] - still[:count]
+    icp = params.pump_current(code, vctrl)
+    kvco = params.kvco(band, vctrl)
+    sampled = loop.SampledLoop(icp, kvco, N, params.filter, params.t_ref)
+
+    # within 3% of the step at every reference edge, and a loop of twice the pump current
+    # is far outside that
+    assert np.max(np.abs(moved - sampled.step_response(count, step))) < 0.03 * abs(step)
+    doubled = loop.SampledLoop(2 * icp, kvco, N, params.filter, params.t_ref)
+    assert np.max(np.abs(moved - doubled.step_response(count, step))) > 0.15 * abs(step)
+    assert abs(moved[-1]) < 0.02 * abs(step)
 
 
 def test_phase_ok_low_for_a_large_error_either_way(params):

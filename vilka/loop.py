@@ -1,4 +1,4 @@
-"""Loop parameters, the edge-by-edge loop model and the linear loop."""
+"""Loop parameters, the edge-by-edge loop model, the continuous and the sampled loop."""
 import bisect
 import dataclasses
 import json
@@ -653,7 +653,7 @@ class EdgeModel:
             setattr(self, name, list(state[name]))
 
 
-# linear loop
+# continuous loop
 
 def transimpedance(frequency, filter):
     """Z(s) from the pump current into vctrl1 to vctrl."""
@@ -664,62 +664,183 @@ def transimpedance(frequency, filter):
     return 1.0 / admittance / (1.0 + s * filter.r3 * filter.c3)
 
 
-def open_loop(frequency, icp, kvco, n, filter, t_ref=None):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(s N) exp(-s T_ref/2); no delay without t_ref."""
+def open_loop(frequency, icp, kvco, n, filter):
+    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(s N), the pump's charge spread evenly over the
+    reference period."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    gain = icp / (2 * np.pi) * transimpedance(frequency, filter) * 2 * np.pi * kvco / (s * n)
-    if t_ref is not None:
-        gain = gain * np.exp(-s * t_ref / 2)
-    return gain
+    return icp / (2 * np.pi) * transimpedance(frequency, filter) * 2 * np.pi * kvco / (s * n)
 
 
-def closed_loop(frequency, icp, kvco, n, filter, t_ref=None):
+def closed_loop(frequency, icp, kvco, n, filter):
     """Phase transfer N G/(1 + G), normalised to its value at DC."""
-    gain = open_loop(frequency, icp, kvco, n, filter, t_ref)
+    gain = open_loop(frequency, icp, kvco, n, filter)
     return gain / (1.0 + gain)
 
 
-def _sweep(icp, kvco, n, filter, t_ref):
+def _sweep(icp, kvco, n, filter):
     frequency = np.logspace(4, 9.5, 2200)
-    return frequency, 20 * np.log10(np.abs(closed_loop(frequency, icp, kvco, n, filter, t_ref)))
+    return frequency, 20 * np.log10(np.abs(closed_loop(frequency, icp, kvco, n, filter)))
 
 
-def bandwidth_hz(icp, kvco, n, filter, t_ref=None):
-    """Frequency where |H/H(0)| first falls below -3 dB."""
-    frequency, gain_db = _sweep(icp, kvco, n, filter, t_ref)
-    below = np.flatnonzero(gain_db < -10 * math.log10(2))
+def bandwidth_hz(icp, kvco, n, filter):
+    """Frequency where |H/H(0)| of the continuous loop first falls below -3 dB."""
+    frequency, gain_db = _sweep(icp, kvco, n, filter)
+    return _first_below(lambda f: closed_loop(f, icp, kvco, n, filter), frequency, gain_db)
+
+
+def peaking_db(icp, kvco, n, filter):
+    """Largest 20 log |H/H(0)| of the continuous loop."""
+    frequency, gain_db = _sweep(icp, kvco, n, filter)
+    return _largest(lambda f: closed_loop(f, icp, kvco, n, filter), frequency, gain_db)
+
+
+def phase_step_response(times, step, icp, kvco, n, filter, span=20e-6, resolution=50e-12):
+    """Phase error (fb minus ref, s) of the continuous loop after the reference steps later
+    by step at t = 0: -step (1 - y(t)), with y the step response of G/(1 + G), by inverse
+    FFT."""
+    points = int(round(span / resolution))
+    frequency = np.fft.rfftfreq(points, resolution)
+    transfer = np.ones(frequency.size, dtype=complex)
+    transfer[1:] = closed_loop(frequency[1:], icp, kvco, n, filter)
+    impulse = np.fft.irfft(transfer, points)
+    rise = np.cumsum(impulse)
+    grid = np.arange(points) * resolution
+    return -step * (1.0 - np.interp(np.asarray(times, dtype=float), grid, rise))
+
+
+THREE_DB = -10 * math.log10(2)
+
+
+def _first_below(transfer, frequency, gain_db, level=THREE_DB):
+    below = np.flatnonzero(gain_db < level)
     if below.size == 0 or below[0] == 0:
         raise ValueError("no -3 dB point in the sweep")
     low, high = frequency[below[0] - 1], frequency[below[0]]
     for _ in range(60):
         middle = math.sqrt(low * high)
-        level = 20 * math.log10(abs(closed_loop(middle, icp, kvco, n, filter, t_ref)))
-        if level < -10 * math.log10(2):
+        if 20 * math.log10(abs(transfer(middle))) < level:
             high = middle
         else:
             low = middle
     return math.sqrt(low * high)
 
 
-def peaking_db(icp, kvco, n, filter, t_ref=None):
-    """Largest 20 log |H/H(0)|."""
-    frequency, gain_db = _sweep(icp, kvco, n, filter, t_ref)
+def _largest(transfer, frequency, gain_db):
     k = int(np.argmax(gain_db))
     low, high = frequency[max(k - 1, 0)], frequency[min(k + 1, frequency.size - 1)]
     fine = np.geomspace(low, high, 400)
-    return float(max(gain_db[k], np.max(20 * np.log10(np.abs(
-        closed_loop(fine, icp, kvco, n, filter, t_ref))))))
+    return float(max(gain_db[k], np.max(20 * np.log10(np.abs(transfer(fine))))))
 
 
-def phase_step_response(times, step, icp, kvco, n, filter, t_ref=None, span=20e-6,
-                        resolution=50e-12):
-    """Phase error (fb minus ref, s) after the reference steps later by step at t = 0:
-    -step (1 - y(t)), with y the step response of G/(1 + G), by inverse FFT."""
-    points = int(round(span / resolution))
-    frequency = np.fft.rfftfreq(points, resolution)
-    transfer = np.ones(frequency.size, dtype=complex)
-    transfer[1:] = closed_loop(frequency[1:], icp, kvco, n, filter, t_ref)
-    impulse = np.fft.irfft(transfer, points)
-    rise = np.cumsum(impulse)
-    grid = np.arange(points) * resolution
-    return -step * (1.0 - np.interp(np.asarray(times, dtype=float), grid, rise))
+# sampled loop
+
+class LoopFigures(NamedTuple):
+    bandwidth: float
+    peaking: float
+    phase_margin: float
+    unity_gain: float
+
+
+def _check_loop(icp, kvco, n, filter, t_ref):
+    values = {"Icp": icp, "Kvco": kvco, "N": n, "T_ref": t_ref, **filter._asdict()}
+    for name, value in values.items():
+        if (isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer))
+                or not math.isfinite(value) or value <= 0):
+            raise ParameterError(f"the sampled loop needs a positive finite {name}, got {value!r}")
+
+
+class SampledLoop:
+    """The loop one reference period at a time. The pump's charge Icp e lands on vctrl1 as
+    an impulse at the reference edge, the filter's modes decay exactly over the period and
+    the ring integrates vctrl through the same modes. With d_i the decay of mode i over T
+    and h_i its area, L(z) = (Icp T / N) sum_i Kvco b_i h_i z / ((z - d_i)(z - 1)).
+    """
+
+    def __init__(self, icp, kvco, n, filter, t_ref):
+        _check_loop(icp, kvco, n, filter, t_ref)
+        self.icp, self.kvco, self.n, self.filter, self.t_ref = icp, kvco, n, filter, t_ref
+        modes = FilterModes(filter, 0.0)
+        rates = np.array(modes.rates)
+        self.decay = np.exp(-rates * t_ref)
+        tiny = rates * t_ref < 1e-9
+        area = np.where(tiny, t_ref, -np.expm1(-rates * t_ref) / np.where(tiny, 1.0, rates))
+        # ring cycles over one period per coulomb left in each mode
+        self.area = kvco * np.array(modes.to_nodes[2]) * area
+        self.input = np.array(modes.input)
+
+    def open_loop(self, frequency):
+        """L on z = exp(j 2 pi f T_ref): fb time per second of phase error."""
+        z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float)[..., None] * self.t_ref)
+        terms = self.area * self.input * z / ((z - self.decay) * (z - 1.0))
+        return self.icp * self.t_ref / self.n * terms.sum(axis=-1)
+
+    def closed_loop(self, frequency):
+        """H = L/(1 + L), from reference phase to output phase over N, 1 at DC."""
+        gain = self.open_loop(frequency)
+        return gain / (1.0 + gain)
+
+    def step_response(self, edges, step):
+        """Phase error (fb minus ref, s) at each of the first edges reference edges after
+        the reference steps later by step just before the first."""
+        modes = np.zeros(self.input.size)
+        cycles = 0.0
+        errors = []
+        for _ in range(int(edges)):
+            error = -step - cycles * self.t_ref / self.n
+            errors.append(error)
+            modes = modes + self.input * self.icp * error
+            cycles += float(np.dot(self.area, modes))
+            modes = modes * self.decay
+        return np.array(errors)
+
+    def sweep(self, points=4000):
+        """Frequencies up to f_ref/2 and 20 log |H| there."""
+        frequency = np.geomspace(1e3, 0.5 / self.t_ref, points)
+        return frequency, 20 * np.log10(np.abs(self.closed_loop(frequency)))
+
+    def bandwidth(self):
+        frequency, gain_db = self.sweep()
+        try:
+            return _first_below(self.closed_loop, frequency, gain_db)
+        except ValueError:
+            raise ValueError("the sampled loop has no -3 dB point below f_ref/2") from None
+
+    def peaking(self):
+        frequency, gain_db = self.sweep()
+        return _largest(self.closed_loop, frequency, gain_db)
+
+    def unity_gain(self):
+        """First frequency where |L| falls to 1."""
+        frequency, _ = self.sweep()
+        level = np.abs(self.open_loop(frequency))
+        below = np.flatnonzero(level < 1.0)
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("the sampled loop has no unity-gain point below f_ref/2")
+        low, high = frequency[below[0] - 1], frequency[below[0]]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if abs(self.open_loop(middle)) < 1.0:
+                high = middle
+            else:
+                low = middle
+        return math.sqrt(low * high)
+
+    def phase_margin(self):
+        """180 degrees plus the phase of L at its unity-gain frequency, the phase followed
+        up from -180 degrees at low frequency."""
+        unity = self.unity_gain()
+        frequency = np.geomspace(1e3, unity, 2000)
+        phase = np.unwrap(np.angle(self.open_loop(frequency)))
+        # the double integrator sits at -180 degrees, whichever branch angle() starts on
+        phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+        return 180.0 + math.degrees(phase[-1])
+
+    def figures(self):
+        return LoopFigures(self.bandwidth(), self.peaking(), self.phase_margin(),
+                           self.unity_gain())
+
+
+def sampled_figures(icp, kvco, n, filter, t_ref):
+    """Bandwidth (Hz), peaking (dB), phase margin (degrees) and unity-gain frequency (Hz)
+    of the sampled loop."""
+    return SampledLoop(icp, kvco, n, filter, t_ref).figures()
