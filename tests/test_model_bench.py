@@ -45,7 +45,24 @@ def test_judge_reads_the_worst_figures(params):
     assert figures["bandwidth_low_mhz"] < figures["bandwidth_high_mhz"]
     assert 6 < figures["bandwidth_low_mhz"] and figures["bandwidth_high_mhz"] < 24
     assert figures["peaking_db"] < 2
-    assert len([line for line in lines if line.startswith("N=")]) == 3 * 9
+    assert 45 < figures["phase_margin_deg"] < 90
+    # every cold start at its lock point and at both park levels
+    assert len([line for line in lines if line.startswith("N=")]) == 3 * (6 + 3 * 8)
+
+
+@pytest.mark.parametrize("strong, weak", [((24, 0.625), (16, 0.25)), ((16, 0.25), (24, 0.625))])
+def test_judge_finds_the_worst_start_in_either_order(params, strong, weak):
+    results = results_for(params)
+    results[strong]["icp"] = 12
+    results[weak]["icp"] = 4
+    figures, lines = model.judge(params, results)
+    plain, _ = model.judge(params, results_for(params))
+    assert figures["bandwidth_high_mhz"] > 1.4 * plain["bandwidth_high_mhz"]
+    assert figures["bandwidth_low_mhz"] < plain["bandwidth_low_mhz"] / 1.2
+    for label, (n, phase) in (("highest bandwidth", strong), ("lowest bandwidth", weak),
+                              ("most peaking", weak), ("least phase margin", strong)):
+        assert any(line.startswith(label) and line.endswith(f"at N={n} phase {phase:.3f}")
+                   for line in lines), label
 
 
 def test_pump_code_moves_the_bandwidth(params):
@@ -60,13 +77,21 @@ def test_missing_lock_counts_as_far_over_the_limit(params):
     assert any("no lock" in line for line in lines)
 
 
+def test_failed_calibration_at_any_start_phase_leaves_no_bandwidth(params):
+    results = results_for(params)
+    results[24, 0.5].update(lock_us=None, vctrl_locked=None, cal_fail=1)
+    figures, lines = model.judge(params, results)
+    assert "bandwidth_mhz" not in figures and "phase_margin_deg" not in figures
+    assert any("no lock point at N=24 phase 0.500" in line for line in lines)
+
+
 def test_failed_calibration_at_any_n_leaves_no_bandwidth(params):
     results = results_for(params)
     results[19, 0.0].update(lock_us=None, vctrl_locked=None, cal_fail=1)
     figures, lines = model.judge(params, results)
     assert "bandwidth_mhz" not in figures and "peaking_db" not in figures
     assert figures["cold_start_us"] == model.NO_LOCK_US
-    assert any("no lock point at N = 19" in line for line in lines)
+    assert any("no lock point at N=19 phase 0.000" in line for line in lines)
 
 
 def test_cold_start_covers_every_n(params):
@@ -74,10 +99,12 @@ def test_cold_start_covers_every_n(params):
     assert figures["cold_start_us"] == model.NO_LOCK_US
 
 
-def test_missing_result_field_fails(params):
+@pytest.mark.parametrize("start, field", [((20, 0.0), "band"), ((24, 0.875), "icp"),
+                                          ((16, 0.5), "vctrl_locked")])
+def test_missing_result_field_fails(params, start, field):
     results = results_for(params)
-    del results[20, 0.0]["band"]
-    with pytest.raises(Exception):
+    del results[start][field]
+    with pytest.raises(KeyError):
         model.judge(params, results)
 
 

@@ -1,4 +1,4 @@
-"""Loop model at one corner: block fit, controller cold starts and the linear loop."""
+"""Loop model at one corner: block fit, controller cold starts and the sampled loop."""
 import argparse
 import contextlib
 import os
@@ -26,14 +26,12 @@ class ModelError(RuntimeError):
 
 
 def loop_figures(params, band, code, vctrl, n):
-    """Bandwidth (Hz), peaking (dB), Kvco (Hz/V) and Icp (A) of the linear loop at a lock point."""
+    """Sampled-loop figures (loop.LoopFigures), Kvco (Hz/V) and Icp (A) at a lock point."""
     kvco = params.kvco(band, vctrl)
     icp = params.pump_current(code, vctrl)
     if not (kvco > 0 and icp > 0):
         raise ModelError(f"N={n} band {band} code {code}: Kvco {kvco:.3g} Hz/V, Icp {icp:.3g} A")
-    bandwidth = loop.bandwidth_hz(icp, kvco, n, params.filter, params.t_ref)
-    peaking = loop.peaking_db(icp, kvco, n, params.filter, params.t_ref)
-    return bandwidth, peaking, kvco, icp
+    return loop.sampled_figures(icp, kvco, n, params.filter, params.t_ref), kvco, icp
 
 
 def least_margin(bandwidths, limits=BANDWIDTH_LIMITS):
@@ -75,58 +73,74 @@ def cold_starts(params_path, build_dir):
     return dict(zip(starts, results))
 
 
+def worst(judged, key, pick):
+    """(value, (n, phase)) of the start whose figure pick() chooses."""
+    start = pick(judged, key=lambda start: key(judged[start]))
+    return key(judged[start]), start
+
+
 def judge(params, results):
-    """Figures and comment lines from the cold starts and the linear loop."""
+    """Figures and comment lines from the cold starts and the sampled loop. Every cold
+    start is judged at its own band, code and lock point."""
     lines = []
-    bandwidths, peakings, unjudged = [], [], []
-    for n in N_RANGE:
-        result = results[n, START_PHASES[0]]
-        band, code, vctrl = result.get("band"), result.get("icp"), result.get("vctrl_locked")
-        if result.get("lock_us") is None or vctrl is None:
+    judged, unjudged = {}, []
+    for (n, phase), result in sorted(results.items()):
+        name = f"N={n} phase {phase:.3f}"
+        band, code, vctrl = result["band"], result["icp"], result["vctrl_locked"]
+        if result["lock_us"] is None or vctrl is None:
             # judged where the chosen band would lock, if calibration ended
             vctrl = None
-            if band is not None and not result.get("cal_fail"):
+            if band is not None and not result["cal_fail"]:
                 vctrl = params.lock_vctrl(band, n * params.f_ref)
-            lines.append(f"N={n} no lock (band {band}, icp {code}, cal_fail {result.get('cal_fail')})"
+            lines.append(f"{name} no lock (band {band}, icp {code}, cal_fail {result['cal_fail']})"
                          + ("" if vctrl is None else f", judged at {vctrl:.4f} V from the curve"))
             if vctrl is None or code is None:
-                unjudged.append(n)
+                unjudged.append(name)
                 continue
-        bandwidth, peaking, kvco, icp = loop_figures(params, band, code, vctrl, n)
-        bandwidths.append(bandwidth)
-        peakings.append(peaking)
-        lines.append(f"N={n} band {band} icp {code} vctrl {vctrl:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
-                     f"Icp {icp * 1e6:.1f} uA bandwidth {bandwidth / 1e6:.2f} MHz "
-                     f"peaking {peaking:.2f} dB")
+        figures, kvco, icp = loop_figures(params, band, code, vctrl, n)
+        judged[n, phase] = figures
+        lines.append(f"{name} band {band} icp {code} vctrl {vctrl:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
+                     f"Icp {icp * 1e6:.1f} uA bandwidth {figures.bandwidth / 1e6:.2f} MHz "
+                     f"peaking {figures.peaking:.2f} dB phase margin {figures.phase_margin:.1f} deg")
 
         # the same band and code at both ends of the locking window
-        for name, level in (("vpark_lo", params.vpark_lo), ("vpark_hi", params.vpark_hi)):
-            edge_bandwidth, edge_peaking, _, _ = loop_figures(params, band, code, level, n)
-            lines.append(f"N={n} at {name} {level:.3f} V bandwidth {edge_bandwidth / 1e6:.2f} MHz "
-                         f"peaking {edge_peaking:.2f} dB")
+        for level_name, level in (("vpark_lo", params.vpark_lo), ("vpark_hi", params.vpark_hi)):
+            edge, _, _ = loop_figures(params, band, code, level, n)
+            lines.append(f"{name} at {level_name} {level:.3f} V bandwidth {edge.bandwidth / 1e6:.2f} "
+                         f"MHz peaking {edge.peaking:.2f} dB phase margin {edge.phase_margin:.1f} deg")
 
-    # The rows cover every N, so an N with no lock point leaves them without a figure.
+    # The rows cover every start, so a start with no lock point leaves them without a figure.
     figures = {}
     if unjudged:
-        lines.append("no bandwidth or peaking figure: no lock point at N = "
-                     + ", ".join(map(str, unjudged)))
-    elif bandwidths:
-        figures["bandwidth_mhz"] = least_margin(bandwidths) / 1e6
+        lines.append("no bandwidth, peaking or phase margin figure: no lock point at "
+                     + ", ".join(unjudged))
+    elif judged:
+        bandwidths = [value.bandwidth for value in judged.values()]
+        nearest = least_margin(bandwidths)
+        figures["bandwidth_mhz"] = nearest / 1e6
         figures["bandwidth_low_mhz"] = min(bandwidths) / 1e6
         figures["bandwidth_high_mhz"] = max(bandwidths) / 1e6
-        figures["peaking_db"] = max(peakings)
+        figures["peaking_db"] = max(value.peaking for value in judged.values())
+        figures["phase_margin_deg"] = min(value.phase_margin for value in judged.values())
+        for label, unit, scale, key, pick in (
+                ("lowest bandwidth", "MHz", 1e-6, lambda value: value.bandwidth, min),
+                ("highest bandwidth", "MHz", 1e-6, lambda value: value.bandwidth, max),
+                ("most peaking", "dB", 1.0, lambda value: value.peaking, max),
+                ("least phase margin", "deg", 1.0, lambda value: value.phase_margin, min)):
+            value, (n, phase) = worst(judged, key, pick)
+            lines.append(f"{label} {value * scale:.2f} {unit} at N={n} phase {phase:.3f}")
 
-    worst = None
+    worst_start = None
     for (n, phase), result in sorted(results.items()):
-        lock_us = result.get("lock_us")
+        lock_us = result["lock_us"]
         if lock_us is None:
             lines.append(f"cold start N={n} phase {phase:.3f}: no lock, counted as {NO_LOCK_US:g} us")
             lock_us = NO_LOCK_US
         else:
             lines.append(f"cold start N={n} phase {phase:.3f}: {lock_us:.3f} us")
-        worst = lock_us if worst is None else max(worst, lock_us)
-    if worst is not None:
-        figures["cold_start_us"] = worst
+        worst_start = lock_us if worst_start is None else max(worst_start, lock_us)
+    if worst_start is not None:
+        figures["cold_start_us"] = worst_start
     return figures, lines
 
 
