@@ -20,7 +20,7 @@ def test_entry_gives_the_target_bandwidth(params):
         code = entries[band] / pump_table.counted_difference(params, band, n)
         icp = code * 12.5e-6
         kvco = params.kvco(band, params.vpark_mid)
-        bandwidth = loop.bandwidth_hz(icp, kvco, n, params.filter, params.t_ref)
+        bandwidth = loop.SampledLoop(icp, kvco, n, params.filter, params.t_ref).bandwidth()
         assert bandwidth == pytest.approx(10e6, rel=0.02)
 
 
