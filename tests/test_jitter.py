@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vilka import fit, jitter, noise, spice
+from vilka import fit, jitter, loop, noise, spice
 from vilka.loop import Filter, LoopParams
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -61,6 +61,50 @@ def test_second_order_loop_against_its_closed_form():
     assert gains.pump == approx((2 * np.pi * N / icp)**2 * closed, rel=1e-9)
     assert gains.tuning == approx((kvco / frequency)**2 * np.abs(s**2 / denominator)**2,
                                          rel=1e-9)
+
+
+def test_sampled_transfers_against_the_charge_pump_closed_form():
+    # R1 and C1 alone (C2 and C3 a thousandth of a period): the sampled loop is
+    # L(z) = (Icp Kvco T / N)(R1 / (z - 1) + T z / (C1 (z - 1)^2)) and the continuous one
+    # G(s) = (2 zeta omega s + omega^2) / s^2
+    icp, kvco, r1, c1, t_ref = 100e-6, 2.5e9, 4e3, 40e-12, 1 / F_REF
+    bare = Filter(r1, c1, 1e-16, 10.0, 1e-17)
+    frequency = np.geomspace(1e4, 1.5e8, 200)
+    gains = jitter.transfers(frequency, icp, kvco, N, bare, t_ref)
+    omega = math.sqrt(icp * kvco / (N * c1))
+    damping = 0.5 * r1 * math.sqrt(icp * kvco * c1 / N)
+    s = 2j * np.pi * frequency
+    z = np.exp(s * t_ref)
+    continuous = (2 * damping * omega * s + omega**2) / s**2
+    sampled = icp * kvco * t_ref / N * (r1 / (z - 1) + t_ref * z / (c1 * (z - 1)**2))
+    closed = np.abs(continuous / (1 + sampled))**2
+    rejection = np.abs(1 - continuous / (1 + sampled))**2
+    assert gains.input_phase == approx(N**2 * closed, rel=5e-3)
+    assert gains.pump == approx((2 * np.pi * N / icp)**2 * closed, rel=5e-3)
+    # Far below the bandwidth 1 - G/(1 + L) is a small difference of two large terms,
+    # which the thousandth of a period left in C2 moves, so it is compared from 1 MHz up.
+    above = frequency > 1e6
+    assert gains.rejection[above] == approx(rejection[above], rel=5e-3)
+    assert gains.tuning[above] == approx((kvco / frequency[above])**2 * rejection[above],
+                                         rel=5e-3)
+    assert np.all(gains.rejection[~above] < 1e-2)
+
+    # the same as the continuous loop far below the bandwidth, and apart near it
+    plain = jitter.transfers(frequency, icp, kvco, N, bare)
+    assert gains.input_phase[:20] == approx(plain.input_phase[:20], rel=2e-3)
+    near = np.argmin(np.abs(frequency - 8e6))
+    assert abs(gains.input_phase[near] / plain.input_phase[near] - 1) > 0.05
+
+
+def test_budget_reports_the_sampled_bandwidth(params):
+    band, code, vctrl = lock_point(params)
+    result, _ = budget_of(params)
+    sampled = loop.SampledLoop(params.pump_current(code, vctrl), params.kvco(band, vctrl), N,
+                               params.filter, params.t_ref)
+    assert result.bandwidth == approx(sampled.bandwidth(), rel=1e-9)
+    doubled = loop.SampledLoop(2 * params.pump_current(code, vctrl), params.kvco(band, vctrl),
+                               N, params.filter, params.t_ref)
+    assert not result.bandwidth == approx(doubled.bandwidth(), rel=0.1)
 
 
 def test_transfers_refuse_a_dead_loop():

@@ -733,7 +733,7 @@ REFERENCE_FREQUENCY = fit.F_REF
 BUDGET_GRID = (1e4, 1e9)
 POINTS_PER_DECADE = 20
 ESTIMATE = ("An estimate: device noise from .noise at held bias points and impulse "
-            "sensitivities from charge kicks in transients, shaped by the fitted linear loop "
+            "sensitivities from charge kicks in transients, shaped by the fitted sampled loop "
             "model, with the reference floor assumed.")
 
 
@@ -810,13 +810,18 @@ class Transfers(NamedTuple):
 
 
 def transfers(frequency, icp, kvco, n, filter, t_ref=None):
-    """The ring through 1/(1 + G), reference and PFD-input phase through N H, pump current
-    (A) through (2 pi N / Icp) H, and vctrl (V) through (2 pi Kvco / s) / (1 + G)."""
+    """The ring through 1 - G/(1 + L), reference and PFD-input phase through N G/(1 + L),
+    pump current (A) through (2 pi N / Icp) G/(1 + L), and vctrl (V) through
+    (2 pi Kvco / s)(1 - G/(1 + L)). G is the continuous loop, the charge of each cycle
+    spread over the period, and L the sampled loop at z = exp(s T_ref), which corrects the
+    phase once a reference cycle. Without t_ref, L is G."""
     if not (icp > 0 and kvco > 0 and n > 0):
         raise JitterError(f"Icp {icp:.3g} A, Kvco {kvco:.3g} Hz/V and N {n} must be positive")
-    gain = loop.open_loop(frequency, icp, kvco, n, filter, t_ref)
-    closed = np.abs(gain / (1 + gain))**2
-    rejection = np.abs(1 / (1 + gain))**2
+    gain = loop.open_loop(frequency, icp, kvco, n, filter)
+    sampled = gain if t_ref is None else loop.SampledLoop(icp, kvco, n, filter,
+                                                            t_ref).open_loop(frequency)
+    closed = np.abs(gain / (1 + sampled))**2
+    rejection = np.abs(1 - gain / (1 + sampled))**2
     return Transfers(rejection, n**2 * closed, (2 * math.pi * n / icp)**2 * closed,
                      (kvco / np.asarray(frequency, dtype=float))**2 * rejection)
 
@@ -876,8 +881,8 @@ def budget(params, band, code, vctrl, n, ring, pump, edges, corner=None):
                              temperature)
     own, parts = ring_own(ring, frequency)
     free_running = {"total": own, **parts}
-    bandwidth = loop.bandwidth_hz(params.pump_current(code, vctrl), params.kvco(band, vctrl),
-                                  n, params.filter, params.t_ref)
+    bandwidth = loop.SampledLoop(params.pump_current(code, vctrl), params.kvco(band, vctrl), n,
+                                 params.filter, params.t_ref).bandwidth()
     f0 = n * params.f_ref
     return Budget(corner, f0, n, band, code, vctrl, bandwidth, frequency, sources,
                   free_running, integrate(frequency, sources, f0))
@@ -910,9 +915,9 @@ def readout(result, pump, edges, ring_note):
         f"jitter budget at {result.corner}, N={result.n}, band {result.band}, code "
         f"{result.code}, vctrl {result.vctrl:.4f} V, {result.f0 / 1e9:.3g} GHz, loop "
         f"bandwidth {result.bandwidth / 1e6:.2f} MHz; every source is shaped by the fitted "
-        f"linear loop model, and every figure is an estimate, integrated from "
+        f"sampled loop model, and every figure is an estimate, integrated from "
         f"{noise.JITTER_BAND[0] / 1e3:.0f} kHz to {noise.JITTER_BAND[1] / 1e6:.0f} MHz",
-        f"ring ({ring_note}) through 1/(1+G): {ps['ring']:.4f} ps rms, estimate",
+        f"ring ({ring_note}) through 1 - G/(1+L): {ps['ring']:.4f} ps rms, estimate",
         f"reference, assumed floor of {REFERENCE_FLOOR_DBC:.0f} dBc/Hz at "
         f"{REFERENCE_FREQUENCY / 1e6:.1f} MHz, flat (an assumption, not simulated): "
         f"{ps['reference']:.4f} ps rms, estimate",
