@@ -295,17 +295,91 @@ Loop model
 ----------
 
 The model bench (``python3 -m vilka.benches.model``) fits the blocks at one corner, runs
-the controller RTL against the edge-by-edge model from reset for N = 16 to 24, and
-judges the linear loop at each lock point. Figures in this section are model figures.
+the controller RTL against the edge-by-edge model from reset for N = 16 to 24 (eight
+start phases at N = 16, 20 and 24, one elsewhere), and judges the sampled loop at the
+band, code and lock point of every cold start. It prints the lowest and highest
+bandwidth, the most peaking and the least phase margin (``phase_margin_deg``), each with
+the N and start phase it comes from. Figures in this section are model figures. The
+paragraphs after "Pump table on the sampled loop" were read on the continuous loop with
+a half-period delay, which reads the bandwidth 8 to 10% high.
 
-Edge model checked against the linear loop
-   On a 5 ps reference step with the nominal parameter set (band 12, code 4, N = 20, a
-   12.6 MHz loop), the edge model's phase error at every reference edge stays within
-   4.3% of the step of the linear loop with the half-period delay. A linear loop with
-   twice the pump current is 48% of the step away, so the test (8% bound) catches a
-   wrong Icp or Kvco. At code 8 (about 24 MHz) the difference grows to 9.3%, because
-   the sampled loop departs from the continuous one as the bandwidth nears a tenth of
-   the reference.
+Sampled loop
+   Each reference cycle the pump's charge Icp e (e the phase error in seconds) lands on
+   vctrl1 as an impulse at the reference edge. The filter (C1 through R1, C2, R3 into C3,
+   with the pump's load on C2 and the ring's on C3) is advanced over one period exactly
+   in its normal modes, and the ring integrates vctrl into phase through the same modes.
+   With d_i = exp(-r_i T) the decay of mode i over the period, b_i the mode's share of a
+   unit charge and h_i the ring cycles that mode gives over one period, the open loop is
+   L(z) = (Icp T / N) sum_i b_i h_i z / ((z - d_i)(z - 1)). The bench evaluates L and
+   H = L / (1 + L) on z = exp(j 2 pi f T) up to f_ref / 2 and reads the -3 dB frequency of
+   H, its peaking above 0 dB and the phase margin, which is 180 degrees plus the phase of
+   L where |L| = 1.
+
+   A half-period delay is what the sampling costs when the charge reaches C1 at once. Here
+   R1 C2 and R3 C3 are 0.70 and 0.89 of a period at tt and 1.00 and 1.21 at ss (fitted
+   values with the net loads), so the filter spreads each charge over about a period by
+   itself. At N = 20 the sampled loop's bandwidth lies within 0.4% of that of the
+   continuous loop with no delay (8.49 against 8.47 MHz at tt, 9.78 against 9.78 at ss,
+   7.99 against 7.96 at ff). The continuous loop with
+   exp(-s T / 2) read 9.21 MHz at tt, N = 20, where the sampled loop reads 8.49 MHz from
+   the same fit, and 10.70 against 9.78 MHz at ss.
+
+Edge model checked against the sampled loop
+   After a reference step of 5 ps or -3 ps the edge model's phase error at every
+   reference edge, less that of the same run without the step, stays within 0.10% of the
+   step of the sampled loop on the nominal set (band 12, code 4, N = 20, 5.26 MHz), within
+   0.19% at code 8 (10.7 MHz) and within 1.06% and 1.51% on an ss fit (band 2, code 4,
+   9.78 MHz, kept as a test case). On the same records the continuous loop without delay
+   is 3.3 to 6.1% of the step away, and a sampled loop with twice the pump current 31 to
+   41%, against the test's bound of 3%. What is left on the ss fit comes from the fitted
+   up and down currents, which differ, while the sampled loop takes their mean. With C2
+   and C3 at 0.1 fF and 0.01 fF and loops below 2 MHz the sampled loop meets the
+   continuous closed forms within 1% and 1 degree. On R1 and C1 alone it meets the
+   charge-pump form L(z) = (Icp Kvco T / N)(R1 / (z - 1) + T z / (C1 (z - 1)^2)) within
+   0.2%, and its phase margin is the zero's phase less 180 f_u T degrees within 0.3
+   degrees.
+
+Figures on the sampled loop
+   The model bench ran at each corner at commit 76c0856 (continuous loop with the delay,
+   start phase 0 only), at commit 686c23a (sampled loop, every start, the old pump table)
+   and at commit 8dc205b (the same with the new table). Each run made its own fit.
+
+   ======  ==========  ==============  ==========  ==============  ==========  ==============
+   Corner  Run         Bandwidth MHz   Peaking dB  Phase margin    Cold start  N = 20 band,
+                                                   deg             us          code
+   ======  ==========  ==============  ==========  ==============  ==========  ==============
+   tt      76c0856     7.95 to 10.51   1.21        not printed     4.51        8, 5
+   tt      686c23a     7.42 to 9.65    1.16        68.5            4.51        8 or 7, 5
+   tt      8dc205b     8.34 to 10.40   1.07        68.2            4.51        8 or 7, 5
+   ss      76c0856     9.79 to 13.89   0.84        not printed     4.69        2, 4
+   ss      686c23a     8.99 to 12.61   0.80        64.2            4.69        2, 4
+   ss      8dc205b     8.99 to 13.17   0.80        63.6            4.63        2, 4
+   ff      76c0856     8.12 to 9.92    1.64        not printed     4.41        19, 6
+   ff      686c23a     7.51 to 9.50    1.58        67.3            4.41        19, 6
+   ff      8dc205b     7.99 to 9.50    1.51        67.8            4.41        19, 7 or 6
+   ======  ==========  ==============  ==========  ==============  ==========  ==============
+
+   The delayed continuous loop on the fits of commit 76c0856, at the same lock points,
+   gives a least phase margin of 64.8, 59.8 and 64.4 degrees at tt, ss and ff (computed
+   afterwards from the saved parameter files, not printed by that bench). The codes
+   change with the start phase at tt and ff, where the highest bandwidth now comes from
+   a start other than phase 0 (tt N = 16 phase 0.125 at code 7 where phase 0 picks 6, ff
+   N = 24 phase 0.125 at code 6 where phase 0 picks 5). The jitter estimate at ss,
+   N = 20, went from 2.83 to 2.73 ps (estimate) with the sampled transfers.
+
+Pump table on the sampled loop
+   The generator now sets each band's code for a 10 MHz sampled loop at vpark_mid. With
+   the loop reading about 8% lower than before, the table made from a new tt fit moves
+   from 107 to 120 to 117 to 131. It lifts the lowest bandwidth from 7.42 to 8.34 MHz at
+   tt and from 7.51 to 7.99 MHz at ff, and takes the most peaking at ff from 1.58 to
+   1.51 dB. At ss the lowest stays at 8.99 MHz (N = 18 keeps code 4) and the highest
+   rises to 13.17 MHz (N = 21 at code 5). With the new table the start phase moves the
+   code at N = 20 at ff (7 at phases 0, 0.125 and 0.875, 6 at the others) and the band
+   and code at N = 24 at tt (band 4 and code 4, or band 5 and code 5). The static phase
+   error at ff, N = 20, moved from 3.21 to 3.02 ps (edge model) with code 7 in place of 6.
+   Every row holds at every corner with both tables. The logic bench
+   (``python3 -m vilka.benches.logic``) passes with the new table, 0 failures in 304 s
+   of CPU.
 
 Gaps between the nominal bands
    The first nominal set tuned ln f by 0.4 per volt, 8% over the locking window against
@@ -377,7 +451,12 @@ come from the model bench at ss on the wider ring of ring attempt 3
 (``SIGNOFF_CORNER=ss python3 -m vilka.benches.model``, with its own fit, run folder
 ``build/runs/model-ss``), where N = 20 locks on band 2, code 4 and 0.2093 V with a
 10.7 MHz loop. Device noise and sensitivities come from the schematics on transistors,
-and the loop's shaping from the fitted linear model.
+and the loop's shaping from the fitted linear model, here the continuous loop with the
+half-period delay. The estimate now shapes every source with the sampled loop instead
+(see "Loop model"). A source that enters at vctrl or in the ring is corrected once a
+reference cycle, so it passes through 1 - G/(1 + L). The reference and the PFD edges
+pass through N G/(1 + L) and the pump's current through (2 pi N / Icp) G/(1 + L), with G
+the continuous loop and L the sampled one at z = exp(s T). Aliased noise from beyond f_ref / 2 is left out.
 
 Ring
    Charge kicks of 0.02 fC, 24 across one cycle and three cycles apart, in one transient
