@@ -141,10 +141,21 @@ def test_offsets_by_config_in_any_order():
 def test_worst_by_magnitude_both_orders():
     configs = [("vpark_lo", 4), ("vpark_mid", 4), ("vpark_hi", 4)]
     errors = [2.0, -5.0, 4.0]
-    assert pump.worst(configs, errors) == [("vpark_mid", 4), ("vpark_hi", 4)]
-    assert pump.worst(configs[::-1], errors[::-1]) == [("vpark_mid", 4), ("vpark_hi", 4)]
+    assert pump.worst(configs, errors, 2) == [("vpark_mid", 4), ("vpark_hi", 4)]
+    assert pump.worst(configs[::-1], errors[::-1], 2) == [("vpark_mid", 4), ("vpark_hi", 4)]
     with pytest.raises(ValueError):
         pump.worst(configs, errors[:2])
+
+
+def test_seeds_run_at_the_single_worst_setting():
+    assert pump.WORST_COUNT == 1
+    configs = [("vpark_lo", 4), ("vpark_lo", 5), ("vpark_hi", 4)]
+    errors = [6.2, 4.8, -6.3]
+    assert pump.worst(configs, errors) == [("vpark_hi", 4)]
+    assert pump.worst(configs[::-1], errors[::-1]) == [("vpark_hi", 4)]
+    errors = [6.3, 4.8, -6.2]
+    assert pump.worst(configs, errors) == [("vpark_lo", 4)]
+    assert pump.worst(configs[::-1], errors[::-1]) == [("vpark_lo", 4)]
 
 
 def test_deck_measures_each_cycle():
@@ -154,6 +165,50 @@ def test_deck_measures_each_cycle():
     assert re.search(r"^Bhold hold 0 v=v\(vpark_lo\)\*v\(pick_vpark_lo\)", text, re.M)
     stop = float(re.search(r"tran 1p (\S+)", text).group(1))
     assert stop == pytest.approx(pump.edge_time(len(cycles)), abs=1e-15, rel=0)
+    assert ".ic" not in text
+
+
+def test_deck_reads_the_dummy_node_after_each_setting():
+    cycles, measured = pump.plan([("vpark_lo", 4), ("vpark_hi", 9)])
+    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.WARMUP - 1)
+    times = [float(value) for value in
+             re.findall(r"find v\(xcp\.dummy\) at=(\S+)", text)]
+    last = [measured[1][2], measured[3][2]]
+    expected = [pump.edge_time(cycle) + 0.75 * pump.PERIOD for cycle in last]
+    assert times == pytest.approx(expected, abs=1e-15, rel=0)
+    change = pump.edge_time(last[0] + 1) - pump.CHANGE_AHEAD
+    assert times[0] < change
+
+
+def test_deck_presets_the_dummy_node():
+    cycles, measured = pump.plan([("vpark_lo", 4)], warmup=pump.SEED_WARMUP)
+    text = pump.deck("header.spice", "cells.spice", cycles, measured, pump.SEED_WARMUP - 1,
+                     preset=0.1744)
+    assert re.search(r"^\.ic v\(xcp\.dummy\)=0\.1744$", text, re.M)
+    for preset in (math.nan, -0.1, 1.5):
+        with pytest.raises(ValueError):
+            pump.deck("header.spice", "cells.spice", cycles, measured,
+                      pump.SEED_WARMUP - 1, preset=preset)
+
+
+def test_seeds_warm_up_shorter_than_the_sweep():
+    assert 0 < pump.SEED_WARMUP < pump.WARMUP
+    cycles, measured = pump.plan([("vpark_lo", 4)], warmup=pump.SEED_WARMUP)
+    assert len(cycles) == pump.SEED_WARMUP + 2
+    assert [cycle for _, _, cycle in measured] == [pump.SEED_WARMUP, pump.SEED_WARMUP + 1]
+
+
+def test_dummy_levels_read_from_log():
+    log = "dummy1 = 0.2712\ndummy0 = 0.1744\n"
+    assert pump.dummy_levels(log, 2) == pytest.approx([0.1744, 0.2712])
+
+
+@pytest.mark.parametrize("log", ["dummy0 = 0.17\n", "dummy0 = 0.17\ndummy1 = nan\n",
+                                 "dummy0 = 0.17\ndummy1 = -0.02\n",
+                                 "dummy0 = 1.4\ndummy1 = 0.2\n"])
+def test_dummy_levels_missing_or_garbled(log):
+    with pytest.raises(spice.SimulationError):
+        pump.dummy_levels(log, 2)
 
 
 def test_reset_pulse_read_on_the_last_warm_up_cycle():

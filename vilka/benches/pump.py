@@ -14,14 +14,19 @@ POINTS = ("vpark_lo", "vpark_mid", "vpark_hi")
 PERIOD = 3.2e-9
 START = 1.0e-9
 EDGE = 20e-12
-WARMUP = 20
+
+# The servo brings the dummy node from 0 V to its level in 7 cycles (offset within
+# 0.001 ps, ss, seed 1), so the sweep warms up for 8. A seeded run starts that node at the
+# sweep's level for its setting, and 4 cycles then agreed with 20 to 0.002 ps, so 5 do.
+WARMUP = 8
+SEED_WARMUP = 5
 
 # Offsets 1 or 3 cycles after a code change agree to 0.02 ps (tt sweep), so codes settle short.
 SETTLE_CODE = 1
 SETTLE_POINT = 10
 OFFSETS_PS = (-20.0, 20.0)
 CHANGE_AHEAD = PERIOD / 4 - 50e-12
-WORST_COUNT = 2
+WORST_COUNT = 1
 CELLS = ("bias_beta", "pfd", "cp")
 
 DECK = """* PFD and pump: charge per reference cycle against the fb offset
@@ -44,7 +49,7 @@ Cfb fb 0 {{1f*cap_scale*wire_scale}}
 
 * pump code, changed after the measured window of the cycle before
 {code_sources}
-
+{preset}
 xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
 xpfd ref fb rst up upb dn dnb phase_ok ref_missing vdd 0 pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 vdd 0 0 ref_missing iref vpark_lo vpark_mid vpark_hi vctrl1 vdd 0 cp
@@ -145,10 +150,13 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def deck(header, netlist, cycles, measured, pulse_cycle):
-    """The deck, with the reset pulse read on the zero-offset cycle pulse_cycle."""
+def deck(header, netlist, cycles, measured, pulse_cycle, preset=None):
+    """The deck, with the reset pulse read on the zero-offset cycle pulse_cycle, the dummy
+    node read at the end of each setting, and that node started at preset volts if given."""
     if not 0 <= pulse_cycle < len(cycles) or cycles[pulse_cycle][0] != 0.0:
         raise ValueError(f"cycle {pulse_cycle} is not a zero-offset cycle of the run")
+    if preset is not None and not (math.isfinite(preset) and 0 < preset < 1):
+        raise ValueError(f"dummy preset must be a level between 0 and 1 V: {preset}")
     offsets = [offset for offset, _, _ in cycles]
     measures = []
     for index, (_, _, cycle) in enumerate(measured):
@@ -156,25 +164,46 @@ def deck(header, netlist, cycles, measured, pulse_cycle):
         measures.append(f"meas tran q{index} integ i(vhold) from={begin:.6e} "
                         f"to={begin + PERIOD:.6e} > /dev/null")
         measures.append(f'echo "charge{index} = $&q{index}"')
+    ends = {}
+    for config, _, cycle in measured:
+        ends[config] = edge_time(cycle) + 3 * PERIOD / 4
+    for config in sorted(ends):
+        measures.append(f"meas tran d{config} find v(xcp.dummy) at={ends[config]:.6e} > /dev/null")
+        measures.append(f'echo "dummy{config} = $&d{config}"')
     pulse_from = edge_time(pulse_cycle) - PERIOD / 4
+    preset_line = "" if preset is None else f"* dummy node preset\n.ic v(xcp.dummy)={preset:.6g}\n"
     return DECK.format(header=header, netlist=netlist, start=f"{START:.6e}",
                        edge=f"{EDGE:.6e}", high=f"{PERIOD / 2 - EDGE:.6e}",
                        period=f"{PERIOD:.6e}", fb_points=fb_points(offsets),
                        code_sources=code_sources([code for _, _, code in cycles]),
                        level_sources=level_sources([point for _, point, _ in cycles]),
+                       preset=preset_line,
                        stop=f"{edge_time(len(cycles)):.6e}", pulse_at=f"{pulse_from:.6e}",
                        pulse_from=f"{pulse_from:.6e}", measures="\n".join(measures))
 
 
-def charges(log, count):
+def series(log, name, count):
+    """The figures name0 to name<count - 1> of a log, all present and finite."""
     found = spice.figures(log)
-    names = [f"charge{index}" for index in range(count)]
-    missing = [name for name in names if name not in found]
+    names = [f"{name}{index}" for index in range(count)]
+    missing = [item for item in names if item not in found]
     if missing:
-        raise spice.SimulationError("no measured charge for " + ", ".join(missing))
-    values = [found[name] for name in names]
+        raise spice.SimulationError(f"no measured {name} for " + ", ".join(missing))
+    values = [found[item] for item in names]
     if not all(math.isfinite(value) for value in values):
-        raise spice.SimulationError(f"charge is not a number: {values}")
+        raise spice.SimulationError(f"{name} is not a number: {values}")
+    return values
+
+
+def charges(log, count):
+    return series(log, "charge", count)
+
+
+def dummy_levels(log, count):
+    """Dummy node level (V) at the end of each setting."""
+    values = series(log, "dummy", count)
+    if not all(0 < value < 1 for value in values):
+        raise spice.SimulationError(f"dummy node outside 0 to 1 V: {values}")
     return values
 
 
@@ -246,12 +275,13 @@ def subcircuits(text, names):
     return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
 
 
-def measure(header, netlist, configs, run_dir, name, warmup):
+def measure(header, netlist, configs, run_dir, name, warmup, preset=None):
+    """Offset of each setting, the reset pulse and the dummy level of each setting."""
     cycles, measured = plan(configs, warmup=warmup)
-    log = spice.run_text(deck(header, netlist, cycles, measured, warmup - 1), run_dir,
-                         name=name)
+    log = spice.run_text(deck(header, netlist, cycles, measured, warmup - 1, preset),
+                         run_dir, name=name)
     errors = offsets_by_config(measured, charges(log, len(measured)), len(configs))
-    return errors, reset_pulse(log)
+    return errors, reset_pulse(log), dummy_levels(log, len(configs))
 
 
 def seed_count(environ=os.environ):
@@ -274,19 +304,21 @@ def run(run_dir, seeds=SEEDS):
 
     # every point and code without mismatch
     sweep = [(point, code) for point in POINTS for code in CODES]
-    errors, pulse = measure(header, netlist, sweep, run_dir, "sweep", WARMUP)
+    errors, pulse, levels = measure(header, netlist, sweep, run_dir, "sweep", WARMUP)
     for (point, code), error in zip(sweep, errors):
         print(f"offset at {point}, code {code}: {error:.3f} ps")
     chosen = worst(sweep, errors)
+    preset = levels[sweep.index(chosen[0])]
+    print(f"dummy node at {chosen[0][0]}, code {chosen[0][1]}: {preset:.4f} V")
 
-    # the worst settings over the seeds
+    # the worst setting over the seeds
     seeded = []
     pulses = []
     for seed in seeds:
         seed_netlist = run_dir / f"cells_seed{seed}.spice"
         seed_netlist.write_text(mismatch.apply(cells, seed))
-        seed_errors, seed_pulse = measure(header, seed_netlist, chosen, run_dir,
-                                          f"seed{seed}", WARMUP)
+        seed_errors, seed_pulse, _ = measure(header, seed_netlist, chosen, run_dir,
+                                             f"seed{seed}", SEED_WARMUP, preset)
         seeded.append(seed_errors)
         pulses.append(seed_pulse)
     return sweep, errors, pulse, chosen, np.array(seeded), pulses
