@@ -245,3 +245,32 @@ def test_seed_count_default_and_set():
 def test_seed_count_refuses_bad_values(text):
     with pytest.raises(ValueError):
         pump.seed_count({"SIGNOFF_PUMP_SEEDS": text})
+
+
+def test_seeds_start_from_the_worst_settings_dummy_level(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_measure(header, netlist, configs, run_dir, name, warmup, preset=None):
+        calls.append((name, list(configs), warmup, preset))
+        if name == "sweep":
+            errors = [0.1 * index for index in range(len(configs))]
+            errors[5] = -9.0
+            levels = [0.15 + 0.001 * index for index in range(len(configs))]
+            return errors, 40.0, levels
+        return [3.0], 41.0, [0.2]
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a\nN1 a a 0 0 nmos_lvt nfin=2\n.ends\n"
+                               for name in pump.CELLS))
+    monkeypatch.setattr(pump, "measure", fake_measure)
+    monkeypatch.setattr(pump.spice, "context",
+                        lambda run_dir, cells=None: (tmp_path / "header.spice", netlist))
+    sweep, errors, pulse, chosen, seeded, pulses = pump.run(tmp_path, seeds=range(1, 3))
+    assert chosen == [("vpark_lo", 9)]
+    assert [name for name, _, _, _ in calls] == ["sweep", "seed1", "seed2"]
+    for _, configs, warmup, preset in calls[1:]:
+        assert configs == [("vpark_lo", 9)]
+        assert warmup == pump.SEED_WARMUP
+        assert preset == pytest.approx(0.155, abs=1e-12, rel=0)
+    assert calls[0][2] == pump.WARMUP and calls[0][3] is None
+    assert seeded.shape == (2, 1)
