@@ -1028,32 +1028,51 @@ Pump attempt 3, both changes (best on the cp bench, not kept)
 Pump bench at one point
    The pump bench measured one vctrl and one code after two warm-up cycles. It now
    sweeps the three park levels (read by name from the bias, so the locking window the
-   loop actually locks in) and every code from 4 to 15 without mismatch, 20 warm-up
-   cycles and then 3 settle cycles after a code change or 10 after a level change (the
-   servo slews the 1 pF dummy node, and 3 cycles left 0.3 ps after a level change), and
-   two measured cycles at -20 and +20 ps. The two worst settings then run over the 30
-   seeds, and the figure is the larger ``|mean| + 3 sigma``. A code or level changes just
-   after the measured window of the cycle before; changing it half a cycle early put
-   the switching charge into the measurement (0.25 ps). A code change now settles for one
-   cycle, since offsets after one and three cycles agreed to 0.02 ps in the tt sweep, and
-   the reset pulse is read on the last warm-up cycle. We chose the locking window
-   over the control window because calibration puts the lock point there, and at the
-   control window's top the first run at tt read 23.5 ps at 3 sigma where the loop does
-   not lock.
+   loop actually locks in) and every code from 4 to 15 without mismatch, and then runs
+   the sweep's worst setting over the 30 seeds. The figure is that setting's
+   ``|mean| + 3 sigma``. Each setting has two measured cycles at -20 and +20 ps. A code
+   or level changes just after the measured window of the cycle before, because changing
+   it half a cycle early put the switching charge into the measurement (0.25 ps). After
+   a code change one settle cycle is enough (offsets after one and three cycles agreed
+   to 0.02 ps in the tt sweep). After a level change the servo slews the 1 pF dummy node,
+   and the bench waits 10 cycles (3 cycles left 0.3 ps). We chose the locking window over
+   the control window because calibration puts the lock point there, and at the control
+   window's top the first run at tt read 23.5 ps at 3 sigma where the loop does not lock.
 
-   ====== ================= ==================== ============== ===============
-   Corner Sweep worst (ps)  Seeds, worst setting Reset pulse    CPU (s)
-   ====== ================= ==================== ============== ===============
-   tt     4.1 (vpark_lo, 4) 16.5 (vpark_lo, 4)     39.7 to 41.4   1074
-   ss     6.2 (vpark_lo, 4) 17.1 (vpark_lo, 4)     56.0 to 61.9   1164
-   ff     8.6 (vpark_lo, 4) 16.5 (vpark_lo, 4)     28.6 to 31.0   1164
-   ====== ================= ==================== ============== ===============
+   Most of the bench's time went into warm-up, which is the servo bringing the dummy
+   node up from 0 V. A run at ss, seed 1, vpark_lo and code 4 with a pair of measured
+   cycles every third cycle read 0.63 ps at cycle 2, 3.217 ps at cycle 5, 3.264 ps at
+   cycle 8 and 3.265 ps from cycle 11 on, so the sweep now warms up for 8 cycles instead
+   of 20. The sweep also reads the dummy node at the end of each setting, and a seeded
+   run starts that node at the level of its setting with an initial condition. From
+   there, at the same seed, 3 warm-up cycles read 3.261 ps and 4 read 3.267 ps, so a
+   seed warms up for 5 cycles and its reset pulse is read on the last of them. A seeded
+   run is 7 cycles long, against 25 for two settings with 20 warm-up cycles. A 10 ps
+   largest time step in place of 4 ps moved the offset by 0.7 ps and the pulse by
+   0.9 ps, so the step stays.
 
-   All figures are transistors (bias, PFD and pump). The tt row comes from the centred
-   reset path that was taken back out (see the PFD notes) and was not run again; the ss
-   and ff rows are from the present PFD. The seeds' sigma is 3.7, 3.4 and 2.6 ps. Every
-   corner costs about 18 to 20 minutes of one core, over the 15 minutes we aimed at;
-   two worst settings at different levels would need 34 cycles a seed instead of 27.
+   ======  ==================  ======================  ================  ==============  ===========
+   Corner  Sweep worst (ps)    Seeds, worst setting    Reset pulse (ps)  CPU before (s)  CPU now (s)
+   ======  ==================  ======================  ================  ==============  ===========
+   tt      5.85 (vpark_lo, 4)  15.53 ps (vpark_lo, 4)  38.9 to 42.4      947             not run
+   ss      6.23 (vpark_lo, 4)  17.07 ps (vpark_lo, 4)  56.0 to 61.9      946             403
+   ff      8.58 (vpark_lo, 4)  16.51 ps (vpark_lo, 4)  28.6 to 31.0      938             404
+   ss, 2x  7.56 (vpark_lo, 4)  no seeds                77.9 nominal      173             164
+   ======  ==================  ======================  ================  ==============  ===========
+
+   All figures are transistors (bias, PFD and pump). The figures and "CPU before" come
+   from the sign-off run of commit 3f0a929, with the two worst settings and 20 warm-up
+   cycles. "CPU now" is the bench as it is (``python3 -m vilka.benches.pump`` at ss and
+   ff, and ``signoff sim`` of the pump bench at ss with ``wire_scale = 2`` and
+   ``pump_seeds = 0`` for the doubled wires), and its figures equal the ones above to the
+   digits shown (17.069 against 17.068 ps at ss, 16.512 against 16.513 ps at ff).
+   Every seed's offset agreed with the sign-off run's to 0.002 ps at both corners, and
+   every reset pulse to the 0.01 ps printed. Two sweep values at vpark_mid moved (codes
+   7 and 11, by 0.011 and 0.005 ps at ss and by 0.089 and 0.055 ps at ff), which we take
+   for a different time step history, since those settings now start 12 cycles earlier.
+   We did not trace that further, and no worst setting moved. tt was not run again. The
+   seeds' sigma is 3.4 ps at ss and 2.6 ps at ff. The sweep is now the larger part of
+   the bench (147 s from its deck to its log at ss), and a seeded run takes about 8 s.
 
 Static phase error at ss traced to its parts
    The first-cut lock run read 26.2 ps at ss. From the block benches at ss
@@ -1399,3 +1418,58 @@ A decaying phase record read as settled
    A slow exponential stays within 2 ps of the mean of its own tail, so it read as
    settled with a wrong final value. ``settle_time`` now refuses a record whose tail
    still moves by more than half the tolerance along a fitted line.
+
+Planted faults
+   Each planted fault in ``tests/faults`` is a patch that signoff applies to a copy of
+   the project, and the fault is caught when the row it names fails in that copy.
+   signoff reruns that row alone, at every corner the row has, so a fault on a row of
+   three corners pays for three runs of its bench. Each fault now names the cheapest row
+   that its own defect breaks, on one run of one bench. The peaking and divider ratio
+   rows hold at every corner, so the filter and divider faults are judged on two project
+   rows, peaking_tt and divider_ratio_tt, which copy those rows' figures and limits at
+   tt alone. signoff keeps one run folder for each bench, corner and parameter set, so
+   in a whole sign-off these rows should read the tt runs that peaking and divider_ratio
+   make anyway. That was not checked with a whole run.
+
+   =================================  =============================  ==============================  ==============  ===========
+   Fault                              What it breaks                 Row it must fail                CPU before (s)  CPU now (s)
+   =================================  =============================  ==============================  ==============  ===========
+   ``lpf_r1_decade_low``              R1 at 200 ohm for 2 k          peaking_tt (model, tt)          1582            307
+   ``divider_program_bits_reversed``  program bits in reverse order  divider_ratio_tt (divider, tt)  1105            298
+   ``ctrl_lock_through_lor``          lock not cleared by lor        logic_bench (logic, tt)         58              280
+   ``flow_div_clk_in_ns``             div_clk timed at 1 ps          logic_setup_slack (flow)        685             572
+   =================================  =============================  ==============================  ==============  ===========
+
+   "CPU before" is from the fault reruns of the sign-off run of commit 3f0a929: the CPU
+   the model, logic and flow benches printed, and for the divider the span from deck to
+   log of its three runs. "CPU now" is one run of the patched bench in a patched copy of
+   the project: ``SIGNOFF_CORNER=tt python3 -m vilka.benches.model``,
+   ``python3 -m vilka.spice benches/divider.sp --corner tt``,
+   ``python3 -m vilka.benches.logic`` and ``python3 -m vilka.benches.flow``, timed with
+   ``/usr/bin/time``. Every figure below is from those runs.
+
+   With R1 a decade low the filter's zero moves up tenfold and the damping falls with it.
+   Only the loop model sees that, so this fault stays on a model row. The patched model
+   bench at tt read 16.07 dB of peaking against 2 dB, a lowest bandwidth of 3.59 MHz
+   against 6 MHz and a cold start of 6.84 us against 5 us (model figures, 246 s of the
+   307 s in the fit). The jitter row at ss catches it too (8.48 ps against 4 ps, an
+   estimate, in the sign-off run's fault rerun), but the model bench at ss costs 808 s
+   there with the jitter estimate, and peaking names the defect itself.
+
+   With the program bits reversed, N = 16 and 22 still divide right, because their bit
+   patterns read the same both ways. The patched divider bench at tt counted 9 ratio
+   errors (transistors), as each corner did in the sign-off run's fault rerun.
+
+   With lock taken from the reference-domain detector alone, lock stays high through a
+   loss of reference. The fault stays on logic_bench, a row of tt alone, whose bench
+   runs the controller RTL against the loop model fitted at tt. The patched bench failed
+   its cases r7_locked_n16 and r7_locked_n24 (lock set while lor is set, 2 failures).
+   The bench now fits for itself, so the fault costs 280 s in place of the 58 s it took
+   with the fit read from the cache.
+
+   With div_clk's period entered as 1 where the ASAP7 SDC counts in picoseconds, the
+   divided clock is timed at 1 ps. The flow is one run with no corner, and no other row
+   reads its SDC, so this fault stays on logic_setup_slack. The patched flow gave a setup
+   slack of -0.639 ns at the slow Liberty corner (-0.393 ns at the fast one) against 0 ns.
+   The flow's CPU moves with the load on the machine (685 s in the fault rerun, 572 s
+   here on two threads), and its figures are static timing of the routed controller.
