@@ -1427,9 +1427,10 @@ Planted faults
    that its own defect breaks, on one run of one bench. The peaking and divider ratio
    rows hold at every corner, so the filter and divider faults are judged on two project
    rows, peaking_tt and divider_ratio_tt, which copy those rows' figures and limits at
-   tt alone. signoff keeps one run folder for each bench, corner and parameter set, so
-   in a whole sign-off these rows should read the tt runs that peaking and divider_ratio
-   make anyway. That was not checked with a whole run.
+   tt alone. signoff gives the rows of one bench and one set of conditions the same
+   runs, so in a whole sign-off these rows read the tt runs that peaking and
+   divider_ratio make anyway. We read that in signoff's code and did not check it with
+   a whole run.
 
    =================================  =============================  ==============================  ==============  ===========
    Fault                              What it breaks                 Row it must fail                CPU before (s)  CPU now (s)
