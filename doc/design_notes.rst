@@ -1054,7 +1054,7 @@ Pump bench at one point
    ======  ==================  ======================  ================  ==============  ===========
    Corner  Sweep worst (ps)    Seeds, worst setting    Reset pulse (ps)  CPU before (s)  CPU now (s)
    ======  ==================  ======================  ================  ==============  ===========
-   tt      5.85 (vpark_lo, 4)  15.53 ps (vpark_lo, 4)  38.9 to 42.4      947             not run
+   tt      5.85 (vpark_lo, 4)  15.53 ps (vpark_lo, 4)  38.9 to 42.4      947             350
    ss      6.23 (vpark_lo, 4)  17.07 ps (vpark_lo, 4)  56.0 to 61.9      946             403
    ff      8.58 (vpark_lo, 4)  16.51 ps (vpark_lo, 4)  28.6 to 31.0      938             404
    ss, 2x  7.56 (vpark_lo, 4)  no seeds                77.9 nominal      173             164
@@ -1062,17 +1062,19 @@ Pump bench at one point
 
    All figures are transistors (bias, PFD and pump). The figures and "CPU before" come
    from the sign-off run of commit 3f0a929, with the two worst settings and 20 warm-up
-   cycles. "CPU now" is the bench as it is (``python3 -m vilka.benches.pump`` at ss and
-   ff, and ``signoff sim`` of the pump bench at ss with ``wire_scale = 2`` and
+   cycles. "CPU now" is the bench as it is (``python3 -m vilka.benches.pump`` at each
+   corner, and ``signoff sim`` of the pump bench at ss with ``wire_scale = 2`` and
    ``pump_seeds = 0`` for the doubled wires), and its figures equal the ones above to the
-   digits shown (17.069 against 17.068 ps at ss, 16.512 against 16.513 ps at ff).
-   Every seed's offset agreed with the sign-off run's to 0.002 ps at both corners, and
-   every reset pulse to the 0.01 ps printed. Two sweep values at vpark_mid moved (codes
-   7 and 11, by 0.011 and 0.005 ps at ss and by 0.089 and 0.055 ps at ff), which we take
-   for a different time step history, since those settings now start 12 cycles earlier.
-   We did not trace that further, and no worst setting moved. tt was not run again. The
-   seeds' sigma is 3.4 ps at ss and 2.6 ps at ff. The sweep is now the larger part of
-   the bench (147 s from its deck to its log at ss), and a seeded run takes about 8 s.
+   digits shown (15.532 against 15.533 ps at tt, 17.069 against 17.068 ps at ss, 16.512
+   against 16.513 ps at ff). Every seed's offset agreed with the sign-off run's to
+   0.002 ps at every corner, and every reset pulse to the 0.01 ps printed. Two sweep
+   values at vpark_mid moved (codes 7 and 11, by 0.018 and 0.032 ps at tt, 0.011 and
+   0.005 ps at ss, 0.089 and 0.055 ps at ff), which we take for a different time step
+   history, since those settings now start 12 cycles earlier. We did not trace that
+   further, and no worst setting moved. The doubled wires were run at ss only. The
+   seeds' sigma is 3.0, 3.4 and 2.6 ps at tt, ss and ff. The sweep is now the larger
+   part of the bench (147 s from its deck to its log at ss), and a seeded run takes
+   about 8 s.
 
 Static phase error at ss traced to its parts
    The first-cut lock run read 26.2 ps at ss. From the block benches at ss
