@@ -1452,10 +1452,10 @@ Planted faults
    ``/usr/bin/time``. Every figure below is from those runs.
 
    With R1 a decade low the filter's zero moves up tenfold and the damping falls with it.
-   Only the loop model sees that, so this fault stays on a model row. The patched model
-   bench at tt read 16.07 dB of peaking against 2 dB, a lowest bandwidth of 3.59 MHz
-   against 6 MHz and a cold start of 6.84 us against 5 us (model figures, 246 s of the
-   307 s in the fit). The jitter row at ss catches it too (8.48 ps against 4 ps, an
+   Damping is a property of the closed loop, which the model bench judges, so this fault
+   stays on a model row. The patched model bench at tt read 16.07 dB of peaking against
+   2 dB, a lowest bandwidth of 3.59 MHz against 6 MHz and a cold start of 6.84 us against
+   5 us (model figures). 246 s of its 307 s went into the fit. The jitter row at ss catches it too (8.48 ps against 4 ps, an
    estimate, in the sign-off run's fault rerun), but the model bench at ss costs 808 s
    there with the jitter estimate, and peaking names the defect itself.
 
