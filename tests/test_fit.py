@@ -155,6 +155,13 @@ def test_grid_holds_the_park_levels():
         fit.vctrl_grid((0.55, 0.15), (0.18, 0.35, 0.38))
 
 
+def test_fine_grid_inside_the_locking_window():
+    points = fit.vctrl_grid((0.15, 0.55), (0.18, 0.27, 0.36), fine_share=8)
+    assert points == pytest.approx([0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55])
+    assert fit.vctrl_grid((0.15, 0.55), (0.18, 0.27, 0.36)) == pytest.approx(
+        [0.15, 0.18, 0.27, 0.36, 0.455, 0.55])
+
+
 def test_reset_pulse_of_overlapping_up_and_dn():
     time_axis = np.arange(0, 10e-9, 1e-12)
     up = clock(time_axis, 3.2e-9, 1.0e-9, duty=60e-12 / 3.2e-9)
@@ -243,7 +250,7 @@ def test_leakage_deck_holds_one_level():
     assert text.count(".control") == 1 and text.count("\ntran ") == 1
     assert "alterparam hold = 0.27120" in text
     assert "foreach" not in text
-    assert fit.HOLD_LINE not in text and "{hold+0.02}" in text
+    assert fit.HOLD_LINE in text
 
 
 def test_leakage_deck_needs_the_hold_source(tmp_path, monkeypatch):
@@ -254,21 +261,146 @@ def test_leakage_deck_needs_the_hold_source(tmp_path, monkeypatch):
         fit.leak_deck("header.spice", "cells.spice", 0.27)
 
 
-def test_net_loads_from_the_log():
-    log = LEAK_LOG + "load: vctrl1 301.5 fF, vctrl 18.7 fF\n"
-    assert fit.net_loads(log) == pytest.approx((301.5e-15, 18.7e-15))
-    swapped = LEAK_LOG + "load: vctrl1 18.7 fF, vctrl 301.5 fF\n"
-    assert fit.net_loads(swapped) == pytest.approx((18.7e-15, 301.5e-15))
+# filter-node loads from the AC run
+
+def loads_table(text):
+    return fit.read_table(text, "frequency", 1)
 
 
-@pytest.mark.parametrize("line", ["", "load: vctrl1 nan fF, vctrl 18.7 fF\n",
-                                  "load: vctrl1 -40 fF, vctrl 18.7 fF\n",
-                                  "load: vctrl1 9000 fF, vctrl 18.7 fF\n",
-                                  "load: vctrl1 301.5 fF\n",
-                                  "load: vctrl1 1 fF, vctrl 1 fF\nload: vctrl1 1 fF, vctrl 1 fF\n"])
-def test_garbled_net_loads_fail(line):
+def test_net_loads_from_the_table():
+    table = loads_table(CASES / "fit_loads.dat")
+    assert fit.net_loads(table) == pytest.approx((312.169e-15, 35.4619e-15), rel=1e-5)
+    swapped = dict(table, c_vctrl1=table["c_vctrl"], c_vctrl=table["c_vctrl1"])
+    assert fit.net_loads(swapped) == pytest.approx((35.4619e-15, 312.169e-15), rel=1e-5)
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: dict(table, c_vctrl1=np.array([np.nan])),
+    lambda table: dict(table, c_vctrl1=-table["c_vctrl1"]),
+    lambda table: dict(table, c_vctrl=table["c_vctrl"] * 1e3),
+    lambda table: {name: column for name, column in table.items() if name != "c_vctrl"},
+    lambda table: dict(table, frequency=table["frequency"] * 10),
+    lambda table: {name: np.repeat(column, 2) for name, column in table.items()}])
+def test_garbled_net_loads_fail(change):
     with pytest.raises(fit.FitError):
-        fit.net_loads(LEAK_LOG + line)
+        fit.net_loads(change(loads_table(CASES / "fit_loads.dat")))
+
+
+def test_loads_table_with_a_missing_or_doubled_column_fails(tmp_path):
+    text = (CASES / "fit_loads.dat").read_text()
+    for garbled in (text.replace("c_vctrl1", "c_vctrl"), text.replace("frequency", "time"),
+                    text.splitlines()[0] + "\n", text.replace("3.5461880740e-14", "")):
+        path = tmp_path / "loads.dat"
+        path.write_text(garbled)
+        with pytest.raises(fit.FitError):
+            loads_table(path)
+
+
+# decks from benches/
+
+def test_deck_text_puts_the_parameters_after_the_deck():
+    text = fit.deck_text("park", "header.spice", "cells.spice", {"park_mid": "0.27100"})
+    lines = text.splitlines()
+    assert lines[0].startswith("* VILKA park path")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[-2:] == [".param park_mid=0.27100", ".end"]
+    assert text.count(".end\n") == 1 and text.index(".endc") < text.index("park_mid=0.27100")
+
+
+def test_pfd_deck_holds_vctrl1_at_a_number():
+    text = fit.pfd_deck("header.spice", "cells.spice", 0.2712)
+    block = text[text.index("\nxpfd "):]
+    assert "\nvhold vctrl1 0 0.27120\n" in block and "{hold}" not in text
+    assert len([line for line in text.splitlines() if line.startswith("tran ")]) == 1
+
+
+def test_missing_deck_fails():
+    with pytest.raises(fit.FitError):
+        fit.deck_text("nokit", "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("name", ["ring", "pump", "pfd", "park", "divider", "bias", "loads"])
+def test_every_deck_has_a_title_and_its_table(name):
+    text = (fit.BENCHES / f"fit_{name}.sp").read_text()
+    assert text.startswith("* VILKA ")
+    assert ".control" in text and text.rstrip().endswith(".end")
+    assert "wrdata " in text
+
+
+def test_pump_deck_follows_the_plan(tmp_path, monkeypatch):
+    text = fit.pump_deck("header.spice", "cells.spice", [0.15, 0.35, 0.55])
+    assert text.splitlines()[-4:] == [".param vlo=0.15000", ".param vmid=0.35000",
+                                      ".param vhi=0.55000", ".end"]
+    slots = fit.pump_plan([0.15, 0.35, 0.55])
+    assert f"tran 2p {len(slots) * fit.PUMP_PERIOD:.6e} 0 10p uic" in text
+    # a deck whose code steps no longer follow the plan is refused
+    monkeypatch.setattr(fit, "POINT_SETTLE", fit.POINT_SETTLE - 1)
+    with pytest.raises(fit.FitError):
+        fit.pump_deck("header.spice", "cells.spice", [0.15, 0.35, 0.55])
+    with pytest.raises(fit.FitError):
+        fit.pump_deck("header.spice", "cells.spice", [0.15, 0.55])
+
+
+def test_ring_parameters_pad_both_lists():
+    fine = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]
+    coarse = [0.15, 0.18, 0.27, 0.36, 0.55]
+    params = fit.ring_params(fine, coarse, [0, 3, 31], 60, 80)
+    assert params["bands"] == 1 | 8 | 1 << 31 and params["choose"] == 1
+    assert params["fine_levels"] == 8 and params["coarse_levels"] == 5
+    assert params["f6"] == "0.45500" and params["f11"] == "0.55000"
+    assert params["c2"] == "0.27000" and params["c11"] == "0.55000"
+    assert params["descending"] == 0 and (params["steps"], params["slow_steps"]) == (60, 80)
+    chosen = fit.ring_params(fine, coarse, [4, 5], 120, 120, fine_bands=[5], descending=True)
+    assert chosen["choose"] == 0 and chosen["fine_bands"] == 32 and chosen["descending"] == 1
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine * 2, coarse, [0], 60, 80)
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine, coarse[:3], [0], 60, 80)
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine, coarse, [32], 60, 80)
+
+
+FINE = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]
+COARSE = [0.15, 0.18, 0.27, 0.36, 0.55]
+
+
+RING_BANDS = [1, 2, 3, 16, 17, 18]
+
+
+def test_ring_levels_from_the_log():
+    levels = fit.ring_levels((CASES / "fit_ring.log").read_text(), RING_BANDS, FINE, COARSE)
+    assert levels == {1: COARSE, 2: FINE, 3: FINE, 16: FINE, 17: FINE, 18: COARSE}
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("band 16:", "band 3:"),
+    lambda log: log.replace("levels 5", "levels 6"),
+    lambda log: log.replace("band 17: probe", "band 17 probe"),
+    lambda log: log.replace("band 2: probe 1.41142E-10 s", "band 2: probe s"),
+    lambda log: log + "band 19: probe 1e-10 s, low 1e-10 s, top 1e-10 s, levels 5\n",
+    lambda log: ""])
+def test_garbled_ring_log_fails(change):
+    log = (CASES / "fit_ring.log").read_text()
+    assert change(log) != log
+    with pytest.raises(fit.FitError):
+        fit.ring_levels(change(log), RING_BANDS, FINE, COARSE)
+
+
+def test_reach_of_a_band():
+    assert fit.in_reach([4.0e9, 5.0e9])
+    assert fit.in_reach([7.6e9, 9.0e9])
+    assert not fit.in_reach([3.0e9, 4.8e9])
+    assert not fit.in_reach([7.8e9, 9.0e9])
+    # the first and the last value are the window ends, in that order
+    assert not fit.in_reach([9.0e9, 4.0e9])
+
+
+def test_coarse_band_on_the_fine_grid():
+    curve = [5.0e9 + 4e9 * (level - 0.15) for level in COARSE]
+    filled = fit.on_grid(curve, COARSE, FINE)
+    assert filled == pytest.approx([5.0e9 + 4e9 * (level - 0.15) for level in FINE], rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.on_grid(curve, [0.15, 0.19, 0.27, 0.36, 0.55], FINE)
 
 
 # ring staircase
@@ -436,60 +568,35 @@ def test_park_resistance_refuses_a_short_run():
         fit.park_resistance(park_record(10.0, length=fit.PARK_SETTLE + fit.PARK_DWELL))
 
 
-# shared fit
+# every bench fits for itself
 
-def test_fit_key_ignores_the_bench_line_and_follows_the_inputs():
-    netlist = "* The cells of bench model\n.subckt pfd a b\n.ends\n"
-    key = fit.fit_key("* tt\n.temp 25\n", netlist, "tt")
-    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("model", "lock"), "tt") == key
-    assert fit.fit_key("* tt\n.temp 125\n", netlist, "tt") != key
-    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("a b", "b a"), "tt") != key
-    assert fit.fit_key("* tt\n.temp 25\n", netlist, "ss") != key
-
-
-def test_fit_runs_once_for_equal_inputs(monkeypatch, tmp_path):
+def fake_fields():
     params = fit.LoopParams.nominal("tt")
+    return {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}
+
+
+def test_each_fit_runs_its_own_decks(monkeypatch, tmp_path):
     calls = []
 
-    def fake_context(run_dir, corner=None, cells=None):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header, netlist = run_dir / "header.spice", run_dir / "cells.spice"
-        header.write_text(f"* {corner}\n")
-        netlist.write_text(f"* The cells of bench {run_dir.name}\n.subckt ring\n.ends\n")
-        return header, netlist
-
     def fake_measure(run_dir, corner=None):
-        calls.append(corner)
-        (run_dir / "fit_summary.txt").write_text("summary\n")
-        return {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}, None
+        calls.append((Path(run_dir), corner))
+        return fake_fields(), 1.0
 
-    monkeypatch.setattr(fit.spice, "context", fake_context)
     monkeypatch.setattr(fit, "measure_blocks", fake_measure)
-    first = fit.fit(tmp_path / "model", "tt", cache=tmp_path / "cache")
-    second = fit.fit(tmp_path / "lock", "tt", cache=tmp_path / "cache")
-    assert calls == ["tt"]
+    first = fit.fit(tmp_path / "model", "tt")
+    second = fit.fit(tmp_path / "lock", "tt")
+    assert calls == [(tmp_path / "model", "tt"), (tmp_path / "lock", "tt")]
     assert second == first
-    assert (tmp_path / "lock" / "loop_params.json").read_text() == \
-        (tmp_path / "model" / "loop_params.json").read_text()
-    assert (tmp_path / "lock" / "fit_summary.txt").read_text() == "summary\n"
-
-    fit.fit(tmp_path / "other", "ss", cache=tmp_path / "cache")
-    assert calls == ["tt", "ss"]
+    for name in ("model", "lock"):
+        assert fit.LoopParams.load(tmp_path / name / "loop_params.json") == first
+    assert not (tmp_path / "fit-cache").exists()
 
 
-def test_failed_fit_leaves_nothing_to_share(monkeypatch, tmp_path):
-    def fake_context(run_dir, corner=None, cells=None):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / "header.spice").write_text("* tt\n")
-        (run_dir / "cells.spice").write_text("* bench\n")
-        return run_dir / "header.spice", run_dir / "cells.spice"
-
+def test_failed_fit_saves_nothing(monkeypatch, tmp_path):
     def failing(run_dir, corner=None):
         raise fit.FitError("no ring edge")
 
-    monkeypatch.setattr(fit.spice, "context", fake_context)
     monkeypatch.setattr(fit, "measure_blocks", failing)
-    for name in ("model", "lock"):
-        with pytest.raises(fit.FitError):
-            fit.fit(tmp_path / name, "tt", cache=tmp_path / "cache")
-    assert not list((tmp_path / "cache").glob("*/loop_params.json"))
+    with pytest.raises(fit.FitError):
+        fit.fit(tmp_path / "model", "tt")
+    assert not (tmp_path / "model" / "loop_params.json").exists()

@@ -1,10 +1,7 @@
 """Loop model parameters from block runs at one corner."""
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -22,12 +19,8 @@ PUMP_CODES = range(4, 16)
 GRID_POINTS = 5
 PUMP_POINTS = 3
 WINDOW_MARGIN = 0.15
+BENCHES = spice.ROOT / "benches"
 
-# ring run: bank estimate at tt, derated so that the slowest corner still gets its probe
-BANK_FAST = 11.5e9
-BANK_SLOW = 2.9e9
-SLOWEST_SCALE = 0.4
-PROBE_CYCLES = 2.5
 # Each band first runs a short probe at the lowest level, and its staircase then lasts
 # a number of the ring's own periods. The frequency of a step is its last whole period.
 # The varactor's gate node settles with about 0.5 ns, so a step of 90 mV still reads about
@@ -40,10 +33,22 @@ STEP_SLIP = 0.1
 # a settled step must lie within a quarter of the least gap of its own level
 LEVEL_SHARE = 0.25
 BAND_GROUPS = (range(0, 16), range(16, 32))
-# Time points a ring period for each group. ASAP7 aborts the slowest bands on the time step
-# at 60 (bands 28 to 31 at tt, 26 to 31 at ss) but not at 80; a band that stops short still
-# runs again at RETRY_STEPS.
-GROUP_STEPS = (60, 80)
+# Bands that reach the output range over the window run the fine level list, with the
+# locking window split to an eighth of the control window. The others run the window ends
+# and the park levels only. A band is in reach within REACH_MARGIN of the range.
+OUTPUT_RANGE = (5.0e9, 7.5e9)
+REACH_MARGIN = 0.02
+FINE_SHARE = 8
+DECK_LEVELS = 12
+RING_LINE = re.compile(r"^band (\d+): probe ([-+0-9.eE]+) s, low ([-+0-9.eE]+) s, "
+                       r"top ([-+0-9.eE]+) s, levels (\d+)\s*$", re.M)
+# Time points a ring period. ASAP7 aborts the slowest bands on the time step at 60 (bands
+# 28 to 31 at tt, 26 to 31 at ss) but not at 80, so bands from SLOW_FROM take SLOW_STEPS; a
+# band that stops short still runs again at RETRY_STEPS. At tt bands 16 to 25 read 0.03 to
+# 0.07% lower at 60 than at 80.
+STEPS = 60
+SLOW_STEPS = 80
+SLOW_FROM = 24
 RETRY_STEPS = 120
 
 LEAK_BENCH = spice.ROOT / "benches" / "vctrl_leak.sp"
@@ -55,11 +60,9 @@ LEAK_SETTLE = 14e-9
 LEAK_AVERAGE = 20e-9
 LEAK_STEP = 2e-12
 HOLD_LINE = "Vhold vctrl1 0 {hold}"
-# The load step: the park buffer's 0.3 pF compensation capacitor charges through its
-# off-state pull-down with about 3 ns, so the charge is read 10 ns after the step.
-LOAD_STEP = 0.02
-LOAD_DWELL = 10e-9
-LOAD_LINE = re.compile(r"^load: vctrl1 ([-+0-9.eEna]+) fF, vctrl ([-+0-9.eEna]+) fF", re.M)
+# The park buffer's 0.3 pF compensation capacitor charges through its off-state pull-down
+# with about 3 ns, so the loads are read at 1 MHz, far below that corner.
+LOAD_FREQUENCY = 1e6
 LOAD_LIMIT = 5e-12
 
 # pump run
@@ -69,6 +72,8 @@ UP_START = 0.2e-9
 DN_START = 0.9e-9
 # the pump's currents settle within 0.1% 12 ns after the supply ramp
 PUMP_WARM_UP = 12e-9
+# largest time step of the pump run, ps
+PUMP_STEP = 10
 POINT_SETTLE = 8
 # park run: the buffer only answers a small load once it has settled on its level, and a
 # forced voltage saturates it, so the path is read from current steps as the park bench does
@@ -79,16 +84,20 @@ PARK_DWELL = 15e-9
 CODE_EDGE = 200e-12
 
 # divider run: the first fb edge, about 5 ns in, already has the settled delay, so fb is read
-# from the second reference period on and 3.5 periods give two or three edges
-DIVIDER_PERIODS = 3.5
+# from the second reference period on and 2.6 periods give two edges
+DIVIDER_PERIODS = 2.6
 DIVIDER_SETTLE = 0.5e-9 + 1 / F_REF
 
-# PFD and charge run: pump settled with the PFD in reset, then (fb offset, periods) bursts
+# PFD and charge run: pump settled with the PFD in reset, then (fb offset, periods) bursts,
+# each read on its last period. The first period after a change of offset still reads the
+# early charge 0.4% off (tt), which moves the event charge by a third, so the bursts stay
+# as long as they were.
 CHARGE_START = 12e-9
 CHARGE_OFFSET = 30e-12
 CHARGE_BURSTS = ((0.0, 3), (CHARGE_OFFSET, 2), (-CHARGE_OFFSET, 2))
 CHARGE_CODE = 8
 CHARGE_STEP = 2e-12
+PFD_HOLD_LINE = "vhold vctrl1 0 {hold}"
 
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
@@ -215,14 +224,20 @@ def filter_values(netlist_text, params, cell="lpf"):
             "r3": series[0][3], "c3": to_ground(vctrl)}
 
 
-def subckt_lines(netlist_text, cell):
-    """Lines of one subcircuit, continuations joined."""
+def continued_lines(text):
+    """Lines of a deck or netlist, continuations joined."""
     joined = []
-    for line in netlist_text.splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def subckt_lines(netlist_text, cell):
+    """Lines of one subcircuit, continuations joined."""
+    joined = continued_lines(netlist_text)
     for index, line in enumerate(joined):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -233,9 +248,11 @@ def subckt_lines(netlist_text, cell):
     raise FitError(f"no subcircuit {cell} in the netlist")
 
 
-def vctrl_grid(window, parks, least=GRID_POINTS):
+def vctrl_grid(window, parks, least=GRID_POINTS, fine_share=None):
     """The window's ends and the park levels, with points put into the widest gaps until
-    no gap exceeds a quarter of the window and there are at least `least` points."""
+    no gap exceeds a quarter of the window and there are at least `least` points. With
+    fine_share, no gap between the lowest and highest park level exceeds that share of the
+    window either."""
     low, high = window
     if not high > low:
         raise FitError(f"bad window {window}")
@@ -243,18 +260,26 @@ def vctrl_grid(window, parks, least=GRID_POINTS):
         if not math.isfinite(level):
             raise FitError(f"park level {level} is not a number")
     points = sorted({float(low), float(high), *(float(level) for level in parks)})
+
+    def limit(a, b):
+        if fine_share and min(parks) - 1e-12 <= a and b <= max(parks) + 1e-12:
+            return (high - low) / fine_share
+        return (high - low) / 4
+
     while True:
-        gaps = [b - a for a, b in zip(points, points[1:])]
-        widest = int(np.argmax(gaps))
-        if gaps[widest] <= (high - low) / 4 + 1e-12 and len(points) >= least:
+        excess = [(b - a) - limit(a, b) for a, b in zip(points, points[1:])]
+        widest = int(np.argmax(excess))
+        if excess[widest] <= 1e-12 and len(points) >= least:
             return points
+        if excess[widest] <= 1e-12:
+            widest = int(np.argmax(np.diff(points)))
         points.insert(widest + 1, 0.5 * (points[widest] + points[widest + 1]))
 
 
-def read_table(path):
-    """Columns of a wrdata table by their vector names."""
+def read_table(path, scale="time", least=2):
+    """Columns of a wrdata table by their vector names, with at least `least` rows."""
     lines = Path(path).read_text().splitlines() if Path(path).exists() else []
-    if len(lines) < 3:
+    if len(lines) < least + 1:
         raise FitError(f"{path} holds no waveform")
     names = lines[0].split()
     try:
@@ -263,107 +288,90 @@ def read_table(path):
         raise FitError(f"{path}: {error}") from None
     if data.shape[1] != len(names):
         raise FitError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    if len(set(names)) != len(names) or names[0] != scale:
+        raise FitError(f"{path}: columns {names}, expected {scale} first and no name twice")
     table = {name: data[:, index] for index, name in enumerate(names)}
     # ngspice repeats a time point at some breakpoints
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    keep = np.concatenate(([True], np.diff(table[scale]) > 0))
     return {name: column[keep] for name, column in table.items()}
 
 
 # decks
 
-def bias_deck(header, netlist):
-    return f"""* bias levels at the end of start-up
-.include {header}
-.include {netlist}
-vsup vdd 0 pwl(0 0 100n {{vdd}})
-xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
-* iref into the pump's own mirror device
-Nmirror iref iref 0 0 nmos_lvt l=60n nfin=32
-Cw iref 0 {{1f*cap_scale*wire_scale}}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p 300n 0 100p uic
-wrdata bias.dat v(vpark_lo) v(vpark_mid) v(vpark_hi)
-.endc
-.end
-"""
+def deck_text(name, header, netlist, params=None):
+    """benches/fit_<name>.sp on this run's header and cells, with params written after the
+    deck so that they win over its defaults."""
+    path = BENCHES / f"fit_{name}.sp"
+    if not path.exists():
+        raise FitError(f"no deck {path}")
+    title, _, body = path.read_text().partition("\n")
+    lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    return (f"* {title.lstrip('* ')}\n.include {header}\n.include {netlist}\n"
+            + "\n".join(lines) + "\n.end\n")
 
 
-def ring_deck(header, netlist, points, group, name, steps_per_cycle):
-    low_first = [points[0]] + list(points)
-    pwl = []
-    for index, level in enumerate(low_first):
-        start = f"{index}*dwell"
-        pwl.append(f"{{{start}+20p}} {level:.5f} {{{index + 1}*dwell}} {level:.5f}")
-    bands = " ".join(str(band) for band in group)
-    ratio = math.log(BANK_SLOW / BANK_FAST) / (BANDS - 1)
-    steps = len(low_first)
-    return f"""* ring tuning curves of bands {", ".join(str(band) for band in group)}
-.include {header}
-.include {netlist}
-.include $ROOT/spice/ring.sp
-.param band=0
-.param dwell=1
+def band_mask(bands):
+    mask = 0
+    for band in bands:
+        if not 0 <= band < BANDS:
+            raise FitError(f"no band {band}")
+        mask |= 1 << band
+    return mask
 
-vsup vdd 0 {{vdd}}
-vb0 b0 0 {{vdd*(band-2*floor(band/2))}}
-vb1 b1 0 {{vdd*(floor(band/2)-2*floor(band/4))}}
-vb2 b2 0 {{vdd*(floor(band/4)-2*floor(band/8))}}
-vb3 b3 0 {{vdd*(floor(band/8)-2*floor(band/16))}}
-vb4 b4 0 {{vdd*(floor(band/16)-2*floor(band/32))}}
 
-* vctrl in steps through a 100 ohm source, with the filter's C3
-vset vset 0 pwl(0 {points[0]:.5f} {" ".join(pwl)})
-rset vset vctrl 100
-cset vctrl 0 {{0.2p*cap_scale}}
+def ring_params(fine, coarse, bands, steps, slow_steps, fine_bands=None, descending=False):
+    """Parameters of the ring deck: the two level lists padded to the deck's length, the
+    time points a period below and from SLOW_FROM, and either a chosen fine set or the
+    deck's own choice by reach."""
+    params = {"bands": band_mask(bands), "steps": steps, "slow_steps": slow_steps,
+              "slow_from": SLOW_FROM, "descending": int(descending),
+              "step_cycles": SETTLE_CYCLES + MEASURE_CYCLES,
+              "fine_levels": len(fine), "coarse_levels": len(coarse),
+              "reach_low": f"{OUTPUT_RANGE[0] * (1 - REACH_MARGIN):.6e}",
+              "reach_high": f"{OUTPUT_RANGE[1] * (1 + REACH_MARGIN):.6e}"}
+    for prefix, levels in (("f", fine), ("c", coarse)):
+        if not 4 <= len(levels) <= DECK_LEVELS:
+            raise FitError(f"the ring deck takes 4 to {DECK_LEVELS} levels, got {len(levels)}")
+        padded = list(levels) + [levels[-1]] * (DECK_LEVELS - len(levels))
+        params.update({f"{prefix}{index}": f"{level:.5f}" for index, level in enumerate(padded)})
+    if fine_bands is None:
+        params.update(choose=1, fine_bands=0)
+    else:
+        params.update(choose=0, fine_bands=band_mask(fine_bands))
+    return params
 
-xring vctrl b0 b1 b2 b3 b4 ph0 ph1 ph2 vdd 0 ring
-* ph0 loads: the divider's clock split and the clock gate
-xsplit ph0 ckp ckn vdd 0 ck_split
-xgate ph0 vdd gck vdd 0 clk_gate
-cw_ckp ckp 0 {{1f*cap_scale*wire_scale}}
-cw_ckn ckn 0 {{1f*cap_scale*wire_scale}}
-cw_gck gck 0 {{1f*cap_scale*wire_scale}}
-.ic v(ph0)=0 v(ph1)={{vdd}} v(ph2)=0
 
-.control
-set wr_singlescale
-set wr_vecnames
-foreach code {bands}
-  * probe at the lowest level, for the band's own period
-  alterparam band = $code
-  alterparam dwell = 1
-  reset
-  let fest = {SLOWEST_SCALE * BANK_FAST:.4e} * exp({ratio:.6f} * $code)
-  let tmax = 1 / fest / {2 * steps_per_cycle}
-  let probe = {PROBE_CYCLES} / fest
-  * a probe that aborts before its second edge leaves these, and its band runs on longer steps
-  let t1 = 0
-  let t2 = probe
-  tran $&tmax $&probe 0 $&tmax
-  let half = v(vdd)[0] / 2
-  meas tran t1 when v(ph0)=$&half rise=1
-  meas tran t2 when v(ph0)=$&half rise=2
-  let period = t2 - t1
-  let dwell = {SETTLE_CYCLES + MEASURE_CYCLES} * period
-  let stop = {steps} * dwell
-  let tmax = period / {steps_per_cycle}
-  set dwell = "$&dwell"
-  set stop = "$&stop"
-  set tmax = "$&tmax"
-  destroy all
+def ring_levels(log, bands, fine, coarse):
+    """{band: levels it ran} from the ring deck's log, one line for each band it ran."""
+    found = {}
+    for band, _, _, _, levels in RING_LINE.findall(log):
+        band, levels = int(band), int(levels)
+        if band in found:
+            raise FitError(f"the ring run reported band {band} twice")
+        if levels not in (len(fine), len(coarse)) or len(fine) == len(coarse):
+            raise FitError(f"band {band} ran {levels} levels")
+        found[band] = list(fine) if levels == len(fine) else list(coarse)
+    missing = sorted(set(bands) - set(found))
+    extra = sorted(set(found) - set(bands))
+    if missing or extra:
+        raise FitError(f"the ring run reported no line for bands {missing}, "
+                       f"and lines for bands {extra} it was not given")
+    return found
 
-  * the staircase in periods of the band
-  alterparam dwell = $dwell
-  reset
-  tran $tmax $stop 0 $tmax
-  wrdata {name}_band$code v(ph0) v(vctrl)
-  destroy all
-end
-.endc
-.end
-"""
+
+def in_reach(curve):
+    """True when a band's curve over the window meets the output range, within the margin."""
+    low, high = OUTPUT_RANGE
+    return (curve[-1] >= low * (1 - REACH_MARGIN)) and (curve[0] <= high * (1 + REACH_MARGIN))
+
+
+def on_grid(curve, points, grid):
+    """A coarse band's curve at every point of the fine grid, through the model's own
+    monotone cubic."""
+    if not set(np.round(points, 9)) <= set(np.round(grid, 9)):
+        raise FitError(f"the coarse levels {points} are not on the grid {grid}")
+    return [Curve(points, curve)(level) for level in grid]
 
 
 def read_staircase(table, points, vdd):
@@ -473,62 +481,41 @@ def pwl(points, edge=20e-12):
     return " ".join(text)
 
 
-def pump_deck(header, netlist, slots, park_mid, vdd):
+def pump_sources(slots, names):
+    """The pump deck's code, enable and hold sources for the slots, with the vctrl1 level
+    of each slot given by its name in names ({level: text})."""
     pulsed = len(slots) * PUMP_PERIOD
-    stop = pulsed
     times = [index * PUMP_PERIOD for index in range(len(slots))]
-    hold = [(t, f"{slot[1]:.5f}") for t, slot in zip(times, slots)]
-    bits = []
+    lines = []
     for bit in range(4):
         levels = [(t, "{vdd}" if slot[0] >> bit & 1 else "0") for t, slot in zip(times, slots)]
-        bits.append(f"vicp{bit} icp{bit} 0 pwl({pwl(levels, CODE_EDGE)})")
-    enable = pwl([(0.0, "{vdd}"), (pulsed, "0")])
-    count = len(slots)
-    return f"""* pump currents over codes and the window, and the park path
-.include {header}
-.include {netlist}
+        lines.append(f"vicp{bit} icp{bit} 0 pwl({pwl(levels, CODE_EDGE)})")
+    lines.append(f"ven en 0 pwl({pwl([(0.0, '{vdd}'), (pulsed, '0')])})")
+    lines.append(f"vhold vctrl1 0 pwl({pwl([(t, names[slot[1]]) for t, slot in zip(times, slots)])})")
+    return lines
 
-* drivers through a 100 ohm source and two inverters
-.subckt drive in out outb vdd vss
-rs in a 100
-np1 outb a vdd vdd pmos_lvt l=20n nfin=4
-nn1 outb a vss vss nmos_lvt l=20n nfin=4
-np2 out outb vdd vdd pmos_lvt l=20n nfin=4
-nn2 out outb vss vss nmos_lvt l=20n nfin=4
-ca a vss {{0.15f*cap_scale*wire_scale}}
-cb outb vss {{1f*cap_scale*wire_scale}}
-cc out vss {{1f*cap_scale*wire_scale}}
-.ends
 
-* supplies ramped from zero: the pump's servo has no operating point at ff
-vsup vdd 0 pwl(0 0 1n {{vdd}})
-vzero zero 0 0
-xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
-xcp up upb dn dnb icp0 icp1 icp2 icp3 en park0 park1 zero iref vpark_lo vpark_mid vpark_hi
-+ vctrl1 vdd 0 cp
-xpark park0 park1 vpark_lo vpark_mid vpark_hi vbn_cml vctrl1 vdd 0 park_buf
-ven en 0 pwl({enable})
-vpark0 park0 0 0
-vpark1 park1 0 0
-{chr(10).join(bits)}
+PUMP_NAMES = ("{vlo}", "{vmid}", "{vhi}")
 
-* separate up and down pulses each period, stopped for the park test
-vupin upin 0 pulse(0 {{vdd}} {UP_START:.4e} 20p 20p {PUMP_PULSE:.4e} {PUMP_PERIOD:.4e} {count})
-vdnin dnin 0 pulse(0 {{vdd}} {DN_START:.4e} 20p 20p {PUMP_PULSE:.4e} {PUMP_PERIOD:.4e} {count})
-xdup upin up upb vdd 0 drive
-xddn dnin dn dnb vdd 0 drive
 
-vhold vctrl1 0 pwl({pwl(hold)})
-cload vctrl1 0 {{1f*cap_scale*wire_scale}}
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {stop:.6e} 0 5p uic
-wrdata pump.dat i(vhold)
-.endc
-.end
-"""
+def pump_deck(header, netlist, pump_points):
+    """The pump deck at the three vctrl1 levels, refused unless its sources follow
+    pump_plan, since the currents are read by the plan's slots."""
+    if len(pump_points) != len(PUMP_NAMES):
+        raise FitError(f"the pump deck takes {len(PUMP_NAMES)} levels, got {pump_points}")
+    names = dict(zip(pump_points, PUMP_NAMES))
+    lines = [" ".join(line.split()) for line in
+             continued_lines((BENCHES / "fit_pump.sp").read_text())]
+    slots = pump_plan(pump_points)
+    for source in pump_sources(slots, names):
+        if source not in lines:
+            raise FitError(f"the pump deck has no line {source[:40]}... of the plan")
+    pulses = [line for line in lines if line.endswith(f"{{tper}} {len(slots)})")]
+    if f"tran 2p {len(slots) * PUMP_PERIOD:.6e} 0 {PUMP_STEP}p uic" not in lines or len(pulses) != 2:
+        raise FitError(f"the pump deck's run or pulses do not last the plan's {len(slots)} "
+                       f"periods")
+    return deck_text("pump", header, netlist, {
+        name.strip("{}"): f"{level:.5f}" for level, name in names.items()})
 
 
 def pump_currents(table, slots, pump_points):
@@ -548,38 +535,6 @@ def pump_currents(table, slots, pump_points):
             table["time"], table["i(vhold)"], start + DN_START + 150e-12,
             start + DN_START + PUMP_PULSE - 50e-12)
     return up, down
-
-
-def park_deck(header, netlist, park_mid):
-    """Park buffer at vpark_mid with the whole filter, pushed by +PARK_TEST and then
-    -PARK_TEST for PARK_DWELL each once settled."""
-    push = PARK_SETTLE
-    pull = PARK_SETTLE + PARK_DWELL
-    end = PARK_SETTLE + 2 * PARK_DWELL
-    return f"""* park path at the middle level
-.include {header}
-.include {netlist}
-vsup vdd 0 pwl(0 0 1n {{vdd}})
-xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
-xpark park0 park1 vpark_lo vpark_mid vpark_hi vbn_cml vctrl1 vdd 0 park_buf
-xlpf vctrl1 vctrl 0 lpf
-vpark0 park0 0 0
-vpark1 park1 0 {{vdd}}
-Nmirror iref iref 0 0 nmos_lvt l=60n nfin=32
-Cvar vctrl 0 {{60f*cap_scale}}
-Cw iref 0 {{1f*cap_scale*wire_scale}}
-Cw1 vctrl1 0 {{1f*cap_scale*wire_scale}}
-itest 0 vctrl1 pwl(0 0 {push:.4e} 0 {push + 1e-10:.4e} {PARK_TEST:.3e} {pull:.4e} {PARK_TEST:.3e}
-+ {pull + 1e-10:.4e} {-PARK_TEST:.3e} {end:.4e} {-PARK_TEST:.3e})
-.ic v(vctrl1)={park_mid:.5f} v(xlpf.nz)={park_mid:.5f} v(vctrl)={park_mid:.5f}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p {end:.4e} 0 10p uic
-wrdata park.dat v(vctrl1)
-.endc
-.end
-"""
 
 
 def park_resistance(table):
@@ -602,19 +557,14 @@ def park_resistance(table):
 
 
 def leak_deck(header, netlist, level):
-    """The vctrl-net leakage bench's circuit, on this run's header and cells, at one level,
-    followed by a small step of vctrl1 for the capacitance that the pump, the park buffer
-    and the ring add to the filter's nodes. Its own control block runs three levels; the fit
-    needs only vpark_mid."""
+    """The vctrl-net leakage bench's circuit, on this run's header and cells, at one level.
+    Its own control block runs three levels; the fit needs only vpark_mid."""
     title, _, body = LEAK_BENCH.read_text().partition("\n")
     circuit = body.split(".control")[0]
     if circuit.count(HOLD_LINE) != 1:
         raise FitError(f"the leakage bench has no line {HOLD_LINE!r}")
-    step = LEAK_SETTLE + LEAK_AVERAGE
-    stop = step + LOAD_DWELL
-    circuit = circuit.replace(HOLD_LINE, f"Vhold vctrl1 0 pwl(0 {{hold}} {step:.4e} {{hold}} "
-                                         f"{step + 20e-12:.4e} {{hold+{LOAD_STEP}}})")
-    return f"""* {title.lstrip('* ')}, at {level:.4f} V, and the load on the filter
+    stop = LEAK_SETTLE + LEAK_AVERAGE
+    return f"""* {title.lstrip('* ')}, at {level:.4f} V
 .include {header}
 .include {netlist}
 {circuit}
@@ -626,7 +576,7 @@ let half = v(vdd_ring)[0] / 2
 
 * leakage over whole ring cycles
 meas tran cycle_start when v(ph0)=$&half rise=LAST from={LEAK_SETTLE:.4e} to={LEAK_SETTLE + 1e-9:.4e}
-meas tran cycle_end when v(ph0)=$&half rise=LAST from={step - 1e-9:.4e} to={step:.4e}
+meas tran cycle_end when v(ph0)=$&half rise=LAST from={stop - 1e-9:.4e} to={stop:.4e}
 meas tran pump avg i(Vsense_pump) from=$&cycle_start to=$&cycle_end
 meas tran park avg i(Vsense_park) from=$&cycle_start to=$&cycle_end
 meas tran ring avg i(Vsense_ring) from=$&cycle_start to=$&cycle_end
@@ -636,16 +586,6 @@ let park_na = park*1e9
 let ring_na = ring*1e9
 let total_na = pump_na + park_na + ring_na
 echo "at $&vctrl_at V: $&total_na nA in all, pump $&pump_na nA, park $&park_na nA, ring $&ring_na nA"
-
-* charge after the step, over whole ring cycles, less the leakage
-meas tran load_end when v(ph0)=$&half rise=LAST from={stop - 1e-9:.4e}
-meas tran q_pump integ i(Vsense_pump) from=$&cycle_end to=$&load_end
-meas tran q_park integ i(Vsense_park) from=$&cycle_end to=$&load_end
-meas tran q_ring integ i(Vsense_ring) from=$&cycle_end to=$&load_end
-let span = load_end - cycle_end
-let vctrl1_ff = (q_pump + q_park - (pump + park) * span) / {LOAD_STEP} * 1e15
-let vctrl_ff = (q_ring - ring * span) / {LOAD_STEP} * 1e15
-echo "load: vctrl1 $&vctrl1_ff fF, vctrl $&vctrl_ff fF"
 .endc
 .end
 """
@@ -665,77 +605,32 @@ def leakage_at(log, level):
     return -total * 1e-9
 
 
-def net_loads(log):
-    """Capacitance (F) that the pump and park buffer add at vctrl1 and the ring at vctrl."""
-    found = LOAD_LINE.findall(log)
-    if len(found) != 1:
-        raise FitError(f"the leakage run printed {len(found)} load lines, one expected")
-    loads = [float(value) * 1e-15 for value in found[0]]
+def net_loads(table):
+    """Capacitance (F) that the pump and park buffer add at vctrl1 and the ring at vctrl,
+    from the loads run's table."""
+    missing = [name for name in ("frequency", "c_vctrl1", "c_vctrl") if name not in table]
+    if missing:
+        raise FitError(f"the loads run wrote no {', '.join(missing)}")
+    if table["frequency"].size != 1 or abs(table["frequency"][0] / LOAD_FREQUENCY - 1) > 1e-6:
+        raise FitError(f"the loads run read {table['frequency']} Hz, not {LOAD_FREQUENCY:g}")
+    loads = (float(table["c_vctrl1"][0]), float(table["c_vctrl"][0]))
     for value in loads:
         if not (math.isfinite(value) and 0 <= value < LOAD_LIMIT):
             raise FitError(f"load of {value} F on the filter's nodes is not credible")
-    return tuple(loads)
+    return loads
 
 
 def pfd_deck(header, netlist, park_mid):
     """PFD and pump at code 8 with vctrl1 held: ref and fb in phase, then fb lagging and
     leading by CHARGE_OFFSET, each for a burst of reference periods."""
-    period = 1 / F_REF
-    high = f"{period / 2 - 20e-12:.4e}"
-    sources, node = [], "fb_src"
-    first = 0
-    for index, (offset, cycles) in enumerate(CHARGE_BURSTS):
-        lower = "0" if index == len(CHARGE_BURSTS) - 1 else f"fb_{index}"
-        delay = CHARGE_START + first * period + offset
-        sources.append(f"vfb{index} {node} {lower} pulse(0 {{vdd}} {delay:.5e} 20p 20p {high} "
-                       f"{period:.4e} {cycles})")
-        node, first = lower, first + cycles
-    code_bits = " ".join("vdd" if CHARGE_CODE >> bit & 1 else "zero" for bit in range(4))
-    return f"""* PFD reset pulse and the charge per reference period, the pump as its load
-.include {header}
-.include {netlist}
-vsup vdd 0 pwl(0 0 1n {{vdd}})
-vzero zero 0 0
-vrst rst_src 0 pwl(0 {{vdd}} {CHARGE_START - 1e-9:.4e} {{vdd}} {CHARGE_START - 0.98e-9:.4e} 0)
-rrst rst_src rst 100
-
-* ref and fb from the same kind of source, so that an offset of zero gives coincident edges
-vref ref_src 0 pulse(0 {{vdd}} {CHARGE_START:.4e} 20p 20p {high} {period:.4e})
-rref ref_src ref_in 100
-nrp1 ref_inv ref_in vdd vdd pmos_lvt l=20n nfin=2
-nrn1 ref_inv ref_in 0 0 nmos_lvt l=20n nfin=2
-nrp2 ref ref_inv vdd vdd pmos_lvt l=20n nfin=3
-nrn2 ref ref_inv 0 0 nmos_lvt l=20n nfin=3
-{chr(10).join(sources)}
-rfb fb_src fb_in 100
-nfp1 fb_inv fb_in vdd vdd pmos_lvt l=20n nfin=2
-nfn1 fb_inv fb_in 0 0 nmos_lvt l=20n nfin=2
-nfp2 fb fb_inv vdd vdd pmos_lvt l=20n nfin=3
-nfn2 fb fb_inv 0 0 nmos_lvt l=20n nfin=3
-cref ref 0 {{1f*cap_scale*wire_scale}}
-cfb fb 0 {{1f*cap_scale*wire_scale}}
-
-xpfd ref fb rst up upb dn dnb phase_ok ref_missing vdd 0 pfd
-xbias vdd iref vpark_lo vpark_mid vpark_hi vbn_cml vdd 0 bias_beta
-xcp up upb dn dnb {code_bits} vdd zero zero ref_missing iref vpark_lo vpark_mid
-+ vpark_hi vctrl1 vdd 0 cp
-cup up 0 {{1f*cap_scale*wire_scale}}
-cupb upb 0 {{1f*cap_scale*wire_scale}}
-cdn dn 0 {{1f*cap_scale*wire_scale}}
-cdnb dnb 0 {{1f*cap_scale*wire_scale}}
-cmissing ref_missing 0 {{1f*cap_scale*wire_scale}}
-cphase phase_ok 0 {{1f*cap_scale*wire_scale}}
-ciref iref 0 {{1f*cap_scale*wire_scale}}
-vhold vctrl1 0 {park_mid:.5f}
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {CHARGE_START + (first + 0.5) * period:.6e} 0 {CHARGE_STEP:.1e} uic
-wrdata pfd.dat v(up) v(dn) i(vhold)
-.endc
-.end
-"""
+    text = deck_text("pfd", header, netlist, {
+        "f_ref": F_REF, "start": CHARGE_START, "offset": CHARGE_OFFSET, "tstep": CHARGE_STEP,
+        **{f"burst{index}": cycles for index, (_, cycles) in enumerate(CHARGE_BURSTS)}})
+    # The jitter estimate lifts the lines from xpfd to vhold into decks of its own, so the
+    # hold level goes into the source line rather than a parameter.
+    if text.count(PFD_HOLD_LINE) != 1:
+        raise FitError(f"the PFD deck has no line {PFD_HOLD_LINE!r}")
+    return text.replace(PFD_HOLD_LINE, f"vhold vctrl1 0 {park_mid:.5f}")
 
 
 def burst_charges(table):
@@ -782,40 +677,6 @@ def reset_pulse(table, vdd, start):
     except measure.MeasureError as error:
         raise FitError(f"no reset pulse: {error}") from None
     return float(np.mean(high))
-
-
-def divider_deck(header, netlist):
-    code = N_TARGET - 16
-    bits = "\n".join(f"vp{bit} p{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(4))
-    f_ring = N_TARGET * F_REF
-    return f"""* divider and retimer at N = {N_TARGET}, fb loaded by the PFD
-.include {header}
-.include {netlist}
-.include $ROOT/spice/divider.sp
-vsup vdd 0 pwl(0 0 300p {{vdd}})
-vring src 0 pulse(0 {{vdd}} 500p 20p 20p {0.5 / f_ring - 20e-12:.4e} {1 / f_ring:.4e})
-rring src ckin 100
-cin ckin 0 {{2f*cap_scale*wire_scale}}
-nd1n mid ckin 0 0 nmos_lvt l=20n nfin=2
-nd1p mid ckin vdd vdd pmos_lvt l=20n nfin=3
-nd2n ck mid 0 0 nmos_lvt l=20n nfin=4
-nd2p ck mid vdd vdd pmos_lvt l=20n nfin=6
-cck ck 0 {{2f*cap_scale*wire_scale}}
-{bits}
-xdiv ck p0 p1 p2 p3 fb vdd 0 divider
-cfb fb 0 {{1f*cap_scale*wire_scale}}
-* the PFD's fb input, held in reset
-vzero zero 0 0
-xpfd zero fb vdd up upb dn dnb phase_ok ref_missing vdd 0 pfd
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 3p {0.5e-9 + DIVIDER_PERIODS / F_REF:.6e} 0 3p uic
-wrdata divider.dat v(ck) v(fb)
-.endc
-.end
-"""
 
 
 def feedback_timing(table, vdd, start):
@@ -899,7 +760,8 @@ def corner_scales(corner):
 
 
 def measure_blocks(run_dir, corner=None):
-    """Every LoopParams field, as a dict, from the block runs at one corner."""
+    """Every LoopParams field, as a dict, from the block runs at one corner, and the CPU
+    seconds they took."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -910,52 +772,77 @@ def measure_blocks(run_dir, corner=None):
     wall = time.time()
 
     # park levels first: the ring and pump grids hold them
-    runner.run({"bias": bias_deck(header, netlist)})
+    runner.run({"bias": deck_text("bias", header, netlist)})
     bias = read_table(run_dir / "bias.dat")
     parks = [float(bias[f"v(vpark_{level})"][-1]) for level in ("lo", "mid", "hi")]
     if not parks[0] < parks[1] < parks[2]:
         raise FitError(f"park levels out of order: {parks}")
-    points = vctrl_grid(window, parks)
+    points = vctrl_grid(window, parks, fine_share=FINE_SHARE)
+    coarse = sorted({*window, *parks})
     pump_points = [float(point) for point in np.linspace(*window, PUMP_POINTS)]
     slots = pump_plan(pump_points)
 
-    for path in run_dir.glob("ring*_band*"):
+    for path in run_dir.glob("ring_band*"):
         path.unlink()
-    decks = {f"ring{index}": ring_deck(header, netlist, points, group, f"ring{index}", steps)
-             for index, (group, steps) in enumerate(zip(BAND_GROUPS, GROUP_STEPS))}
+    # The fast group runs from its slowest band up, so that a band too fast for the window
+    # spares the faster ones, and the slow group from its fastest band down.
+    decks = {f"ring{index}": deck_text("ring", header, netlist,
+                                       ring_params(points, coarse, group, STEPS, SLOW_STEPS,
+                                                   descending=index == 0))
+             for index, group in enumerate(BAND_GROUPS)}
     decks = {"leak": leak_deck(header, netlist, parks[1]), **decks}
-    decks["pump"] = pump_deck(header, netlist, slots, parks[1], vdd)
+    decks["pump"] = pump_deck(header, netlist, pump_points)
     decks["pfd"] = pfd_deck(header, netlist, parks[1])
-    decks["park"] = park_deck(header, netlist, parks[1])
-    decks["divider"] = divider_deck(header, netlist)
+    decks["park"] = deck_text("park", header, netlist, {
+        "park_mid": f"{parks[1]:.5f}", "settle": PARK_SETTLE, "dwell": PARK_DWELL,
+        "test": PARK_TEST})
+    decks["divider"] = deck_text("divider", header, netlist,
+                                 {"f_ref": F_REF, "periods": DIVIDER_PERIODS})
+    decks["loads"] = deck_text("loads", header, netlist,
+                               {"hold": f"{parks[1]:.5f}", "fload": LOAD_FREQUENCY})
     runner.run(decks, lenient=[f"ring{index}" for index in range(len(BAND_GROUPS))])
 
-    tables = {}
+    levels = {}
     for index, group in enumerate(BAND_GROUPS):
-        for band in group:
-            path = run_dir / f"ring{index}_band{band}"
-            table = read_table(path) if path.exists() else None
-            if table is not None and ring_complete(table, points, vdd):
-                tables[band] = table
+        levels.update(ring_levels((run_dir / f"ring{index}.log").read_text(), group, points,
+                                  coarse))
+    tables = {}
+    for band in range(BANDS):
+        path = run_dir / f"ring_band{band}"
+        table = read_table(path) if path.exists() else None
+        if table is not None and ring_complete(table, levels[band], vdd):
+            tables[band] = table
     failed = [band for band in range(BANDS) if band not in tables]
     if failed:
-        runner.run({"ring_retry": ring_deck(header, netlist, points, failed, "ring_retry",
-                                            RETRY_STEPS)}, lenient=["ring_retry"])
+        fine_failed = [band for band in failed if levels[band] == points]
+        runner.run({"ring_retry": deck_text("ring", header, netlist, ring_params(
+            points, coarse, failed, RETRY_STEPS, RETRY_STEPS, fine_failed))},
+                   lenient=["ring_retry"])
+        retried = ring_levels((run_dir / "ring_retry.log").read_text(), failed, points, coarse)
         for band in failed:
-            path = run_dir / f"ring_retry_band{band}"
+            if retried[band] != levels[band]:
+                raise FitError(f"band {band} ran other levels on the retry")
+            path = run_dir / f"ring_band{band}"
             tables[band] = read_table(path) if path.exists() else None
-            if tables[band] is None or not ring_complete(tables[band], points, vdd):
+            if tables[band] is None or not ring_complete(tables[band], levels[band], vdd):
                 raise FitError(f"band {band} stopped short at both time steps")
-    band_freq = [band_curve(tables[band], points, band, vdd) for band in range(BANDS)]
-    for band, curve in enumerate(band_freq):
+    band_freq = []
+    for band in range(BANDS):
+        curve = band_curve(tables[band], levels[band], band, vdd)
         if np.any(np.diff(curve) <= 0):
             raise FitError(f"band {band} does not tune upwards: {curve}")
+        if levels[band] != points:
+            if in_reach(curve):
+                raise FitError(f"band {band} ran the coarse levels but reaches the output "
+                               f"range: {curve}")
+            curve = on_grid(curve, levels[band], points)
+        band_freq.append(curve)
+    fine_bands = [band for band in range(BANDS) if levels[band] == points]
 
     pump = read_table(run_dir / "pump.dat")
     icp_up, icp_dn = pump_currents(pump, slots, pump_points)
-    leak_log = (run_dir / "leak.log").read_text()
-    leakage = leakage_at(leak_log, parks[1])
-    vctrl1_load, vctrl_load = net_loads(leak_log)
+    leakage = leakage_at((run_dir / "leak.log").read_text(), parks[1])
+    vctrl1_load, vctrl_load = net_loads(read_table(run_dir / "loads.dat", "frequency", 1))
     park_path = park_resistance(read_table(run_dir / "park.dat"))
 
     pfd = read_table(run_dir / "pfd.dat")
@@ -972,6 +859,7 @@ def measure_blocks(run_dir, corner=None):
     filter_parts = filter_values(Path(netlist).read_text(), corner_scales(corner))
     cpu = sum(runner.cpu.values())
     log = [f"{name}: {seconds:.1f} s of CPU" for name, seconds in runner.cpu.items()]
+    log.append(f"bands on the fine levels {points}: {fine_bands}")
     log.append(f"bands run again at the finer step: {failed}")
     log.append(f"fit at {corner}: {cpu:.1f} s of CPU, {time.time() - wall:.1f} s of wall time")
     (run_dir / "fit_summary.txt").write_text("\n".join(log) + "\n")
@@ -985,48 +873,14 @@ def measure_blocks(run_dir, corner=None):
         vctrl_load=vctrl_load, **filter_parts), cpu
 
 
-CACHE = spice.ROOT / "build" / "fit-cache"
-# everything a fit reads besides the header and the netlist
-FIT_SOURCES = ("vilka/fit.py", "vilka/loop.py", "vilka/measure.py", "vilka/spice.py")
-
-
-def fit_key(header_text, netlist_text, corner, sources_root=spice.ROOT):
-    """Digest of all that decides a fit. The netlist's first line names the bench, so it is left out."""
-    digest = hashlib.sha256()
-    digest.update(corner.encode())
-    digest.update(header_text.encode())
-    digest.update(netlist_text.split("\n", 1)[-1].encode())
-    for name in FIT_SOURCES:
-        digest.update((Path(sources_root) / name).read_bytes())
-    for path in sorted((Path(sources_root) / "spice").glob("*.sp")):
-        digest.update(path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def fit(run_dir, corner=None, cache=CACHE):
-    """LoopParams of one corner, also saved as loop_params.json in run_dir.
-
-    The model, lock and logic benches of one corner start together and need the same fit, so
-    the first one fits and the others wait for it and read its result.
-    """
+def fit(run_dir, corner=None):
+    """LoopParams of one corner from its own block runs in run_dir, also saved there as
+    loop_params.json."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    header, netlist = spice.context(run_dir, corner)
-    key = fit_key(Path(header).read_text(), Path(netlist).read_text(), corner)
-    shared = Path(cache) / key
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (shared / "loop_params.json").exists():
-            fields, _ = measure_blocks(run_dir, corner)
-            LoopParams(**fields).save(shared / "loop_params.partial")
-            shutil.copy(run_dir / "fit_summary.txt", shared / "fit_summary.txt")
-            os.replace(shared / "loop_params.partial", shared / "loop_params.json")
-        else:
-            shutil.copy(shared / "fit_summary.txt", run_dir / "fit_summary.txt")
-            print(f"# fit {key} read from {shared}", file=sys.stderr)
-    params = LoopParams.load(shared / "loop_params.json")
+    fields, _ = measure_blocks(run_dir, corner)
+    params = LoopParams(**fields)
     params.save(run_dir / "loop_params.json")
     return params
 
