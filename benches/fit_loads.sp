@@ -2,9 +2,10 @@
 .include $ROOT/spice/ring.sp
 .param hold=0.27 band=8 fload=1meg
 * The park buffer's inner nodes float while it is off, and at ff the operating point
-* finds no solution for them, so every node gets a 1 T shunt. Its 1 pS is a millionth of
-* the admittance read here.
-.option rshunt=1e12
+* finds no solution for them (with 1 T shunts none at vpark_mid either), so every node
+* gets a 1 G shunt. A shunt adds only to the real part of the admittance, and the loads
+* moved by 0.05% from 1 T to 1 G at tt and ss.
+.option rshunt=1e9
 
 * the leakage bench's blocks in its states: pump at code 4 with en low, park buffer off,
 * the ring on band 8; each net driven alone and read through its own zero-volt source

@@ -1,13 +1,11 @@
 * VILKA ring tuning staircases for the fit: writes ring_band<code> for every band it runs
 .include $ROOT/spice/ring.sp
 
-* Bands run (bit k runs band k). A band gets the fine level
-* list when it is in fine_bands or, with choose=1, unless its probe at the lowest level
-* already runs above reach_high or a band run before it lay beyond the reach on the side
-* the run moves to: below reach_low at the top level when the codes ascend (slower bands),
-* above reach_high at the lowest level when they descend. The coarse list holds the
-* window ends and the park levels.
-.param bands=3 fine_bands=0 choose=1 descending=0 reach_low=4.9e9 reach_high=7.65e9
+* Bands run (bit k runs band k), from the fastest up. A band gets the fine level list when
+* it is in fine_bands or, with choose=1, unless its probe at the lowest level already runs
+* above reach_high or a faster band of this run topped out below reach_low. The coarse
+* list holds the window ends and the park levels.
+.param bands=3 fine_bands=0 choose=1 reach_low=4.9e9 reach_high=7.65e9
 * time points a ring period, and from band slow_from on
 .param steps=60 slow_steps=80 slow_from=24
 .param fine_levels=8 coarse_levels=5 step_cycles=5
@@ -18,7 +16,6 @@
 .csparam bands={bands}
 .csparam fine_bands={fine_bands}
 .csparam choose={choose}
-.csparam descending={descending}
 .csparam steps={steps}
 .csparam slow_steps={slow_steps}
 .csparam slow_from={slow_from}
@@ -76,9 +73,7 @@ set wr_vecnames
 set beyond = 0
 set last_code = -2
 set last_period = 0
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let code = descending * (31 - $index) + (1 - descending) * $index
-  set code = "$&code"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let chosen = floor(bands / 2^$code) - 2 * floor(bands / 2^($code + 1))
   if chosen > 0
     alterparam band = $code
@@ -86,9 +81,9 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     alterparam fine = 1
 
     * Probe at the lowest level, for the band's own period. The probe lasts 2.5 periods of
-    * the derated bank estimate, or 3.25 of the probe period of a neighbour run just before,
-    * which is never shorter than 2.5 of this band's. Its time step follows the estimate
-    * either way, so that it reads the same period.
+    * the derated bank estimate, or 3.25 probe periods of the band run just before when that
+    * is its faster neighbour, which is never shorter than 2.5 of this band's. Its time step
+    * follows the estimate either way, so that it reads the same period.
     reset
     let points = steps
     if $code >= slow_from
@@ -98,7 +93,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     let fest = fest_fast * exp(bank_ratio * $code)
     let tmax = 1 / fest / (2 * points)
     let probe = 2.5 / fest
-    let gap = abs($code - $last_code)
+    let gap = $code - $last_code
     if gap = 1
       let probe = 3.25 * $last_period
     end
@@ -144,19 +139,9 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     tran $tmax $stop 0 $tmax
     wrdata ring_band$code v(ph0) v(vctrl)
 
-    * the last whole periods at the lowest and the top level, for the bands after this one
+    * the last whole period at the top, for the bands after this one
     let half = v(vdd)[0] / 2
-    let low_end = 2 * $dwell
-    let low_period = 0
     let top_period = 0
-    let t_end = 0
-    let t_before = 0
-    meas tran t_end when v(ph0)=$&half rise=LAST to=$&low_end
-    let cut = t_end - 0.25 * $period
-    meas tran t_before when v(ph0)=$&half rise=LAST to=$&cut
-    if t_end > t_before
-      let low_period = t_end - t_before
-    end
     let t_end = 0
     let t_before = 0
     meas tran t_end when v(ph0)=$&half rise=LAST
@@ -164,21 +149,11 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     meas tran t_before when v(ph0)=$&half rise=LAST to=$&cut
     if t_end > t_before
       let top_period = t_end - t_before
-    end
-    if descending > 0
-      if low_period > 0
-        if 1 / low_period > reach_high
-          set beyond = 1
-        end
-      end
-    else
-      if top_period > 0
-        if 1 / top_period < reach_low
-          set beyond = 1
-        end
+      if 1 / top_period < reach_low
+        set beyond = 1
       end
     end
-    echo "band $code: probe $period s, low $&low_period s, top $&top_period s, levels $levels"
+    echo "band $code: probe $period s, top $&top_period s, levels $levels"
     destroy all
   end
 end

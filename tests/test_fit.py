@@ -349,9 +349,9 @@ def test_ring_parameters_pad_both_lists():
     assert params["fine_levels"] == 8 and params["coarse_levels"] == 5
     assert params["f6"] == "0.45500" and params["f11"] == "0.55000"
     assert params["c2"] == "0.27000" and params["c11"] == "0.55000"
-    assert params["descending"] == 0 and (params["steps"], params["slow_steps"]) == (60, 80)
-    chosen = fit.ring_params(fine, coarse, [4, 5], 120, 120, fine_bands=[5], descending=True)
-    assert chosen["choose"] == 0 and chosen["fine_bands"] == 32 and chosen["descending"] == 1
+    assert (params["steps"], params["slow_steps"], params["slow_from"]) == (60, 80, 24)
+    chosen = fit.ring_params(fine, coarse, [4, 5], 120, 120, fine_bands=[5])
+    assert chosen["choose"] == 0 and chosen["fine_bands"] == 32
     with pytest.raises(fit.FitError):
         fit.ring_params(fine * 2, coarse, [0], 60, 80)
     with pytest.raises(fit.FitError):
@@ -377,7 +377,7 @@ def test_ring_levels_from_the_log():
     lambda log: log.replace("levels 5", "levels 6"),
     lambda log: log.replace("band 17: probe", "band 17 probe"),
     lambda log: log.replace("band 2: probe 1.41142E-10 s", "band 2: probe s"),
-    lambda log: log + "band 19: probe 1e-10 s, low 1e-10 s, top 1e-10 s, levels 5\n",
+    lambda log: log + "band 19: probe 1e-10 s, top 1e-10 s, levels 5\n",
     lambda log: ""])
 def test_garbled_ring_log_fails(change):
     log = (CASES / "fit_ring.log").read_text()

@@ -40,8 +40,8 @@ OUTPUT_RANGE = (5.0e9, 7.5e9)
 REACH_MARGIN = 0.02
 FINE_SHARE = 8
 DECK_LEVELS = 12
-RING_LINE = re.compile(r"^band (\d+): probe ([-+0-9.eE]+) s, low ([-+0-9.eE]+) s, "
-                       r"top ([-+0-9.eE]+) s, levels (\d+)\s*$", re.M)
+RING_LINE = re.compile(r"^band (\d+): probe ([-+0-9.eE]+) s, top ([-+0-9.eE]+) s, "
+                       r"levels (\d+)\s*$", re.M)
 # Time points a ring period. ASAP7 aborts the slowest bands on the time step at 60 (bands
 # 28 to 31 at tt, 26 to 31 at ss) but not at 80, so bands from SLOW_FROM take SLOW_STEPS; a
 # band that stops short still runs again at RETRY_STEPS. At tt bands 16 to 25 read 0.03 to
@@ -320,12 +320,12 @@ def band_mask(bands):
     return mask
 
 
-def ring_params(fine, coarse, bands, steps, slow_steps, fine_bands=None, descending=False):
+def ring_params(fine, coarse, bands, steps, slow_steps, fine_bands=None):
     """Parameters of the ring deck: the two level lists padded to the deck's length, the
     time points a period below and from SLOW_FROM, and either a chosen fine set or the
     deck's own choice by reach."""
     params = {"bands": band_mask(bands), "steps": steps, "slow_steps": slow_steps,
-              "slow_from": SLOW_FROM, "descending": int(descending),
+              "slow_from": SLOW_FROM,
               "step_cycles": SETTLE_CYCLES + MEASURE_CYCLES,
               "fine_levels": len(fine), "coarse_levels": len(coarse),
               "reach_low": f"{OUTPUT_RANGE[0] * (1 - REACH_MARGIN):.6e}",
@@ -345,7 +345,7 @@ def ring_params(fine, coarse, bands, steps, slow_steps, fine_bands=None, descend
 def ring_levels(log, bands, fine, coarse):
     """{band: levels it ran} from the ring deck's log, one line for each band it ran."""
     found = {}
-    for band, _, _, _, levels in RING_LINE.findall(log):
+    for band, _, _, levels in RING_LINE.findall(log):
         band, levels = int(band), int(levels)
         if band in found:
             raise FitError(f"the ring run reported band {band} twice")
@@ -784,11 +784,8 @@ def measure_blocks(run_dir, corner=None):
 
     for path in run_dir.glob("ring_band*"):
         path.unlink()
-    # The fast group runs from its slowest band up, so that a band too fast for the window
-    # spares the faster ones, and the slow group from its fastest band down.
     decks = {f"ring{index}": deck_text("ring", header, netlist,
-                                       ring_params(points, coarse, group, STEPS, SLOW_STEPS,
-                                                   descending=index == 0))
+                                       ring_params(points, coarse, group, STEPS, SLOW_STEPS))
              for index, group in enumerate(BAND_GROUPS)}
     decks = {"leak": leak_deck(header, netlist, parks[1]), **decks}
     decks["pump"] = pump_deck(header, netlist, pump_points)
