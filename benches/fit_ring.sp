@@ -6,8 +6,8 @@
 * above reach_high or a faster band of this run topped out below reach_low. The coarse
 * list holds the window ends and the park levels.
 .param bands=3 fine_bands=0 choose=1 reach_low=4.9e9 reach_high=7.65e9
-* time points a ring period, and from band slow_from on
-.param steps=60 slow_steps=80 slow_from=24
+* time points a ring period
+.param steps=60
 .param fine_levels=8 coarse_levels=5 step_cycles=5
 .param f0=0.15 f1=0.18 f2=0.225 f3=0.27 f4=0.315 f5=0.36 f6=0.455 f7=0.55 f8=0.55 f9=0.55 f10=0.55 f11=0.55
 .param c0=0.15 c1=0.18 c2=0.27 c3=0.36 c4=0.55 c5=0.55 c6=0.55 c7=0.55 c8=0.55 c9=0.55 c10=0.55 c11=0.55
@@ -17,8 +17,6 @@
 .csparam fine_bands={fine_bands}
 .csparam choose={choose}
 .csparam steps={steps}
-.csparam slow_steps={slow_steps}
-.csparam slow_from={slow_from}
 .csparam reach_low={reach_low}
 .csparam reach_high={reach_high}
 .csparam fine_levels={fine_levels}
@@ -85,13 +83,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     * is its faster neighbour, which is never shorter than 2.5 of this band's. Its time step
     * follows the estimate either way, so that it reads the same period.
     reset
-    let points = steps
-    if $code >= slow_from
-      let points = slow_steps
-    end
-    set points = "$&points"
     let fest = fest_fast * exp(bank_ratio * $code)
-    let tmax = 1 / fest / (2 * points)
+    let tmax = 1 / fest / (2 * steps)
     let probe = 2.5 / fest
     let gap = $code - $last_code
     if gap = 1
@@ -121,7 +114,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let levels = fine * fine_levels + (1 - fine) * coarse_levels
     let dwell = step_cycles * period
     let stop = (levels + 1) * dwell
-    let tmax = period / $points
+    let tmax = period / steps
     set period = "$&period"
     set last_period = "$&period"
     set last_code = $code

@@ -344,20 +344,20 @@ def test_pump_deck_follows_the_plan(tmp_path, monkeypatch):
 def test_ring_parameters_pad_both_lists():
     fine = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]
     coarse = [0.15, 0.18, 0.27, 0.36, 0.55]
-    params = fit.ring_params(fine, coarse, [0, 3, 31], 60, 80)
+    params = fit.ring_params(fine, coarse, [0, 3, 31], 60)
     assert params["bands"] == 1 | 8 | 1 << 31 and params["choose"] == 1
     assert params["fine_levels"] == 8 and params["coarse_levels"] == 5
     assert params["f6"] == "0.45500" and params["f11"] == "0.55000"
     assert params["c2"] == "0.27000" and params["c11"] == "0.55000"
-    assert (params["steps"], params["slow_steps"], params["slow_from"]) == (60, 80, 24)
-    chosen = fit.ring_params(fine, coarse, [4, 5], 120, 120, fine_bands=[5])
+    assert params["steps"] == 60
+    chosen = fit.ring_params(fine, coarse, [4, 5], 120, fine_bands=[5])
     assert chosen["choose"] == 0 and chosen["fine_bands"] == 32
     with pytest.raises(fit.FitError):
-        fit.ring_params(fine * 2, coarse, [0], 60, 80)
+        fit.ring_params(fine * 2, coarse, [0], 60)
     with pytest.raises(fit.FitError):
-        fit.ring_params(fine, coarse[:3], [0], 60, 80)
+        fit.ring_params(fine, coarse[:3], [0], 60)
     with pytest.raises(fit.FitError):
-        fit.ring_params(fine, coarse, [32], 60, 80)
+        fit.ring_params(fine, coarse, [32], 60)
 
 
 FINE = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]

@@ -42,13 +42,10 @@ FINE_SHARE = 8
 DECK_LEVELS = 12
 RING_LINE = re.compile(r"^band (\d+): probe ([-+0-9.eE]+) s, top ([-+0-9.eE]+) s, "
                        r"levels (\d+)\s*$", re.M)
-# Time points a ring period. ASAP7 aborts the slowest bands on the time step at 60 (bands
-# 28 to 31 at tt, 26 to 31 at ss) but not at 80, so bands from SLOW_FROM take SLOW_STEPS; a
-# band that stops short still runs again at RETRY_STEPS. At tt bands 16 to 25 read 0.03 to
-# 0.07% lower at 60 than at 80.
-STEPS = 60
-SLOW_STEPS = 80
-SLOW_FROM = 24
+# Time points a ring period for each group. ASAP7 aborts the slowest bands on the time step
+# at 60 (bands 28 to 31 at tt, 26 to 31 at ss, 19 and 22 at ff) but not at 80; a band that
+# stops short still runs again at RETRY_STEPS.
+GROUP_STEPS = (60, 80)
 RETRY_STEPS = 120
 
 LEAK_BENCH = spice.ROOT / "benches" / "vctrl_leak.sp"
@@ -320,12 +317,10 @@ def band_mask(bands):
     return mask
 
 
-def ring_params(fine, coarse, bands, steps, slow_steps, fine_bands=None):
-    """Parameters of the ring deck: the two level lists padded to the deck's length, the
-    time points a period below and from SLOW_FROM, and either a chosen fine set or the
-    deck's own choice by reach."""
-    params = {"bands": band_mask(bands), "steps": steps, "slow_steps": slow_steps,
-              "slow_from": SLOW_FROM,
+def ring_params(fine, coarse, bands, steps, fine_bands=None):
+    """Parameters of the ring deck: the two level lists padded to the deck's length, and
+    either a chosen fine set or the deck's own choice by reach."""
+    params = {"bands": band_mask(bands), "steps": steps,
               "step_cycles": SETTLE_CYCLES + MEASURE_CYCLES,
               "fine_levels": len(fine), "coarse_levels": len(coarse),
               "reach_low": f"{OUTPUT_RANGE[0] * (1 - REACH_MARGIN):.6e}",
@@ -785,8 +780,8 @@ def measure_blocks(run_dir, corner=None):
     for path in run_dir.glob("ring_band*"):
         path.unlink()
     decks = {f"ring{index}": deck_text("ring", header, netlist,
-                                       ring_params(points, coarse, group, STEPS, SLOW_STEPS))
-             for index, group in enumerate(BAND_GROUPS)}
+                                       ring_params(points, coarse, group, steps))
+             for index, (group, steps) in enumerate(zip(BAND_GROUPS, GROUP_STEPS))}
     decks = {"leak": leak_deck(header, netlist, parks[1]), **decks}
     decks["pump"] = pump_deck(header, netlist, pump_points)
     decks["pfd"] = pfd_deck(header, netlist, parks[1])
@@ -813,8 +808,7 @@ def measure_blocks(run_dir, corner=None):
     if failed:
         fine_failed = [band for band in failed if levels[band] == points]
         runner.run({"ring_retry": deck_text("ring", header, netlist, ring_params(
-            points, coarse, failed, RETRY_STEPS, RETRY_STEPS, fine_failed))},
-                   lenient=["ring_retry"])
+            points, coarse, failed, RETRY_STEPS, fine_failed))}, lenient=["ring_retry"])
         retried = ring_levels((run_dir / "ring_retry.log").read_text(), failed, points, coarse)
         for band in failed:
             if retried[band] != levels[band]:
