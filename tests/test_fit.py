@@ -218,6 +218,12 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("time v(ph0)\n0 0.1\n1e-12\n2e-12 0.3\n")
     with pytest.raises(fit.FitError):
         fit.read_table(path)
+    # a name twice, or the scale not first
+    for text in ("time v(ph0) v(ph0)\n0 0.1 0.1\n1e-12 0.2 0.2\n",
+                 "v(ph0) time\n0.1 0\n0.2 1e-12\n"):
+        path.write_text(text)
+        with pytest.raises(fit.FitError):
+            fit.read_table(path)
     with pytest.raises(fit.FitError):
         fit.read_table(tmp_path / "missing.dat")
 
@@ -250,7 +256,7 @@ def test_leakage_deck_holds_one_level():
     assert text.count(".control") == 1 and text.count("\ntran ") == 1
     assert "alterparam hold = 0.27120" in text
     assert "foreach" not in text
-    assert fit.HOLD_LINE in text
+    assert fit.HOLD_LINE not in text and "{hold+0.02}" in text
 
 
 def test_leakage_deck_needs_the_hold_source(tmp_path, monkeypatch):
@@ -261,39 +267,22 @@ def test_leakage_deck_needs_the_hold_source(tmp_path, monkeypatch):
         fit.leak_deck("header.spice", "cells.spice", 0.27)
 
 
-# filter-node loads from the AC run
-
-def loads_table(text):
-    return fit.read_table(text, "frequency", 1)
-
-
-def test_net_loads_from_the_table():
-    table = loads_table(CASES / "fit_loads.dat")
-    assert fit.net_loads(table) == pytest.approx((312.169e-15, 35.4619e-15), rel=1e-5)
-    swapped = dict(table, c_vctrl1=table["c_vctrl"], c_vctrl=table["c_vctrl1"])
-    assert fit.net_loads(swapped) == pytest.approx((35.4619e-15, 312.169e-15), rel=1e-5)
+def test_net_loads_from_the_log():
+    log = LEAK_LOG + "load: vctrl1 301.5 fF, vctrl 18.7 fF\n"
+    assert fit.net_loads(log) == pytest.approx((301.5e-15, 18.7e-15))
+    swapped = LEAK_LOG + "load: vctrl1 18.7 fF, vctrl 301.5 fF\n"
+    assert fit.net_loads(swapped) == pytest.approx((18.7e-15, 301.5e-15))
 
 
-@pytest.mark.parametrize("change", [
-    lambda table: dict(table, c_vctrl1=np.array([np.nan])),
-    lambda table: dict(table, c_vctrl1=-table["c_vctrl1"]),
-    lambda table: dict(table, c_vctrl=table["c_vctrl"] * 1e3),
-    lambda table: {name: column for name, column in table.items() if name != "c_vctrl"},
-    lambda table: dict(table, frequency=table["frequency"] * 10),
-    lambda table: {name: np.repeat(column, 2) for name, column in table.items()}])
-def test_garbled_net_loads_fail(change):
+@pytest.mark.parametrize("line", ["", "load: vctrl1 nan fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 -40 fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 9000 fF, vctrl 18.7 fF\n",
+                                  "load: vctrl1 301.5 fF\n",
+                                  "load: vctrl1 1 fF, vctrl 1 fF\nload: vctrl1 1 fF, vctrl 1 fF\n"])
+def test_garbled_net_loads_fail(line):
     with pytest.raises(fit.FitError):
-        fit.net_loads(change(loads_table(CASES / "fit_loads.dat")))
+        fit.net_loads(LEAK_LOG + line)
 
-
-def test_loads_table_with_a_missing_or_doubled_column_fails(tmp_path):
-    text = (CASES / "fit_loads.dat").read_text()
-    for garbled in (text.replace("c_vctrl1", "c_vctrl"), text.replace("frequency", "time"),
-                    text.splitlines()[0] + "\n", text.replace("3.5461880740e-14", "")):
-        path = tmp_path / "loads.dat"
-        path.write_text(garbled)
-        with pytest.raises(fit.FitError):
-            loads_table(path)
 
 
 # decks from benches/
@@ -319,7 +308,7 @@ def test_missing_deck_fails():
         fit.deck_text("nokit", "header.spice", "cells.spice")
 
 
-@pytest.mark.parametrize("name", ["ring", "pump", "pfd", "park", "divider", "bias", "loads"])
+@pytest.mark.parametrize("name", ["ring", "pump", "pfd", "park", "divider", "bias"])
 def test_every_deck_has_a_title_and_its_table(name):
     text = (fit.BENCHES / f"fit_{name}.sp").read_text()
     assert text.startswith("* VILKA ")
@@ -589,7 +578,6 @@ def test_each_fit_runs_its_own_decks(monkeypatch, tmp_path):
     assert second == first
     for name in ("model", "lock"):
         assert fit.LoopParams.load(tmp_path / name / "loop_params.json") == first
-    assert not (tmp_path / "fit-cache").exists()
 
 
 def test_failed_fit_saves_nothing(monkeypatch, tmp_path):

@@ -57,9 +57,13 @@ LEAK_SETTLE = 14e-9
 LEAK_AVERAGE = 20e-9
 LEAK_STEP = 2e-12
 HOLD_LINE = "Vhold vctrl1 0 {hold}"
-# The park buffer's 0.3 pF compensation capacitor charges through its off-state pull-down
-# with about 3 ns, so the loads are read at 1 MHz, far below that corner.
-LOAD_FREQUENCY = 1e6
+# The load step: the park buffer's 0.3 pF compensation capacitor charges through its
+# off-state pull-down with about 3 ns, so the charge is read 10 ns after the step. An AC run
+# does not serve: it sees the ring at its operating point, not running, and read the ring's
+# load 1.2, 11 and 191% above the step at tt, ss and ff.
+LOAD_STEP = 0.02
+LOAD_DWELL = 10e-9
+LOAD_LINE = re.compile(r"^load: vctrl1 ([-+0-9.eEna]+) fF, vctrl ([-+0-9.eEna]+) fF", re.M)
 LOAD_LIMIT = 5e-12
 
 # pump run
@@ -273,10 +277,10 @@ def vctrl_grid(window, parks, least=GRID_POINTS, fine_share=None):
         points.insert(widest + 1, 0.5 * (points[widest] + points[widest + 1]))
 
 
-def read_table(path, scale="time", least=2):
-    """Columns of a wrdata table by their vector names, with at least `least` rows."""
+def read_table(path):
+    """Columns of a wrdata table by their vector names."""
     lines = Path(path).read_text().splitlines() if Path(path).exists() else []
-    if len(lines) < least + 1:
+    if len(lines) < 3:
         raise FitError(f"{path} holds no waveform")
     names = lines[0].split()
     try:
@@ -285,11 +289,11 @@ def read_table(path, scale="time", least=2):
         raise FitError(f"{path}: {error}") from None
     if data.shape[1] != len(names):
         raise FitError(f"{path}: {data.shape[1]} columns for {len(names)} names")
-    if len(set(names)) != len(names) or names[0] != scale:
-        raise FitError(f"{path}: columns {names}, expected {scale} first and no name twice")
+    if len(set(names)) != len(names) or names[0] != "time":
+        raise FitError(f"{path}: columns {names}, expected time first and no name twice")
     table = {name: data[:, index] for index, name in enumerate(names)}
     # ngspice repeats a time point at some breakpoints
-    keep = np.concatenate(([True], np.diff(table[scale]) > 0))
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
     return {name: column[keep] for name, column in table.items()}
 
 
@@ -486,7 +490,8 @@ def pump_sources(slots, names):
         levels = [(t, "{vdd}" if slot[0] >> bit & 1 else "0") for t, slot in zip(times, slots)]
         lines.append(f"vicp{bit} icp{bit} 0 pwl({pwl(levels, CODE_EDGE)})")
     lines.append(f"ven en 0 pwl({pwl([(0.0, '{vdd}'), (pulsed, '0')])})")
-    lines.append(f"vhold vctrl1 0 pwl({pwl([(t, names[slot[1]]) for t, slot in zip(times, slots)])})")
+    hold = [(t, names[slot[1]]) for t, slot in zip(times, slots)]
+    lines.append(f"vhold vctrl1 0 pwl({pwl(hold)})")
     return lines
 
 
@@ -506,7 +511,8 @@ def pump_deck(header, netlist, pump_points):
         if source not in lines:
             raise FitError(f"the pump deck has no line {source[:40]}... of the plan")
     pulses = [line for line in lines if line.endswith(f"{{tper}} {len(slots)})")]
-    if f"tran 2p {len(slots) * PUMP_PERIOD:.6e} 0 {PUMP_STEP}p uic" not in lines or len(pulses) != 2:
+    run = f"tran 2p {len(slots) * PUMP_PERIOD:.6e} 0 {PUMP_STEP}p uic"
+    if run not in lines or len(pulses) != 2:
         raise FitError(f"the pump deck's run or pulses do not last the plan's {len(slots)} "
                        f"periods")
     return deck_text("pump", header, netlist, {
@@ -552,14 +558,19 @@ def park_resistance(table):
 
 
 def leak_deck(header, netlist, level):
-    """The vctrl-net leakage bench's circuit, on this run's header and cells, at one level.
-    Its own control block runs three levels; the fit needs only vpark_mid."""
+    """The vctrl-net leakage bench's circuit, on this run's header and cells, at one level,
+    followed by a small step of vctrl1 for the capacitance that the pump, the park buffer
+    and the ring add to the filter's nodes. Its own control block runs three levels; the fit
+    needs only vpark_mid."""
     title, _, body = LEAK_BENCH.read_text().partition("\n")
     circuit = body.split(".control")[0]
     if circuit.count(HOLD_LINE) != 1:
         raise FitError(f"the leakage bench has no line {HOLD_LINE!r}")
-    stop = LEAK_SETTLE + LEAK_AVERAGE
-    return f"""* {title.lstrip('* ')}, at {level:.4f} V
+    step = LEAK_SETTLE + LEAK_AVERAGE
+    stop = step + LOAD_DWELL
+    circuit = circuit.replace(HOLD_LINE, f"Vhold vctrl1 0 pwl(0 {{hold}} {step:.4e} {{hold}} "
+                                         f"{step + 20e-12:.4e} {{hold+{LOAD_STEP}}})")
+    return f"""* {title.lstrip('* ')}, at {level:.4f} V, and the load on the filter
 .include {header}
 .include {netlist}
 {circuit}
@@ -571,7 +582,7 @@ let half = v(vdd_ring)[0] / 2
 
 * leakage over whole ring cycles
 meas tran cycle_start when v(ph0)=$&half rise=LAST from={LEAK_SETTLE:.4e} to={LEAK_SETTLE + 1e-9:.4e}
-meas tran cycle_end when v(ph0)=$&half rise=LAST from={stop - 1e-9:.4e} to={stop:.4e}
+meas tran cycle_end when v(ph0)=$&half rise=LAST from={step - 1e-9:.4e} to={step:.4e}
 meas tran pump avg i(Vsense_pump) from=$&cycle_start to=$&cycle_end
 meas tran park avg i(Vsense_park) from=$&cycle_start to=$&cycle_end
 meas tran ring avg i(Vsense_ring) from=$&cycle_start to=$&cycle_end
@@ -581,6 +592,16 @@ let park_na = park*1e9
 let ring_na = ring*1e9
 let total_na = pump_na + park_na + ring_na
 echo "at $&vctrl_at V: $&total_na nA in all, pump $&pump_na nA, park $&park_na nA, ring $&ring_na nA"
+
+* charge after the step, over whole ring cycles, less the leakage
+meas tran load_end when v(ph0)=$&half rise=LAST from={stop - 1e-9:.4e}
+meas tran q_pump integ i(Vsense_pump) from=$&cycle_end to=$&load_end
+meas tran q_park integ i(Vsense_park) from=$&cycle_end to=$&load_end
+meas tran q_ring integ i(Vsense_ring) from=$&cycle_end to=$&load_end
+let span = load_end - cycle_end
+let vctrl1_ff = (q_pump + q_park - (pump + park) * span) / {LOAD_STEP} * 1e15
+let vctrl_ff = (q_ring - ring * span) / {LOAD_STEP} * 1e15
+echo "load: vctrl1 $&vctrl1_ff fF, vctrl $&vctrl_ff fF"
 .endc
 .end
 """
@@ -600,19 +621,16 @@ def leakage_at(log, level):
     return -total * 1e-9
 
 
-def net_loads(table):
-    """Capacitance (F) that the pump and park buffer add at vctrl1 and the ring at vctrl,
-    from the loads run's table."""
-    missing = [name for name in ("frequency", "c_vctrl1", "c_vctrl") if name not in table]
-    if missing:
-        raise FitError(f"the loads run wrote no {', '.join(missing)}")
-    if table["frequency"].size != 1 or abs(table["frequency"][0] / LOAD_FREQUENCY - 1) > 1e-6:
-        raise FitError(f"the loads run read {table['frequency']} Hz, not {LOAD_FREQUENCY:g}")
-    loads = (float(table["c_vctrl1"][0]), float(table["c_vctrl"][0]))
+def net_loads(log):
+    """Capacitance (F) that the pump and park buffer add at vctrl1 and the ring at vctrl."""
+    found = LOAD_LINE.findall(log)
+    if len(found) != 1:
+        raise FitError(f"the leakage run printed {len(found)} load lines, one expected")
+    loads = [float(value) * 1e-15 for value in found[0]]
     for value in loads:
         if not (math.isfinite(value) and 0 <= value < LOAD_LIMIT):
             raise FitError(f"load of {value} F on the filter's nodes is not credible")
-    return loads
+    return tuple(loads)
 
 
 def pfd_deck(header, netlist, park_mid):
@@ -790,8 +808,6 @@ def measure_blocks(run_dir, corner=None):
         "test": PARK_TEST})
     decks["divider"] = deck_text("divider", header, netlist,
                                  {"f_ref": F_REF, "periods": DIVIDER_PERIODS})
-    decks["loads"] = deck_text("loads", header, netlist,
-                               {"hold": f"{parks[1]:.5f}", "fload": LOAD_FREQUENCY})
     runner.run(decks, lenient=[f"ring{index}" for index in range(len(BAND_GROUPS))])
 
     levels = {}
@@ -832,8 +848,9 @@ def measure_blocks(run_dir, corner=None):
 
     pump = read_table(run_dir / "pump.dat")
     icp_up, icp_dn = pump_currents(pump, slots, pump_points)
-    leakage = leakage_at((run_dir / "leak.log").read_text(), parks[1])
-    vctrl1_load, vctrl_load = net_loads(read_table(run_dir / "loads.dat", "frequency", 1))
+    leak_log = (run_dir / "leak.log").read_text()
+    leakage = leakage_at(leak_log, parks[1])
+    vctrl1_load, vctrl_load = net_loads(leak_log)
     park_path = park_resistance(read_table(run_dir / "park.dat"))
 
     pfd = read_table(run_dir / "pfd.dat")
