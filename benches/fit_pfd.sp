@@ -1,4 +1,4 @@
-* VILKA PFD reset pulse and charge per reference period, the pump as its load, for the fit: writes pfd.dat
+* VILKA PFD reset pulse and charge per period into the pump, for the fit: writes pfd.dat
 .param f_ref=312.5e6 start=12n offset=30p hold=0.27 tstep=2p
 * reference periods of the bursts: in phase, fb late by offset, fb early by offset
 .param burst0=3 burst1=2 burst2=2
@@ -21,7 +21,8 @@ nrp2 ref ref_inv vdd vdd pmos_lvt l=20n nfin=3
 nrn2 ref ref_inv 0 0 nmos_lvt l=20n nfin=3
 vfb0 fb_src fb_0 pulse(0 {vdd} {start} 20p 20p {0.5/f_ref-20p} {1/f_ref} {burst0})
 vfb1 fb_0 fb_1 pulse(0 {vdd} {start+burst0/f_ref+offset} 20p 20p {0.5/f_ref-20p} {1/f_ref} {burst1})
-vfb2 fb_1 0 pulse(0 {vdd} {start+(burst0+burst1)/f_ref-offset} 20p 20p {0.5/f_ref-20p} {1/f_ref} {burst2})
+vfb2 fb_1 0 pulse(0 {vdd} {start+(burst0+burst1)/f_ref-offset} 20p 20p {0.5/f_ref-20p}
++ {1/f_ref} {burst2})
 rfb fb_src fb_in 100
 nfp1 fb_inv fb_in vdd vdd pmos_lvt l=20n nfin=2
 nfn1 fb_inv fb_in 0 0 nmos_lvt l=20n nfin=2

@@ -9,8 +9,10 @@
 * time points a ring period
 .param steps=60
 .param fine_levels=8 coarse_levels=5 step_cycles=5
-.param f0=0.15 f1=0.18 f2=0.225 f3=0.27 f4=0.315 f5=0.36 f6=0.455 f7=0.55 f8=0.55 f9=0.55 f10=0.55 f11=0.55
-.param c0=0.15 c1=0.18 c2=0.27 c3=0.36 c4=0.55 c5=0.55 c6=0.55 c7=0.55 c8=0.55 c9=0.55 c10=0.55 c11=0.55
+.param f0=0.15 f1=0.18 f2=0.225 f3=0.27 f4=0.315 f5=0.36 f6=0.455 f7=0.55 f8=0.55 f9=0.55
++ f10=0.55 f11=0.55
+.param c0=0.15 c1=0.18 c2=0.27 c3=0.36 c4=0.55 c5=0.55 c6=0.55 c7=0.55 c8=0.55 c9=0.55
++ c10=0.55 c11=0.55
 * bank estimate at tt, derated so that the slowest corner still gets its probe
 .param bank_fast=11.5e9 bank_slow=2.9e9 slowest_scale=0.4
 .csparam bands={bands}
@@ -27,7 +29,10 @@
 
 * set by the control block for each run
 .param band=0 dwell=1 fine=1
-.param l0={fine*f0+(1-fine)*c0} l1={fine*f1+(1-fine)*c1} l2={fine*f2+(1-fine)*c2} l3={fine*f3+(1-fine)*c3} l4={fine*f4+(1-fine)*c4} l5={fine*f5+(1-fine)*c5} l6={fine*f6+(1-fine)*c6} l7={fine*f7+(1-fine)*c7} l8={fine*f8+(1-fine)*c8} l9={fine*f9+(1-fine)*c9} l10={fine*f10+(1-fine)*c10} l11={fine*f11+(1-fine)*c11}
+.param l0={fine*f0+(1-fine)*c0} l1={fine*f1+(1-fine)*c1} l2={fine*f2+(1-fine)*c2}
++ l3={fine*f3+(1-fine)*c3} l4={fine*f4+(1-fine)*c4} l5={fine*f5+(1-fine)*c5}
++ l6={fine*f6+(1-fine)*c6} l7={fine*f7+(1-fine)*c7} l8={fine*f8+(1-fine)*c8}
++ l9={fine*f9+(1-fine)*c9} l10={fine*f10+(1-fine)*c10} l11={fine*f11+(1-fine)*c11}
 
 vsup vdd 0 {vdd}
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
