@@ -243,19 +243,116 @@ Pump currents read before the servo settled
    0.33 V, 3.4% at 0.515 V).
 
 Cost of the fit
-   The fit ran in 342 to 450 s of one core a corner and runs in the model, lock and
-   logic benches and in their fault reruns. The leakage run now reads one level, the
-   ring staircase steps in each band's own measured period, and the pump and divider
-   runs are shorter. It now takes 216 to 246 s. The ring runs (100 to 115 s) remain the
-   largest part, since coarser steps made ngspice reject more points and read up to 1%
-   low, and dropping a vctrl point moved Kvco at vpark_hi by 8 to 13%.
+   Every bench that needs the loop model fits it for itself. ``fit.fit(run_dir, corner)``
+   runs the block decks in the bench's own run folder on every run and saves
+   ``loop_params.json`` there, and nothing is kept between benches or runs. A sign-off
+   run therefore makes ten fits where the shared ``build/fit-cache`` made six, so the fit
+   was made cheaper at the same time.
 
-   The model, lock and logic benches of one corner fit the same netlist, and their fits
-   were equal to the byte in the sign-off run of ae262ef. They now share one fit through
-   ``build/fit-cache``. The first bench fits and the others wait on a file lock and read
-   its result. The cache is keyed by a digest of the corner's header, the netlist and the
-   fit's own sources, so a fault rerun with a patched cell, or a run at doubled wire loads,
-   fits again. This saves four fits of a sign-off run, about 16 minutes of one core.
+   The fit's decks are plain ngspice decks in ``benches/``: ``fit_ring.sp``,
+   ``fit_pump.sp``, ``fit_pfd.sp``, ``fit_park.sp``, ``fit_divider.sp`` and
+   ``fit_bias.sp``. Each one runs alone on its own defaults (for example ``python3 -m
+   vilka.spice benches/fit_pump.sp --corner ss``) and writes the table its title names.
+   The fit writes the corner's levels, bands and time steps after the deck as ``.param``
+   lines and reads the tables back. The leakage run is still the vctrl_leak bench's
+   circuit at vpark_mid with the 20 mV step for the filter loads. The pump deck holds the
+   fit's slot plan as PWL sources, and the fit refuses it once its sources no longer
+   follow ``pump_plan``.
+
+   Each change below was checked once against the fit before it at tt.
+
+   - Ring grid. Bands that reach 5.0 to 7.5 GHz over the window, within 2%, run the long
+     list of levels: the window ends, the park levels, the midpoints between the park
+     levels and the point between vpark_hi and the top (0.15, 0.18, 0.225, 0.27, 0.315,
+     0.36, 0.455 and 0.55 V at tt). Inside the locking window the gaps are an eighth of
+     the window, half what they were. The other bands run only the window ends and the
+     park levels, and the model's own monotone cubic fills them in on the long grid.
+   - Ring list by band. The ring deck picks the list for each band as it runs, from the
+     fastest band of its group to the slowest. The probe at the lowest level reads a
+     band's period long and never short, so a probe above 7.65 GHz marks a band too fast
+     for the window. Once a band tops out below 4.9 GHz, the slower bands of that deck
+     take the short list. The fit checks every short-list band against the range on its
+     measured curve and stops if one reaches it.
+   - Ring probes. A probe lasts 3.25 probe periods of the band just run before it, where
+     it used to last 2.5 periods of the derated bank estimate (about six periods at tt).
+     Its time step still follows the estimate, so it reads the same period as before.
+   - Pump. The run steps at 10 ps at most in place of 5 ps. Every current of codes 4 to
+     15 stays within 0.27% of the 5 ps run.
+   - Divider. The run lasts 2.6 reference periods in place of 3.5 and still reads two fb
+     edges after the first.
+   - PFD. The run ends 50 ps after the window of its last burst, one reference period
+     earlier than before.
+
+   Four candidates were tried and dropped. The filter loads from an AC run of the pump,
+   park buffer and ring at 1 MHz agreed with the step within 0.6% at vctrl1, but the AC
+   run sees the ring at its operating point, not running, and read its load at vctrl
+   1.2, 11 and 191% above the step at tt, ss and ff (45.7 against 15.7 fF at ff), so the
+   loads still come from the leakage run. With PFD bursts of 2, 1 and 1 periods the first
+   period after a change of offset read the early charge 0.43% off the second, which moved
+   the event charge from -0.049 to -0.066 fC, so the bursts stay at 3, 2 and 2 periods. The
+   leakage run keeps its 20 ns average, because the sum over 14 to 24 ns read 28.3 nA where
+   14 to 34 ns reads 9.26 nA. Bands 16 to 23 at 60 points a period read within 0.07% of 80
+   at tt, but at ff bands 19 and 22 then stopped on the time step and their retry at 120
+   points cost more than the coarser step saved.
+
+   The CPU of the fit at tt by deck (``python3 -m vilka.fit``, transistors) is below.
+   "Before" is ``build/runs/fit-tt-ref`` on commit 76c0856, and "after" is
+   ``build/runs/fit-tt`` on commit 2b42513. The machine was shared, and one deck took
+   from 18.9 to 31.7 s in four fits at tt (the PFD deck, unchanged between them), so the
+   rows each run wrote to its tables are given too. They do not depend on the load.
+
+   =========  ==========  ==========  ==================
+   Deck       Before      After       Rows, before/after
+   =========  ==========  ==========  ==================
+   ring0      46.7 s      55.4 s      80011 / 84848
+   ring1      57.1 s      47.0 s      (both ring decks)
+   leak       36.7 s      37.0 s      same deck
+   pump       34.1 s      18.6 s      33832 / 18234
+   pfd        28.2 s      19.4 s      18165 / 16581
+   divider    21.4 s      14.1 s      4801 / 3613
+   park       3.1 s       3.0 s       7026 / 7026
+   bias       0.6 s       1.1 s       3017 / 3017
+   whole fit  228.0 s     195.6 s     146852 / 133319
+   =========  ==========  ==========  ==================
+
+   At tt the ring costs about what it did: seventeen bands run the long list (1 to 17, of
+   which 3 to 16 reach the range), and that takes what the short list saves on the other
+   fifteen and the shorter probes save on all. The savings are in the pump, divider and PFD
+   runs. After the change the fit took 199.1 s at ss with ten bands on the long list (0 to
+   8 and 16, ``build/runs/fit-ss``) and 223.0 s at ff with twenty-two (10 to 31,
+   ``build/runs/fit-ff``), on commit 2b42513. Their ring decks wrote 78088 and 93586 rows,
+   against 80003 and 79997 in the fits of the CI run of 3f0a929, whose fits took 218 to
+   260 s a corner.
+
+   Accuracy at tt, after against before (the same two runs):
+
+   ================================  ===========================================
+   Figure                            After against before
+   ================================  ===========================================
+   band frequencies, bands 3 to 16   within 0.38% at every level both grids hold
+   band frequencies, other bands     within 0.57% where measured, up to 1.48% at
+                                     0.455 V on the short list, where filled in
+   Kvco at the lock points of        -2.2 to +4.6% (band 8 at 0.26 V: 5.683
+   N = 16, 20 and 24                 before, 5.942 GHz/V after)
+   pump currents, codes 4 to 15      within 0.035% up and 0.27% down
+   reset pulse, fb delay, fb high    within 0.001%
+   event charge, pulse scales        within 0.001%, 0.012% and 0.033%
+   leakage, loads, park path         equal
+   ================================  ===========================================
+
+   Kvco is the one figure that moved beyond the checks set for this change, and it moved
+   because the old grid was coarse near the lock points and its larger steps settled
+   less. A run of bands 2, 8 and 13 on the long list with 25 periods a step in place of 5
+   (``build/runs/ring-long-tt``, transistors) stands for a settled staircase. Against it the new fit's
+   Kvco at the lock point of band 8 (N = 20, 0.2633 V) is 0.24% high (5.961 against
+   5.947 GHz/V) where the old one was 3.7% low (5.726), and at the lock point of band 13
+   (N = 16, 0.3109 V) the new one is 0.2% low where the old one was 1.9% high. The new
+   fit's frequencies lie 0.05 to 0.31% below the settled run for band 8 and 0.04 to
+   0.12% for band 13. At ss the same check on bands 0 and 2
+   (``build/runs/ring-long-ss``) puts the new fit's Kvco at the N = 20 lock point of band
+   2 (0.2093 V) 0.6% low (7.336 against 7.381 GHz/V) where the fit of the CI run of
+   3f0a929 read 7.144, 3.2% low, and at the N = 24 lock point of band 0 (0.1857 V) 0.3%
+   high where the old one was 5.8% high.
 
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
