@@ -354,6 +354,11 @@ Cost of the fit
    3f0a929 read 7.144, 3.2% low, and at the N = 24 lock point of band 0 (0.1857 V) 0.3%
    high where the old one was 5.8% high.
 
+   The model bench on the two tt fits (``python3 -m vilka.benches.model --params``, run
+   folders ``build/runs/model-tt-ref`` and ``build/runs/model-tt-new``, model figures)
+   locks every N on both and gives 8.35 to 10.28 MHz, 1.18 dB of peaking and a 4.40 us
+   cold start on the new fit, against 7.95 to 10.51 MHz, 1.21 dB and 4.51 us on the old.
+
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
