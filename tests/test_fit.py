@@ -155,6 +155,13 @@ def test_grid_holds_the_park_levels():
         fit.vctrl_grid((0.55, 0.15), (0.18, 0.35, 0.38))
 
 
+def test_fine_grid_inside_the_locking_window():
+    points = fit.vctrl_grid((0.15, 0.55), (0.18, 0.27, 0.36), fine_share=8)
+    assert points == pytest.approx([0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55])
+    assert fit.vctrl_grid((0.15, 0.55), (0.18, 0.27, 0.36)) == pytest.approx(
+        [0.15, 0.18, 0.27, 0.36, 0.455, 0.55])
+
+
 def test_reset_pulse_of_overlapping_up_and_dn():
     time_axis = np.arange(0, 10e-9, 1e-12)
     up = clock(time_axis, 3.2e-9, 1.0e-9, duty=60e-12 / 3.2e-9)
@@ -211,6 +218,12 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("time v(ph0)\n0 0.1\n1e-12\n2e-12 0.3\n")
     with pytest.raises(fit.FitError):
         fit.read_table(path)
+    # a name twice, or the scale not first
+    for text in ("time v(ph0) v(ph0)\n0 0.1 0.1\n1e-12 0.2 0.2\n",
+                 "v(ph0) time\n0.1 0\n0.2 1e-12\n"):
+        path.write_text(text)
+        with pytest.raises(fit.FitError):
+            fit.read_table(path)
     with pytest.raises(fit.FitError):
         fit.read_table(tmp_path / "missing.dat")
 
@@ -269,6 +282,114 @@ def test_net_loads_from_the_log():
 def test_garbled_net_loads_fail(line):
     with pytest.raises(fit.FitError):
         fit.net_loads(LEAK_LOG + line)
+
+
+
+# decks from benches/
+
+def test_deck_text_puts_the_parameters_after_the_deck():
+    text = fit.deck_text("park", "header.spice", "cells.spice", {"park_mid": "0.27100"})
+    lines = text.splitlines()
+    assert lines[0].startswith("* VILKA park path")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[-2:] == [".param park_mid=0.27100", ".end"]
+    assert text.count(".end\n") == 1 and text.index(".endc") < text.index("park_mid=0.27100")
+
+
+def test_pfd_deck_holds_vctrl1_at_a_number():
+    text = fit.pfd_deck("header.spice", "cells.spice", 0.2712)
+    block = text[text.index("\nxpfd "):]
+    assert "\nvhold vctrl1 0 0.27120\n" in block and "{hold}" not in text
+    assert len([line for line in text.splitlines() if line.startswith("tran ")]) == 1
+
+
+def test_missing_deck_fails():
+    with pytest.raises(fit.FitError):
+        fit.deck_text("nokit", "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("name", ["ring", "pump", "pfd", "park", "divider", "bias"])
+def test_every_deck_has_a_title_and_its_table(name):
+    text = (fit.BENCHES / f"fit_{name}.sp").read_text()
+    assert text.startswith("* VILKA ")
+    assert ".control" in text and text.rstrip().endswith(".end")
+    assert "wrdata " in text
+
+
+def test_pump_deck_follows_the_plan(tmp_path, monkeypatch):
+    text = fit.pump_deck("header.spice", "cells.spice", [0.15, 0.35, 0.55])
+    assert text.splitlines()[-4:] == [".param vlo=0.15000", ".param vmid=0.35000",
+                                      ".param vhi=0.55000", ".end"]
+    slots = fit.pump_plan([0.15, 0.35, 0.55])
+    assert f"tran 2p {len(slots) * fit.PUMP_PERIOD:.6e} 0 10p uic" in text
+    # a deck whose code steps no longer follow the plan is refused
+    monkeypatch.setattr(fit, "POINT_SETTLE", fit.POINT_SETTLE - 1)
+    with pytest.raises(fit.FitError):
+        fit.pump_deck("header.spice", "cells.spice", [0.15, 0.35, 0.55])
+    with pytest.raises(fit.FitError):
+        fit.pump_deck("header.spice", "cells.spice", [0.15, 0.55])
+
+
+def test_ring_parameters_pad_both_lists():
+    fine = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]
+    coarse = [0.15, 0.18, 0.27, 0.36, 0.55]
+    params = fit.ring_params(fine, coarse, [0, 3, 31], 60)
+    assert params["bands"] == 1 | 8 | 1 << 31 and params["choose"] == 1
+    assert params["fine_levels"] == 8 and params["coarse_levels"] == 5
+    assert params["f6"] == "0.45500" and params["f11"] == "0.55000"
+    assert params["c2"] == "0.27000" and params["c11"] == "0.55000"
+    assert params["steps"] == 60
+    chosen = fit.ring_params(fine, coarse, [4, 5], 120, fine_bands=[5])
+    assert chosen["choose"] == 0 and chosen["fine_bands"] == 32
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine * 2, coarse, [0], 60)
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine, coarse[:3], [0], 60)
+    with pytest.raises(fit.FitError):
+        fit.ring_params(fine, coarse, [32], 60)
+
+
+FINE = [0.15, 0.18, 0.225, 0.27, 0.315, 0.36, 0.455, 0.55]
+COARSE = [0.15, 0.18, 0.27, 0.36, 0.55]
+
+
+RING_BANDS = [1, 2, 3, 16, 17, 18]
+
+
+def test_ring_levels_from_the_log():
+    levels = fit.ring_levels((CASES / "fit_ring.log").read_text(), RING_BANDS, FINE, COARSE)
+    assert levels == {1: COARSE, 2: FINE, 3: FINE, 16: FINE, 17: FINE, 18: COARSE}
+
+
+@pytest.mark.parametrize("change", [
+    lambda log: log.replace("band 16:", "band 3:"),
+    lambda log: log.replace("levels 5", "levels 6"),
+    lambda log: log.replace("band 17: probe", "band 17 probe"),
+    lambda log: log.replace("band 2: probe 1.41142E-10 s", "band 2: probe s"),
+    lambda log: log + "band 19: probe 1e-10 s, top 1e-10 s, levels 5\n",
+    lambda log: ""])
+def test_garbled_ring_log_fails(change):
+    log = (CASES / "fit_ring.log").read_text()
+    assert change(log) != log
+    with pytest.raises(fit.FitError):
+        fit.ring_levels(change(log), RING_BANDS, FINE, COARSE)
+
+
+def test_reach_of_a_band():
+    assert fit.in_reach([4.0e9, 5.0e9])
+    assert fit.in_reach([7.6e9, 9.0e9])
+    assert not fit.in_reach([3.0e9, 4.8e9])
+    assert not fit.in_reach([7.8e9, 9.0e9])
+    # the first and the last value are the window ends, in that order
+    assert not fit.in_reach([9.0e9, 4.0e9])
+
+
+def test_coarse_band_on_the_fine_grid():
+    curve = [5.0e9 + 4e9 * (level - 0.15) for level in COARSE]
+    filled = fit.on_grid(curve, COARSE, FINE)
+    assert filled == pytest.approx([5.0e9 + 4e9 * (level - 0.15) for level in FINE], rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.on_grid(curve, [0.15, 0.19, 0.27, 0.36, 0.55], FINE)
 
 
 # ring staircase
@@ -436,60 +557,34 @@ def test_park_resistance_refuses_a_short_run():
         fit.park_resistance(park_record(10.0, length=fit.PARK_SETTLE + fit.PARK_DWELL))
 
 
-# shared fit
+# every bench fits for itself
 
-def test_fit_key_ignores_the_bench_line_and_follows_the_inputs():
-    netlist = "* The cells of bench model\n.subckt pfd a b\n.ends\n"
-    key = fit.fit_key("* tt\n.temp 25\n", netlist, "tt")
-    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("model", "lock"), "tt") == key
-    assert fit.fit_key("* tt\n.temp 125\n", netlist, "tt") != key
-    assert fit.fit_key("* tt\n.temp 25\n", netlist.replace("a b", "b a"), "tt") != key
-    assert fit.fit_key("* tt\n.temp 25\n", netlist, "ss") != key
-
-
-def test_fit_runs_once_for_equal_inputs(monkeypatch, tmp_path):
+def fake_fields():
     params = fit.LoopParams.nominal("tt")
+    return {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}
+
+
+def test_each_fit_runs_its_own_decks(monkeypatch, tmp_path):
     calls = []
 
-    def fake_context(run_dir, corner=None, cells=None):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header, netlist = run_dir / "header.spice", run_dir / "cells.spice"
-        header.write_text(f"* {corner}\n")
-        netlist.write_text(f"* The cells of bench {run_dir.name}\n.subckt ring\n.ends\n")
-        return header, netlist
-
     def fake_measure(run_dir, corner=None):
-        calls.append(corner)
-        (run_dir / "fit_summary.txt").write_text("summary\n")
-        return {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}, None
+        calls.append((Path(run_dir), corner))
+        return fake_fields(), 1.0
 
-    monkeypatch.setattr(fit.spice, "context", fake_context)
     monkeypatch.setattr(fit, "measure_blocks", fake_measure)
-    first = fit.fit(tmp_path / "model", "tt", cache=tmp_path / "cache")
-    second = fit.fit(tmp_path / "lock", "tt", cache=tmp_path / "cache")
-    assert calls == ["tt"]
+    first = fit.fit(tmp_path / "model", "tt")
+    second = fit.fit(tmp_path / "lock", "tt")
+    assert calls == [(tmp_path / "model", "tt"), (tmp_path / "lock", "tt")]
     assert second == first
-    assert (tmp_path / "lock" / "loop_params.json").read_text() == \
-        (tmp_path / "model" / "loop_params.json").read_text()
-    assert (tmp_path / "lock" / "fit_summary.txt").read_text() == "summary\n"
-
-    fit.fit(tmp_path / "other", "ss", cache=tmp_path / "cache")
-    assert calls == ["tt", "ss"]
+    for name in ("model", "lock"):
+        assert fit.LoopParams.load(tmp_path / name / "loop_params.json") == first
 
 
-def test_failed_fit_leaves_nothing_to_share(monkeypatch, tmp_path):
-    def fake_context(run_dir, corner=None, cells=None):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / "header.spice").write_text("* tt\n")
-        (run_dir / "cells.spice").write_text("* bench\n")
-        return run_dir / "header.spice", run_dir / "cells.spice"
-
+def test_failed_fit_saves_nothing(monkeypatch, tmp_path):
     def failing(run_dir, corner=None):
         raise fit.FitError("no ring edge")
 
-    monkeypatch.setattr(fit.spice, "context", fake_context)
     monkeypatch.setattr(fit, "measure_blocks", failing)
-    for name in ("model", "lock"):
-        with pytest.raises(fit.FitError):
-            fit.fit(tmp_path / name, "tt", cache=tmp_path / "cache")
-    assert not list((tmp_path / "cache").glob("*/loop_params.json"))
+    with pytest.raises(fit.FitError):
+        fit.fit(tmp_path / "model", "tt")
+    assert not (tmp_path / "model" / "loop_params.json").exists()
