@@ -9,6 +9,13 @@
 .param pb0=0 pb1=0 pb2=1 pb3=0
 .param part=0
 
+* The whole divider's clock is a pulse from 0.4 ns written as a behavioural source. A pulse
+* source sets a breakpoint at each corner, where ngspice cuts the step tenfold, and that cost
+* a fifth of the time points. Cell 1 keeps its pulse source, since its pass or fail at the
+* limit moves by one grid step without the breakpoints.
+.func trapezoid(t, f, edge) {max(0, min(min(t/edge, 1), (0.5/f + edge - t)/edge))}
+.func clock(f, edge) {vdd*u(time - 400p)*trapezoid(time - 400p - floor((time - 400p)*f)/f, f, edge)}
+
 * supply ramp, then the clocks from 0.4 ns, so that the start from zero stays gentle
 Vdd vdd 0 pwl(0 0 300p {vdd})
 
@@ -52,7 +59,7 @@ Cw8 vbn_cml 0 {1f*cap_scale*wire_scale}
 .else
 
 * whole divider, driven like the ring phase
-Vring srcring 0 pulse(0 {vdd} 400p 20p 20p {0.5/fck-20p} {1/fck})
+Bring srcring 0 v={clock(fck, 20p)}
 Rring srcring inring {100*res_scale}
 Cinring inring 0 {2f*cap_scale*wire_scale}
 Ndrive3n midring inring 0 0 nmos_lvt l=20n nfin=2
@@ -111,15 +118,22 @@ if count ge 7
 end
 destroy all
 
-* first cell: 9 GHz first, then bisection on a 0.5 GHz grid from 6 to 60 GHz, by 2 and by 3
+* first cell: by 3 from 9 GHz, then bisection on a 0.5 GHz grid from 6 to 60 GHz, then by 2
 alterparam part=1
 let grid_top = 108
+let lo_three = -1
 let mode = 0
 while mode < 2
-  let ratio = 2 + mode
+  let ratio = 3 - mode
   let lo = -1
   let hi = grid_top + 1
   let probe = 6
+  * the figure is the lower limit of the two, so by 2 starts at the limit by 3 and searches
+  * only below it
+  if mode eq 1
+    let hi = lo_three + 1
+    let probe = lo_three
+  end
   let checks = 0
   while (hi - lo > 1) and (checks < 10)
     let checks = checks + 1
@@ -131,8 +145,9 @@ while mode < 2
       let tmax = tmax_limit
     end
     let tstop = 0.4e-9 + 30*per
+    let pmode = 1 - mode
     alterparam fcell=$&f
-    alterparam pcell=$&mode
+    alterparam pcell=$&pmode
     reset
     tran $&tstep $&tstop 0 $&tmax uic
     * rising zero crossings of the differential output over the last 13 input periods
@@ -155,6 +170,7 @@ while mode < 2
         let ok = 1
       end
     end
+    echo cell 1 by $&ratio at $&f Hz divides: $&ok
     if ok
       let lo = probe
     else
@@ -165,6 +181,9 @@ while mode < 2
       let probe = floor(hi/2)
     end
     destroy all
+  end
+  if mode eq 0
+    let lo_three = lo
   end
   let fmode = 6 + 0.5*lo
   if lo lt 0
@@ -194,10 +213,12 @@ while run < 12
   let per = 1/f
   let tstep = per/50
   let tmax = tstep
-  if tmax gt tmax_limit
+  * the runs at 9 GHz give counts alone, so they step at the limit
+  if (tmax gt tmax_limit) or (run < 9)
     let tmax = tmax_limit
   end
-  let tstop = 0.4e-9 + 4.5*nratio*per
+  * three fb edges after the start, which takes one divided period and about ten input periods
+  let tstop = 0.4e-9 + (3.2*nratio + 16)*per
   let code = nratio - 16
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
