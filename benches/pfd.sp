@@ -100,12 +100,14 @@ foreach step 2p -2p
   set pulses_$step = "$&value"
 end
 
-* phase_ok must stay high over the last cycle at +-20 ps and never rise in it at +-300 ps
+* phase_ok must stay high over the last cycle at +-20 ps and never rise in it at +-300 ps.
+* These runs and the two below give flags alone, so they step at 2 ps, and the pulse and
+* width runs above keep 1 ps. At 3 and 4 ps ff stopped on "timestep too small" at ref_in.
 set missing_normal = 0
 foreach step 20p -20p 300p -300p
   alterparam offset=$step
   reset
-  tran 1p 14n
+  tran 2p 14n 0 2p
   meas tran phase_low min v(phase_ok) from=10.7n to=13.9n > /dev/null
   meas tran phase_high max v(phase_ok) from=10.7n to=13.9n > /dev/null
   meas tran missing_high max v(ref_missing) from=1n to=14n > /dev/null
@@ -122,7 +124,7 @@ end
 alterparam offset=0
 alterparam ref_count=3
 reset
-tran 1p 16n
+tran 2p 16n 0 2p
 meas tran missing_early max v(ref_missing) from=1n to=13.7n > /dev/null
 meas tran missing_late find v(ref_missing) at=15.5n > /dev/null
 let value = (missing_early lt $half) & (missing_late gt $half) & ($missing_normal eq 0)
@@ -131,7 +133,7 @@ set missing_stop = "$&value"
 * three reference edges dropped, then the reference returns at 20.2 ns
 alterparam ref_resume=20.2n
 reset
-tran 1p 27n
+tran 2p 27n 0 2p
 meas tran missing_before find v(ref_missing) at=19.9n > /dev/null
 meas tran missing_after max v(ref_missing) from=20.6n to=27n > /dev/null
 let value = (missing_before gt $half) & (missing_after lt $half)
