@@ -45,8 +45,9 @@ Cvctrl vctrl 0 {1f*cap_scale*wire_scale}
 
 .control
 * the first missing reference edge is at 13.8 ns; vctrl is read over the cycle
-* before it and over the eighth cycle after it, once R3 C3 and R1 C2 have settled
-tran 1p 40n
+* before it and over the eighth cycle after it, once R3 C3 and R1 C2 have settled. Steps of
+* 2 ps read the step within 0.01 mV of 1 ps.
+tran 2p 40n 0 2p
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply/2
 meas tran vctrl_before avg v(vctrl) from=10.6n to=13.8n > /dev/null
