@@ -55,45 +55,84 @@ set window_pairs = 0
 set spread = 0
 set spread_bands = 0
 set ctrl_lo_prev = 0
-set estimate_top = 0
-set estimate_low = 0
 set park_lo_prev = 0
 set used_prev = 0
+set estimate_top = 0
+set pace_0 = 0
+set pace_1 = 0
+set pace_2 = 0
+set pace_3 = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam band = $code
-  * step and length from the nearest faster band measured: 60 steps a cycle at its fastest,
-  * and ten cycles at 85% of its slowest, which covers the bank step. Steps over 4 ps
-  * let the varactor's inner drain node stall the solver at ss.
-  if $code = 0
-    set tmax = 1e-12
-    set stop = 2e-9
-  else
-    let tmax = min(1 / (60 * $estimate_top * 1e9), 4e-12)
-    let stop = 10 / (0.85 * $estimate_low * 1e9)
-    set tmax = "$&tmax"
-    set stop = "$&stop"
-  end
   destroy all
 
-  * control window ends and park levels
-  set point = 0
-  foreach level 0.15 $park_lo $park_hi $ctrl_hi
+  * step from the nearest faster band measured, 60 steps a cycle at its fastest, and for
+  * band 0 1 ps. Steps are held to 6 ps, since at 9.9 ps the varactor's inner drain node
+  * stalled the solver at ss.
+  if $code = 0
+    set tmax = 1e-12
+  else
+    let tmax = min(1 / (60 * $estimate_top * 1e9), 6e-12)
+    set tmax = "$&tmax"
+  end
+
+  * control window ends and park levels, each run seven cycles at 80% of the nearest faster
+  * band at the same level, or for band 0 of its own slow end, which runs first
+  foreach point 0 1 2 3
+    if $point = 0
+      set level = 0.15
+      set pace = $pace_0
+    end
+    if $point = 1
+      set level = $park_lo
+      set pace = $pace_1
+    end
+    if $point = 2
+      set level = $park_hi
+      set pace = $pace_2
+    end
+    if $point = 3
+      set level = $ctrl_hi
+      set pace = $pace_3
+    end
+    if $code = 0
+      set stop = 2e-9
+      if $point > 0
+        let stop = 7 / (0.8 * $f_0 * 1e9)
+        set stop = "$&stop"
+      end
+    else
+      let stop = 7 / (0.8 * $pace * 1e9)
+      set stop = "$&stop"
+    end
     alterparam vnow = $level
     reset
     tran $tmax $stop 0 $tmax
+    * a band much slower than its neighbour runs once more at twice the length, and the
+    * rises are counted first, since a failed measure ends the bench
     let level = v(vdd_ring)[0] / 2
+    let above = v(ph0) gt level
+    let n = length(above)
+    let rises = mean(above[2,n-1] gt above[1,n-2])*(n - 2)
+    if rises < 7.5
+      let stop = 2 * $stop
+      set stop = "$&stop"
+      destroy all
+      reset
+      tran $tmax $stop 0 $tmax
+      let level = v(vdd_ring)[0] / 2
+    end
     let five_periods = 0
     meas tran five_periods trig v(ph0) val=$&level rise=3 targ v(ph0) val=$&level rise=8
     let frequency = 0
     if five_periods > 0
       let frequency = 5 / five_periods / 1e9
+      set pace_$point = "$&frequency"
     else
       let missed = $misses + 1
       set misses = "$&missed"
     end
     set f_$point = "$&frequency"
-    let next = $point + 1
-    set point = "$&next"
     destroy all
   end
   echo band $code: $f_0 GHz at 0.15 V, $f_1 and $f_2 GHz at the park levels, $f_3 GHz at $ctrl_hi V
@@ -138,6 +177,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     set inner_2 = "$&inner_2"
     set inner_3 = "$&inner_3"
     destroy all
+    * as long as the band's own lower park level needs, which bounds these
+    let stop = 7 / (0.8 * $f_1 * 1e9)
+    set stop = "$&stop"
     foreach level $inner_1 $inner_2 $inner_3
       alterparam vnow = $level
       reset
@@ -178,8 +220,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set used_prev = $used
   set ctrl_lo_prev = $f_0
   set park_lo_prev = $f_1
-  if $f_0 * $f_3 > 0
-    set estimate_low = $f_0
+  if $f_3 > 0
     set estimate_top = $f_3
   end
   destroy all
