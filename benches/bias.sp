@@ -61,9 +61,11 @@ print iref_ua startup_ns vpark_lo vpark_mid vpark_hi bias_power_uw
 * R1 and Rb are ideal, so the product drifts exactly as iref does
 set iref_min = 1
 set iref_max = 0
+* iref is read 20 ns after the end of copy a's supply ramp, since the bias starts within
+* 1 ns of it; at 160 ns iref read the same to six digits
 foreach celsius -40 -10 25 60 95 125
   option temp=$celsius
-  tran 10p 160n 0 20p uic
+  tran 10p 120n 0 20p uic
   let iref_t = i(vma)[length(time) - 1]
   let iref_t_ua = iref_t * 1e6
   echo iref at $celsius C: $&iref_t_ua uA
