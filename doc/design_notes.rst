@@ -216,6 +216,14 @@ Park path read before the buffer responded
    once the buffer has settled, as the park bench does (3.7, 14.7 and 1.7 ohm at tt, ss
    and ff, 3 s of CPU).
 
+   The park bench itself now changes the select at 30 ns in place of 100 ns, since the
+   bias starts within a few ns of the 1 ns supply ramp, and steps at up to 10 ps in place
+   of 5 ps. Every run still lasts 35 ns past the 115 ns limit. Each of the six settling
+   times moved by under 0.005 ns at ss and ff, and park_resistance_ohm read 8.08 ohm at
+   ss and 0.86 ohm at ff both times. The bench of commit fc55377 took 69 s of CPU at ss
+   and 72 s at ff, against 211 and 187 s before. At 20 ps the ff run stopped on
+   "timestep too small" at sel0_in.
+
 Charge per event and the filter's loads
    A charge run of PFD and pump (``benches/charge.sp``, tt, code 5, vctrl1 held at
    0.24 V, transistors) gave 64 to 66 uA of charge slope with fb late and 66 to 67 uA
@@ -530,7 +538,9 @@ Doubled wire loads cut the fast end
 
 Runs too short and stray figures
    Band 0 at ss gave fewer than eight rising edges in a 1.2 ns run, so every measure
-   failed. Runs now last 2 ns plus 0.15 ns per band code. ``meas ... when`` printed
+   failed. Band 0 now runs its slow end for 2 ns first, every other run is paced by a
+   band already measured, and a run with fewer than eight rises is repeated at twice the
+   length (see the run length of the ring bench below). ``meas ... when`` printed
    ``name = value`` lines that read as figures, so the period is measured with
    trig and targ.
 
@@ -570,11 +580,29 @@ Operating point and run length of the ring bench
    With ck_split, clk_gate and the bias cell in the deck, a plain ``op`` needed source
    stepping, which the deck runner counts as a failure. The park levels now come from
    a 10 ps run whose operating point starts from the ring's ``.ic``. Each band's step
-   and length come from the nearest faster band (60 steps a cycle, ten cycles at 85% of
-   its slowest), with the step held to 4 ps or less. At 9.9 ps two runs at ss stopped
-   with "timestep too small" at vctrl after singular-matrix warnings at the varactor's
-   inner drain node. The bench took 239, 245 and 278 s of CPU at tt, ss and ff, with
-   other simulations sharing the machine.
+   comes from the nearest faster band (60 steps a cycle at its fastest), and band 0 steps
+   at 1 ps. At 9.9 ps two runs at ss stopped with "timestep too small" at vctrl after
+   singular-matrix warnings at the varactor's inner drain node, so the step is held to
+   6 ps or less. The cap only binds on the slow bands at ss and tt, where 6 ps is still
+   over 100 steps a cycle. Band 31 at ss reads 1.49027 GHz there against 1.49047 GHz at
+   4 ps.
+
+   The frequency is read from rise 3 to rise 8 after the ``.ic`` start, and rise 8 comes
+   about 7.5 cycles in. A longer run does not change the steps before that, so each run
+   lasts seven cycles at 80% of the nearest faster band at the same level, and band 0
+   runs its slow end first for 2 ns and paces its other levels by it. A run that shows
+   fewer than eight rises is repeated at twice the length. Note that the ring has not
+   settled by rise 3. At ss, band 5 at 0.515 V shortens its period from 170.7 ps in the
+   third cycle to 161.7 ps in the tenth, so the bench reads about 3% below the frequency
+   of the tenth cycle.
+
+   The old bench, with ten cycles at 85% of the band's slowest and a 4 ps cap, took 268 s
+   of CPU at ss and 274 s at ff on a shared machine (commit 76c0856,
+   ``python3 -m vilka.spice benches/ring.sp``). The bench of commit 8d1f311 took 164 s
+   at ss, 186 s at ff and 170 s at ss with doubled wires on the same machine, with 57
+   to 68% of the old bench's time points. Every figure is unchanged except f_low_ghz,
+   f_park_lo_ghz and overlap_pct at ss, with and without doubled wires, which the cap
+   moves by 0.013%, 0.013% and 0.002 points.
 
    The ring bench on transistors (``benches/ring.sp``), with the park levels read from
    the bias cell's ladder (0.18 and 0.36 V at tt):
@@ -885,7 +913,10 @@ CTAT leg outside the beta multiplier's loop
 Bias bench steps
    With the CTAT leg in, the copy started from the zero-current state stopped with
    "timestep too small" at ng within the first nanosecond, at a 100 ps largest step.
-   The bench now limits the step to 20 ps. The copy then starts in under 1 ns.
+   The bench now limits the step to 20 ps. The copy then starts in under 1 ns. Each
+   temperature run stops 20 ns after the end of the 100 ns supply ramp, at 120 ns in
+   place of 160 ns, and reads every iref the same to six digits. The bench of commit
+   d6d4eeb took 28 s of CPU at ss and 26 s at ff, against 36 and 38 s before.
 
 iref and Icp R1 over corners
    Figures from ``benches/bias.sp`` on transistors, with iref into the pump's input
@@ -1151,21 +1182,39 @@ Swallow latch drained through the clamp
 Divider bench start-up and sweep
    At 9 GHz the first fb edge came 3.6 ns after the start at every N, since the
    modulus chain starts from zero, so runs of 3.5 N periods held two fb edges for
-   N = 16 to 19 and read as ratio errors. The runs now last 4.5 N periods and judge the
-   last three fb edges. The cell 1 sweep ran to 20 GHz and never found a limit; it now
+   N = 16 to 19 and read as ratio errors. The runs were made 4.5 N periods long, and
+   they judge the last three fb edges. At ss the first fb edge comes one divided period
+   and about ten input periods after the clock starts (3.63 ns at N = 20 and 9 GHz), so
+   the runs now stop 3.2 N + 16 input periods after the clock starts, about ten periods
+   past the third edge. The cell 1 sweep ran to 20 GHz and never found a limit; it now
    probes 9 GHz first and bisects up to 60 GHz, with input edges of at most 20% of the
-   period. The bench builds one part at a time with ``.if``, which brought a tt run
-   from 822 s to about 240 s of one core. Judging cell 2's count between two fb edges
-   that fell on cell 2 edges miscounted, so the count now runs over one divided period
-   that starts midway between two cell 2 edges.
+   period. Division by 3 is searched first, and division by 2 is then tried at that
+   limit and searched below it only, since the bench reports the lower of the two. At ss
+   and ff this takes 9 runs of cell 1 in place of 16. The bench builds one part at
+   a time with ``.if``, which brought a tt run from 822 s to about 240 s of one core.
+   Judging cell 2's count between two fb edges that fell on cell 2 edges miscounted, so
+   the count now runs over one divided period that starts midway between two cell 2
+   edges.
+
+   A pulse source sets a breakpoint at each of its corners, where ngspice cuts the step
+   tenfold and takes about four extra points to grow it back. On the whole divider at
+   N = 20, 9 GHz and ss this was 5772 time points against 4692, so the whole divider's
+   clock is now a behavioural trapezoid of the same shape, with fb and ckn edges within
+   0.1 ps of the pulse source's. Cell 1 keeps its pulse source, since without the
+   breakpoints its division by 3 at 25 GHz failed at ss and the limit read 24.5 GHz
+   instead of 25.0 GHz. The nine ratio runs at 9 GHz give counts alone and step at the
+   3 ps limit, in place of 2.2 ps.
 
 Figures after the rework
    The divider bench (``python3 -m vilka.spice benches/divider.sp``, transistors) gives
    the figures below. The ring top is band 0 with vctrl at vdd, above the ring bench's
    top of the control window. Power is the whole divider (clock split, CML cells,
    converters, CMOS cells and retimer) at N = 20 and 6.25 GHz, against a CML budget of
-   1.5 + 0.8 mW. One run takes 300 to 340 s of one core, a little over the five minutes
-   aimed at.
+   1.5 + 0.8 mW. One run took 300 to 340 s of one core. The bench of commit 5f2cc37
+   took 197 s at ss and 219 s at ff, against 272 and 289 s for the old bench on the same
+   shared machine, and read every figure of the table as before to the digits shown.
+   The launch delay moved most, launch_min_pct at ff from 5.17 to 5.30% of the period,
+   which is under 0.3 ps.
 
    ======  ============  ========  =====  =======  ============  =======  =====
    Corner  Cell 1 limit  Ring top  Setup  Hold     Cell 2 swing  Power    CPU
@@ -1193,7 +1242,10 @@ Divider with doubled wire loads
    with those alone doubled). The data edge at the retimer moves later against ckn, so
    setup falls (66.4 to 48.4% at ss) and hold grows (19.5 to 26.4 ps at ff). Cell 2's
    swing drops by up to 40 mV and the divider's power rises by 3 to 6%. The doubled-wire
-   rows add one divider run of 4 to 5.5 minutes of one core at each corner.
+   rows add one divider run of 4 to 5.5 minutes of one core at each corner with the old
+   bench. With the bench of commit 5f2cc37 the run at ss took 150 s with 57% of the old
+   time points, and it read no ratio error, a cell 1 limit of 15.0 GHz, setup 48.35%
+   (48.37% before) and hold 56.94 ps (56.92 ps before).
 
 A retimer on the wrong phase passes the divider bench
    The planted circuit fault was first meant to clock the retimer from ckp in place of
