@@ -602,7 +602,9 @@ Operating point and run length of the ring bench
    at ss, 186 s at ff and 170 s at ss with doubled wires on the same machine, with 57
    to 68% of the old bench's time points. Every figure is unchanged except f_low_ghz,
    f_park_lo_ghz and overlap_pct at ss, with and without doubled wires, which the cap
-   moves by 0.013%, 0.013% and 0.002 points.
+   moves by 0.013%, 0.013% and 0.002 points. At tt it moves them by 0.029%, 0.030% and
+   0.013 points against the CI run of commit 3f0a929, and that run took 200 s with 67%
+   of the time points.
 
    The ring bench on transistors (``benches/ring.sp``), with the park levels read from
    the bias cell's ladder (0.18 and 0.36 V at tt):
