@@ -109,7 +109,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     reset
     tran $tmax $stop 0 $tmax
     * a band much slower than its neighbour runs once more at twice the length, and the
-    * rises are counted first, since a failed measure ends the bench
+    * rises are counted first, since the log of a failed measure fails the bench
     let level = v(vdd_ring)[0] / 2
     let above = v(ph0) gt level
     let n = length(above)
