@@ -213,7 +213,7 @@ while run < 12
   let per = 1/f
   let tstep = per/50
   let tmax = tstep
-  * the runs at 9 GHz give counts alone, so they step at the limit
+  * the runs at 9 GHz give counts and cell 2's swing alone, so they step at the limit
   if (tmax gt tmax_limit) or (run < 9)
     let tmax = tmax_limit
   end
