@@ -23,6 +23,10 @@ OUTPUT_NETS = (["ctrl_lock"] + [f"p{bit}" for bit in range(3, -1, -1)]
                + [f"band{bit}" for bit in range(4, -1, -1)])
 RESET_RELEASE = 2e-9
 PCLK_HZ = 100e6
+# The wrapper's register writes run on a 1 GHz pclk until CONFIG_END, so that the codes
+# reach the core within a few reference cycles of reset, and on PCLK_HZ after it.
+CONFIG_PCLK_HZ = 1e9
+CONFIG_END = 20e-9
 
 
 class CosimError(RuntimeError):
@@ -88,11 +92,12 @@ def deck_lines(so_path, band, icp, n):
     digital_out = [f"ctrl_d_{net}" for net in OUTPUT_NETS]
     release = RESET_RELEASE
     return "\n".join([
-        "* controller: presets written over APB after reset, with both overrides set",
+        "* controller: presets written over APB right after reset, with both overrides set",
         "vctrl_high ctrl_high 0 {vdd}",
         f"vctrl_rstn ctrl_rstn 0 pwl(0 0 {release:.4g} 0 {release + 20e-12:.4g} {{vdd}})",
-        "actrl_pclk 0 ctrl_d_pclk ctrl_pclk",
-        f".model ctrl_pclk d_osc cntl_array=[-1 1] freq_array=[{PCLK_HZ:.4g} {PCLK_HZ:.4g}]"
+        f"vctrl_rate ctrl_rate 0 pwl(0 1 {CONFIG_END:.4g} 1 {CONFIG_END + 20e-12:.4g} 0)",
+        "actrl_pclk ctrl_rate ctrl_d_pclk ctrl_pclk",
+        f".model ctrl_pclk d_osc cntl_array=[0 1] freq_array=[{PCLK_HZ:.4g} {CONFIG_PCLK_HZ:.4g}]"
         " rise_delay=1p fall_delay=1p",
         f"actrl_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] ctrl_adc",
         ".model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
