@@ -348,7 +348,7 @@ def test_ten_cycles_of_a_correct_loop():
                                       lambda t: 0.3 + 0.02 * t / (t + 5e-9))
     checks, errors, fb_edges = lock.transistor_cycles(data, VDD / 2, t_release)
     assert checks["count_right"] == 1 and checks["ring_count_min"] == 20
-    assert checks["phase_right"] == 1 and checks["vctrl_right"] == 1
+    assert checks["vctrl_right"] == 1
     assert checks["power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-3)
     assert checks["vctrl_step_mv"] > 0
     assert len(errors) == lock.TRANSISTOR_CYCLES
@@ -361,7 +361,15 @@ def test_ten_cycles_with_the_wrong_sign():
                                       lambda t: 0.3 - 0.02 * t / (t + 5e-9))
     checks, _, _ = lock.transistor_cycles(data, VDD / 2, t_release)
     assert checks["count_right"] == 1
-    assert checks["phase_right"] == 0 and checks["vctrl_right"] == 0
+    assert checks["vctrl_right"] == 0
+
+
+def test_vctrl_move_is_judged_against_the_target():
+    # fb leads zero but lags a target of -80 ps, so vctrl must rise
+    data, t_release = released_record(lambda t: -60e-12 + 0 * t,
+                                      lambda t: 0.3 + 0.02 * t / (t + 5e-9))
+    assert lock.transistor_cycles(data, VDD / 2, t_release)[0]["vctrl_right"] == 0
+    assert lock.transistor_cycles(data, VDD / 2, t_release, target=-80e-12)[0]["vctrl_right"] == 1
 
 
 def test_ten_cycles_with_the_wrong_count():
@@ -403,27 +411,218 @@ def test_ripple_needs_the_free_running_periods():
         lock.ripple_figures(data, VDD / 2, 0.5 * lock.T_REF, fb_edges[:lock.TRANSISTOR_CYCLES + 1])
 
 
-def test_correction_right_both_ways():
-    lag = [60e-12, 50e-12, 41e-12, 33e-12]
-    assert lock.correction_right(lag, 0.30, 0.31) == (True, True)
-    assert lock.correction_right(lag, 0.31, 0.30) == (True, False)
-    lead = [-value for value in lag]
-    assert lock.correction_right(lead, 0.31, 0.30) == (True, True)
-    assert lock.correction_right(lead, 0.30, 0.31) == (True, False)
-    assert lock.correction_right(lag[::-1], 0.30, 0.31) == (False, True)
-    # one cycle that moves away is enough to fail
-    assert lock.correction_right([60e-12, 50e-12, 52e-12, 40e-12], 0.30, 0.31)[0] is False
+# correction against the open-loop ramp
+
+CYCLES = np.arange(lock.TRANSISTOR_CYCLES)
+TARGET = -3e-12
+RAMP = 1.4e-12
 
 
-def test_correction_right_refuses_garbled_input():
+def loop_record(tau, offset=lock.RELEASE_OFFSET, ramp=RAMP, target=TARGET):
+    """Phase errors of a loop that pulls an offset back to target with the time constant tau
+    (in cycles) while the ring's free-running error ramps on."""
+    return target + offset * np.exp(-CYCLES / tau) + ramp * CYCLES * np.exp(-CYCLES / tau)
+
+
+def test_open_loop_ramp_alone_fails():
+    model = loop_record(6.0)
+    # falling by 1.4 ps a cycle reads as a correction if the ramp is not taken off
+    falling = TARGET + lock.RELEASE_OFFSET - 1.4e-12 * CYCLES
+    judged = lock.correction_check(falling, model, -1.4e-12, TARGET)
+    assert judged["correction_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert judged["correction_right"] == 0
+    assert judged["offset_right"] == 1 and judged["drift_right"] == 1
+
+
+def test_correcting_loop_passes():
+    model = loop_record(6.0)
+    judged = lock.correction_check(loop_record(5.0), model, RAMP, TARGET)
+    assert judged["correction_right"] == 1 and judged["offset_right"] == 1
+    assert judged["drift_right"] == 1
+    assert judged["offset_ps"] == pytest.approx(20.0)
+    assert judged["ramp_ps"] == pytest.approx(1.4)
+    open_loop = TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES[-1]
+    assert judged["model_correction_ps"] == pytest.approx((open_loop - model[-1]) * 1e12)
+    assert 0.9 < judged["correction_ratio"] < 1.2
+
+
+def test_correction_of_a_lead_towards_the_target():
+    model = loop_record(6.0, offset=-lock.RELEASE_OFFSET, ramp=-RAMP)
+    judged = lock.correction_check(loop_record(6.0, offset=-lock.RELEASE_OFFSET, ramp=-RAMP),
+                                   model, -RAMP, TARGET, offset=-lock.RELEASE_OFFSET)
+    assert judged["correction_ratio"] == pytest.approx(1.0)
+    assert judged["correction_right"] == 1 and judged["offset_right"] == 1
+    # a record that runs away from the target corrects the wrong way
+    away = TARGET - lock.RELEASE_OFFSET - 2e-12 * CYCLES
+    judged = lock.correction_check(away, model, -RAMP, TARGET, offset=-lock.RELEASE_OFFSET)
+    assert judged["correction_ratio"] < 0 and judged["correction_right"] == 0
+
+
+def test_correction_size_both_ways():
+    model = loop_record(6.0)
+    weak = TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES - 0.3 * (
+        TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES - model)
+    strong = TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES - 2.5 * (
+        TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES - model)
+    assert lock.correction_check(weak, model, RAMP, TARGET)["correction_ratio"] == \
+        pytest.approx(0.3)
+    assert lock.correction_check(weak, model, RAMP, TARGET)["correction_right"] == 0
+    assert lock.correction_check(strong, model, RAMP, TARGET)["correction_right"] == 0
+
+
+def test_release_offset_is_checked():
+    model = loop_record(6.0, offset=30e-12)
+    judged = lock.correction_check(loop_record(6.0, offset=30e-12), model, RAMP, TARGET)
+    assert judged["offset_ps"] == pytest.approx(30.0)
+    assert judged["offset_right"] == 0 and judged["correction_right"] == 1
+
+
+def test_worst_drift_in_both_orders():
+    model = loop_record(6.0)
+    for at, jump in ((2, 25e-12), (7, -25e-12)):
+        errors = loop_record(6.0)
+        errors[at:] += jump
+        judged = lock.correction_check(errors, model, RAMP, TARGET)
+        step = errors[at] - errors[at - 1] - RAMP
+        assert judged["drift_worst_ps"] == pytest.approx(step * 1e12)
+        assert judged["drift_right"] == 0
+
+
+def test_correction_check_refuses_garbled_input():
+    model = loop_record(6.0)
+    errors = loop_record(5.0)
     with pytest.raises(lock.LockError):
-        lock.correction_right([60e-12, 50e-12], 0.30, 0.31)
+        lock.correction_check(errors[:-1], model, RAMP, TARGET)
     with pytest.raises(lock.LockError):
-        lock.correction_right([60e-12, np.nan, 41e-12, 33e-12], 0.30, 0.31)
+        lock.correction_check(errors[:3], model[:3], RAMP, TARGET)
+    bad = errors.copy()
+    bad[4] = np.nan
     with pytest.raises(lock.LockError):
-        lock.correction_right([0.0, 1e-12, 2e-12, 3e-12], 0.30, 0.31)
+        lock.correction_check(bad, model, RAMP, TARGET)
     with pytest.raises(lock.LockError):
-        lock.correction_right([60e-12, 50e-12, 41e-12, 33e-12], 0.30, float("nan"))
+        lock.correction_check(errors, model, float("nan"), TARGET)
+    # a model that does not move towards the target gives nothing to judge against
+    with pytest.raises(lock.LockError):
+        lock.correction_check(errors, TARGET + lock.RELEASE_OFFSET + RAMP * CYCLES, RAMP, TARGET)
+
+
+def test_ten_cycles_with_a_missing_fb_edge_fail():
+    data, t_release = released_record(lambda t: 20e-12 * np.exp(-t / 15e-9),
+                                      lambda t: 0.3 + 0.02 * t / (t + 5e-9), cycles=20)
+    # fb held low over one of its pulses: that period counts 40 ring cycles
+    lost = (data["time"] > t_release + 4.3 * lock.T_REF) & (data["time"] < t_release + 5.1 * lock.T_REF)
+    data["v(fb)"] = np.where(lost, 0.0, data["v(fb)"])
+    checks, _, _ = lock.transistor_cycles(data, VDD / 2, t_release)
+    assert checks["count_right"] == 0 and checks["ring_count_max"] == 40
+
+
+# trim pieces
+
+def test_trim_step_from_the_fitted_gain_then_the_secant():
+    kvco = 6e9
+    period = lock.T_REF * (1 + 1e-3)
+    first = lock.trim_step([(0.3, period)], kvco)
+    # 0.1% slow is 6.25 MHz, about 1.04 mV at 6 GHz/V
+    assert first == pytest.approx(lock.F_TARGET * 1e-3 / kvco, rel=0.01)
+    # a secant that says the slope is half the fitted one doubles the move
+    slope = -period ** 2 * kvco / lock.N_DIV / 2
+    second = lock.trim_step([(0.3, period), (0.301, period + slope * 1e-3)], kvco)
+    assert second == pytest.approx((lock.T_REF - period - slope * 1e-3) / slope)
+    with pytest.raises(lock.LockError):
+        lock.trim_step([(0.3, period), (0.301, period + 1e-15)], kvco)
+    with pytest.raises(lock.LockError):
+        lock.trim_step([], kvco)
+
+
+class Trimmed:
+    """simulate() stood in by a ring whose fb period follows vctrl through a curved gain."""
+
+    def __init__(self, lock_level, gain, tolerance=lock.TRIM_TOLERANCE):
+        self.lock_level, self.gain, self.tolerance, self.calls = lock_level, gain, tolerance, []
+
+    def __call__(self, bench, name, t_stop, preset, kvco, save, phase_step):
+        level = preset["vctrl"]
+        self.calls.append(dict(preset))
+        offset = level - self.lock_level
+        free = lock.F_TARGET + self.gain * offset * (1 - 3 * offset)
+        error = abs(free - lock.F_TARGET) / kvco
+        found = {"fb_period": lock.N_DIV / free, "free_hz": free, "preset_error_mv": error * 1e3}
+        if error <= self.tolerance:
+            found["release_time"] = lock.WARM_UP + 2e-9
+        return {}, found, 100.0, 80.0
+
+
+def trim_bench(tmp_path):
+    return lock.Bench("h", "b", "c", tmp_path, ["nz", "vctrl", "vctrl1"])
+
+
+def test_trim_pieces_reach_the_tolerance(tmp_path, monkeypatch):
+    fake = Trimmed(0.2630, 5.0e9)
+    monkeypatch.setattr(lock, "simulate", fake)
+    monkeypatch.setattr(lock, "check_bias", lambda data: None)
+    monkeypatch.setattr(lock, "check_codes", lambda data, band, code: None)
+    (tmp_path / "transistor1.dat").write_text("")
+    preset = {"xcore.xlpf.nz": 0.2660, "vctrl": 0.2658, "xcore.vctrl1": 0.2661}
+    log = []
+    # the fitted gain is 15% off, so the first move falls short
+    run = lock.released_run(trim_bench(tmp_path), "transistor", 1e-7, preset, 5.75e9, [],
+                            8, 5, log)
+    assert run.pieces == len(fake.calls) <= lock.TRIM_PIECES
+    assert run.found["preset_error_mv"] <= lock.TRIM_TOLERANCE * 1e3
+    assert run.trim_cpu == pytest.approx(100.0 * (run.pieces - 1) + 80.0)
+    # every node moves with vctrl, so their differences stay as the settling run left them
+    for call in fake.calls:
+        assert call["xcore.xlpf.nz"] - call["vctrl"] == pytest.approx(0.0002)
+        assert call["xcore.vctrl1"] - call["vctrl"] == pytest.approx(0.0003)
+    assert len([line for line in log if " piece " in line]) == run.pieces
+
+
+def test_trim_pieces_stop_at_their_count(tmp_path, monkeypatch):
+    fake = Trimmed(0.2630, 5.0e9, tolerance=0.0)
+    monkeypatch.setattr(lock, "simulate", fake)
+    monkeypatch.setattr(lock, "check_bias", lambda data: None)
+    monkeypatch.setattr(lock, "check_codes", lambda data, band, code: None)
+    preset = {"xcore.xlpf.nz": 0.2660, "vctrl": 0.2658, "xcore.vctrl1": 0.2661}
+    with pytest.raises(lock.LockError):
+        lock.released_run(trim_bench(tmp_path), "transistor", 1e-7, preset, 5.75e9, [], 8, 5, [])
+    assert len(fake.calls) == lock.TRIM_PIECES
+
+
+def test_deck_presets_every_filter_node(tmp_path):
+    bench = trim_bench(tmp_path)
+    preset = {"xcore.xlpf.nz": 0.26601, "vctrl": 0.26582, "xcore.vctrl1": 0.26613}
+    text = lock.deck(bench, 1e-7, preset, 5.7e9, ["v(fb)"], "piece", phase_step=17e-12)
+    assert ".ic v(xcore.xlpf.nz)=0.266010 v(vctrl)=0.265820 v(xcore.vctrl1)=0.266130" in text
+    assert f"let ref_edge = step_fb - {27e-12:.6e}" in text
+    assert f"if preset_error_mv le {lock.TRIM_TOLERANCE * 1e3:.4f}" in text
+    del preset["xcore.vctrl1"]
+    with pytest.raises(lock.LockError):
+        lock.deck(bench, 1e-7, preset, 5.7e9, ["v(fb)"], "piece")
+
+
+# preset from the hold window
+
+def test_hold_preset_averages_the_ring_ripple():
+    time_axis = np.arange(0.0, 40e-9, 2e-12)
+    ring_edges = np.arange(0.0, 40e-9, 1 / 6.25e9)
+    phase = 6.25e9 * time_axis
+    data = {"time": time_axis,
+            "v(vctrl)": 0.2633 + 5e-3 * np.sin(2 * np.pi * 3 * phase),
+            "v(xcore.xlpf.nz)": 0.2641 + 1e-3 * np.cos(2 * np.pi * phase)}
+    preset = lock.hold_preset(data, ring_edges, ["vctrl", "xcore.xlpf.nz"], 5e-9, 35e-9)
+    assert preset["vctrl"] == pytest.approx(0.2633, abs=2e-6)
+    assert preset["xcore.xlpf.nz"] == pytest.approx(0.2641, abs=2e-6)
+    # one sample would be off by up to the ripple's 5 mV
+    with pytest.raises(lock.LockError):
+        lock.hold_preset(data, ring_edges, ["vctrl", "xcore.vctrl1"], 5e-9, 35e-9)
+    with pytest.raises(lock.LockError):
+        lock.hold_preset(data, ring_edges, ["vctrl"], 5e-9, 5.1e-9)
+
+
+def test_filter_nets_by_their_core_names():
+    assert lock.filter_nets(["nz", "vctrl", "vctrl1"]) == ["xcore.xlpf.nz", "vctrl", "xcore.vctrl1"]
+    assert lock.shifted(lock.flat_preset(["nz", "vctrl"], 0.25), 0.01) == \
+        pytest.approx({"xcore.xlpf.nz": 0.26, "vctrl": 0.26})
 
 
 # route
@@ -481,3 +680,12 @@ def test_model_from_the_measured_frequency():
                                free_hz=1.001 * params.frequency(band, vctrl))
     assert faster[0] == pytest.approx(fitted[0], abs=1e-13)
     assert faster[1] - fitted[1] == pytest.approx(-3.2e-12, abs=0.3e-12)
+
+
+def test_ten_cycles_refuse_a_record_with_nan():
+    data, t_release = released_record(lambda t: 20e-12 * np.exp(-t / 15e-9),
+                                      lambda t: 0.3 + 0.02 * t / (t + 5e-9))
+    data["v(fb)"] = data["v(fb)"].copy()
+    data["v(fb)"][data["time"].size // 2] = np.nan
+    with pytest.raises((lock.LockError, ValueError)):
+        lock.transistor_cycles(data, VDD / 2, t_release)

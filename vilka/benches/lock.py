@@ -24,16 +24,20 @@ STEP = 3.2e-12
 PHASE_STEP = 60e-12
 SETTLE_TOLERANCE = 2e-12
 HOLD_CYCLES = 64
-VCTRL_TOLERANCE = 5e-3
 # Every run starts from the .ic presets with the rest at zero. The warm-up lets the bias
-# start and the controller write its presets over APB, which drive the codes from about
-# 155 ns, and fb is measured over its last periods.
-WARM_UP = 180e-9
+# start and the controller take its codes, which it drives from about 30 ns because its
+# register writes run on a fast pclk right after reset, and fb is measured over its last
+# periods, from 5 ns after the codes.
+WARM_UP = 56e-9
 FREE_PERIODS = 6
 RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
 LOCK_FLAG_TIME = 720e-9
-PRESET_STEPS = 3
+# Each trim piece is one run to the end of the warm-up with the pump held off. A run
+# releases only when its free-running error is within TRIM_TOLERANCE (vctrl equivalent
+# through the fitted Kvco), and stops otherwise for the next piece.
+TRIM_TOLERANCE = 0.5e-3
+TRIM_PIECES = 4
 # The settling run settles for 2.5 times the model's settle time, and for 4.2 R1 C1 at
 # least. The loop leaves a tail with the time constant of the filter's zero, 236 ns at ss,
 # which needs about 950 ns there to fall within the hold window's tolerance.
@@ -46,6 +50,12 @@ MODEL_CYCLES = 400
 ROUTE_LIMIT = 30 * 60
 TRANSISTOR_CYCLES = 10
 SIGN_CYCLES = 3
+# The ten cycles start from the settling run's mean phase error plus this offset. After
+# the last cycle the error must have moved towards that mean, beyond the free-running
+# ramp, by a share of the model's move within CORRECTION_RANGE.
+RELEASE_OFFSET = 20e-12
+OFFSET_TOLERANCE = 5e-12
+CORRECTION_RANGE = (0.5, 2.0)
 # The settling run has no ring waveform, so its step is set by the transistor cells alone.
 # Its steps stay at the maximum through the PFD's edges. At 10 ps the pump's first down
 # pulse after the release stopped the run on the time step (node ng of the bias), and at
@@ -184,17 +194,35 @@ def lpf_nodes(netlist):
     return sorted(nodes)
 
 
-def deck(bench, t_stop, vctrl, kvco, save, name):
-    """The core (whole, or the settling run's with its stand-ins), free-running with the PFD
-    in reset until the warm-up ends. There the run measures fb, and if vctrl is within
-    VCTRL_TOLERANCE of the target it moves the reference so that it leads the next fb edge
-    by PHASE_STEP, releases the PFD half a reference period before that edge and runs on to
-    t_stop."""
+def filter_nets(lpf):
+    """The filter's nodes by the names the core deck knows them: its ports by the nets they
+    meet, the rest inside the filter instance."""
+    ports = {"vctrl1": "xcore.vctrl1", "vctrl": "vctrl"}
+    return [ports.get(node, f"xcore.xlpf.{node}") for node in lpf]
+
+
+def flat_preset(lpf, vctrl):
+    """Every filter node at one level."""
+    return {net: float(vctrl) for net in filter_nets(lpf)}
+
+
+def shifted(preset, delta):
+    return {net: level + delta for net, level in preset.items()}
+
+
+def deck(bench, t_stop, preset, kvco, save, name, phase_step=PHASE_STEP,
+         tolerance=TRIM_TOLERANCE):
+    """The core (whole, or the settling run's with its stand-ins), free-running from the
+    filter preset with the PFD in reset until the warm-up ends. There the run measures fb,
+    and if it is within tolerance (vctrl equivalent) of the target it moves the reference so
+    that it leads the next fb edge by phase_step, releases the PFD half a reference period
+    before that edge and runs on to t_stop."""
     vdd = vdd_level()
     level = 0.5 * vdd
-    ic = [f"v(xcore.xlpf.{node})={vctrl:.5f}" for node in bench.lpf
-          if node not in ("vctrl1", "vctrl")]
-    ic += [f"v(xcore.vctrl1)={vctrl:.5f}", f"v(vctrl)={vctrl:.5f}"]
+    missing = [net for net in filter_nets(bench.lpf) if net not in preset]
+    if missing:
+        raise LockError(f"no preset for {', '.join(missing)}")
+    ic = [f"v({net})={preset[net]:.6f}" for net in filter_nets(bench.lpf)]
     ic += list(bench.extra_ic)
     saves = " ".join(save)
     high = f"{T_REF / 2 - 20e-12:.4e}"
@@ -234,16 +262,17 @@ let cycles = floor((fb_last - fb_first) / {T_REF:.6e} + 0.5)
 let fb_period = (fb_last - fb_first) / cycles
 let free_hz = {N_DIV} / fb_period
 let preset_error_mv = abs(free_hz - {F_TARGET:.6e}) / {kvco:.6e} * 1e3
+echo "fb_period = $&fb_period"
 echo "free_hz = $&free_hz"
 echo "preset_error_mv = $&preset_error_mv"
 
-if preset_error_mv le {VCTRL_TOLERANCE * 1e3:.3f}
+if preset_error_mv le {tolerance * 1e3:.4f}
   let ahead = ceil(({WARM_UP + RELEASE_MARGIN + T_REF / 2:.6e} - fb_last) / fb_period)
   let step_fb = fb_last + ahead * fb_period
   let release = step_fb - {T_REF / 2:.6e}
   let release_end = release + 20e-12
   * the source crosses half swing 10 ps after its delay, plus the RC of the input
-  let ref_edge = step_fb - {PHASE_STEP + 10e-12:.6e}
+  let ref_edge = step_fb - {phase_step + 10e-12:.6e}
   let ref_delay = ref_edge - {T_REF:.6e} * floor(ref_edge / {T_REF:.6e})
   echo "release_time = $&release"
   alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_delay 20p 20p {high} {T_REF:.4e} ]
@@ -308,14 +337,14 @@ def run_timed(run_dir, name, text):
     return os.waitstatus_to_exitcode(status), cpu, warm_cpu
 
 
-def simulate(bench, name, t_stop, vctrl, kvco, save):
+def simulate(bench, name, t_stop, preset, kvco, save, phase_step=PHASE_STEP):
     """Run the lock deck; it stops at the end of the warm-up when vctrl is off. Returns the
     waveforms, the log's figures, the CPU in all and the CPU of the warm-up."""
-    text = deck(bench, t_stop, vctrl, kvco, save, name)
+    text = deck(bench, t_stop, preset, kvco, save, name, phase_step)
     code, cpu, warm_cpu = run_timed(bench.run_dir, name, text)
     log = (Path(bench.run_dir) / f"{name}.log").read_text()
     found = spice.figures(log)
-    for key in ("free_hz", "preset_error_mv"):
+    for key in ("fb_period", "free_hz", "preset_error_mv"):
         if key not in found:
             raise LockError(f"{name} measured no {key} at the end of the warm-up")
     released = "release_time" in found
@@ -461,10 +490,12 @@ def table_preset(params, n, entries):
 
 
 class Released:
-    """A lock run that reached its release: waveforms, log figures and CPU."""
+    """A lock run that reached its release: waveforms, log figures, its filter preset, the
+    number of trim pieces it took, the CPU of the pieces before it and its own."""
 
-    def __init__(self, data, found, cpu, warm_cpu):
+    def __init__(self, data, found, cpu, warm_cpu, preset, pieces, trim_cpu):
         self.data, self.found, self.cpu, self.warm_cpu = data, found, cpu, warm_cpu
+        self.preset, self.pieces, self.trim_cpu = preset, pieces, trim_cpu
 
     @property
     def t_release(self):
@@ -474,30 +505,49 @@ class Released:
         return float(np.interp(moment, self.data["time"], self.data["v(vctrl)"]))
 
 
-def released_run(bench, name, t_stop, vctrl, kvco, save, band, code, log):
-    """Run the deck from vctrl until it releases. A run stops at the end of the warm-up when
-    the free-running ring is more than VCTRL_TOLERANCE from the target, and runs again
-    from a vctrl corrected by secant steps."""
+def trim_step(points, kvco):
+    """vctrl move that brings the free-running fb period to T_REF: a secant through the last
+    two (vctrl, period) points, or the fitted Kvco from the first."""
+    if not points:
+        raise LockError("no trim piece to step from")
+    level, period = points[-1]
+    if len(points) > 1 and points[-1][0] != points[-2][0]:
+        slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    else:
+        slope = -period ** 2 * kvco / N_DIV
+    if not (math.isfinite(slope) and slope < 0):
+        raise LockError(f"the fb period rises with vctrl ({slope:.3e} s/V)")
+    return (T_REF - period) / slope
+
+
+def released_run(bench, name, t_stop, preset, kvco, save, band, code, log,
+                 phase_step=PHASE_STEP):
+    """Trim pieces from the filter preset until one releases and runs on to t_stop. A piece
+    stops at the end of the warm-up when the free-running error is over TRIM_TOLERANCE, and
+    every filter node of the next is moved by the secant on the fb period."""
     points = []
-    for attempt in range(PRESET_STEPS):
-        data, found, cpu, warm_cpu = simulate(bench, f"{name}{attempt}", t_stop, vctrl, kvco, save)
-        free = found["free_hz"]
-        log.append(f"{name}: free-running {free / 1e9:.4f} GHz at {vctrl:.4f} V, "
-                   f"{found['preset_error_mv']:.2f} mV from lock")
+    trim_cpu = 0.0
+    for piece in range(TRIM_PIECES):
+        data, found, cpu, warm_cpu = simulate(bench, f"{name}{piece}", t_stop, preset, kvco,
+                                              save, phase_step)
+        level = preset["vctrl"]
+        period = found["fb_period"]
+        points.append((level, period))
+        log.append(f"{name} piece {piece + 1}: vctrl preset {level:.5f} V, fb period "
+                   f"{period * 1e12:.2f} ps against {T_REF * 1e12:.2f} ps, free-running "
+                   f"{found['free_hz'] / 1e9:.5f} GHz, {found['preset_error_mv']:.3f} mV from "
+                   f"lock, {warm_cpu:.1f} s of CPU to the end of the warm-up")
         check_bias(data)
         check_codes(data, band, code)
         if "release_time" in found:
-            (bench.run_dir / f"{name}{attempt}.dat").replace(bench.run_dir / f"{name}.dat")
-            return Released(data, found, cpu, warm_cpu)
-        points.append((vctrl, free))
-        if len(points) > 1 and points[-1][1] != points[-2][1]:
-            (v1, f1), (v2, f2) = points[-2:]
-            kvco = (f2 - f1) / (v2 - v1)
-        if not kvco > 0:
-            raise LockError(f"tuning slope is {kvco:.3e} Hz/V, not positive")
-        vctrl += (F_TARGET - free) / kvco
-    raise LockError(f"{name}: preset vctrl is {found['preset_error_mv']:.1f} mV from its "
-                    f"locked value")
+            (bench.run_dir / f"{name}{piece}.dat").replace(bench.run_dir / f"{name}.dat")
+            log.append(f"{name}: trimmed to {found['preset_error_mv']:.3f} mV in {piece + 1} "
+                       f"piece(s), {TRIM_TOLERANCE * 1e3:g} mV allowed")
+            return Released(data, found, cpu, warm_cpu, preset, piece + 1, trim_cpu + warm_cpu)
+        trim_cpu += cpu
+        preset = shifted(preset, trim_step(points, kvco))
+    raise LockError(f"{name}: free-running error {found['preset_error_mv']:.3f} mV after "
+                    f"{TRIM_PIECES} trim pieces, {TRIM_TOLERANCE * 1e3:g} mV needed")
 
 
 def route(setup_cpu, piece, t_piece, t_whole):
@@ -526,10 +576,14 @@ def main(argv=None):
                                          "(development only)")
     parser.add_argument("--settling-only", action="store_true",
                         help="stop after the settling run (development only)")
+    parser.add_argument("--full", action="store_true",
+                        help="after the ten cycles, run the whole deck through the settling "
+                             "run's step, settle and hold window (outside CI)")
     args = parser.parse_args(argv)
     behavioural = [name for name in args.behavioural.split(",") if name]
     corner = corner_name()
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"lock-{corner}")
+    folder = f"lock-full-{corner}" if args.full else f"lock-{corner}"
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / folder)
     run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     log = []
@@ -565,13 +619,15 @@ def main(argv=None):
     shared_object = cosim.build(run_dir / "cosim")
     controller = cosim.deck_lines(shared_object, band, code, N_DIV)
     lpf = lpf_nodes(netlist)
+    nets = filter_nets(lpf)
     whole = Bench(header, circuit(netlist, behavioural), controller, run_dir, lpf, ring_ic)
     settling = Bench(header, settling_circuit(netlist, params, band), controller, run_dir, lpf,
                      ["v(xcore.phase)=0"], core="pll_settle", step=SETTLING_STEP)
     setup_cpu = spice.cpu_seconds() - started
     cpu["cold_start_and_build"] = setup_cpu - cpu["fit"]
     kvco = params.kvco(band, vctrl)
-    sizes = {run: transistor_count(deck(bench, WARM_UP, vctrl, kvco, ["v(fb)"], "count"))
+    sizes = {run: transistor_count(deck(bench, WARM_UP, flat_preset(lpf, vctrl), kvco, ["v(fb)"],
+                                        "count"))
              for run, bench in (("settling", settling), ("transistor", whole))}
     log.append(f"settling run deck holds {sizes['settling']} transistors, the whole deck "
                f"{sizes['transistor']}")
@@ -588,24 +644,27 @@ def main(argv=None):
     codes += [f"v(p{bit})" for bit in range(4)]
     shared = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.iref)", "v(ctrl_lock)"] + codes
     settling_save = shared + ["v(xcore.phase)", "v(xcore.fghz)"]
+    settling_save += [f"v({net})" for net in nets if net != "vctrl"]
     whole_save = shared + ["v(xcore.ph0)", "v(clk_out)", "i(vcore)"]
     level = 0.5 * vdd_level()
 
     # settling run on the stand-ins
     mark = spice.cpu_seconds()
-    settled = released_run(settling, "settling", t_settled, vctrl, kvco, settling_save, band,
-                           code, log)
+    settled = released_run(settling, "settling", t_settled, flat_preset(lpf, vctrl), kvco,
+                           settling_save, band, code, log)
     cpu["settling"] = spice.cpu_seconds() - mark
     log.append(f"settling run {t_settled * 1e9:.1f} ns in {settled.cpu:.1f} s of CPU, "
-               f"{settled.cpu / (t_settled * 1e9):.3f} CPU s per ns")
+               f"{settled.cpu / (t_settled * 1e9):.3f} CPU s per ns, "
+               f"{settled.warm_cpu:.1f} s of it in the {WARM_UP * 1e9:.0f} ns warm-up")
     settling_figures = judge_settling(settled.data, level, settled.t_release, params.fb_delay)
     ref_edges = measure.crossings(settled.data["time"], settled.data["v(ref)"], level)
-    _, fb_edges = phase_edges(settled.data, params.fb_delay, N_DIV)
+    ring_edges, fb_edges = phase_edges(settled.data, params.fb_delay, N_DIV)
     ref_edges = ref_edges[ref_edges > settled.t_release]
     fb_edges = fb_edges[fb_edges > settled.t_release]
     settling_errors = measure.phase_error(ref_edges, fb_edges)
-    released_vctrl = settled.vctrl_at(settled.t_release)
-    settling_model = model_record(params, band, code, released_vctrl,
+    released = cycle_mean(settled.data["time"], settled.data["v(vctrl)"], ring_edges,
+                          settled.t_release - T_REF, settled.t_release)
+    settling_model = model_record(params, band, code, released,
                                   fb_edges[0] - settled.t_release, settling_errors[0],
                                   len(settling_errors), free_hz=settled.found["free_hz"])
     np.savetxt(run_dir / "phase_error_ps.txt",
@@ -619,62 +678,101 @@ def main(argv=None):
     if args.settling_only:
         finish(run_dir, log, figures, cpu, started)
         return 0
+    if "hold_from_ns" not in settling_figures:
+        raise LockError("the settling run did not settle, so it gives no preset")
 
-    # ten reference cycles of the whole deck, from the settling run's locked vctrl; this is
-    # also the timed piece of the route
-    preset = settling_figures["vctrl_locked_v"]
+    # ten reference cycles of the whole deck, trimmed from the settling run's hold window
+    # and released at a known offset from its mean phase error; this is also the timed
+    # piece of the route
+    hold = (settling_figures["hold_from_ns"] * 1e-9, settling_figures["hold_to_ns"] * 1e-9)
+    preset = hold_preset(settled.data, ring_edges, nets, *hold)
+    log.append("filter preset from the settling run's hold window: "
+               + ", ".join(f"{net} {level_v:.5f} V" for net, level_v in preset.items()))
+    target = settling_figures["mean_phase_error_ps"] * 1e-12
+    kvco_preset = params.kvco(band, preset["vctrl"])
     mark = spice.cpu_seconds()
-    piece = released_run(whole, "transistor", t_piece, preset, params.kvco(band, preset),
-                         whole_save, band, code, log)
-    cpu["transistor"] = spice.cpu_seconds() - mark
+    piece = released_run(whole, "transistor", t_piece, preset, kvco_preset, whole_save, band,
+                         code, log, target + RELEASE_OFFSET)
+    spent = spice.cpu_seconds() - mark
+    cpu["trim_pieces"] = piece.trim_cpu
+    cpu["ten_cycles"] = spent - piece.trim_cpu
     rate, one_run, runs = route(setup_cpu, piece, t_piece, t_settled)
+    log.append(f"whole deck warm-up {WARM_UP * 1e9:.0f} ns in {piece.warm_cpu:.1f} s of CPU "
+               f"(codes from reset, bias start)")
     log.append(f"transistor run {t_piece * 1e9:.1f} ns in {piece.cpu:.1f} s of CPU, "
                f"{piece.warm_cpu:.1f} s of it in the warm-up, {rate:.3f} CPU s per ns after it")
     log.append(f"one whole transistor run of {t_settled * 1e9:.1f} ns would take the bench "
                f"{one_run / 60:.1f} minutes of CPU, so the route takes {runs} run(s)")
     figures.update({"route_runs": runs, "one_run_estimate_min": one_run / 60,
-                    "transistor_cpu_s_per_ns": rate, "transistor_cpu_s": cpu["transistor"]})
+                    "transistor_cpu_s_per_ns": rate, "transistor_cpu_s": spent,
+                    "transistor_warm_up_ns": WARM_UP * 1e9,
+                    "transistor_warm_up_cpu_s": piece.warm_cpu,
+                    "transistor_trim_pieces": piece.pieces,
+                    "transistor_trim_mv": piece.found["preset_error_mv"]})
+    figures.update(two_run_figures(settling_figures, piece, params, band, code, level,
+                                   run_dir, log, target))
+    figures["model_error_pct"] = max(figures["model_error_pct"],
+                                     figures["model_error_settling_pct"])
 
-    if runs == 1:
+    if args.full:
         mark = spice.cpu_seconds()
-        one = released_run(whole, "lock", t_settled, preset, params.kvco(band, preset),
-                           whole_save, band, code, log)
-        cpu["one_run"] = spice.cpu_seconds() - mark
-        figures.update(one_run_figures(one, params, band, code, level, run_dir))
-    else:
-        figures.update(two_run_figures(settling_figures, piece, params, band, code, level,
-                                       run_dir, log))
-        figures["model_error_pct"] = max(figures["model_error_pct"],
-                                         figures["model_error_settling_pct"])
+        one = released_run(whole, "full", t_settled, piece.preset, kvco_preset, whole_save,
+                           band, code, log)
+        cpu["full_run"] = spice.cpu_seconds() - mark
+        log.append(f"whole deck through settling {t_settled * 1e9:.1f} ns in {one.cpu:.1f} s "
+                   f"of CPU, {(one.cpu - one.warm_cpu) / ((t_settled - WARM_UP) * 1e9):.3f} "
+                   f"CPU s per ns after the warm-up")
+        full = one_run_figures(one, params, band, code, level, run_dir)
+        figures.update({f"full_{key}": value for key, value in full.items()})
+        figures["full_cpu_s"] = cpu["full_run"]
+        log.append("full_* figures come from the whole transistor deck through settling")
+
     figures["kvco_ghz_per_v"] = params.kvco(band, vctrl) / 1e9
     figures["band_code"] = band
     figures["icp_code"] = code
     figures["vctrl_preset_v"] = vctrl
-    figures["vctrl_release_v"] = released_vctrl
+    figures["vctrl_release_v"] = released
     finish(run_dir, log, figures, cpu, started)
     return 0
 
 
-def two_run_figures(settling_figures, piece, params, band, code, level, run_dir, log):
+def two_run_figures(settling_figures, piece, params, band, code, level, run_dir, log, target):
     """The rows' figures from the settling run and the transistor run's ten cycles."""
-    checks, errors, fb_edges = transistor_cycles(piece.data, level, piece.t_release)
-    released = piece.vctrl_at(piece.t_release)
+    checks, errors, fb_edges = transistor_cycles(piece.data, level, piece.t_release, target)
+    released = released_vctrl(piece.data, level, piece.t_release)
     first_fb = fb_edges[0] - piece.t_release
-    model = model_record(params, band, code, released, first_fb, errors[0], len(errors),
-                         free_hz=piece.found["free_hz"])
-    fitted_start = model_record(params, band, code, released, first_fb, errors[0], len(errors))
+    free_hz = piece.found["free_hz"]
+    # the model corrects towards its own zero, so it is run on the offset and moved to target
+    model = target + model_record(params, band, code, released, first_fb, errors[0] - target,
+                                  len(errors), free_hz=free_hz)
+    ramp = piece.found["fb_period"] - T_REF
+    judged = correction_check(errors, model, ramp, target)
+    open_loop = errors[0] + ramp * np.arange(errors.size)
     np.savetxt(run_dir / "transistor_phase_error_ps.txt",
                np.column_stack((errors, model)) * 1e12, fmt="%.4f", header="transistors model")
+    np.savetxt(run_dir / "transistor_open_loop_ps.txt", open_loop * 1e12, fmt="%.4f",
+               header="open_loop")
+    log.append("ten cycles (whole deck), phase error against the model and the open-loop "
+               "ramp in ps: " + "; ".join(f"{e * 1e12:.2f} {m * 1e12:.2f} {o * 1e12:.2f}"
+                                          for e, m, o in zip(errors, model, open_loop)))
+    log.append(f"ten cycles (whole deck): released {judged['offset_ps']:.2f} ps from the "
+               f"settling run's mean {target * 1e12:.2f} ps, open-loop ramp "
+               f"{judged['ramp_ps']:.3f} ps a cycle, correction beyond the ramp "
+               f"{judged['correction_ps']:.2f} ps against the model's "
+               f"{judged['model_correction_ps']:.2f} ps (ratio {judged['correction_ratio']:.3f},"
+               f" {CORRECTION_RANGE[0]:g} to {CORRECTION_RANGE[1]:g} needed)")
     figures = {key: settling_figures[key] for key in
                ("locked", "static_phase_error_ps", "spur_dbc", "settle_ns", "vctrl_locked_v",
                 "ctrl_lock") if key in settling_figures}
-    figures["locked"] = int(settling_figures["locked"] and checks["count_right"]
-                            and checks["phase_right"] and checks["vctrl_right"])
-    figures["model_error_transistor_pct"] = model_error_pct(errors, model, errors[0])
+    checks.update(judged)
+    passed = all(checks[key] for key in ("count_right", "vctrl_right", "offset_right",
+                                         "drift_right", "correction_right"))
+    figures["locked"] = int(settling_figures["locked"] and passed)
+    figures["model_error_transistor_pct"] = model_error_pct(errors, model, abs(errors[0] - target))
     figures["model_error_pct"] = figures["model_error_transistor_pct"]
     figures["transistor_phase_step_ps"] = errors[0] * 1e12
     figures["transistor_vctrl_release_v"] = released
-    figures["transistor_free_ghz"] = piece.found["free_hz"] / 1e9
+    figures["transistor_free_ghz"] = free_hz / 1e9
     figures["transistor_fitted_ghz"] = params.frequency(band, released) / 1e9
     for key, value in checks.items():
         figures["power_mw" if key == "power_mw" else f"transistor_{key}"] = value
@@ -685,25 +783,27 @@ def two_run_figures(settling_figures, piece, params, band, code, level, run_dir,
         kvco = params.kvco(band, settling_figures["vctrl_locked_v"])
         figures["vctrl_ref_spur_dbc"] = tone_spur_dbc(settling_figures["vctrl_ref_mv"] * 1e-3,
                                                       kvco)
-    log.append(f"model against the transistor run started on the fitted curve, not the "
-               f"measured free-running frequency: "
-               f"{model_error_pct(errors, fitted_start, errors[0]):.2f}% of the step")
     log.append("locked, static_phase_error_ps, spur_dbc, settle_ns, vctrl_locked_v and "
                "ctrl_lock come from the settling run (ring and divider fitted stand-ins), the "
-               "spur from the stand-in's phase; locked also needs the transistor run's count "
-               "and sign; power_mw comes from the transistor run's ten cycles")
+               "spur from the stand-in's phase; locked also needs the whole deck's count, "
+               "release offset, drift and correction against the open-loop ramp in its ten "
+               "cycles; power_mw comes from the whole deck's ten cycles")
     return figures
 
 
 def one_run_figures(one, params, band, code, level, run_dir):
-    """The rows' figures from one whole transistor run, as before the two-run route."""
+    """Figures of one whole transistor run through settling, with the model against it."""
     figures = judge(one.data, band, code, level, one.t_release)
     _, fb_edges, errors = transistor_record(one.data, level, one.t_release)
-    released = one.vctrl_at(one.t_release)
+    released = released_vctrl(one.data, level, one.t_release)
     model = model_record(params, band, code, released, fb_edges[0] - one.t_release, errors[0],
                          len(errors), free_hz=one.found["free_hz"])
     figures["model_error_pct"] = model_error_pct(errors, model, errors[0])
-    np.savetxt(run_dir / "phase_error_ps.txt", np.column_stack((errors, model)) * 1e12,
+    figures["phase_step_ps"] = errors[0] * 1e12
+    figures["vctrl_release_v"] = released
+    figures["free_ghz"] = one.found["free_hz"] / 1e9
+    figures["trim_mv"] = one.found["preset_error_mv"]
+    np.savetxt(run_dir / "full_phase_error_ps.txt", np.column_stack((errors, model)) * 1e12,
                fmt="%.4f", header="transistors model")
     return figures
 
@@ -780,6 +880,7 @@ def hold_figures(ref_edges, fb_edges, ring_edges, out_edges, t_release):
     figures = {
         "locked": int(bool(locked)),
         "static_phase_error_ps": abs(measure.static_phase_error(hold_errors)) * 1e12,
+        "mean_phase_error_ps": measure.static_phase_error(hold_errors) * 1e12,
         "spur_dbc": measure.spur_dbc(hold_out, F_REF),
         "settle_ns": (ref_edges[settled.start] - ref_edges[0]) * 1e9,
     }
@@ -835,8 +936,35 @@ def judge_settling(data, level, t_release, fb_delay):
         "vctrl_locked_v": window_mean(time_axis, data["v(vctrl)"], t_from, t_to),
         "ctrl_lock": int(flag > level),
         "vctrl_ref_mv": vctrl_tones(data, ref_edges, t_from, t_to, (1,))[0],
+        "hold_from_ns": t_from * 1e9,
+        "hold_to_ns": t_to * 1e9,
     })
     return figures
+
+
+def cycle_mean(time_axis, values, edges, start, stop):
+    """Mean of a record over the whole cycles of edges between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise LockError(f"{inside.size} edges from {start:.4e} to {stop:.4e} s, 2 needed")
+    try:
+        _, means = measure.cycle_means(time_axis, values, inside)
+    except measure.MeasureError as error:
+        raise LockError(f"no cycle mean from {start:.4e} to {stop:.4e} s: {error}") from None
+    return float(np.mean(means))
+
+
+def hold_preset(data, ring_edges, nets, start, stop):
+    """Every filter node's level in the hold window, each a mean over whole ring cycles,
+    since the nodes carry the ring's ripple."""
+    preset = {}
+    for net in nets:
+        key = f"v({net})"
+        if key not in data:
+            raise LockError(f"the settling run saved no {key}")
+        preset[net] = cycle_mean(data["time"], data[key], ring_edges, start, stop)
+    return preset
 
 
 def vctrl_tones(data, edges, start, stop, harmonics):
@@ -882,22 +1010,44 @@ def ripple_figures(data, level, t_release, fb_edges):
     return figures
 
 
-def correction_right(errors, vctrl_before, vctrl_after, cycles=SIGN_CYCLES):
-    """Whether the loop corrects a phase step the right way: over the first cycles every
-    error is nearer zero than the one before, and vctrl moves so as to speed the ring up
-    for a lagging fb (positive error) and slow it down for a leading one."""
+def correction_check(errors, model, ramp, target, offset=RELEASE_OFFSET):
+    """Judge the phase errors of the cycles after the release against the open-loop ramp.
+
+    Without the loop the error would grow by the free-running ramp (fb period minus T_REF)
+    every cycle. The loop's correction is what the record has moved towards target beyond
+    that ramp, and it must reach a share of the model's correction within CORRECTION_RANGE
+    by the last cycle, with the model's own correction towards target. The first error must
+    lie within OFFSET_TOLERANCE of target plus offset, and no cycle may move the error,
+    the ramp taken off, by more than the release offset."""
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < cycles + 1:
-        raise LockError(f"{errors.size} phase errors, {cycles + 1} needed")
-    if not (np.all(np.isfinite(errors[:cycles + 1])) and math.isfinite(vctrl_before)
-            and math.isfinite(vctrl_after)):
-        raise LockError("a phase error or vctrl is not a number")
-    sign = np.sign(errors[0])
-    if sign == 0:
-        raise LockError("the record starts with no phase error")
-    phase = bool(np.all(sign * np.diff(errors[:cycles + 1]) < 0))
-    vctrl = bool(sign * (vctrl_after - vctrl_before) > 0)
-    return phase, vctrl
+    model = np.asarray(model, dtype=float)
+    if errors.ndim != 1 or errors.size < SIGN_CYCLES + 1 or model.shape != errors.shape:
+        raise LockError(f"records of {errors.shape} and {model.shape} cycles, "
+                        f"{SIGN_CYCLES + 1} or more of each needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(model)) and math.isfinite(ramp)
+            and math.isfinite(target) and math.isfinite(offset) and offset != 0):
+        raise LockError("a phase error, the ramp, the target or the offset is not a number")
+    toward = math.copysign(1.0, errors[0] - target)
+    open_loop = errors[0] + ramp * np.arange(errors.size)
+    measured = toward * (open_loop - errors)
+    predicted = toward * (open_loop - model)
+    if not predicted[-1] > 0:
+        raise LockError(f"the model corrects {predicted[-1] * 1e12:.2f} ps, not towards the "
+                        f"mean phase error")
+    ratio = measured[-1] / predicted[-1]
+    drift = np.diff(errors) - ramp
+    worst = int(np.argmax(np.abs(drift)))
+    return {
+        "offset_ps": (errors[0] - target) * 1e12,
+        "offset_right": int(abs(errors[0] - target - offset) <= OFFSET_TOLERANCE),
+        "ramp_ps": ramp * 1e12,
+        "drift_worst_ps": drift[worst] * 1e12,
+        "drift_right": int(abs(drift[worst]) <= abs(offset)),
+        "correction_ps": measured[-1] * 1e12,
+        "model_correction_ps": predicted[-1] * 1e12,
+        "correction_ratio": ratio,
+        "correction_right": int(CORRECTION_RANGE[0] <= ratio <= CORRECTION_RANGE[1]),
+    }
 
 
 def ring_cycles(fb_edges, ring_edges, periods):
@@ -911,25 +1061,32 @@ def ring_cycles(fb_edges, ring_edges, periods):
         raise LockError(f"no ring count: {error}") from None
 
 
-def transistor_cycles(data, level, t_release, cycles=TRANSISTOR_CYCLES):
-    """Count, sign of the correction, phase errors and supply power over the first
-    reference cycles after the release of the transistor run."""
+def released_vctrl(data, level, t_release):
+    """vctrl over the whole ring cycles of the reference period before the release."""
+    ring_edges = measure.crossings(data["time"], data["v(xcore.ph0)"], level)
+    return cycle_mean(data["time"], data["v(vctrl)"], ring_edges, t_release - T_REF, t_release)
+
+
+def transistor_cycles(data, level, t_release, target=0.0, cycles=TRANSISTOR_CYCLES):
+    """Count, phase errors, supply power and vctrl's move over the first reference cycles
+    after the release of the transistor run. vctrl must move so as to speed the ring up
+    while fb lags target and slow it down while fb leads."""
     time_axis = data["time"]
     ref_edges, fb_edges, _ = transistor_record(data, level, t_release)
     ref_edges, errors = measure.phase_error(ref_edges, fb_edges, return_times=True)
     if errors.size < cycles:
         raise LockError(f"{errors.size} reference cycles after the release, {cycles} needed")
+    if not np.all(np.isfinite(errors[:cycles])):
+        raise LockError("a phase error is not a number")
     ring_edges = measure.crossings(time_axis, data["v(xcore.ph0)"], level)
     counts = ring_cycles(fb_edges, ring_edges, cycles)
     vctrl = data["v(vctrl)"]
-    before = window_mean(time_axis, vctrl, t_release - T_REF, t_release)
-    after = window_mean(time_axis, vctrl, ref_edges[0], ref_edges[SIGN_CYCLES])
-    phase, moves = correction_right(errors[:cycles], before, after)
+    before = cycle_mean(time_axis, vctrl, ring_edges, t_release - T_REF, t_release)
+    after = cycle_mean(time_axis, vctrl, ring_edges, ref_edges[0], ref_edges[SIGN_CYCLES])
     current = -window_mean(time_axis, data["i(vcore)"], fb_edges[0], fb_edges[cycles])
     return {
         "count_right": int(bool(np.all(counts == N_DIV))),
-        "phase_right": int(phase),
-        "vctrl_right": int(moves),
+        "vctrl_right": int(np.sign(errors[0] - target) * (after - before) > 0),
         "ring_count_min": int(counts.min()),
         "ring_count_max": int(counts.max()),
         "power_mw": current * vdd_level() * 1e3,
