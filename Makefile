@@ -10,7 +10,7 @@ CELLS = bias_beta pfd cp park_buf lpf ring_stage ck_split cml_div23 cml_div23_lp
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCHES = bias pfd cp lpf ring ring_curve divider buffer ref_stop park vctrl_leak
 
-.PHONY: all netlist test signoff lock model logic pump plots crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test signoff lock lock-full model logic pump plots crossings clean $(addprefix bench-,$(BENCHES))
 
 all: netlist rtl-synth
 
@@ -30,6 +30,10 @@ pump: netlist
 
 lock: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.lock
+
+# the lock bench and then the whole transistor deck through settling, into build/runs/lock-full-CORNER, outside CI
+lock-full: netlist
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/lock-full-$(CORNER) $(PYTHON) -m vilka.benches.lock --full
 
 model: netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m vilka.benches.model
