@@ -689,3 +689,25 @@ def test_ten_cycles_refuse_a_record_with_nan():
     data["v(fb)"][data["time"].size // 2] = np.nan
     with pytest.raises((lock.LockError, ValueError)):
         lock.transistor_cycles(data, VDD / 2, t_release)
+
+
+def code_record(switch):
+    """Code nets that change from their reset values to band 8, code 5 at switch."""
+    time_axis = np.arange(0.0, lock.WARM_UP + 1e-9, 0.1e-9)
+    data = {"time": time_axis}
+    after = time_axis >= switch
+    for net, reset, preset in ([(f"band{bit}", 16 >> bit & 1, 8 >> bit & 1) for bit in range(5)]
+                               + [(f"icp{bit}", 8 >> bit & 1, 5 >> bit & 1) for bit in range(4)]
+                               + [(f"p{bit}", 4 >> bit & 1, 4 >> bit & 1) for bit in range(4)]):
+        data[f"v({net})"] = VDD * np.where(after, preset, reset).astype(float)
+    return data
+
+
+def test_codes_must_hold_over_the_free_running_periods():
+    window = lock.WARM_UP - (lock.FREE_PERIODS + 0.5) * lock.T_REF
+    lock.check_codes(code_record(window - 3e-9), 8, 5)
+    # codes that arrive inside the periods fb is read over would spoil the trim
+    with pytest.raises(lock.LockError):
+        lock.check_codes(code_record(window + 1e-9), 8, 5)
+    with pytest.raises(lock.LockError):
+        lock.check_codes(code_record(window - 3e-9), 9, 5)

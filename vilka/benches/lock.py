@@ -25,10 +25,10 @@ PHASE_STEP = 60e-12
 SETTLE_TOLERANCE = 2e-12
 HOLD_CYCLES = 64
 # Every run starts from the .ic presets with the rest at zero. The warm-up lets the bias
-# start and the controller take its codes, which it drives from about 30 ns because its
-# register writes run on a fast pclk right after reset, and fb is measured over its last
-# periods, from 5 ns after the codes.
-WARM_UP = 56e-9
+# start and the controller take its codes, which it drives from 44.8 ns because its
+# register writes run on a fast pclk right after reset (30 to 55 ns with the reference's
+# phase against pclk). fb is measured over its last periods, from 6.4 ns after the codes.
+WARM_UP = 72e-9
 FREE_PERIODS = 6
 RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
@@ -386,17 +386,21 @@ def check_bias(data):
 
 
 def check_codes(data, band, code):
-    """The controller must drive the preset codes before the warm-up ends."""
+    """The controller must drive the preset codes from 2 ns before the free-running fb
+    periods of the warm-up to its end."""
     level = 0.5 * vdd_level()
-    at = np.searchsorted(data["time"], WARM_UP - 1e-9)
+    start = WARM_UP - (FREE_PERIODS + 0.5) * T_REF - 2e-9
+    window = (data["time"] >= start) & (data["time"] <= WARM_UP - 1e-9)
+    if not np.any(window):
+        raise LockError(f"no record from {start:.4e} s to the end of the warm-up")
     expected = {f"band{bit}": band >> bit & 1 for bit in range(5)}
     expected.update({f"icp{bit}": code >> bit & 1 for bit in range(4)})
     expected.update({f"p{bit}": (N_DIV - 16) >> bit & 1 for bit in range(4)})
     wrong = [net for net, bit in expected.items()
-             if int(data[f"v({net})"][at] > level) != bit]
+             if np.any((data[f"v({net})"][window] > level) != bool(bit))]
     if wrong:
         raise LockError(f"the controller does not drive the preset on {', '.join(wrong)} "
-                        f"by the end of the warm-up")
+                        f"from {start * 1e9:.1f} ns to the end of the warm-up")
 
 
 def model_error_pct(transistor, model, step):
