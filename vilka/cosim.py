@@ -23,8 +23,9 @@ OUTPUT_NETS = (["ctrl_lock"] + [f"p{bit}" for bit in range(3, -1, -1)]
                + [f"band{bit}" for bit in range(4, -1, -1)])
 RESET_RELEASE = 2e-9
 PCLK_HZ = 100e6
-# The wrapper's register writes run on a 1 GHz pclk until CONFIG_END, so that the codes
-# reach the core within a few reference cycles of reset, and on PCLK_HZ after it.
+# The wrapper's register writes run on a 1 GHz pclk until CONFIG_END and on PCLK_HZ after
+# it, so that the codes reach the core 30 to 55 ns after reset (with the reference's phase
+# against pclk) instead of about 155 ns.
 CONFIG_PCLK_HZ = 1e9
 CONFIG_END = 20e-9
 
