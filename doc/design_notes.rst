@@ -257,6 +257,104 @@ Cost of the fit
    fit's own sources, so a fault rerun with a patched cell, or a run at doubled wire loads,
    fits again. This saves four fits of a sign-off run, about 16 minutes of one core.
 
+Codes from reset
+   The controller's wrapper in the lock deck now writes NDIV, BAND, PUMP and CTRL on a
+   1 GHz pclk for the first 20 ns after reset and on 100 MHz after that, and the RTL is
+   unchanged. The band and icp codes then reach the core at 44.8 ns in place of
+   154.6 ns (whole deck at tt and ff). The time depends on the reference's phase against
+   pclk, because the writes cross into the reference domain by a toggle handshake: a deck
+   of the controller alone gave 29.8 to 54.9 ns for reference delays of 0.2 to 3 ns. The
+   warm-up is now 72 ns, fb is read over its last six periods from 6.4 ns after the codes,
+   and the bench checks that the codes hold over that whole window. A first try with a
+   56 ns warm-up read fb across the band change and put the free-running ring 97 mV from
+   lock at tt, which the window check now refuses. At tt the whole deck's warm-up takes
+   181 to 219 s of CPU (497 s for the 180 ns warm-up before), and the settling run's 44 s.
+
+Ten whole-deck cycles started in lock
+   The ten cycles used to start from the settling run's locked vctrl, a few mV from the
+   whole deck's own lock point (4.01 mV at tt in the sign-off run of 3f0a929), with the
+   60 ps step. The free-running ramp of about 7 ps a cycle moved the phase error the same
+   way as the loop would, so the sign check passed with no loop at all, and vctrl at the
+   release was one sample of about 5 mV of ring ripple. The bench now presets every filter node from the settling run's hold
+   window, each averaged over whole ring cycles. Trim pieces of the whole deck, each the
+   72 ns warm-up with the pump held off, move every node by a secant on the free-running
+   fb period against 3.2 ns (the first step from the fitted Kvco), until the free-running
+   error is 0.5 mV or less, four pieces at most. The piece that gets there releases with
+   the reference 20 ps ahead of the settling run's mean phase error and runs the ten
+   cycles. Its own free-running period gives the open-loop ramp, so the open-loop error of
+   every cycle is known. The ten cycles must show 20 ring periods in every fb period, the
+   first error within 5 ps of the intended offset, no cycle moving the error by more
+   than 20 ps beyond the ramp, vctrl moving the right way, and after the tenth cycle a
+   correction beyond the ramp of 0.5 to 2 times the model's. The model runs from the same
+   vctrl (cycle mean), free-running frequency and offset.
+
+   The lock bench ran as the first part of ``make lock-full`` at commit 45655e6 (run
+   folders ``build/runs/lock-full-CORNER``). Every corner trimmed in two pieces and
+   passed:
+
+   =====================================  ===========  ===========  ===========
+   Figure (whole deck, ten cycles)        tt           ss           ff
+   =====================================  ===========  ===========  ===========
+   First piece, from the settling run     3.98 mV      2.39 mV      3.34 mV
+   Trimmed free-running error             0.16 mV      0.15 mV      0.16 mV
+   Settling run's mean phase error        2.64 ps      -1.02 ps     3.15 ps
+   Release offset from that mean          20.54 ps     20.46 ps     20.25 ps
+   Open-loop ramp                         0.48 ps      0.54 ps      0.37 ps
+   Correction beyond the ramp, cycle 10   16.47 ps     19.99 ps     15.07 ps
+   Model's correction                     14.27 ps     15.02 ps     13.47 ps
+   Ratio                                  1.15         1.33         1.12
+   Model error, share of the offset       10.7%        24.3%        7.9%
+   =====================================  ===========  ===========  ===========
+
+   Against the sign-off run of 3f0a929 the settling run's figures at tt moved by 1.2% or
+   less with the shorter warm-up (static phase error 2.642 ps, spur -91.85 dBc, settled
+   in 281.6 ns against 278.4 ns, model error 1.38% against 1.39%). The model error of the
+   ten cycles is now a share of the 20 ps offset, not of a 60 ps step, and at ss it reads
+   24.3%: the transistors correct a third faster than the model over the first ten
+   cycles. The bench's ``model_error_pct`` is
+   the larger of that and the settling run's, so the model agreement row at ss reads
+   24.3% against 20%.
+
+   Two trim pieces make the bench dearer than the shorter warm-up saves. At tt it took
+   the fit (237.7 s in the first, aborted launch, whose fit the later run read from
+   ``build/fit-cache``), 16.6 s of cold start and build, 558.9 s of settling run,
+   423.8 s of trim pieces and 117.3 s of ten cycles, about 1354 s in all against about
+   1490 s before (fit, 610.8 s of settling run and 635.1 s of whole deck). The settling
+   run's step and breakpoints were not tried.
+
+Whole deck through settling
+   ``make lock-full CORNER=...`` runs the lock bench and then the whole transistor deck
+   from the trimmed preset through the settling run's 60 ps step, its settle length and
+   the 64-cycle hold window, judged as the settling run is judged. The three corners ran
+   side by side at commit 45655e6 (transistors, with the controller in ``d_cosim``):
+
+   =====================================  ===========  ===========  ===========
+   Figure (whole deck)                    tt           ss           ff
+   =====================================  ===========  ===========  ===========
+   Locked, lock flag                      1, 1         1, 1         1, 1
+   Static phase error                     1.04 ps      8.52 ps      4.79 ps
+                                          (fb lags)    (fb leads)   (fb lags)
+   Reference spur (output edges)          -76.2 dBc    -82.0 dBc    -86.5 dBc
+   Settle time within 2 ps                188.8 ns     60.8 ns      224.0 ns
+   Model error, share of the step         2.45%        16.89%       4.01%
+   Run length, CPU                        1009 ns,     1249 ns,     897 ns,
+                                          2708 s       3126 s       2666 s
+   =====================================  ===========  ===========  ===========
+
+   The model stays within 20% at every corner. At ss most of its error is the static
+   phase error: the whole deck holds -8.52 ps in the hold window, the model +1.67 ps and
+   the settling run -1.02 ps, and the largest difference is 10.2 ps at cycle 244. The
+   settling run differs from the whole deck only in the blocks it replaces or leaves out
+   (ring, divider, clock gate and output buffer), so the shift comes from one of them,
+   but we did not trace which. The transistors reach -9.96 ps at cycle 33 and then hold
+   -8.52 ps, while the model's lowest is -0.44 ps. The trim pieces measured the whole
+   deck's Kvco at the lock point as 5.94, 7.57 and 4.73 GHz/V at tt, ss and ff, 4.7%,
+   6.0% and 4.9% above the fit, and its free-running ring 0.36%, 0.27% and 0.24% faster
+   than the fitted curve at the settling run's vctrl. The divider's delay and the
+   varactor node's dynamics were not traced. The whole deck's spur is read from its
+   output edges, where the settling run's comes from the stand-in's phase, and we did
+   not trace why it is 15 dB higher at tt.
+
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
