@@ -315,12 +315,14 @@ Ten whole-deck cycles started in lock
    the larger of that and the settling run's, so the model agreement row at ss reads
    24.3% against 20%.
 
-   Two trim pieces make the bench dearer than the shorter warm-up saves. At tt it took
-   the fit (237.7 s in the first, aborted launch, whose fit the later run read from
-   ``build/fit-cache``), 16.6 s of cold start and build, 558.9 s of settling run,
-   423.8 s of trim pieces and 117.3 s of ten cycles, about 1354 s in all against about
-   1490 s before (fit, 610.8 s of settling run and 635.1 s of whole deck). The settling
-   run's step and breakpoints were not tried.
+   The two trim pieces cost most of what the shorter warm-up saves. ``make lock`` at tt at
+   commit 9429e52, with its own fit and alone on the machine's lock runs, gave the same
+   figures and took 1267 s of CPU: 233.7 s of fit, 11.0 s of cold start and build,
+   549.8 s of settling run, 370.3 s of trim pieces and 101.9 s of ten cycles. The
+   sign-off run of 3f0a929 took 1258 s at tt with its fit read from the cache (611 s of
+   settling run and 635 s of whole deck), so about 1490 s with a fit of its own. The
+   settling run's step and breakpoints were not tried, so the bench is still well over
+   900 s a corner.
 
 Whole deck through settling
    ``make lock-full CORNER=...`` runs the lock bench and then the whole transistor deck
