@@ -316,8 +316,7 @@ Ten whole-deck cycles started in lock
    24.3% against 20%.
 
    The two trim pieces cost most of what the shorter warm-up saves. ``make lock`` at tt at
-   commit 9429e52, with its own fit and alone on the machine's lock runs, gave the same
-   figures and took 1267 s of CPU: 233.7 s of fit, 11.0 s of cold start and build,
+   commit 2daae07, with its own fit, gave the same figures and took 1267 s of CPU: 233.7 s of fit, 11.0 s of cold start and build,
    549.8 s of settling run, 370.3 s of trim pieces and 101.9 s of ten cycles. The
    sign-off run of 3f0a929 took 1258 s at tt with its fit read from the cache (611 s of
    settling run and 635 s of whole deck), so about 1490 s with a fit of its own. The
