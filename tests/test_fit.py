@@ -228,6 +228,18 @@ def test_garbled_table_fails(tmp_path):
         fit.read_table(tmp_path / "missing.dat")
 
 
+def test_scale_written_again_by_wrdata_all(tmp_path):
+    path = tmp_path / "warm.dat"
+    path.write_text("time v(ph0) time\n0 0.1 0\n1e-12 0.2 1e-12\n2e-12 0.3 2e-12\n")
+    table = fit.read_table(path)
+    assert list(table) == ["time", "v(ph0)"]
+    assert table["v(ph0)"][2] == 0.3
+    # a second time column that differs is garbled
+    path.write_text("time v(ph0) time\n0 0.1 0\n1e-12 0.2 3e-12\n2e-12 0.3 2e-12\n")
+    with pytest.raises(fit.FitError):
+        fit.read_table(path)
+
+
 LEAK_LOG = """* leakage at vpark_mid
 at 0.27 V: 1.5 nA in all, pump 0.2 nA, park 0.2 nA, ring 1.1 nA
 """

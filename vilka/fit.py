@@ -289,6 +289,12 @@ def read_table(path):
         raise FitError(f"{path}: {error}") from None
     if data.shape[1] != len(names):
         raise FitError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    # wrdata of all vectors writes the scale again among them
+    repeats = [index for index, name in enumerate(names) if name == "time" and index > 0]
+    if repeats and all(np.array_equal(data[:, index], data[:, 0]) for index in repeats):
+        keep_columns = [index for index in range(len(names)) if index not in repeats]
+        names = [names[index] for index in keep_columns]
+        data = data[:, keep_columns]
     if len(set(names)) != len(names) or names[0] != "time":
         raise FitError(f"{path}: columns {names}, expected time first and no name twice")
     table = {name: data[:, index] for index, name in enumerate(names)}
