@@ -711,3 +711,42 @@ def test_codes_must_hold_over_the_free_running_periods():
         lock.check_codes(code_record(window + 1e-9), 8, 5)
     with pytest.raises(lock.LockError):
         lock.check_codes(code_record(window - 3e-9), 9, 5)
+
+
+def _piece_log(stopped):
+    lines = ["fb_period = 3.2e-09", "free_hz = 6.25e+09", "preset_error_mv = 0.1"]
+    if stopped:
+        lines.insert(0, "doAnalyses: TRAN:  Timestep too small; time = 8.99e-11")
+    return "\n".join(lines) + "\n"
+
+
+def _fake_pieces(monkeypatch, tmp_path, stops):
+    steps = []
+
+    def run_timed(run_dir, name, text):
+        steps.append(float(text))
+        stopped = len(steps) <= stops
+        (tmp_path / f"{name}.log").write_text(_piece_log(stopped))
+        (tmp_path / f"{name}.dat").write_text(
+            "time v(fb)\n0 0\n%g 0.1\n%g 0.2\n" % (lock.WARM_UP / 2, lock.WARM_UP))
+        return 0, 10.0, 5.0
+
+    monkeypatch.setattr(lock, "deck", lambda bench, *args: f"{bench.step}")
+    monkeypatch.setattr(lock, "run_timed", run_timed)
+    return steps
+
+
+def test_piece_stopped_on_the_time_step_runs_again_finer(monkeypatch, tmp_path):
+    steps = _fake_pieces(monkeypatch, tmp_path, stops=1)
+    bench = lock.Bench("", "", "", tmp_path, [], step=3.2e-12)
+    data, found, cpu, warm_cpu = lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
+    assert steps == [3.2e-12, pytest.approx(3.2e-12 * lock.RETRY_STEP_SCALE, rel=1e-9)]
+    assert cpu == 20.0 and found["fb_period"] == 3.2e-09
+
+
+def test_piece_stopped_twice_on_the_time_step_fails(monkeypatch, tmp_path):
+    steps = _fake_pieces(monkeypatch, tmp_path, stops=2)
+    bench = lock.Bench("", "", "", tmp_path, [], step=3.2e-12)
+    with pytest.raises(lock.LockError):
+        lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
+    assert len(steps) == 2

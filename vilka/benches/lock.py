@@ -21,6 +21,7 @@ T_REF = 1.0 / F_REF
 N_DIV = 20
 F_TARGET = N_DIV * F_REF
 STEP = 3.2e-12
+RETRY_STEP_SCALE = 0.78
 PHASE_STEP = 60e-12
 SETTLE_TOLERANCE = 2e-12
 HOLD_CYCLES = 64
@@ -337,12 +338,23 @@ def run_timed(run_dir, name, text):
     return os.waitstatus_to_exitcode(status), cpu, warm_cpu
 
 
-def simulate(bench, name, t_stop, preset, kvco, save, phase_step=PHASE_STEP):
+def simulate(bench, name, t_stop, preset, kvco, save, phase_step=PHASE_STEP, retry=True):
     """Run the lock deck; it stops at the end of the warm-up when vctrl is off. Returns the
     waveforms, the log's figures, the CPU in all and the CPU of the warm-up."""
     text = deck(bench, t_stop, preset, kvco, save, name, phase_step)
     code, cpu, warm_cpu = run_timed(bench.run_dir, name, text)
     log = (Path(bench.run_dir) / f"{name}.log").read_text()
+
+    # At ff the whole deck can stop on the time step within its first 100 ps for some
+    # presets (0.7 mV apart was enough); a finer step gets through the start.
+    if retry and re.search(r"timestep too small", log, re.I):
+        finer = Bench(bench.header, bench.body, bench.controller, bench.run_dir, bench.lpf,
+                      bench.extra_ic, bench.core, bench.step * RETRY_STEP_SCALE)
+        print(f"# {name}: stopped on the time step, run again at "
+              f"{finer.step * 1e12:.2f} ps", file=sys.stderr)
+        data, found, retry_cpu, warm_cpu = simulate(finer, name, t_stop, preset, kvco, save,
+                                                    phase_step, retry=False)
+        return data, found, cpu + retry_cpu, warm_cpu
     found = spice.figures(log)
     for key in ("fb_period", "free_hz", "preset_error_mv"):
         if key not in found:
