@@ -466,6 +466,30 @@ Whole deck through settling
    output edges, where the settling run's comes from the stand-in's phase, and we did
    not trace why it is 15 dB higher at tt.
 
+Model agreement at ss after the start in lock
+   With the fitted blocks of the present fit and the sampled loop's pump table, the lock
+   bench at ss (run by hand at the merge of the lock, fit and loop changes) reads a model
+   error of 22.9% in its ten whole-deck cycles and 5.2% in the settling run, so the
+   ``model_agreement`` row misses at ss and is listed in ``signoff/pending``. At tt the
+   same run read 9.2%. The ten cycles at ss correct 1.33 times as much as the model
+   beyond the open-loop ramp, and that is about what a shifted lock point alone gives:
+   released at 19.45 ps, the whole deck settles towards its own static error of
+   -8.52 ps (make lock-full), a 28 ps distance, where the model heads for a point near
+   the settling run's -1.02 ps, about 20.5 ps away. So the loop's dynamics agree and the
+   static error does not. On the whole deck at ss, fb rises in 21 ps (20 to 80%) and tops
+   out at 0.637 V, where the settling run's fb stand-in rises in 12 ps to the rail, which
+   points at the retimer's output and the PFD's fb input, but that part of the trace was
+   not run. We also measured the oscillating ring's net current into a held vctrl at ss
+   over 100 whole cycles, 15.6 nA at a 2 ps step and 19.4 nA at 1 ps, which is about
+   1.3 ps of static error at code 4 and does not explain the shift.
+
+Whole deck stopped on the time step at ff
+   At the merge the ff lock bench stopped in its first trim piece, at 90 ps, with
+   "timestep too small". Its preset was 0.7 mV away from the one of the make lock-full
+   run that passed, and the same deck passed its first 3 ns at a 2.5 ps step. A piece that
+   stops on the time step now runs once more at 0.78 of the step, and a second stop
+   fails the bench.
+
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
@@ -1754,6 +1778,12 @@ A decaying phase record read as settled
    A slow exponential stays within 2 ps of the mean of its own tail, so it read as
    settled with a wrong final value. ``settle_time`` now refuses a record whose tail
    still moves by more than half the tolerance along a fitted line.
+
+Scale column written twice
+   The fit's table reader now refuses a table whose columns repeat a name. The jitter
+   estimate's ring warm-up writes every vector with ``wrdata ... all``, which writes time
+   again among them, so the model bench at ss failed there. The reader drops a repeated
+   time column when it equals the first and still refuses any other repeat.
 
 Planted faults
    Each planted fault in ``tests/faults`` is a patch that signoff applies to a copy of

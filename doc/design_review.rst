@@ -274,3 +274,87 @@ Review of the locking window
      - moderate
      - The row is judged over the bands whose span in the window meets 5.0 to 7.5 GHz.
      - ``ring`` bench row ``window_overlap_pct``.
+
+Review of the verification
+--------------------------
+
+The lock bench, the model and the verification around them were read against the
+specification's two-run route and the verification-time budget, with short runs at one
+corner where a case needed one (R22 to R25 and R33), and the plan's answers were then
+checked by arithmetic (R37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The ten whole-deck cycles started 2.70 mV from lock at tt (7.13 ps a cycle of
+       free-running ramp) together with the 60 ps step. Their phase error ran 60.5, 50.8,
+       39.0 and 26.8 ps, where the open-loop ramp alone gives 60.5, 53.4, 46.2 and
+       39.1 ps, so the sign check passed with no loop. vctrl at release was one sample of
+       about 5 mV of ring ripple.
+     - serious
+     - Every filter node is preset from the settling run's hold window, averaged over
+       whole ring cycles. Short whole-deck pieces trim the free-running error to 0.5 mV
+       or less by a secant on the measured fb period, the release carries a known
+       offset of about 20 ps from the settling run's mean phase error, and the
+       correction is judged against the open-loop ramp measured on the same deck.
+     - ``lock`` bench at every corner (rows ``lock``, ``model_agreement``); pytest
+       ``tests/test_lock.py`` (a record that follows the open-loop ramp fails, one
+       that corrects passes, a garbled one fails); ``make lock-full`` at tt, ss and ff,
+       recorded in the design notes.
+   * - R23
+     - The linear loop with a half-period delay read the bandwidth about 10% high (tt,
+       N = 16: 10.91 MHz against 9.90 MHz on the sampled loop from the same parameters),
+       because R1 C2 and R3 C3 are near one reference period. The phase margin was never
+       printed.
+     - moderate
+     - Bandwidth, peaking and phase margin come from the exact sampled loop (the charge
+       of each cycle as an impulse at the reference edge, the filter advanced over one
+       period). The pump table's target and the jitter estimate's transfers use the
+       same loop.
+     - pytest ``tests/test_loop.py`` (the sampled loop against the edge model on a
+       fitted set, and against the continuous loop where C2 and C3 vanish); ``model``
+       bench at every corner prints ``phase_margin_deg``.
+   * - R24
+     - The model, lock and logic benches read one fit from a cache that outlived a
+       sign-off run, so a second run in the same checkout reported figures from no
+       simulation of its own, and the cache key left out the leakage deck.
+     - serious
+     - The cache is gone and each bench fits for itself. The fit was made cheaper, and
+       its decks are plain ngspice decks under ``benches/``.
+     - pytest ``tests/test_fit.py``; every sign-off run; the fit's CPU in the design
+       notes, "Cost of the fit".
+   * - R25
+     - Kvco at the lock point came from a coarse vctrl grid (ss, N = 20: 6.60 GHz/V
+       against 6.41 GHz/V from three close points), and the bandwidth was judged at one
+       start phase while the chosen code moves with the start phase.
+     - moderate
+     - More vctrl points inside the locking window, and bandwidth and peaking judged at
+       the band and code of every cold start.
+     - ``model`` bench at every corner (rows ``bandwidth``, ``peaking``,
+       ``bandwidth_low``, ``bandwidth_high``).
+   * - R33
+     - CI took 287 CPU minutes, about 145 minutes on 2 cores against its 120, because the
+       faults reran the model and divider benches at every corner and the whole deck
+       spent 180 ns in warm-up. ``pip install`` is refused by an externally managed
+       system Python, so ``.ci/run`` failed on a fresh machine.
+     - moderate
+     - At most 200 CPU minutes, faults aimed at short benches or at rows of one corner,
+       the controller's codes in place soon after reset, and the Python requirements in
+       a virtual environment.
+     - The CPU table in the design notes, "Verification time", from the final CI run;
+       ``.ci/run`` on a clean clone with the system ``python3`` first on the PATH.
+   * - R37
+     - The measured benches alone came to 174 to 183 CPU minutes over three corners,
+       about 195 with the logic and the flow, before the faults and the new trim pieces.
+     - moderate
+     - The whole deck's warm-up is the bias start and the codes only, the pump's 30 seeds
+       run at its single worst setting, the deck benches were shortened, and the
+       mixed-deck calibration stays outside CI.
+     - The CPU table in the design notes, "Verification time", from the final CI run.

@@ -162,14 +162,17 @@ routed on M1 to M7.
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45
 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with
-`read_slang`, GNU make and Python 3.11 with NumPy, pytest and cocotb 2.1. Only a
+`read_slang`, GNU make and Python 3 with NumPy, pytest and cocotb 2.1 (`requirements.txt`;
+`.ci/run` installs them into a virtual environment under `build/venv`, since a system Python
+refuses `pip install`). Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
 failed is all on the pending list.
 
 The main jobs are the model bench, which fits the loop model to the block benches at one
 corner and runs the controller RTL against it (about 5 minutes, and 5 more at ss for the
 jitter estimate), and the lock bench of the PLL at N = 20 with the controller in the deck
-(about 24 minutes of one core):
+(about 23 minutes of one core). Each of them fits the blocks for itself, since no bench reads
+what another wrote:
 
     make model CORNER=ss
     make lock CORNER=tt
@@ -182,7 +185,8 @@ Other targets: `make netlist`, `make rtl-lint`, `make rtl-synth` (generic cells,
 `build/rtl/cells.txt`), `make rtl-reset-test`, `make logic` (the cocotb bench),
 `make bench-ring` (and `bench-divider`, `bench-buffer`, `bench-pfd`, `bench-cp`,
 `bench-bias`, `bench-lpf`, `bench-ref_stop`, `bench-park`, `bench-vctrl_leak`) with
-`CORNER=tt|ss|ff`, `make pump`, `make flow` (the controller through the OpenROAD flow, about 10 minutes on
+`CORNER=tt|ss|ff`, `make pump`, `make lock-full CORNER=...` (the lock bench and then the
+whole transistor deck through settling, outside CI, about 80 minutes of one core), `make flow` (the controller through the OpenROAD flow, about 10 minutes on
 two cores), `make crossings` (outside CI, about an hour of one core), and `make signoff`
 for the whole sign-off run. `.ci/run`
 does all of it as CI does.
@@ -193,10 +197,10 @@ does all of it as CI does.
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, and the kit's device symbols |
 | `spice/` | the levels above the leaves: `ring.sp`, `divider.sp`, `pll_core.sp` |
-| `benches/` | plain ngspice decks, one for each block; `cosim/` holds the controller's wrapper for the lock deck; `dev/` holds the behavioural stand-ins of the development loop |
+| `benches/` | plain ngspice decks, one for each block, and the fit's characterisation decks `fit_*.sp`; `cosim/` holds the controller's wrapper for the lock deck; `dev/` holds the behavioural stand-ins of the development loop |
 | `rtl/` | the controller in SystemVerilog, one module a file, and the generated pump table |
 | `tb/` | the cocotb logic bench, its driver around the loop model, and the Icarus reset test |
-| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge and linear loop model), `fit` (block runs to model parameters), `noise` (device noise from `.noise`, impulse sensitivity from charge kicks, the ring's phase noise), `jitter` (the other sources and the jitter budget through the fitted loop), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
+| `vilka/` | Python: `spice` (runs a deck on a corner header), `measure` (edges, phase, spur, settling), `mismatch` (seeded threshold offsets), `loop` (edge-by-edge model and the sampled loop), `fit` (runs the `benches/fit_*.sp` decks and reads model parameters from them), `noise` (device noise from `.noise`, impulse sensitivity from charge kicks, the ring's phase noise), `jitter` (the other sources and the jitter budget through the fitted loop), `cosim` (the controller in an ngspice deck), `pump_table` (writes `rtl/pump_table.svh`), `benches/` (the pump, model, logic and lock command benches) |
 | `signoff/` | `vilka.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest, with `tests/cases`; `tests/faults` holds the planted faults |
 | `flow/` | the controller through the stock ASAP7 OpenROAD flow: `config.mk`, the SDC and `run.sh` |
