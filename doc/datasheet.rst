@@ -378,7 +378,7 @@ Results
 -------
 
 The figures come from the runs below. Transistors means the schematics with their stated
-wire loads, and the model is the edge-by-edge and linear loop model fitted to the block
+wire loads, and the model is the edge-by-edge model and the exact sampled loop fitted to the block
 benches at the same corner and run with the controller RTL. No analog block is drawn, so
 no analog figure comes from an extracted layout.
 
@@ -388,8 +388,8 @@ no analog figure comes from an extracted layout.
 
    * - Run
      - What was run
-   * - 3f0a929 sign-off
-     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit 3f0a929, at tt,
+   * - 119e789 sign-off
+     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit 119e789, at tt,
        ss and ff, with the rows at ``wire_scale = 2`` in the same run. The ``flow`` rows
        are static timing from the kit's Liberty on the routed controller with extracted
        parasitics.
@@ -398,7 +398,15 @@ The lock rows come from the two runs of the lock bench at N = 20. Locked, the st
 phase error, the spur and the lock flag are from the settling run, in which the bias, PFD,
 pump, park buffer and filter are transistors, the ring and divider are stand-ins fitted at
 that corner, and the controller RTL runs in the deck. Power is from ten reference cycles
-of the whole core on transistors. A blank cell is a row held at one corner.
+of the whole core on transistors, started within 0.5 mV of lock with a 20 ps offset. The
+model's error is the larger of the settling run's and that of the ten cycles, which is the
+larger at every corner. A blank cell is a row held at one corner.
+
+The whole core on transistors was also run through the settling after a 60 ps step
+(``make lock-full``, outside sign-off, at commit 45655e6, on the fit and pump table before
+the present ones). It locked at tt, ss and ff with a static phase error of 1.04, -8.52
+and 4.79 ps, a spur of -76.2, -82.0 and -86.5 dBc read from its output edges, and a model
+error of 2.5, 16.9 and 4.0% of the step.
 
 .. list-table::
    :header-rows: 1
@@ -417,147 +425,147 @@ of the whole core on transistors. A blank cell is a row held at one corner.
      - 1.49 GHz
      - 4.38 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Highest frequency (fastest band, fast end of the control window)
      - 7.5 GHz
      - 15.09 GHz
      - 10.60 GHz
      - 21.06 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Band overlap
      - 3%
-     - 11.32%
+     - 11.31%
      - 6.65%
      - 18.94%
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Fastest band at vpark_hi
      - 7.56 GHz
      - 12.45 GHz
      - 8.91 GHz
      - 17.09 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Slowest band at vpark_lo
      - 4.96 GHz
      - 2.57 GHz
      - 1.50 GHz
      - 4.48 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Overlap over the locking window
      - 5%
      - 8.10%
      - 6.80%
      - 8.26%
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Lock at N = 20 with the controller in the deck
      - locked
      - 1
      - 1
      - 1
      - ``lock``, transistors and fitted stand-ins
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Static phase error
      - 20 ps
-     - 2.64 ps
-     - 1.02 ps
-     - 3.15 ps
+     - 2.67 ps
+     - 1.03 ps
+     - 3.17 ps
      - ``lock``, transistors and fitted stand-ins
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Static phase error with mismatch, 30 seeds
      - 20 ps
      - 15.5 ps
      - 17.1 ps
      - 16.5 ps
      - ``pump``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Reference spur at 6.25 GHz
      - -32 dBc
-     - -91.9 dBc
-     - -90.5 dBc
-     - -90.1 dBc
+     - -91.5 dBc
+     - -90.3 dBc
+     - -89.7 dBc
      - ``lock``, transistors and fitted stand-ins
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Controller's lock flag in the hold window
      - 1
      - 1
      - 1
      - 1
      - ``lock``, transistors and fitted stand-ins
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Power at 6.25 GHz into 100 fF
      - 20 mW
      - 1.30 mW
      -
      -
      - ``lock``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Loop bandwidth over N = 16 to 24
      - 6 to 24 MHz
-     - 7.95 to 10.51 MHz
-     - 9.79 to 13.89 MHz
-     - 8.12 to 9.92 MHz
+     - 8.29 to 10.40 MHz
+     - 8.96 to 13.56 MHz
+     - 7.69 to 9.99 MHz
      - ``model``, model
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Peaking of the closed loop
      - 2 dB
-     - 1.21 dB
-     - 0.84 dB
-     - 1.64 dB
+     - 1.08 dB
+     - 0.81 dB
+     - 1.55 dB
      - ``model``, model
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Cold start, reset release to lock flag
      - 5 us
+     - 4.40 us
      - 4.51 us
-     - 4.69 us
-     - 4.41 us
+     - 4.43 us
      - ``model``, model with the controller RTL
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Model against transistors after a phase step
      - 20%
-     - 1.39%
-     - 5.23%
-     - 1.84%
-     - ``lock``, model against transistors
-     - 3f0a929 sign-off
+     - 9.2%
+     - 22.9% (open)
+     - 7.2%
+     - ``lock``, model against the whole core's ten cycles
+     - 119e789 sign-off
    * - Integrated jitter at 6.25 GHz, 100 kHz to 156 MHz (estimate)
      - 4 ps (stretch 3 ps)
      -
-     - 2.83 ps
+     - 2.74 ps
      -
      - ``model``, transistor noise through the model, estimate
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Narrowest gated output pulse
      - 40%
      - 47.8%
      - 48.1%
      - 47.6%
      - ``buffer``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - vctrl step with the reference stopped
      - 20 mV
      - 5.8 mV
      - 6.1 mV
      - 8.5 mV
      - ``ref_stop``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Leakage of the whole vctrl net
      - 50 nA
      - 5.9 nA
      - 16.4 nA
      - 14.8 nA
      - ``vctrl_leak``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
 
 At N = 20 the controller picked band 8 and code 5 at tt, band 2 and code 4 at ss, and
 band 19 and code 6 at ff on the fitted model. The lock rows come from a noiseless
 transient and say nothing of random jitter. The jitter figure is an estimate at ss from
-device noise and impulse sensitivities on transistors, shaped by the fitted loop model.
-It meets the 4 ps limit and the 3 ps stretch goal. The ring gives 2.01 ps and the
-filter's R3 1.80 ps of it, and the reference's share (0.08 ps) assumes a floor of
+device noise and impulse sensitivities on transistors, shaped by the fitted sampled loop.
+It meets the 4 ps limit and the 3 ps stretch goal. The ring gives 1.92 ps and the
+filter's R3 1.75 ps of it, and the reference's share (0.08 ps) assumes a floor of
 -150 dBc/Hz at 312.5 MHz. A reference with a higher floor adds to the total as the
 root sum of squares.
 
@@ -584,84 +592,84 @@ sits from its limit.
      - 25.0 GHz
      - 43.0 GHz
      - ``divider``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Divider ratio errors, N = 16 to 24
      - 0
      - 0
      - 0
      - 0
      - ``divider``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Retimer setup, hold
      - 20%, 10 ps
      - 75.5%, 27.3 ps
      - 66.4%, 37.8 ps
      - 82.6%, 19.5 ps
      - ``divider``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Retimer launch after the ckn edge that captures its data (share of a ring period)
      - 0 to 50%
-     - 7.7 to 16.6%
-     - 11.5 to 25.0%
-     - 5.2 to 11.3%
+     - 7.8 to 16.6%
+     - 11.5 to 25.1%
+     - 5.3 to 11.3%
      - ``divider``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Tuning slope spread over the locking window
      - 1.6
      - 1.12
      - 1.09
      - 1.22
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - PFD reset pulse, nominal
      - 30 to 60 ps
      - 41.2 ps
      - 59.1 ps
      - 30.3 ps
      - ``pfd``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Icp R1 drift from -40 to 125 C
      - 10%
      - 4.0%
      - 3.4%
      - 3.7%
      - ``bias``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Park settling to 2 mV
      - 115 ns
      - 27.6 ns
      - 46.7 ns
      - 17.7 ns
      - ``park``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Logic bench failures (RTL against the tt model)
      - 0
      - 0
      -
      -
      - ``logic``, RTL against the model
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Setup slack of the routed controller (slow and fast Liberty)
      - 0 ns
-     - 0.253 ns
+     - 0.258 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Hold slack of the routed controller (slow and fast Liberty)
      - 0 ns
-     - 0.019 ns
+     - 0.018 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Detailed-route violations
      - 0
      - 0
      -
      -
      - ``flow``
-     - 3f0a929 sign-off
+     - 119e789 sign-off
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -686,36 +694,40 @@ row is a stretch row, printed and not judged. Every row holds.
      - 1.46 to 9.05 GHz
      - 4.32 to 19.26 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Band overlap, doubled wires
      - 3%
-     - 11.22%
+     - 11.21%
      - 6.65%
      - 18.70%
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Overlap over the locking window, doubled wires
      - 5%
      - 8.11%
      - 6.85%
      - 8.23%
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
    * - Fastest band at vpark_hi, doubled wires
      - 7.56 GHz
      - 11.20 GHz
      - 7.78 GHz
      - 15.86 GHz
      - ``ring``, transistors
-     - 3f0a929 sign-off
+     - 119e789 sign-off
 
 What is not met
 ---------------
 
-These rows are open. The figures of the design as it stands are from the 3f0a929
+These rows are open. The figures of the design as it stands are from the 119e789
 sign-off, and those of the attempts that were not kept are from the runs recorded in the
 design notes.
 
+* Model against transistors after a phase step, 20%. At ss the whole core's ten cycles
+  read 22.9% (9.2% at tt, 7.2% at ff). The loop's dynamics agree, but the whole core
+  settles to a static phase error of about -8.5 ps at ss, where the settling run and the
+  model settle near zero, and the block that moves it has not been found yet.
 * PFD reset pulse over 30 mismatch seeds, 30 to 60 ps. It reads 38.9 to 42.4 ps at tt,
   56.0 to 61.9 ps at ss and 28.6 to 31.0 ps at ff (pump bench, transistors). It falls
   below the window at ff and above it at ss. Three other reset paths were tried and not
@@ -742,14 +754,15 @@ Plots
 
 The fitted tuning curves of the 32 bands at tt, ss and ff, with the locking window shaded
 and the 5.0 and 7.5 GHz targets dashed. They are model parameters fitted to the ring's
-deck on transistors by the model bench of the 3f0a929 sign-off at each corner.
+deck on transistors by the model bench of the 119e789 sign-off at each corner.
 
 .. image:: lock_transient_tt.png
    :alt: Lock transient at tt
 
-The phase error at the PFD after a 60 ps step at tt, in the settling run and in the ten
-cycles of the whole core on transistors, each against the model, and vctrl averaged over
-each reference cycle. It comes from the lock bench of the 3f0a929 sign-off at tt.
+The phase error at the PFD after a 60 ps step at tt in the settling run, and from a
+20 ps offset in the ten cycles of the whole core on transistors, each against the model,
+and vctrl averaged over each reference cycle. It comes from the lock bench of the 119e789
+sign-off at tt.
 
 .. image:: phase_noise_ss.png
    :alt: Phase noise by source at ss (estimate)
@@ -757,11 +770,12 @@ each reference cycle. It comes from the lock bench of the 3f0a929 sign-off at tt
 Phase noise L(f) of each source at the output and of their sum at ss, with the ring's
 free-running phase noise dashed and the jitter band shaded. The legend gives each
 source's integrated jitter. It is an estimate from the impulse sensitivity and .noise
-through the loop model, from the model bench of the 3f0a929 sign-off at ss (band 2,
-code 4, vctrl 0.2093 V). ``make plots`` redraws it from the last model run at ss.
+through the sampled loop, from the model bench of the 119e789 sign-off at ss (band 2,
+code 4, vctrl 0.2097 V). ``make plots`` redraws it from the last model run at ss.
 
 .. image:: controller_layout.png
    :alt: Routed controller
 
-The controller after the stock ASAP7 OpenROAD flow in the 3f0a929 sign-off, 2,420
+The controller after the stock ASAP7 OpenROAD flow in the earlier 3f0a929 sign-off,
+whose RTL differs from the present one only in its pump table, 2,420
 standard cells of 285.7 um2, routed on M1 to M7.

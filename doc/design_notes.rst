@@ -493,36 +493,57 @@ Whole deck stopped on the time step at ff
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
-   ``.ci/run`` on a clean clone of commit 3f0a929 took 52.6 minutes on 8 cores and
-   337 minutes of CPU (``/usr/bin/time``), against the 200 minutes that would keep a 2-core
-   machine within 120 minutes, so CI is over its CPU budget. The command benches print their
-   own CPU. A deck bench runs one single-threaded ngspice, so its figure is the span from
-   its deck to its log, which stands for its CPU on a machine with a core free for it.
+   ``.ci/run`` on a clean clone of commit 119e789, with an empty HOME and the system
+   ``python3`` first on the PATH, took 35.6 minutes on 8 cores and 200.4 minutes of CPU
+   (``/usr/bin/time``, 11,909 s user and 113 s system). The budget is 200 minutes, which
+   keeps a 2-core machine within 120 minutes, so CI sits at its budget with no margin and
+   0.4 minutes over it. The run of 3f0a929 took 52.6 and 337 minutes.
+
+   The lock, model and pump benches print their own CPU. For the other runs we sampled
+   the CPU of every process of the run once a second from ``/proc``, keyed by its run
+   folder. The sampler started about 8 minutes into the run, so the runs that had ended
+   by then (ring, buffer, divider at tt, ss and ff) are given as the span from their deck
+   to their log, which matched the sampled CPU within 1% where both exist.
 
    =================  ======================================  ==========================
    Bench              Runs                                    CPU, all runs
    =================  ======================================  ==========================
-   lock               tt, ss, ff (1258 to 1323 s)             65 minutes
-   pump               three corners, three doubled sweeps     56 minutes
-   divider            three corners, three doubled, four      54 minutes
-                      resistor spreads (253 to 370 s)
-   model              three corners, three doubled (268 to    34 minutes
-                      306 s, 605 s at ss with the jitter)
-   ring               three corners, three doubled            24 minutes
-   park, vctrl_leak   three corners each                      21 minutes
-   pfd, ref_stop,     three corners each                      14 minutes
+   lock               tt, ss, ff (1076 to 1136 s, each with   55.5 minutes
+                      its own fit)
+   model              three corners, three doubled (225 to    27.5 minutes
+                      237 s, 500 s at ss with the jitter)
+   divider            three corners, three doubled, four      26.7 minutes
+                      resistor spreads (134 to 207 s)
+   pump               three corners (315 to 319 s), three     21.8 minutes
+                      doubled sweeps (118 to 120 s)
+   ring               three corners, three doubled            17.2 minutes
+                      (156 to 188 s)
+   vctrl_leak, park   three corners each                      10.3 minutes
+   pfd, ref_stop,     three corners each                      8.9 minutes
    cp, bias, buffer
-   flow               one run, two threads                    about 10 minutes
-   logic              one run                                 1 minute
-   faults             lpf at three corners (1582 s, 426 s of  about 53 minutes
-                      it the jitter at ss), divider at three,
-                      flow, logic
-   pytest and build                                           about 4 minutes
+   flow               one run, two threads                    8.1 minutes
+   logic              one run, with its own fit               3.9 minutes
+   faults             lpf and divider at tt (242 and 152 s),  17.8 minutes
+                      logic (229 s), flow (443 s)
+   pytest and build                                           2.7 minutes
    =================  ======================================  ==========================
 
-   The model, lock and logic benches of a corner still share one fit through
-   ``build/fit-cache``, and which bench fits first varies, so the lock and model figures
-   above hold the fit in some runs and not in others.
+   The fit cache is gone, so the model, lock and logic benches run ten fits where the run
+   of 3f0a929 ran six, at 177 to 196 s each. What is left to cut, by size: the lock
+   bench's two trim pieces repeat the 72 ns warm-up that the controller's register writes
+   need (138 to 222 s each), and a deck with the codes held from reset would need only
+   the bias start; the settling run steps at 3 ps throughout (408 to 588 s); the
+   doubled-wire model runs fit again for one row each.
+
+Ring period caught on the time step
+   In the sign-off run of 119e789 the tt lock bench's second trim piece read an fb period
+   of exactly 3200.00 ps (0.000 mV from lock), as it did in a run of the same code by
+   hand, and its open-loop ramp read 0.000 ps a cycle. The whole deck steps at exactly
+   3.2 ps, and at 6.25 GHz a ring period is exactly 50 steps, so we think the ring's
+   period is pulled onto the time grid once it comes within a small range of it. A step
+   that does not divide the ring period at lock (for example 3.1 ps) should show whether
+   that is so. That run has not been made yet. The ss and ff pieces read 0.075 and
+   0.491 mV from lock, so there the period stayed off the grid.
 
 Loop model
 ----------
@@ -546,7 +567,7 @@ Sampled loop
    L(z) = (Icp T / N) sum_i b_i h_i z / ((z - d_i)(z - 1)). The bench evaluates L and
    H = L / (1 + L) on z = exp(j 2 pi f T) up to f_ref / 2 and reads the -3 dB frequency of
    H, its peaking above 0 dB and the phase margin, which is 180 degrees plus the phase of
-   L where |L| = 1.
+   L where the magnitude of L is 1.
 
    A half-period delay is what the sampling costs when the charge reaches C1 at once. Here
    R1 C2 and R3 C3 are 0.70 and 0.89 of a period at tt and 1.00 and 1.21 at ss (fitted
@@ -679,14 +700,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 jitter is built from sensitivities and device noise, and every figure in this section is
 an estimate. The model bench runs it at ss, at the band, code and vctrl where the
 controller locks N = 20 on the fitted model, and prints ``jitter_ps`` for the jitter rows.
-``python3 -m vilka.jitter`` runs the same estimate from a parameter file. The figures below
-come from the model bench at ss on the wider ring of ring attempt 3
+``python3 -m vilka.jitter`` runs the same estimate from a parameter file. The ring's
+description below comes from the model bench at ss on the wider ring of ring attempt 3
 (``SIGNOFF_CORNER=ss python3 -m vilka.benches.model``, with its own fit, run folder
-``build/runs/model-ss``), where N = 20 locks on band 2, code 4 and 0.2093 V with a
-10.7 MHz loop. Device noise and sensitivities come from the schematics on transistors,
-and the loop's shaping from the fitted linear model, here the continuous loop with the
-half-period delay. The estimate now shapes every source with the sampled loop instead
-(see "Loop model"). A source that enters at vctrl or in the ring is corrected once a
+``build/runs/model-ss``), where N = 20 locked on band 2, code 4 and 0.2093 V. The table of
+sources is from the model bench at ss in the sign-off run of 119e789, where N = 20 locks
+on band 2, code 4 and 0.2097 V with a 10.1 MHz loop on the sampled loop. Device noise and
+sensitivities come from the schematics on transistors, and every source is shaped by the
+sampled loop (see "Loop model"). A source that enters at vctrl or in the ring is corrected once a
 reference cycle, so it passes through 1 - G/(1 + L). The reference and the PFD edges
 pass through N G/(1 + L) and the pump's current through (2 pi N / Icp) G/(1 + L), with G
 the continuous loop and L the sampled one at z = exp(s T). Aliased noise from beyond f_ref / 2 is left out.
@@ -722,20 +743,21 @@ Other sources
    ========================  ==========  ====================================================
    Source                    ps rms      Shaping
    ========================  ==========  ====================================================
-   ring                      2.01        1/(1 + G)
-   R3                        1.80        Kvco through the filter, 1/(1 + G)
-   R1                        0.71        Kvco through the filter, 1/(1 + G)
-   pump current              0.45        2 pi N / Icp, G/(1 + G)
-   bias current              0.17        as the pump
+   ring                      1.92        1/(1 + G)
+   R3                        1.75        Kvco through the filter, 1/(1 + G)
+   R1                        0.69        Kvco through the filter, 1/(1 + G)
+   pump current              0.44        2 pi N / Icp, G/(1 + G)
+   bias current              0.16        as the pump
    PFD edges                 0.15        N H
-   PFD current               0.15        as the pump
+   PFD current               0.14        as the pump
    reference (assumed)       0.08        N H
    ck_split and retimer      0.07        N H
-   total (root sum)          2.83
+   total (root sum)          2.74
    ========================  ==========  ====================================================
 
-   The total meets the 4 ps limit and the 3 ps stretch goal. The model bench took 274 s of
-   CPU for the estimate at ss. On the first ring (half as wide, the design before ring
+   These figures are from the model bench at ss in the sign-off run of 119e789 (band 2,
+   code 4 at N = 20, the sampled loop's transfers). The total meets the 4 ps limit and the
+   3 ps stretch goal. The model bench took 266 s of CPU for the estimate at ss. On the first ring (half as wide, the design before ring
    attempt 3) the same bench gave 3.07 ps: 2.57 ps from the ring, whose own noise was
    -77.0 dBc/Hz at 1 MHz, and 1.49 ps from R3.
 

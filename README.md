@@ -44,34 +44,38 @@ lock flag needs phase_ok for 64 cycles and a 128-cycle count within one.
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone of commit 3f0a929 (the sign-off
+The figures come from the whole `.ci/run` on a clean clone of commit 119e789 (the sign-off
 run below), at tt, ss and ff. All are simulations of the schematics with the stated wire
-loads, on transistors unless the bench is `model`, which is the edge-by-edge and linear loop
-model fitted to the block benches at that corner and run with the controller RTL. The lock
-rows come from the two-run route of the `lock` bench: locked, static phase error, spur and
-the lock flag from the settling run (bias, PFD, pump, park buffer and filter on transistors,
-ring and divider as stand-ins fitted at the corner, the controller in `d_cosim`), power and
-the count and sign checks from ten cycles of the whole transistor deck. The jitter is an
-estimate: device noise from `.noise` and impulse sensitivities from charge kicks on the
-transistor schematics, shaped by the fitted loop model at ss. Nothing analog is drawn, so no
-analog figure comes from an extracted layout.
+loads, on transistors unless the bench is `model`, which is the edge-by-edge model and the
+exact sampled loop fitted to the block benches at that corner and run with the controller
+RTL. The lock rows come from the two runs of the `lock` bench. Locked, the static phase
+error, the spur and the lock flag come from the settling run (bias, PFD, pump, park buffer
+and filter on transistors, ring and divider as stand-ins fitted at the corner, the
+controller in `d_cosim`). Power comes from the whole transistor deck's ten cycles, which
+start within 0.5 mV of lock with a 20 ps offset and must show the right count and a
+correction against their measured open-loop ramp. The model's error is the larger of the
+two runs' and names its run below. The jitter is an estimate: device noise from `.noise` and
+impulse sensitivities from charge kicks on the transistor schematics, shaped by the fitted
+sampled loop at ss. Nothing analog is drawn, so no analog figure comes from an extracted
+layout.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Bench (run) | Status |
 |---|---|---|---|---|---|---|
-| Lock at N = 20, with the controller in the deck | locked | 1 | 1 | 1 | `lock` | met |
-| Static phase error | 20 ps | 2.64 ps | 1.02 ps | 3.15 ps | `lock` | met |
-| Reference spur at 6.25 GHz | -32 dBc | -91.9 dBc | -90.5 dBc | -90.1 dBc | `lock` | met |
-| Power at 6.25 GHz into 100 fF | 20 mW | 1.30 mW | | | `lock` | met |
-| Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` | met |
-| Model against transistors after the step | 20% | 1.39% | 5.23% | 1.84% | `lock` | met |
-| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 7.95 to 10.51 MHz | 9.79 to 13.89 MHz | 8.12 to 9.92 MHz | `model` | met |
-| Peaking | 2 dB | 1.21 dB | 0.84 dB | 1.64 dB | `model` | met |
-| Cold start, reset release to lock flag | 5 us | 4.51 us | 4.69 us | 4.41 us | `model` | met |
-| Integrated jitter, 100 kHz to 156 MHz (estimate) | 4 ps, stretch 3 ps | | 2.83 ps | | `model` | met |
+| Lock at N = 20, with the controller in the deck | locked | 1 | 1 | 1 | `lock` (settling run and whole deck) | met |
+| Static phase error | 20 ps | 2.67 ps | 1.03 ps | 3.17 ps | `lock` (settling run) | met |
+| Reference spur at 6.25 GHz | -32 dBc | -91.5 dBc | -90.3 dBc | -89.7 dBc | `lock` (settling run) | met |
+| Power at 6.25 GHz into 100 fF | 20 mW | 1.30 mW | | | `lock` (whole deck) | met |
+| Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` (settling run) | met |
+| Model against transistors after the step | 20% | 9.2% | 22.9% | 7.2% | `lock` (whole deck's ten cycles) | open at ss |
+| Bandwidth over N = 16 to 24 | 6 to 24 MHz | 8.29 to 10.40 MHz | 8.96 to 13.56 MHz | 7.69 to 9.99 MHz | `model` | met |
+| Peaking | 2 dB | 1.08 dB | 0.81 dB | 1.55 dB | `model` | met |
+| Phase margin, least over the cold starts (printed, no row) | | 68.2 deg | 63.3 deg | 67.5 deg | `model` | |
+| Cold start, reset release to lock flag | 5 us | 4.40 us | 4.51 us | 4.43 us | `model` | met |
+| Integrated jitter, 100 kHz to 156 MHz (estimate) | 4 ps, stretch 3 ps | | 2.74 ps | | `model` | met |
 | Logic bench failures (RTL against the tt model) | 0 | 0 | | | `logic` | met |
 | Lowest frequency | 5.0 GHz | 2.54 GHz | 1.49 GHz | 4.38 GHz | `ring` | met |
 | Highest frequency | 7.5 GHz | 15.09 GHz | 10.60 GHz | 21.06 GHz | `ring` | met |
-| Band overlap | 3% | 11.32% | 6.65% | 18.94% | `ring` | met |
+| Band overlap | 3% | 11.31% | 6.65% | 18.94% | `ring` | met |
 | Fastest band at vpark_hi | 7.56 GHz | 12.45 GHz | 8.91 GHz | 17.09 GHz | `ring` | met |
 | Slowest band at vpark_lo | 4.96 GHz | 2.57 GHz | 1.50 GHz | 4.48 GHz | `ring` | met |
 | Overlap over the locking window | 5% | 8.10% | 6.80% | 8.26% | `ring` | met |
@@ -79,7 +83,7 @@ analog figure comes from an extracted layout.
 | First CML cell divides up to | 9 GHz | 31.5 GHz | 25.0 GHz | 43.0 GHz | `divider` | met |
 | Divider ratio errors, N = 16 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
 | Retimer setup, hold | 20%, 10 ps | 75.5%, 27.3 ps | 66.4%, 37.8 ps | 82.6%, 19.5 ps | `divider` | met |
-| Retimer launch after the capturing ckn edge | 0 to 50% | 7.7 to 16.6% | 11.5 to 25.0% | 5.2 to 11.3% | `divider` | met |
+| Retimer launch after the capturing ckn edge | 0 to 50% | 7.8 to 16.6% | 11.5 to 25.1% | 5.3 to 11.3% | `divider` | met |
 | Narrowest gated output pulse | 40% | 47.8% | 48.1% | 47.6% | `buffer` | met |
 | Static phase error with mismatch, 30 seeds | 20 ps | 15.5 ps | 17.1 ps | 16.5 ps | `pump` | met |
 | PFD reset pulse, nominal | 30 to 60 ps | 41.2 ps | 59.1 ps | 30.3 ps | `pfd` | met |
@@ -92,25 +96,34 @@ analog figure comes from an extracted layout.
 | Range with doubled wire loads (stretch) | 5.0 to 7.5 GHz | 2.50 to 13.33 GHz | 1.46 to 9.05 GHz | 4.32 to 19.26 GHz | `ring` | met |
 | Overlap over the locking window, doubled wires | 5% | 8.11% | 6.85% | 8.23% | `ring` | met |
 | Fastest band at vpark_hi, doubled wires | 7.56 GHz | 11.20 GHz | 7.78 GHz | 15.86 GHz | `ring` | met |
-| Band overlap, doubled wires | 3% | 11.22% | 6.65% | 18.70% | `ring` | met |
-| Setup slack of the routed controller (slow and fast Liberty) | 0 ns | 0.253 ns | | | `flow` | met |
-| Hold slack of the routed controller (slow and fast Liberty) | 0 ns | 0.019 ns | | | `flow` | met |
+| Band overlap, doubled wires | 3% | 11.21% | 6.65% | 18.70% | `ring` | met |
+| Setup slack of the routed controller (slow and fast Liberty) | 0 ns | 0.258 ns | | | `flow` | met |
+| Hold slack of the routed controller (slow and fast Liberty) | 0 ns | 0.018 ns | | | `flow` | met |
 | Detailed-route violations | 0 | 0 | | | `flow` | met |
 
 The controller picked band 8, code 5 at tt, band 2, code 4 at ss and band 19, code 6 at ff
-for N = 20 on the fitted model. Over N = 16 to 24 it uses codes 4 to 6 at tt, 4 to 5 at ss
-(the lowest code the registers allow, from N = 18 up) and 5 to 8 at ff. The lock rows'
-figures are from a noiseless transient, so they say nothing of random jitter. The jitter
-row's sources at ss are the ring (2.01 ps), the filter's R3 (1.80 ps) and R1 (0.71 ps),
-the pump, bias and PFD currents (0.45, 0.17 and 0.15 ps), the PFD's edges (0.15 ps), the
-retimer (0.07 ps) and an assumed reference floor of -150 dBc/Hz (0.08 ps), added as the
-root sum of squares. The `flow` rows are static timing from the kit's Liberty on the routed
-controller, not transistors. Rows not met are listed in `signoff/pending` with their
-reasons.
+for N = 20 on the fitted model. The settling run's own model error is 1.4%, 5.2% and 1.9%.
+In the whole deck's ten cycles the transistors correct 1.14, 1.32 and 1.09 times as much as
+the model beyond the open-loop ramp. At ss the whole deck settles to a static error of
+-8.5 ps where the settling run and the model settle near zero, which is why the model
+misses there (design notes, "Model agreement at ss after the start in lock"). The lock
+rows' figures are from a noiseless transient, so they say nothing of random jitter. The
+jitter row's sources at ss are the ring (1.92 ps), the filter's R3 (1.75 ps) and R1
+(0.69 ps), the pump, bias and PFD currents (0.44, 0.16 and 0.14 ps), the PFD's edges
+(0.15 ps), the retimer (0.07 ps) and an assumed reference floor of -150 dBc/Hz (0.08 ps),
+added as the root sum of squares. The `flow` rows are static timing from the kit's Liberty
+on the routed controller, not transistors. Rows not met are listed in `signoff/pending`
+with their reasons.
 
-The whole sign-off run (`.ci/run`, with the build and tests) took 52.6 minutes on 8 cores
-and 337 minutes of CPU, which is over the 200 CPU minutes that a 2-core machine would need
-to stay within 120 minutes. `doc/design_notes.rst` gives the CPU of each bench.
+The whole deck through settling (`make lock-full`, outside CI, at commit 45655e6, before
+the present fit and pump table) locked at all three corners, with a static phase error of
+1.04, -8.52 and 4.79 ps, a spur of -76.2, -82.0 and -86.5 dBc read from its output edges,
+and a model error of 2.5%, 16.9% and 4.0% of the 60 ps step at tt, ss and ff.
+
+The whole sign-off run (`.ci/run`, with the build and tests, an empty HOME and the system
+`python3` first on the PATH) took 35.6 minutes on 8 cores and 200.4 minutes of CPU, at the
+200-minute budget that keeps a 2-core machine within 120 minutes and 0.4 minutes over it.
+`doc/design_notes.rst` gives the CPU of each bench.
 
 ### Doubled wire loads
 
@@ -121,9 +134,9 @@ model at N = 20.
 
 | Corner | Band overlap | Locking-window overlap | Cell 1 limit over ring top | Retimer setup | Static error, pump | Static error, model |
 |---|---|---|---|---|---|---|
-| tt | 11.32 / 11.22% | 8.10 / 8.11% | 1.82 / 1.34 | 75.5 / 65.7% | 5.85 / 5.69 ps | 2.41 / 0.45 ps |
-| ss | 6.65 / 6.65% | 6.80 / 6.85% | 2.05 / 1.48 | 66.4 / 48.4% | 6.23 / 7.56 ps | 1.67 / 5.96 ps |
-| ff | 18.94 / 18.70% | 8.26 / 8.23% | 1.81 / 1.36 | 82.6 / 75.7% | 8.58 / 7.49 ps | 3.21 / 1.87 ps |
+| tt | 11.31 / 11.21% | 8.10 / 8.11% | 1.82 / 1.34 | 75.5 / 65.7% | 5.85 / 5.69 ps | 2.43 / 0.11 ps |
+| ss | 6.65 / 6.65% | 6.80 / 6.85% | 2.05 / 1.48 | 66.4 / 48.4% | 6.23 / 7.56 ps | 1.72 / 4.26 ps |
+| ff | 18.94 / 18.70% | 8.26 / 8.23% | 1.81 / 1.36 | 82.6 / 75.7% | 8.58 / 7.49 ps | 3.21 / 1.90 ps |
 
 The ring is twice as wide as the first cut's, with a varactor branch 12.5% stronger than
 twice (design notes, ring attempt 3), so the wires are a smaller share of its nodes and every
@@ -136,9 +149,9 @@ misses at two crossings, as at the corners, and these are listed in `signoff/pen
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the phase error at the PFD after the 60 ps step, in the settling run and in
-the ten cycles of the whole transistor deck, each against the model, and vctrl, from the
-sign-off run's lock bench at tt. `make plots` redraws it from the last `make lock`.
+The plot shows the phase error at the PFD after the 60 ps step in the settling run, and
+from the 20 ps offset in the ten cycles of the whole transistor deck, each against the
+model, and vctrl, from the sign-off run's lock bench at tt. `make plots` redraws it from the last `make lock`.
 
 ![Tuning curves at tt, ss and ff](doc/tuning_curves.png)
 
@@ -154,8 +167,9 @@ sign-off run's model bench at ss.
 
 ![Routed controller](doc/controller_layout.png)
 
-The controller after the stock ASAP7 OpenROAD flow, from the sign-off run's flow bench
-(`make flow`, then `make layout-plot`, redraws it): 2,420 standard cells of 285.7 um2,
+The controller after the stock ASAP7 OpenROAD flow, from the flow bench of the earlier
+sign-off run of 3f0a929, whose controller RTL is the present one apart from the pump
+table (`make flow`, then `make layout-plot`, redraws it): 2,420 standard cells of 285.7 um2,
 routed on M1 to M7.
 
 ## Running it
