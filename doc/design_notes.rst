@@ -478,8 +478,16 @@ Model agreement at ss after the start in lock
    the settling run's -1.02 ps, about 20.5 ps away. So the loop's dynamics agree and the
    static error does not. On the whole deck at ss, fb rises in 21 ps (20 to 80%) and tops
    out at 0.637 V, where the settling run's fb stand-in rises in 12 ps to the rail, which
-   points at the retimer's output and the PFD's fb input, but that part of the trace was
-   not run. We also measured the oscillating ring's net current into a held vctrl at ss
+   points at the retimer's output and the PFD's fb input. To check it we ran the pump
+   bench's nominal deck at ss, code 4, by hand with fb's edge shaped as on the whole deck
+   (a 35 ps ramp, about 21 ps from 20 to 80%, to 0.958 vdd, with its midpoint kept). The
+   zero-charge offset moved from 6.23 to 0.71 ps at vpark_lo and from 2.93 to -2.58 ps at
+   vpark_mid, about -5.5 ps at both (the slower ramp alone -3.9 ps, the lower level alone
+   -1.3 ps, 20 s of CPU a run). So the retimer's weaker fb edge at ss gives most of the
+   -7.5 ps shift, and the fit, whose PFD deck drives fb with a 20 ps ramp to the rail,
+   cannot see it. Either the fit's PFD and pump decks take fb from the retimer's own
+   output stage, or fb gets a driver with a full-swing edge as fast as the reference's. We
+   also measured the oscillating ring's net current into a held vctrl at ss
    over 100 whole cycles, 15.6 nA at a 2 ps step and 19.4 nA at 1 ps, which is about
    1.3 ps of static error at code 4 and does not explain the shift.
 
