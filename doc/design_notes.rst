@@ -549,9 +549,13 @@ Ring period caught on the time step
    hand, and its open-loop ramp read 0.000 ps a cycle. The whole deck steps at exactly
    3.2 ps, and at 6.25 GHz a ring period is exactly 50 steps, so we think the ring's
    period is pulled onto the time grid once it comes within a small range of it. A step
-   that does not divide the ring period at lock (for example 3.1 ps) should show whether
-   that is so. That run has not been made yet. The ss and ff pieces read 0.075 and
-   0.491 mV from lock, so there the period stayed off the grid.
+   that does not divide the ring period at lock should show whether that is so, and we
+   ran that piece's deck by hand to the end of its warm-up at 3.2 and at 3.1 ps (about
+   161 s of CPU each). At 3.2 ps it read 3200.00 ps again, and at 3.1 ps 3199.76 ps,
+   0.077 mV from lock. So the exact figure is the time grid's, and the piece was really
+   about 0.08 mV from lock, with an open-loop ramp near 0.24 ps a cycle where the bench
+   read none. That is well inside the trim's 0.5 mV, but the whole deck's step should not
+   divide 160 ps. The ss and ff pieces read 0.075 and 0.491 mV from lock.
 
 Loop model
 ----------
