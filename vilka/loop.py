@@ -812,23 +812,16 @@ class SampledLoop:
     def unity_gain(self):
         """First frequency where |L| falls to 1."""
         frequency, _ = self.sweep()
-        level = np.abs(self.open_loop(frequency))
-        below = np.flatnonzero(level < 1.0)
-        if below.size == 0 or below[0] == 0:
-            raise ValueError("the sampled loop has no unity-gain point below f_ref/2")
-        low, high = frequency[below[0] - 1], frequency[below[0]]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            if abs(self.open_loop(middle)) < 1.0:
-                high = middle
-            else:
-                low = middle
-        return math.sqrt(low * high)
+        gain_db = 20 * np.log10(np.abs(self.open_loop(frequency)))
+        try:
+            return _first_below(self.open_loop, frequency, gain_db, level=0.0)
+        except ValueError:
+            raise ValueError("the sampled loop has no unity-gain point below f_ref/2") from None
 
-    def phase_margin(self):
+    def phase_margin(self, unity=None):
         """180 degrees plus the phase of L at its unity-gain frequency, the phase followed
         up from -180 degrees at low frequency."""
-        unity = self.unity_gain()
+        unity = self.unity_gain() if unity is None else unity
         frequency = np.geomspace(1e3, unity, 2000)
         phase = np.unwrap(np.angle(self.open_loop(frequency)))
         # the double integrator sits at -180 degrees, whichever branch angle() starts on
@@ -836,8 +829,8 @@ class SampledLoop:
         return 180.0 + math.degrees(phase[-1])
 
     def figures(self):
-        return LoopFigures(self.bandwidth(), self.peaking(), self.phase_margin(),
-                           self.unity_gain())
+        unity = self.unity_gain()
+        return LoopFigures(self.bandwidth(), self.peaking(), self.phase_margin(unity), unity)
 
 
 def sampled_figures(icp, kvco, n, filter, t_ref):
