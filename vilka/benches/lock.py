@@ -517,9 +517,6 @@ class Released:
     def t_release(self):
         return self.found["release_time"]
 
-    def vctrl_at(self, moment):
-        return float(np.interp(moment, self.data["time"], self.data["v(vctrl)"]))
-
 
 def trim_step(points, kvco):
     """vctrl move that brings the free-running fb period to T_REF: a secant through the last
