@@ -120,7 +120,7 @@ N 1960 180 1980 180 {lab=y}
 N 1940 250 1940 60 {lab=ck}
 N 1940 60 1980 60 {lab=ck}
 C {devices/pmos_lvt.sym} 2000 -220 2 1 {name=N7 l=20n nfin=2}
-T {2 fins: drives the 5 gate fins
+T {2 fins: drives the 10 gate fins
 of N10 and N11} 2130 -250 0 0 0.2 0.2 {}
 N 2020 -250 2020 -300 {lab=vdd}
 N 2020 -220 2100 -220 {lab=vdd}
@@ -154,17 +154,18 @@ N 2960 -30 2960 -220 {lab=fbn}
 N 2960 -220 2980 -220 {lab=fbn}
 N 2960 -30 2960 180 {lab=fbn}
 N 2960 180 2980 180 {lab=fbn}
-C {devices/pmos_lvt.sym} 3000 -220 2 1 {name=N11 l=20n nfin=3}
-T {3 fins: as N10, pmos a third
+C {devices/pmos_lvt.sym} 3000 -220 2 1 {name=N11 l=20n nfin=6}
+T {6 fins: as N10, pmos a third
 weaker a fin} 3130 -250 0 0 0.2 0.2 {}
 N 3020 -250 3020 -300 {lab=vdd}
 N 3020 -220 3100 -220 {lab=vdd}
 N 3100 -220 3100 -300 {lab=vdd}
 N 3020 -190 3020 -30 {lab=fb}
 N 3020 -30 3020 150 {lab=fb}
-C {devices/nmos_lvt.sym} 3000 180 0 0 {name=N10 l=20n nfin=2}
-T {2 fins: static output into the
-1 fF route and the PFD} 3130 170 0 0 0.2 0.2 {}
+C {devices/nmos_lvt.sym} 3000 180 0 0 {name=N10 l=20n nfin=4}
+T {4 fins: the PFD's fb input and its
+phase-check tap need an edge as fast as
+the reference's and the full rail} 3130 170 0 0 0.2 0.2 {}
 N 3020 210 3020 300 {lab=vss}
 N 3020 180 3100 180 {lab=vss}
 N 3100 180 3100 300 {lab=vss}
