@@ -1628,6 +1628,37 @@ Retimer launch edge
    reads 7.7 to 16.6%, and the same divider with the retimer on ckp reads -41.8 to -32.2%,
    with setup 75.2% and hold 28.0 ps, which the setup and hold rows still pass.
 
+Retimer output too weak for the PFD
+   On the whole deck at ss, fb rose in 21 ps (20 to 80%) and reached only 0.958 vdd,
+   where the reference rises in about 12 ps to the rail. The retimer's output inverter
+   (3p/2n fins) drives the PFD's fb input and, through it, the PFD's 30 kohm phase-check
+   tap, which draws about 20 uA while its 4 fF fills. The weak edge moved the pump's
+   zero-charge offset by about -5.5 ps at ss (see "Model agreement at ss after the start
+   in lock"), an offset that neither the fit's PFD deck nor the settling run's stand-in
+   showed. The inverter is now 6p/4n fins. A trace deck of the divider at 6.25 GHz,
+   N = 20, loaded by the PFD (run by hand at commit cf78017, transistors) gave:
+
+   ======  ==================  ==================  ===================  =================
+   Corner  Rise, 20 to 80%     fb 30 ps after      fb 100 ps after      ckn to fb
+           (3p/2n, 6p/4n)      its mid-swing       its mid-swing        (3p/2n, 6p/4n)
+   ======  ==================  ==================  ===================  =================
+   ss      19.9, 11.6 ps       0.904, 0.956 vdd    0.942, 0.971 vdd     26.1, 24.9 ps
+   tt      11.1, 7.0 ps        0.937, 0.969 vdd    0.964, 0.982 vdd     17.5, 17.6 ps
+   ff      6.7, 4.6 ps         0.952, 0.976 vdd    0.979, 0.990 vdd     11.9, 12.6 ps
+   ======  ==================  ==================  ===================  =================
+
+   The level still sits 3 to 4% under the rail while the tap fills. Buffering the tap
+   inside the PFD took fb to the rail in the same trace deck, but it adds devices to the
+   PFD, whose mismatch draw follows its device lines, so it was not done. The divider
+   bench at ss and ff (run by hand at cf78017) read every figure as before within 0.1%,
+   except launch_min_pct at ff, 5.30 to 5.83%, and launch_max_pct at ss, 25.05 to 23.87%.
+   The lock bench at ss with the new inverter (``SIGNOFF_CORNER=ss python3 -m
+   vilka.benches.lock`` at cf78017, transistors) trimmed in two pieces to 0.075 mV and
+   read a model error of 2.63% in its ten whole-deck cycles, where the sign-off run of
+   119e789 read 22.9%. The whole deck corrected 14.86 ps beyond the open-loop ramp and
+   the model 14.33 ps (ratio 1.04, 1.33 before). The settling run, which has no retimer,
+   read as before (static phase error 1.03 ps, spur -90.26 dBc, model error 5.16%).
+
 Clock gate and output buffer
 ----------------------------
 
