@@ -1658,6 +1658,9 @@ Retimer output too weak for the PFD
    119e789 read 22.9%. The whole deck corrected 14.86 ps beyond the open-loop ramp and
    the model 14.33 ps (ratio 1.04, 1.33 before). The settling run, which has no retimer,
    read as before (static phase error 1.03 ps, spur -90.26 dBc, model error 5.16%).
+   At tt and ff (the same bench at the same commit) the ten cycles read 2.29% and 2.58%
+   (9.2% and 7.2% before), with correction ratios of 0.97 at both, so the model agrees
+   within 5.2% at every corner.
 
 Clock gate and output buffer
 ----------------------------
