@@ -489,7 +489,9 @@ Model agreement at ss after the start in lock
    output stage, or fb gets a driver with a full-swing edge as fast as the reference's. We
    also measured the oscillating ring's net current into a held vctrl at ss
    over 100 whole cycles, 15.6 nA at a 2 ps step and 19.4 nA at 1 ps, which is about
-   1.3 ps of static error at code 4 and does not explain the shift.
+   1.3 ps of static error at code 4 and does not explain the shift. We then widened the
+   retimer's output inverter, and the ten cycles read 2.3 to 2.6% at every corner (see
+   "Retimer output too weak for the PFD" under Divider), so the row left the pending list.
 
 Whole deck stopped on the time step at ff
    At the merge the ff lock bench stopped in its first trim piece, at 90 ps, with
