@@ -27,7 +27,7 @@ PCLK_HZ = 100e6
 # it, so that the codes reach the core 30 to 55 ns after reset (with the reference's phase
 # against pclk) instead of about 155 ns.
 CONFIG_PCLK_HZ = 1e9
-CONFIG_END = 20e-9
+CONFIG_END = 40e-9
 
 
 class CosimError(RuntimeError):

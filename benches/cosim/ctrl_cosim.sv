@@ -4,6 +4,10 @@ module ctrl_cosim (
     output logic [13:0] outputs
 );
 
+  localparam logic [4:0] N_RESET = 5'd20;
+  localparam logic [3:0] IDLE_CYCLES = 4'd2;
+  localparam logic [3:0] LAST_CYCLE = IDLE_CYCLES + 4'd8;
+
   logic       preset_n;
   logic       pclk;
   logic       ref_clk;
@@ -16,6 +20,8 @@ module ctrl_cosim (
 
   logic [3:0] cycle;
   logic [1:0] write_index;
+  logic       slot;
+  logic       needed;
   logic       psel;
   logic [2:0] paddr;
   logic [7:0] pwdata;
@@ -28,21 +34,25 @@ module ctrl_cosim (
           n_preset, band_preset, icp_preset} = inputs;
   assign outputs = {lock, ndiv_p, icp, band};
 
-  // NDIV, BAND, PUMP, then CTRL with enable and both overrides, a setup and an access
-  // cycle each, after four idle cycles for the controller's own reset synchroniser
+  // BAND, PUMP, CTRL with enable and both overrides, then NDIV, a setup and an access cycle
+  // each, after the two cycles of the controller's own reset synchroniser. The first write
+  // starts the first handshake into the reference domain and the others all go in the
+  // second, so the band write comes first and NDIV is skipped at its reset value.
   always_ff @(posedge pclk or negedge preset_n)
     if (!preset_n) cycle <= '0;
-    else if (cycle != 4'd12) cycle <= cycle + 4'd1;
+    else if (cycle != LAST_CYCLE) cycle <= cycle + 4'd1;
 
-  assign write_index = 2'(cycle - 4'd4 >> 1);
-  assign psel = cycle >= 4'd4 && cycle < 4'd12;
+  assign write_index = 2'(cycle - IDLE_CYCLES >> 1);
+  assign slot = cycle >= IDLE_CYCLES && cycle < LAST_CYCLE;
+  assign needed = write_index != 2'd3 || n_preset != N_RESET;
+  assign psel = slot && needed;
 
   always_comb
     case (write_index)
-      2'd0: {paddr, pwdata} = {3'd1, 3'd0, n_preset};
-      2'd1: {paddr, pwdata} = {3'd2, 3'd0, band_preset};
-      2'd2: {paddr, pwdata} = {3'd3, 4'd0, icp_preset};
-      default: {paddr, pwdata} = {3'd0, 8'b0000_1101};
+      2'd0: {paddr, pwdata} = {3'd2, 3'd0, band_preset};
+      2'd1: {paddr, pwdata} = {3'd3, 4'd0, icp_preset};
+      2'd2: {paddr, pwdata} = {3'd0, 8'b0000_1101};
+      default: {paddr, pwdata} = {3'd1, 3'd0, n_preset};
     endcase
 
   /* verilator lint_off PINCONNECTEMPTY */
