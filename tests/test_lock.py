@@ -516,76 +516,214 @@ def test_ten_cycles_with_a_missing_fb_edge_fail():
     assert checks["count_right"] == 0 and checks["ring_count_max"] == 40
 
 
-# trim pieces
+# trim inside the run
 
-def test_trim_step_from_the_fitted_gain_then_the_secant():
+LPF_CELL = (".subckt lpf vctrl1 vctrl vss\nC2 vctrl1 vss {0.8p*cap_scale} m=1\n"
+            "R1 vctrl1 nz {2k*res_scale} m=1\nC1 nz vss {80p*cap_scale} m=1\n"
+            "Cw2 nz vss {0.15f*cap_scale*wire_scale} m=1\nR3 vctrl1 vctrl {12k*res_scale} m=1\n"
+            "C3 vctrl vss {0.2p*cap_scale} m=1\n.ends\n")
+
+
+class Loads:
+    vctrl1_load = 300e-15
+    vctrl_load = 35e-15
+
+
+def test_trim_capacitances_from_the_netlist_and_the_fitted_loads(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF_CELL)
+    monkeypatch.setattr(lock.fit, "corner_scales",
+                        lambda corner: {"cap_scale": 1.2, "res_scale": 1.2, "wire_scale": 2.0})
+    capacitances = lock.trim_capacitances(netlist, Loads(), "ss")
+    assert list(capacitances) == ["xcore.xlpf.nz", "vctrl", "xcore.vctrl1"]
+    assert capacitances["xcore.xlpf.nz"] == pytest.approx(1.2 * (80e-12 + 0.3e-15))
+    assert capacitances["xcore.vctrl1"] == pytest.approx(1.2 * 0.8e-12 + 300e-15)
+    assert capacitances["vctrl"] == pytest.approx(1.2 * 0.2e-12 + 35e-15)
+
+
+def test_trim_capacitances_refuse_another_filter(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock.fit, "corner_scales", lambda corner: {"cap_scale": 1.0,
+                                                                   "res_scale": 1.0,
+                                                                   "wire_scale": 1.0})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF_CELL.replace("C3 vctrl vss", "R4 vctrl n4 1k\nC4 n4 vss 1p\nC3 vctrl vss"))
+    with pytest.raises((lock.LockError, lock.fit.FitError)):
+        lock.trim_capacitances(netlist, Loads(), "tt")
+    netlist.write_text(LPF_CELL)
+    bad = Loads()
+    bad.vctrl_load = float("nan")
+    with pytest.raises(lock.LockError):
+        lock.trim_capacitances(netlist, bad, "tt")
+
+
+def pulse_points(line, dv):
+    """(time, current) of one altered trim source, with the script's amplitude filled in."""
+    values = line.split("= [")[1].split("]")[0].split()
+    return [(float(at), dv if value.startswith("$&") else float(value))
+            for at, value in zip(values[::2], values[1::2])]
+
+
+def test_trim_pulses_charge_each_node_by_its_capacitance():
+    capacitances = {"xcore.xlpf.nz": 80e-12, "vctrl": 0.24e-12, "xcore.vctrl1": 1.1e-12}
+    start = 60e-9
+    lines = lock.trim_pulses(capacitances, start)
+    assert len(lines) == 2 * len(capacitances)
+    dv = -2.3e-3
+    for index, capacitance in enumerate(capacitances.values()):
+        let, alter = lines[2 * index], lines[2 * index + 1]
+        assert let == (f"let trim_amp{index} = {capacitance:.6e} * trim_dv / "
+                       f"{lock.TRIM_PULSE:.6e}")
+        assert alter.startswith(f"alter @itrim{index}[pwl] = [ ")
+        amplitude = capacitance * dv / lock.TRIM_PULSE
+        points = pulse_points(alter, amplitude)
+        times = [at for at, _ in points]
+        assert times == sorted(times) and len(set(times)) == len(times)
+        # zero before the pulse and from its end on, so zero at the release
+        assert points[0][1] == points[1][1] == points[-1][1] == 0
+        assert points[1][0] == pytest.approx(start)
+        assert points[-1][0] == pytest.approx(start + lock.TRIM_PULSE + lock.TRIM_EDGE)
+        charge = np.trapezoid([value for _, value in points], times)
+        assert charge == pytest.approx(capacitance * dv, rel=1e-6)
+    with pytest.raises(lock.LockError):
+        lock.trim_pulses({"vctrl": 0.0}, start)
+
+
+def test_trim_sources_one_a_node_at_zero():
+    lines = lock.trim_sources({"xcore.xlpf.nz": 80e-12, "vctrl": 0.24e-12})
+    assert lines == ["itrim0 0 xcore.xlpf.nz pwl(0 0 1 0 2 0 3 0 4 0)",
+                     "itrim1 0 vctrl pwl(0 0 1 0 2 0 3 0 4 0)"]
+
+
+def test_measurements_follow_the_warm_up_one_trim_step_apart():
+    assert lock.measure_stop(lock.WARM_UP, 1) == lock.WARM_UP
+    step = lock.measure_stop(lock.WARM_UP, 3) - lock.measure_stop(lock.WARM_UP, 2)
+    assert step == pytest.approx(lock.TRIM_LENGTH)
+    # the next fb periods are read only after the pulse has ended and the ring settled
+    assert step - (lock.FREE_PERIODS + 0.5) * lock.T_REF >= \
+        lock.TRIM_DELAY + lock.TRIM_PULSE + lock.TRIM_EDGE + lock.TRIM_SETTLE - 1e-15
+
+
+TRIM_LOG = """fb_period = 3.19088E-09
+trim piece 1 shift 0 period 3.19088E-09 error 2.99222
+Reducing trtol to 1 for xspice 'A' devices
+trim piece 2 shift -0.00300077 period 3.19997E-09 error 0.00850807
+release_time = 9.75021E-08
+"""
+
+
+def test_trim_record_reads_every_measurement():
+    pieces = lock.trim_record(TRIM_LOG)
+    assert [piece["piece"] for piece in pieces] == [1, 2]
+    assert pieces[1]["shift"] == pytest.approx(-3.00077e-3)
+    assert pieces[0]["period"] == pytest.approx(3.19088e-9)
+    assert pieces[1]["error_mv"] == pytest.approx(0.00850807)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    TRIM_LOG.replace("trim piece 2", "trim piece 3"),
+    TRIM_LOG.replace("shift -0.00300077", "shift $&trim_shift"),
+    TRIM_LOG.replace("error 0.00850807", "error"),
+    TRIM_LOG.replace("period 3.19997E-09", "period -3.19997E-09"),
+    TRIM_LOG.replace("error 2.99222", "error nan"),
+])
+def test_trim_record_refuses_a_garbled_log(log):
+    with pytest.raises(lock.LockError):
+        lock.trim_record(log)
+
+
+def test_period_drift_of_a_ramping_ring():
+    # each period 0.1 ps longer than the last: five periods move by 0.4 ps
+    periods = lock.T_REF + 0.1e-12 * np.arange(6)
+    edges = np.concatenate(([10e-9], 10e-9 + np.cumsum(periods)))
     kvco = 6e9
-    period = lock.T_REF * (1 + 1e-3)
-    first = lock.trim_step([(0.3, period)], kvco)
-    # 0.1% slow is 6.25 MHz, about 1.04 mV at 6 GHz/V
-    assert first == pytest.approx(lock.F_TARGET * 1e-3 / kvco, rel=0.01)
-    # a secant that says the slope is half the fitted one doubles the move
-    slope = -period ** 2 * kvco / lock.N_DIV / 2
-    second = lock.trim_step([(0.3, period), (0.301, period + slope * 1e-3)], kvco)
-    assert second == pytest.approx((lock.T_REF - period - slope * 1e-3) / slope)
+    expected = lock.N_DIV * 0.5e-12 / lock.T_REF ** 2 / kvco * 1e3
+    drift = lock.period_drift_mv(edges, 9e-9, 40e-9, kvco)
+    assert drift == pytest.approx(expected, rel=0.02)
+    falling = np.concatenate(([10e-9], 10e-9 + np.cumsum(periods[::-1])))
+    assert lock.period_drift_mv(falling, 9e-9, 40e-9, kvco) == pytest.approx(-expected, rel=0.02)
+    steady = 10e-9 + lock.T_REF * np.arange(7)
+    assert lock.period_drift_mv(steady, 9e-9, 40e-9, kvco) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(lock.LockError):
-        lock.trim_step([(0.3, period), (0.301, period + 1e-15)], kvco)
+        lock.period_drift_mv(edges, 9e-9, 15e-9, kvco)
     with pytest.raises(lock.LockError):
-        lock.trim_step([], kvco)
+        lock.period_drift_mv(edges, 9e-9, 40e-9, 0.0)
 
 
-class Trimmed:
-    """simulate() stood in by a ring whose fb period follows vctrl through a curved gain."""
-
-    def __init__(self, lock_level, gain, tolerance=lock.TRIM_TOLERANCE):
-        self.lock_level, self.gain, self.tolerance, self.calls = lock_level, gain, tolerance, []
-
-    def __call__(self, bench, name, t_stop, preset, kvco, save, phase_step):
-        level = preset["vctrl"]
-        self.calls.append(dict(preset))
-        offset = level - self.lock_level
-        free = lock.F_TARGET + self.gain * offset * (1 - 3 * offset)
-        error = abs(free - lock.F_TARGET) / kvco
-        found = {"fb_period": lock.N_DIV / free, "free_hz": free, "preset_error_mv": error * 1e3}
-        if error <= self.tolerance:
-            found["release_time"] = lock.WARM_UP + 2e-9
-        return {}, found, 100.0, 80.0
+CAPACITANCES = {"xcore.xlpf.nz": 80e-12, "vctrl": 0.24e-12, "xcore.vctrl1": 1.1e-12}
 
 
 def trim_bench(tmp_path):
-    return lock.Bench("h", "b", "c", tmp_path, ["nz", "vctrl", "vctrl1"])
+    return lock.Bench("h", "b", "c", tmp_path, ["nz", "vctrl", "vctrl1"], CAPACITANCES)
 
 
-def test_trim_pieces_reach_the_tolerance(tmp_path, monkeypatch):
-    fake = Trimmed(0.2630, 5.0e9)
+class Trimmed:
+    """simulate() stood in by a run whose measurements and fb edges are given."""
+
+    def __init__(self, errors, drift=0.0, slope=None):
+        self.errors, self.drift, self.slope = errors, drift, slope
+
+    def __call__(self, bench, name, t_stop, preset, kvco, save, phase_step):
+        pieces = [{"piece": index + 1, "shift": -1e-3 * index, "period": lock.T_REF,
+                   "error_mv": error} for index, error in enumerate(self.errors)]
+        found = {"fb_period": lock.T_REF, "free_hz": lock.F_TARGET,
+                 "preset_error_mv": self.errors[-1]}
+        if self.errors[-1] <= lock.TRIM_TOLERANCE * 1e3:
+            found["release_time"] = lock.measure_stop(bench.warm_up, len(pieces)) + 2e-9
+            found["run_end"] = t_stop + (len(pieces) - 1) * lock.TRIM_LENGTH
+        if self.slope is not None:
+            found["trim_slope"] = self.slope
+        # fb edges whose period grows by drift (s) a period
+        periods = lock.T_REF + self.drift * np.arange(60)
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        time_axis = np.arange(0.0, edges[-1], 2e-12)
+        phase = np.interp(time_axis, edges, np.arange(edges.size))
+        data = {"time": time_axis,
+                "v(fb)": 0.5 * VDD * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))}
+        marks = {piece["piece"]: 80.0 + 30.0 * index for index, piece in enumerate(pieces)}
+        return data, found, pieces, 200.0, marks
+
+
+def trim_run(tmp_path, monkeypatch, fake):
     monkeypatch.setattr(lock, "simulate", fake)
-    monkeypatch.setattr(lock, "check_bias", lambda data: None)
-    monkeypatch.setattr(lock, "check_codes", lambda data, band, code: None)
-    (tmp_path / "transistor1.dat").write_text("")
+    monkeypatch.setattr(lock, "check_bias", lambda data, warm_up: None)
+    monkeypatch.setattr(lock, "check_codes", lambda data, band, code, warm_up, until: None)
     preset = {"xcore.xlpf.nz": 0.2660, "vctrl": 0.2658, "xcore.vctrl1": 0.2661}
     log = []
-    # the fitted gain is 15% off, so the first move falls short
-    run = lock.released_run(trim_bench(tmp_path), "transistor", 1e-7, preset, 5.75e9, [],
-                            8, 5, log)
-    assert run.pieces == len(fake.calls) <= lock.TRIM_PIECES
-    assert run.found["preset_error_mv"] <= lock.TRIM_TOLERANCE * 1e3
-    assert run.trim_cpu == pytest.approx(100.0 * (run.pieces - 1) + 80.0)
-    # every node moves with vctrl, so their differences stay as the settling run left them
-    for call in fake.calls:
-        assert call["xcore.xlpf.nz"] - call["vctrl"] == pytest.approx(0.0002)
-        assert call["xcore.vctrl1"] - call["vctrl"] == pytest.approx(0.0003)
-    assert len([line for line in log if " piece " in line]) == run.pieces
+    run = lock.released_run(trim_bench(tmp_path), "transistor", 1e-7, preset, 5.75e9, [], 8, 5,
+                            log)
+    return run, log
 
 
-def test_trim_pieces_stop_at_their_count(tmp_path, monkeypatch):
-    fake = Trimmed(0.2630, 5.0e9, tolerance=0.0)
-    monkeypatch.setattr(lock, "simulate", fake)
-    monkeypatch.setattr(lock, "check_bias", lambda data: None)
-    monkeypatch.setattr(lock, "check_codes", lambda data, band, code: None)
-    preset = {"xcore.xlpf.nz": 0.2660, "vctrl": 0.2658, "xcore.vctrl1": 0.2661}
-    with pytest.raises(lock.LockError):
-        lock.released_run(trim_bench(tmp_path), "transistor", 1e-7, preset, 5.75e9, [], 8, 5, [])
-    assert len(fake.calls) == lock.TRIM_PIECES
+def test_trim_inside_the_run_releases_from_its_last_measurement(tmp_path, monkeypatch):
+    run, log = trim_run(tmp_path, monkeypatch, Trimmed([2.3, 0.6, 0.1]))
+    assert run.pieces == 3
+    assert run.warm_cpu == 80.0 and run.trim_cpu == run.measured_cpu == 140.0
+    assert run.measured_at == pytest.approx(lock.WARM_UP + 2 * lock.TRIM_LENGTH)
+    assert run.end == pytest.approx(1e-7 + 2 * lock.TRIM_LENGTH)
+    # every node moves by the same shift, so their differences stay as they were
+    assert run.preset == pytest.approx({"xcore.xlpf.nz": 0.2640, "vctrl": 0.2638,
+                                        "xcore.vctrl1": 0.2641})
+    lines = [line for line in log if " piece " in line]
+    assert len(lines) == 3
+    assert "0.600 mV from lock" in lines[1] and "after 30.0 s of CPU (trim step)" in lines[1]
+    assert "after 80.0 s of CPU (warm-up)" in lines[0]
+
+
+def test_trim_that_never_gets_there_fails(tmp_path, monkeypatch):
+    with pytest.raises(lock.LockError, match="after 4 measurements"):
+        trim_run(tmp_path, monkeypatch, Trimmed([2.3, 1.2, 0.9, 0.7]))
+    with pytest.raises(lock.LockError, match="rises with vctrl"):
+        trim_run(tmp_path, monkeypatch, Trimmed([2.3, 1.2], slope=1e-8))
+
+
+def test_trim_with_a_drifting_ring_fails(tmp_path, monkeypatch):
+    # 0.2 ps a period is 0.34 mV over the five periods at 5.75 GHz/V, 0.4 ps 0.68 mV
+    trim_run(tmp_path, monkeypatch, Trimmed([0.1], drift=0.2e-12))
+    with pytest.raises(lock.LockError, match="drifts"):
+        trim_run(tmp_path, monkeypatch, Trimmed([0.1], drift=0.4e-12))
+    with pytest.raises(lock.LockError, match="drifts"):
+        trim_run(tmp_path, monkeypatch, Trimmed([0.1], drift=-0.4e-12))
 
 
 def test_deck_presets_every_filter_node(tmp_path):
@@ -595,7 +733,18 @@ def test_deck_presets_every_filter_node(tmp_path):
     assert ".ic v(xcore.xlpf.nz)=0.266010 v(vctrl)=0.265820 v(xcore.vctrl1)=0.266130" in text
     assert f"let ref_edge = step_fb - {27e-12:.6e}" in text
     assert f"if preset_error_mv le {lock.TRIM_TOLERANCE * 1e3:.4f}" in text
+    assert text.count("shell touch piece.piece") == lock.TRIM_PIECES
+    assert text.count("alter @itrim0[pwl]") == lock.TRIM_PIECES - 1
+    t_last = lock.measure_stop(lock.WARM_UP, lock.TRIM_PIECES) + 1e-7 - lock.WARM_UP
+    assert f"tran {lock.STEP:.3e} {t_last:.6e} 0" in text
+    # the first step from the fitted gain, the others by the secant
+    assert text.count("let trim_slope = -fb_period * fb_period * 5.700000e+09 / 20") == 1
+    assert text.count("let trim_slope = (fb_period - trim_last_period)") == lock.TRIM_PIECES - 2
     del preset["xcore.vctrl1"]
+    with pytest.raises(lock.LockError):
+        lock.deck(bench, 1e-7, preset, 5.7e9, ["v(fb)"], "piece")
+    preset["xcore.vctrl1"] = 0.26613
+    bench.capacitances = {"vctrl": 0.24e-12}
     with pytest.raises(lock.LockError):
         lock.deck(bench, 1e-7, preset, 5.7e9, ["v(fb)"], "piece")
 
@@ -628,33 +777,39 @@ def test_filter_nets_by_their_core_names():
 # route
 
 class Piece:
-    def __init__(self, cpu, warm_cpu):
-        self.cpu, self.warm_cpu = cpu, warm_cpu
+    def __init__(self, cpu, measured_cpu, measured_at=lock.WARM_UP,
+                 end=lock.WARM_UP + 50e-9):
+        self.cpu, self.measured_cpu = cpu, measured_cpu
+        self.measured_at, self.end = measured_at, end
 
 
 def test_route_from_the_timed_piece():
-    t_piece = lock.WARM_UP + 50e-9
-    rate, whole, runs = lock.route(400.0, Piece(600.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+    t_whole = lock.WARM_UP + 1000e-9
+    rate, whole, runs = lock.route(400.0, Piece(600.0, 450.0), t_whole)
     assert rate == pytest.approx(3.0)
     assert whole == pytest.approx(400.0 + 450.0 + 3000.0)
     assert runs == 2
-    rate, whole, runs = lock.route(400.0, Piece(475.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+    rate, whole, runs = lock.route(400.0, Piece(475.0, 450.0), t_whole)
     assert rate == pytest.approx(0.5)
     assert whole == pytest.approx(1350.0) and runs == 1
+    # the rate counts from the last measurement, after the trim steps
+    rate, _, _ = lock.route(400.0, Piece(475.0, 450.0, lock.WARM_UP + 25e-9), t_whole)
+    assert rate == pytest.approx(1.0)
     # exactly at the limit the single run stays
-    _, whole, runs = lock.route(lock.ROUTE_LIMIT - 950.0, Piece(475.0, 450.0), t_piece,
-                                lock.WARM_UP + 1000e-9)
+    _, whole, runs = lock.route(lock.ROUTE_LIMIT - 950.0, Piece(475.0, 450.0), t_whole)
     assert whole == pytest.approx(lock.ROUTE_LIMIT) and runs == 1
 
 
 def test_route_refuses_a_piece_it_cannot_read():
-    t_piece = lock.WARM_UP + 50e-9
+    t_whole = lock.WARM_UP + 1000e-9
     with pytest.raises(lock.LockError):
-        lock.route(400.0, Piece(600.0, None), t_piece, lock.WARM_UP + 1000e-9)
+        lock.route(400.0, Piece(600.0, None), t_whole)
     with pytest.raises(lock.LockError):
-        lock.route(400.0, Piece(400.0, 450.0), t_piece, lock.WARM_UP + 1000e-9)
+        lock.route(400.0, Piece(400.0, 450.0), t_whole)
     with pytest.raises(lock.LockError):
-        lock.route(400.0, Piece(600.0, 450.0), lock.WARM_UP, lock.WARM_UP + 1000e-9)
+        lock.route(400.0, Piece(600.0, 450.0, end=lock.WARM_UP), t_whole)
+    with pytest.raises(lock.LockError):
+        lock.route(400.0, Piece(600.0, 450.0), lock.WARM_UP)
 
 
 def test_process_cpu_reads_this_process():
@@ -691,9 +846,9 @@ def test_ten_cycles_refuse_a_record_with_nan():
         lock.transistor_cycles(data, VDD / 2, t_release)
 
 
-def code_record(switch):
+def code_record(switch, end=lock.WARM_UP + 1e-9):
     """Code nets that change from their reset values to band 8, code 5 at switch."""
-    time_axis = np.arange(0.0, lock.WARM_UP + 1e-9, 0.1e-9)
+    time_axis = np.arange(0.0, end, 0.1e-9)
     data = {"time": time_axis}
     after = time_axis >= switch
     for net, reset, preset in ([(f"band{bit}", 16 >> bit & 1, 8 >> bit & 1) for bit in range(5)]
@@ -713,23 +868,39 @@ def test_codes_must_hold_over_the_free_running_periods():
         lock.check_codes(code_record(window - 3e-9), 9, 5)
 
 
-def _piece_log(stopped):
-    lines = ["fb_period = 3.2e-09", "free_hz = 6.25e+09", "preset_error_mv = 0.1"]
+def test_codes_must_hold_to_the_last_measurement():
+    window = lock.WARM_UP - (lock.FREE_PERIODS + 0.5) * lock.T_REF
+    until = lock.measure_stop(lock.WARM_UP, 3)
+    record = code_record(window - 3e-9, until + 1e-9)
+    lock.check_codes(record, 8, 5, lock.WARM_UP, until)
+    record["v(icp0)"][record["time"] > until - 5e-9] = 0.0
+    with pytest.raises(lock.LockError):
+        lock.check_codes(record, 8, 5, lock.WARM_UP, until)
+    # a record that ends before the last measurement is refused
+    with pytest.raises(lock.LockError):
+        lock.check_codes(code_record(window - 3e-9), 8, 5, lock.WARM_UP, until)
+
+
+def _piece_log(stopped, released=False):
+    lines = ["fb_period = 3.2e-09", "free_hz = 6.25e+09", "preset_error_mv = 0.1",
+             "trim piece 1 shift 0 period 3.2e-09 error 0.1"]
+    if released:
+        lines += ["release_time = 5.8e-08", "run_end = 1e-07"]
     if stopped:
         lines.insert(0, "doAnalyses: TRAN:  Timestep too small; time = 8.99e-11")
     return "\n".join(lines) + "\n"
 
 
-def _fake_pieces(monkeypatch, tmp_path, stops):
+def _fake_pieces(monkeypatch, tmp_path, stops, released=False):
     steps = []
 
     def run_timed(run_dir, name, text):
         steps.append(float(text))
         stopped = len(steps) <= stops
-        (tmp_path / f"{name}.log").write_text(_piece_log(stopped))
+        (tmp_path / f"{name}.log").write_text(_piece_log(stopped, released))
         (tmp_path / f"{name}.dat").write_text(
             "time v(fb)\n0 0\n%g 0.1\n%g 0.2\n" % (lock.WARM_UP / 2, lock.WARM_UP))
-        return 0, 10.0, 5.0
+        return 0, 10.0, {1: 5.0}
 
     monkeypatch.setattr(lock, "deck", lambda bench, *args: f"{bench.step}")
     monkeypatch.setattr(lock, "run_timed", run_timed)
@@ -738,15 +909,28 @@ def _fake_pieces(monkeypatch, tmp_path, stops):
 
 def test_piece_stopped_on_the_time_step_runs_again_finer(monkeypatch, tmp_path):
     steps = _fake_pieces(monkeypatch, tmp_path, stops=1)
-    bench = lock.Bench("", "", "", tmp_path, [], step=3.2e-12)
-    data, found, cpu, warm_cpu = lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
+    bench = lock.Bench("", "", "", tmp_path, [], {}, step=3.2e-12)
+    data, found, pieces, cpu, marks = lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
     assert steps == [3.2e-12, pytest.approx(3.2e-12 * lock.RETRY_STEP_SCALE, rel=1e-9)]
     assert cpu == 20.0 and found["fb_period"] == 3.2e-09
+    # the stopped run's CPU counts towards every measurement of the one after it
+    assert marks == {1: 15.0} and len(pieces) == 1
 
 
 def test_piece_stopped_twice_on_the_time_step_fails(monkeypatch, tmp_path):
     steps = _fake_pieces(monkeypatch, tmp_path, stops=2)
-    bench = lock.Bench("", "", "", tmp_path, [], step=3.2e-12)
+    bench = lock.Bench("", "", "", tmp_path, [], {}, step=3.2e-12)
     with pytest.raises(lock.LockError):
         lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
     assert len(steps) == 2
+
+
+def test_released_run_must_reach_its_end(monkeypatch, tmp_path):
+    _fake_pieces(monkeypatch, tmp_path, stops=0, released=True)
+    bench = lock.Bench("", "", "", tmp_path, [], {}, step=3.2e-12)
+    # the waveform ends at the warm-up, short of run_end
+    with pytest.raises(lock.LockError, match="stopped at"):
+        lock.simulate(bench, "piece", 1e-7, 0.25, 5e9, [])
+    # a run_end that does not follow from the run's length and measurements
+    with pytest.raises(lock.LockError, match="run_end"):
+        lock.simulate(bench, "piece", 2e-7, 0.25, 5e9, [])

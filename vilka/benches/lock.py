@@ -20,25 +20,40 @@ F_REF = 312.5e6
 T_REF = 1.0 / F_REF
 N_DIV = 20
 F_TARGET = N_DIV * F_REF
-STEP = 3.2e-12
+# The whole deck's step must not divide the 160 ps ring period at lock: at 3.2 ps the ring
+# was pulled onto the time grid and read exactly 3200.00 ps a divided period.
+STEP = 3.1e-12
 RETRY_STEP_SCALE = 0.78
 PHASE_STEP = 60e-12
 SETTLE_TOLERANCE = 2e-12
 HOLD_CYCLES = 64
 # Every run starts from the .ic presets with the rest at zero. The warm-up lets the bias
-# start and the controller take its codes, which it drives from 44.8 ns because its
-# register writes run on a fast pclk right after reset (30 to 55 ns with the reference's
-# phase against pclk). fb is measured over its last periods, from 6.4 ns after the codes.
-WARM_UP = 72e-9
+# start and the controller take its codes, which it drives from 28.8 ns (27.6 to 29.8 ns
+# with the reference's phase against pclk). fb is measured over its last periods, from
+# 6.4 ns after the codes.
+WARM_UP = 56e-9
+# The settling run keeps the warm-up its figures were set with, so that its release and
+# hold window stay where they were.
+SETTLING_WARM_UP = 72e-9
 FREE_PERIODS = 6
 RELEASE_MARGIN = 1e-9
 # the controller's lock flag rises about 650 ns after its reset with an ideal loop
 LOCK_FLAG_TIME = 720e-9
-# Each trim piece is one run to the end of the warm-up with the pump held off. A run
-# releases only when its free-running error is within TRIM_TOLERANCE (vctrl equivalent
-# through the fitted Kvco), and stops otherwise for the next piece.
+# A run releases only when its free-running error is within TRIM_TOLERANCE (vctrl
+# equivalent through the fitted Kvco). Otherwise every filter node is moved by the secant
+# step inside the same run and fb is measured again, TRIM_PIECES measurements at most.
 TRIM_TOLERANCE = 0.5e-3
 TRIM_PIECES = 4
+# Each node's trim source gives it its own capacitance times the step over one pulse, so
+# the whole filter moves together and its resistors carry no current. The next
+# measurement starts TRIM_SETTLE after the pulse. A measurement whose fb period moves by
+# more than the tolerance over its own periods cannot show the error to that tolerance.
+TRIM_DELAY = 0.1e-9
+TRIM_PULSE = 1e-9
+TRIM_EDGE = 20e-12
+TRIM_SETTLE = 1e-9
+TRIM_LENGTH = TRIM_DELAY + TRIM_PULSE + TRIM_EDGE + TRIM_SETTLE + (FREE_PERIODS + 0.5) * T_REF
+TRIM_DRIFT = TRIM_TOLERANCE
 # The settling run settles for 2.5 times the model's settle time, and for 4.2 R1 C1 at
 # least. The loop leaves a tail with the time constant of the filter's zero, 236 ns at ss,
 # which needs about 950 ns there to fall within the hold window's tolerance.
@@ -65,7 +80,6 @@ SETTLING_STEP = 3e-12
 TUNING_SPACING = 1e-3
 RING_HARMONICS = (1, 2, 3)
 FB_RAMP = 20e-12
-WARM_UP_MARK = "warm_up_done"
 POLL = 0.2
 
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural.sp"
@@ -211,22 +225,150 @@ def shifted(preset, delta):
     return {net: level + delta for net, level in preset.items()}
 
 
+def trim_capacitances(netlist, params, corner):
+    """Capacitance that each filter node's trim source charges, by the node's core name: the
+    filter cell's own capacitors from the netlist, with the fitted loads of the pump and
+    park buffer at vctrl1 and of the ring at vctrl."""
+    values = fit.filter_values(Path(netlist).read_text(), fit.corner_scales(corner))
+    lpf = lpf_nodes(netlist)
+    zero = [node for node in lpf if node not in ("vctrl1", "vctrl")]
+    if sorted(lpf) != sorted(zero + ["vctrl1", "vctrl"]) or len(zero) != 1:
+        raise LockError(f"the filter's nodes {lpf} are not vctrl1, vctrl and one zero node")
+    loads = (params.vctrl1_load, params.vctrl_load)
+    if not all(math.isfinite(load) and load >= 0 for load in loads):
+        raise LockError(f"fitted loads {loads} F on vctrl1 and vctrl")
+    by_node = {zero[0]: values["c1"], "vctrl1": values["c2"] + params.vctrl1_load,
+               "vctrl": values["c3"] + params.vctrl_load}
+    return {net: by_node[node] for node, net in zip(lpf, filter_nets(lpf))}
+
+
+def trim_sources(capacitances):
+    """One current source a filter node, zero until a trim step sets its pulse."""
+    return [f"itrim{index} 0 {net} pwl(0 0 1 0 2 0 3 0 4 0)"
+            for index, net in enumerate(capacitances)]
+
+
+def trim_pulses(capacitances, start):
+    """Control lines that give every filter node its capacitance times trim_dv as one
+    current pulse from start, each source back at zero TRIM_EDGE after the pulse."""
+    times = [start, start + TRIM_EDGE, start + TRIM_PULSE, start + TRIM_PULSE + TRIM_EDGE]
+    lines = []
+    for index, capacitance in enumerate(capacitances.values()):
+        if not (math.isfinite(capacitance) and capacitance > 0):
+            raise LockError(f"trim capacitance {capacitance} F")
+        amplitude = f"$&trim_amp{index}"
+        points = [("0", "0"), (f"{times[0]:.6e}", "0"), (f"{times[1]:.6e}", amplitude),
+                  (f"{times[2]:.6e}", amplitude), (f"{times[3]:.6e}", "0")]
+        lines.append(f"let trim_amp{index} = {capacitance:.6e} * trim_dv / {TRIM_PULSE:.6e}")
+        lines.append(f"alter @itrim{index}[pwl] = [ "
+                     + " ".join(f"{at} {value}" for at, value in points) + " ]")
+    return lines
+
+
+def measure_stop(warm_up, piece):
+    """Time of a piece's measurement: the end of the warm-up, then one trim step each."""
+    return warm_up + (piece - 1) * TRIM_LENGTH
+
+
+def piece_script(bench, name, piece, kvco, tolerance, phase_step, t_after, level, high):
+    """Control lines of one measurement: fb over the last FREE_PERIODS, then the release
+    when within tolerance, or the secant trim step and a run on to the next measurement."""
+    vdd = vdd_level()
+    stop = measure_stop(bench.warm_up, piece)
+    lines = [
+        f"* measurement {piece}",
+        f"shell touch {name}.piece{piece}",
+        f"meas tran fb_last when v(fb)={level:.4f} rise=last",
+        f"meas tran fb_first when v(fb)={level:.4f} rise=1 "
+        f"td={stop - (FREE_PERIODS + 0.5) * T_REF:.6e}",
+        f"let cycles = floor((fb_last - fb_first) / {T_REF:.6e} + 0.5)",
+        "let fb_period = (fb_last - fb_first) / cycles",
+        f"let free_hz = {N_DIV} / fb_period",
+        f"let preset_error_mv = abs(free_hz - {F_TARGET:.6e}) / {kvco:.6e} * 1e3",
+        'echo "fb_period = $&fb_period"',
+        'echo "free_hz = $&free_hz"',
+        'echo "preset_error_mv = $&preset_error_mv"',
+        f'echo "trim piece {piece} shift $&trim_shift period $&fb_period '
+        f'error $&preset_error_mv"',
+        f"if preset_error_mv le {tolerance * 1e3:.4f}",
+        f"  let ahead = ceil(({stop + RELEASE_MARGIN + T_REF / 2:.6e} - fb_last) / fb_period)",
+        "  let step_fb = fb_last + ahead * fb_period",
+        f"  let release = step_fb - {T_REF / 2:.6e}",
+        "  let release_end = release + 20e-12",
+        "  * the source crosses half swing 10 ps after its delay, plus the RC of the input",
+        f"  let ref_edge = step_fb - {phase_step + 10e-12:.6e}",
+        f"  let ref_delay = ref_edge - {T_REF:.6e} * floor(ref_edge / {T_REF:.6e})",
+        '  echo "release_time = $&release"',
+        f'  echo "run_end = {stop + t_after:.6e}"',
+        f"  alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_delay 20p 20p {high} {T_REF:.4e} ]",
+        f"  alter @vrst[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]",
+        "  delete all",
+        f"  stop when time > {stop + t_after:.6e}",
+        "  resume",
+        "  let trimming = 0",
+        "else",
+    ]
+    if piece == TRIM_PIECES:
+        return lines + ["  let trimming = 0", "end"]
+    if piece == 1:
+        lines.append(f"  let trim_slope = -fb_period * fb_period * {kvco:.6e} / {N_DIV}")
+    else:
+        lines.append("  let trim_slope = (fb_period - trim_last_period) / "
+                     "(trim_shift - trim_last_shift)")
+    lines += [
+        "  if trim_slope ge 0",
+        '    echo "trim_slope = $&trim_slope"',
+        "    let trimming = 0",
+        "  else",
+        f"    let trim_dv = ({T_REF:.6e} - fb_period) / trim_slope",
+        "    let trim_last_period = fb_period",
+        "    let trim_last_shift = trim_shift",
+        "    let trim_shift = trim_shift + trim_dv",
+    ]
+    lines += ["    " + line for line in trim_pulses(bench.capacitances, stop + TRIM_DELAY)]
+    lines += [
+        "    delete all",
+        f"    stop when time > {measure_stop(bench.warm_up, piece + 1):.6e}",
+        "    resume",
+        "  end",
+        "end",
+    ]
+    return lines
+
+
 def deck(bench, t_stop, preset, kvco, save, name, phase_step=PHASE_STEP,
          tolerance=TRIM_TOLERANCE):
     """The core (whole, or the settling run's with its stand-ins), free-running from the
     filter preset with the PFD in reset until the warm-up ends. There the run measures fb,
     and if it is within tolerance (vctrl equivalent) of the target it moves the reference so
     that it leads the next fb edge by phase_step, releases the PFD half a reference period
-    before that edge and runs on to t_stop."""
+    before that edge and runs on to t_stop. Otherwise it trims every filter node by a secant
+    step and measures again, and a release after trim steps runs on as far past its
+    measurement as t_stop lies past the warm-up."""
     vdd = vdd_level()
     level = 0.5 * vdd
     missing = [net for net in filter_nets(bench.lpf) if net not in preset]
+    missing += [f"the trim source of {net}" for net in filter_nets(bench.lpf)
+                if net not in bench.capacitances]
     if missing:
         raise LockError(f"no preset for {', '.join(missing)}")
+    if not t_stop > bench.warm_up:
+        raise LockError(f"a run of {t_stop:.3e} s ends within its warm-up")
     ic = [f"v({net})={preset[net]:.6f}" for net in filter_nets(bench.lpf)]
     ic += list(bench.extra_ic)
     saves = " ".join(save)
     high = f"{T_REF / 2 - 20e-12:.4e}"
+    t_after = t_stop - bench.warm_up
+    t_last = measure_stop(bench.warm_up, TRIM_PIECES) + t_after
+    script = []
+    for piece in range(1, TRIM_PIECES + 1):
+        lines = piece_script(bench, name, piece, kvco, tolerance, phase_step, t_after, level,
+                             high)
+        if piece > 1:
+            lines = ["if trimming gt 0"] + ["  " + line for line in lines] + ["end"]
+        script += lines + [""]
+    sources = "\n".join(trim_sources(bench.capacitances))
+    controls = "\n".join(script)
     return f"""* VILKA lock run, {name}
 .include {bench.header}
 {bench.body}
@@ -237,7 +379,7 @@ vpark0 park_sel0 0 0
 vpark1 park_sel1 0 0
 * controller with the preset codes: band, icp and p
 {bench.controller}
-* reference through a source resistance with 20 ps edges, moved at the end of the warm-up
+* reference through a source resistance with 20 ps edges, moved at the release
 vrefsrc refsrc 0 pulse(0 {vdd} 0 20p 20p {high} {T_REF:.4e})
 rref refsrc ref 100
 crefw ref 0 {{1f*cap_scale*wire_scale}}
@@ -246,41 +388,19 @@ vrst rst 0 pwl(0 {vdd} 1 {vdd} 1.00000002 0)
 xcore ref rst en en_async band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3
 + p0 p1 p2 p3 park_sel0 park_sel1 clk_out fb vctrl phase_ok ref_missing vdd_core 0 {bench.core}
 cload clk_out 0 {{100f*cap_scale}}
+* trim sources, a bench instrument like the presets: zero but for the trim steps' pulses
+{sources}
 .ic {" ".join(ic)}
 .save {saves}
 .control
 set wr_singlescale
 set wr_vecnames
-stop when time > {WARM_UP:.6e}
-tran {bench.step:.3e} {t_stop:.6e} 0 {bench.step:.3e} uic
-* the bench reads the CPU of the warm-up when this file appears
-shell touch {name}.{WARM_UP_MARK}
+stop when time > {bench.warm_up:.6e}
+tran {bench.step:.3e} {t_last:.6e} 0 {bench.step:.3e} uic
+let trimming = 1
+let trim_shift = 0
 
-* free-running fb over the last periods of the warm-up
-meas tran fb_last when v(fb)={level:.4f} rise=last
-meas tran fb_first when v(fb)={level:.4f} rise=1 td={WARM_UP - (FREE_PERIODS + 0.5) * T_REF:.6e}
-let cycles = floor((fb_last - fb_first) / {T_REF:.6e} + 0.5)
-let fb_period = (fb_last - fb_first) / cycles
-let free_hz = {N_DIV} / fb_period
-let preset_error_mv = abs(free_hz - {F_TARGET:.6e}) / {kvco:.6e} * 1e3
-echo "fb_period = $&fb_period"
-echo "free_hz = $&free_hz"
-echo "preset_error_mv = $&preset_error_mv"
-
-if preset_error_mv le {tolerance * 1e3:.4f}
-  let ahead = ceil(({WARM_UP + RELEASE_MARGIN + T_REF / 2:.6e} - fb_last) / fb_period)
-  let step_fb = fb_last + ahead * fb_period
-  let release = step_fb - {T_REF / 2:.6e}
-  let release_end = release + 20e-12
-  * the source crosses half swing 10 ps after its delay, plus the RC of the input
-  let ref_edge = step_fb - {phase_step + 10e-12:.6e}
-  let ref_delay = ref_edge - {T_REF:.6e} * floor(ref_edge / {T_REF:.6e})
-  echo "release_time = $&release"
-  alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_delay 20p 20p {high} {T_REF:.4e} ]
-  alter @vrst[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]
-  delete all
-  resume
-end
+{controls}
 wrdata {name}.dat {saves}
 .endc
 .end
@@ -299,13 +419,19 @@ def read_data(path):
 
 
 class Bench:
-    """What every run of one lock bench shares: header, circuit, controller, folder, presets."""
+    """What every run of one lock bench shares: header, circuit, controller, folder, presets,
+    the capacitance behind each filter node's trim source, warm-up and step."""
 
-    def __init__(self, header, body, controller, run_dir, lpf, extra_ic=(), core="pll_core",
-                 step=STEP):
+    def __init__(self, header, body, controller, run_dir, lpf, capacitances, extra_ic=(),
+                 core="pll_core", warm_up=WARM_UP, step=STEP):
         self.header, self.body, self.controller = header, body, controller
-        self.run_dir, self.lpf, self.extra_ic = run_dir, lpf, extra_ic
-        self.core, self.step = core, step
+        self.run_dir, self.lpf, self.capacitances = run_dir, lpf, capacitances
+        self.extra_ic, self.core, self.warm_up, self.step = extra_ic, core, warm_up, step
+
+    def finer(self, scale):
+        return Bench(self.header, self.body, self.controller, self.run_dir, self.lpf,
+                     self.capacitances, self.extra_ic, self.core, self.warm_up,
+                     self.step * scale)
 
 
 def process_cpu(pid):
@@ -315,68 +441,109 @@ def process_cpu(pid):
 
 
 def run_timed(run_dir, name, text):
-    """Run one lock deck. Returns its exit code, its CPU in all and its CPU at the end of
-    the warm-up, read when the deck marks that point with a file."""
+    """Run one lock deck. Returns its exit code, its CPU in all and {piece: CPU} at each
+    measurement, read when the deck marks that point with a file."""
     runner = fit.Runner(run_dir, slots=1)
-    mark = Path(run_dir) / f"{name}.{WARM_UP_MARK}"
-    mark.unlink(missing_ok=True)
+    marks = {piece: Path(run_dir) / f"{name}.piece{piece}" for piece in range(1, TRIM_PIECES + 1)}
+    for mark in marks.values():
+        mark.unlink(missing_ok=True)
     process = runner.start(name, text)
-    warm_cpu = None
+    seen = {}
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
         if pid:
             break
-        if warm_cpu is None and mark.exists():
-            try:
-                warm_cpu = process_cpu(process.pid)
-            except (OSError, IndexError, ValueError):
-                warm_cpu = None
+        for piece, mark in marks.items():
+            if piece not in seen and mark.exists():
+                try:
+                    seen[piece] = process_cpu(process.pid)
+                except (OSError, IndexError, ValueError):
+                    pass
         time.sleep(POLL)
     cpu = usage.ru_utime + usage.ru_stime
-    if warm_cpu is None and mark.exists():
-        warm_cpu = cpu
-    return os.waitstatus_to_exitcode(status), cpu, warm_cpu
+    for piece, mark in marks.items():
+        if piece not in seen and mark.exists():
+            seen[piece] = cpu
+    return os.waitstatus_to_exitcode(status), cpu, seen
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PIECE_LINE = re.compile(rf"^trim piece (\d+) shift (\S+) period (\S+) error (\S+)\s*$")
+
+
+def trim_record(log):
+    """The measurements a lock run printed, in order: piece number, the filter's shift from
+    its preset (V), the free-running fb period (s) and the error (mV)."""
+    pieces = []
+    for line in log.splitlines():
+        if not line.startswith("trim piece"):
+            continue
+        match = PIECE_LINE.match(line)
+        if not match or not all(re.fullmatch(NUMBER, word) for word in match.groups()[1:]):
+            raise LockError(f"garbled trim line: {line.strip()}")
+        piece, shift, period, error = (int(match.group(1)),
+                                       *(float(word) for word in match.groups()[1:]))
+        if piece != len(pieces) + 1:
+            raise LockError(f"trim piece {piece} follows {len(pieces)} pieces")
+        if not (math.isfinite(shift) and abs(shift) < 0.1 and 0 < period < 2 * T_REF
+                and 0 <= error < 1e3):
+            raise LockError(f"trim piece {piece}: shift {shift} V, period {period} s, "
+                            f"error {error} mV")
+        pieces.append({"piece": piece, "shift": shift, "period": period, "error_mv": error})
+    if not pieces:
+        raise LockError("the run printed no trim measurement")
+    return pieces
+
+
+def log_problems(log):
+    return [line for line in log.splitlines()
+            if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line,
+                         re.I)
+            and not line.startswith("trim piece")]
 
 
 def simulate(bench, name, t_stop, preset, kvco, save, phase_step=PHASE_STEP, retry=True):
-    """Run the lock deck; it stops at the end of the warm-up when vctrl is off. Returns the
-    waveforms, the log's figures, the CPU in all and the CPU of the warm-up."""
+    """Run the lock deck; it stops after its last measurement when vctrl stays off. Returns
+    the waveforms, the log's figures, the trim measurements, the CPU in all and the CPU at
+    each measurement."""
     text = deck(bench, t_stop, preset, kvco, save, name, phase_step)
-    code, cpu, warm_cpu = run_timed(bench.run_dir, name, text)
+    code, cpu, marks = run_timed(bench.run_dir, name, text)
     log = (Path(bench.run_dir) / f"{name}.log").read_text()
 
     # At ff the whole deck can stop on the time step within its first 100 ps for some
     # presets (0.7 mV apart was enough); a finer step gets through the start.
     if retry and re.search(r"timestep too small", log, re.I):
-        finer = Bench(bench.header, bench.body, bench.controller, bench.run_dir, bench.lpf,
-                      bench.extra_ic, bench.core, bench.step * RETRY_STEP_SCALE)
+        finer = bench.finer(RETRY_STEP_SCALE)
         print(f"# {name}: stopped on the time step, run again at "
               f"{finer.step * 1e12:.2f} ps", file=sys.stderr)
-        data, found, retry_cpu, warm_cpu = simulate(finer, name, t_stop, preset, kvco, save,
-                                                    phase_step, retry=False)
-        return data, found, cpu + retry_cpu, warm_cpu
+        data, found, pieces, retry_cpu, marks = simulate(finer, name, t_stop, preset, kvco,
+                                                         save, phase_step, retry=False)
+        return data, found, pieces, cpu + retry_cpu, {piece: cpu + seconds
+                                                     for piece, seconds in marks.items()}
+    # A released run ends on its stop at run_end, with the analysis paused, so ngspice
+    # prints no count of data rows; the waveform's end is checked instead.
+    bad = log_problems(log)
+    if code or bad:
+        raise LockError(f"{name}: ngspice exited with {code}; " + "; ".join(bad[:5]))
     found = spice.figures(log)
     for key in ("fb_period", "free_hz", "preset_error_mv"):
         if key not in found:
             raise LockError(f"{name} measured no {key} at the end of the warm-up")
-    released = "release_time" in found
-    if released:
-        if code:
-            raise LockError(f"{name}: ngspice exited with {code}")
-        spice.check_log(log, name)
-    else:
-        bad = [line for line in log.splitlines()
-               if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix",
-                            line, re.I)]
-        if bad:
-            raise LockError(f"{name}: " + "; ".join(bad[:5]))
-    if warm_cpu is None:
-        raise LockError(f"{name} never marked the end of its warm-up")
+    pieces = trim_record(log)
+    missing = [piece["piece"] for piece in pieces if piece["piece"] not in marks]
+    if missing:
+        raise LockError(f"{name} never marked its measurement {missing[0]}")
     data = read_data(Path(bench.run_dir) / f"{name}.dat")
-    end = t_stop if released else WARM_UP
-    if data["time"][-1] < 0.99 * end:
-        raise LockError(f"{name} stopped at {data['time'][-1]:.3e} s of {end:.3e} s")
-    return data, found, cpu, warm_cpu
+    if "release_time" in found:
+        end = found.get("run_end", math.nan)
+        expected = t_stop + (len(pieces) - 1) * TRIM_LENGTH
+        if not abs(end - expected) < 1e-12:
+            raise LockError(f"{name} printed run_end {end}, {expected:.6e} s expected")
+    else:
+        end = measure_stop(bench.warm_up, len(pieces))
+    if data["time"][-1] < end - 2 * bench.step:
+        raise LockError(f"{name} stopped at {data['time'][-1]:.4e} s of {end:.4e} s")
+    return data, found, pieces, cpu, marks
 
 
 def vdd_level():
@@ -387,24 +554,25 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def check_bias(data):
+def check_bias(data, warm_up=WARM_UP):
     """The bias must have started before the PFD is released."""
     time_axis, iref = data["time"], data["v(xcore.iref)"]
-    late = iref[(time_axis > WARM_UP - 5e-9) & (time_axis <= WARM_UP)]
-    early = iref[(time_axis > WARM_UP - 10e-9) & (time_axis <= WARM_UP - 5e-9)]
+    late = iref[(time_axis > warm_up - 5e-9) & (time_axis <= warm_up)]
+    early = iref[(time_axis > warm_up - 10e-9) & (time_axis <= warm_up - 5e-9)]
     if abs(late.mean() - early.mean()) > 0.01 * abs(late.mean()) + 1e-3:
         raise LockError(f"the bias is still moving at the end of the warm-up "
                         f"({early.mean():.4f} V to {late.mean():.4f} V on iref)")
 
 
-def check_codes(data, band, code):
+def check_codes(data, band, code, warm_up=WARM_UP, until=None):
     """The controller must drive the preset codes from 2 ns before the free-running fb
-    periods of the warm-up to its end."""
+    periods of the warm-up to the end of the last measurement (by default the warm-up's)."""
     level = 0.5 * vdd_level()
-    start = WARM_UP - (FREE_PERIODS + 0.5) * T_REF - 2e-9
-    window = (data["time"] >= start) & (data["time"] <= WARM_UP - 1e-9)
-    if not np.any(window):
-        raise LockError(f"no record from {start:.4e} s to the end of the warm-up")
+    start = warm_up - (FREE_PERIODS + 0.5) * T_REF - 2e-9
+    stop = (warm_up if until is None else until) - 1e-9
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if not np.any(window) or data["time"][-1] < stop:
+        raise LockError(f"no record from {start:.4e} s to {stop:.4e} s")
     expected = {f"band{bit}": band >> bit & 1 for bit in range(5)}
     expected.update({f"icp{bit}": code >> bit & 1 for bit in range(4)})
     expected.update({f"p{bit}": (N_DIV - 16) >> bit & 1 for bit in range(4)})
@@ -412,7 +580,22 @@ def check_codes(data, band, code):
              if np.any((data[f"v({net})"][window] > level) != bool(bit))]
     if wrong:
         raise LockError(f"the controller does not drive the preset on {', '.join(wrong)} "
-                        f"from {start * 1e9:.1f} ns to the end of the warm-up")
+                        f"from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+
+
+def period_drift_mv(fb_edges, start, stop, kvco):
+    """How far the fb period moves over the edges between start and stop, by a straight
+    line through the single periods, as a vctrl move through kvco in mV."""
+    edges = np.asarray(fb_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4 or not np.all(np.isfinite(edges)) or not kvco > 0:
+        raise LockError(f"{edges.size} fb edges from {start:.4e} to {stop:.4e} s through "
+                        f"{kvco} Hz/V, 4 needed")
+    periods = np.diff(edges)
+    slope = np.polyfit(np.arange(periods.size), periods, 1)[0]
+    moved = slope * (periods.size - 1)
+    mean = float(np.mean(periods))
+    return float(N_DIV * moved / mean ** 2 / kvco * 1e3)
 
 
 def model_error_pct(transistor, model, step):
@@ -506,72 +689,77 @@ def table_preset(params, n, entries):
 
 
 class Released:
-    """A lock run that reached its release: waveforms, log figures, its filter preset, the
-    number of trim pieces it took, the CPU of the pieces before it and its own."""
+    """A lock run that reached its release: waveforms, log figures, its filter preset with
+    the trim's shift, the number of measurements it took, the time of the last, and its CPU
+    in all, at the end of the warm-up and at the last measurement."""
 
-    def __init__(self, data, found, cpu, warm_cpu, preset, pieces, trim_cpu):
+    def __init__(self, data, found, cpu, warm_cpu, measured_cpu, measured_at, end, preset,
+                 pieces):
         self.data, self.found, self.cpu, self.warm_cpu = data, found, cpu, warm_cpu
-        self.preset, self.pieces, self.trim_cpu = preset, pieces, trim_cpu
+        self.measured_cpu, self.measured_at, self.end = measured_cpu, measured_at, end
+        self.preset, self.pieces = preset, pieces
 
     @property
     def t_release(self):
         return self.found["release_time"]
 
-
-def trim_step(points, kvco):
-    """vctrl move that brings the free-running fb period to T_REF: a secant through the last
-    two (vctrl, period) points, or the fitted Kvco from the first."""
-    if not points:
-        raise LockError("no trim piece to step from")
-    level, period = points[-1]
-    if len(points) > 1 and points[-1][0] != points[-2][0]:
-        slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    else:
-        slope = -period ** 2 * kvco / N_DIV
-    if not (math.isfinite(slope) and slope < 0):
-        raise LockError(f"the fb period rises with vctrl ({slope:.3e} s/V)")
-    return (T_REF - period) / slope
+    @property
+    def trim_cpu(self):
+        return self.measured_cpu
 
 
 def released_run(bench, name, t_stop, preset, kvco, save, band, code, log,
                  phase_step=PHASE_STEP):
-    """Trim pieces from the filter preset until one releases and runs on to t_stop. A piece
-    stops at the end of the warm-up when the free-running error is over TRIM_TOLERANCE, and
-    every filter node of the next is moved by the secant on the fb period."""
-    points = []
-    trim_cpu = 0.0
-    for piece in range(TRIM_PIECES):
-        data, found, cpu, warm_cpu = simulate(bench, f"{name}{piece}", t_stop, preset, kvco,
-                                              save, phase_step)
-        level = preset["vctrl"]
-        period = found["fb_period"]
-        points.append((level, period))
-        log.append(f"{name} piece {piece + 1}: vctrl preset {level:.5f} V, fb period "
-                   f"{period * 1e12:.2f} ps against {T_REF * 1e12:.2f} ps, free-running "
-                   f"{found['free_hz'] / 1e9:.5f} GHz, {found['preset_error_mv']:.3f} mV from "
-                   f"lock, {warm_cpu:.1f} s of CPU to the end of the warm-up")
-        check_bias(data)
-        check_codes(data, band, code)
-        if "release_time" in found:
-            (bench.run_dir / f"{name}{piece}.dat").replace(bench.run_dir / f"{name}.dat")
-            log.append(f"{name}: trimmed to {found['preset_error_mv']:.3f} mV in {piece + 1} "
-                       f"piece(s), {TRIM_TOLERANCE * 1e3:g} mV allowed")
-            return Released(data, found, cpu, warm_cpu, preset, piece + 1, trim_cpu + warm_cpu)
-        trim_cpu += cpu
-        preset = shifted(preset, trim_step(points, kvco))
-    raise LockError(f"{name}: free-running error {found['preset_error_mv']:.3f} mV after "
-                    f"{TRIM_PIECES} trim pieces, {TRIM_TOLERANCE * 1e3:g} mV needed")
+    """One run from the filter preset, trimmed inside the run until its free-running error
+    is within TRIM_TOLERANCE, then released and run on. Every measurement is logged with
+    its CPU, and its fb periods must not drift."""
+    data, found, pieces, cpu, marks = simulate(bench, name, t_stop, preset, kvco, save,
+                                               phase_step)
+    level = 0.5 * vdd_level()
+    fb_edges = measure.crossings(data["time"], data["v(fb)"], level)
+    before = 0.0
+    for piece in pieces:
+        number = piece["piece"]
+        stop = measure_stop(bench.warm_up, number)
+        drift = period_drift_mv(fb_edges, stop - (FREE_PERIODS + 0.5) * T_REF, stop, kvco)
+        spent = marks[number] - before
+        before = marks[number]
+        log.append(f"{name} piece {number}: vctrl preset {preset['vctrl'] + piece['shift']:.5f}"
+                   f" V, fb period {piece['period'] * 1e12:.2f} ps against "
+                   f"{T_REF * 1e12:.2f} ps, free-running {N_DIV / piece['period'] / 1e9:.5f} "
+                   f"GHz, {piece['error_mv']:.3f} mV from lock, drift {drift:+.3f} mV, "
+                   f"measured at {stop * 1e9:.1f} ns after {spent:.1f} s of CPU"
+                   + (" (warm-up)" if number == 1 else " (trim step)"))
+        if abs(drift) > TRIM_DRIFT * 1e3:
+            raise LockError(f"{name}: the fb period drifts by {drift:.3f} mV over measurement "
+                            f"{number}, {TRIM_DRIFT * 1e3:g} mV allowed")
+    check_bias(data, bench.warm_up)
+    measured_at = measure_stop(bench.warm_up, len(pieces))
+    check_codes(data, band, code, bench.warm_up, measured_at)
+    if "release_time" not in found:
+        if "trim_slope" in found:
+            raise LockError(f"{name}: the fb period rises with vctrl "
+                            f"({found['trim_slope']:.3e} s/V)")
+        raise LockError(f"{name}: free-running error {pieces[-1]['error_mv']:.3f} mV after "
+                        f"{len(pieces)} measurements, {TRIM_TOLERANCE * 1e3:g} mV needed")
+    log.append(f"{name}: trimmed to {pieces[-1]['error_mv']:.3f} mV in {len(pieces)} "
+               f"measurement(s), {TRIM_TOLERANCE * 1e3:g} mV allowed")
+    return Released(data, found, cpu, marks[1], marks[len(pieces)], measured_at,
+                    found["run_end"], shifted(preset, pieces[-1]["shift"]), len(pieces))
 
 
-def route(setup_cpu, piece, t_piece, t_whole):
-    """CPU per simulated ns of the timed piece after its warm-up, the estimated CPU of the
-    whole bench with one transistor run of t_whole, and the number of runs that follow."""
-    if not t_piece > WARM_UP or not t_whole > WARM_UP:
-        raise LockError(f"runs of {t_piece:.3e} s and {t_whole:.3e} s end within the warm-up")
-    if piece.warm_cpu is None or not 0 <= piece.warm_cpu <= piece.cpu:
-        raise LockError(f"warm-up CPU {piece.warm_cpu} s does not fit the run's {piece.cpu} s")
-    rate = (piece.cpu - piece.warm_cpu) / ((t_piece - WARM_UP) * 1e9)
-    whole = setup_cpu + piece.warm_cpu + rate * (t_whole - WARM_UP) * 1e9
+def route(setup_cpu, piece, t_whole, warm_up=WARM_UP):
+    """CPU per simulated ns of the timed piece after its last measurement, the estimated CPU
+    of the whole bench with one transistor run of t_whole, and the number of runs that
+    follow."""
+    if not piece.end > piece.measured_at or not t_whole > warm_up:
+        raise LockError(f"runs to {piece.end:.3e} s and {t_whole:.3e} s end within the "
+                        f"warm-up or the trim")
+    if piece.measured_cpu is None or not 0 <= piece.measured_cpu <= piece.cpu:
+        raise LockError(f"measured CPU {piece.measured_cpu} s does not fit the run's "
+                        f"{piece.cpu} s")
+    rate = (piece.cpu - piece.measured_cpu) / ((piece.end - piece.measured_at) * 1e9)
+    whole = setup_cpu + piece.measured_cpu + rate * (t_whole - warm_up) * 1e9
     return rate, whole, 1 if whole <= ROUTE_LIMIT else 2
 
 
@@ -633,14 +821,19 @@ def main(argv=None):
     controller = cosim.deck_lines(shared_object, band, code, N_DIV)
     lpf = lpf_nodes(netlist)
     nets = filter_nets(lpf)
-    whole = Bench(header, circuit(netlist, behavioural), controller, run_dir, lpf, ring_ic)
+    capacitances = trim_capacitances(netlist, params, corner)
+    log.append("trim capacitances: " + ", ".join(f"{net} {value * 1e12:.4f} pF"
+                                                for net, value in capacitances.items()))
+    whole = Bench(header, circuit(netlist, behavioural), controller, run_dir, lpf, capacitances,
+                  ring_ic)
     settling = Bench(header, settling_circuit(netlist, params, band), controller, run_dir, lpf,
-                     ["v(xcore.phase)=0"], core="pll_settle", step=SETTLING_STEP)
+                     capacitances, ["v(xcore.phase)=0"], core="pll_settle",
+                     warm_up=SETTLING_WARM_UP, step=SETTLING_STEP)
     setup_cpu = spice.cpu_seconds() - started
     cpu["cold_start_and_build"] = setup_cpu - cpu["fit"]
     kvco = params.kvco(band, vctrl)
-    sizes = {run: transistor_count(deck(bench, WARM_UP, flat_preset(lpf, vctrl), kvco, ["v(fb)"],
-                                        "count"))
+    sizes = {run: transistor_count(deck(bench, 2 * bench.warm_up, flat_preset(lpf, vctrl), kvco,
+                                        ["v(fb)"], "count"))
              for run, bench in (("settling", settling), ("transistor", whole))}
     log.append(f"settling run deck holds {sizes['settling']} transistors, the whole deck "
                f"{sizes['transistor']}")
@@ -650,9 +843,11 @@ def main(argv=None):
     else:
         settle, model_settle = settle_length(params, band, code, vctrl)
         log.append(f"model settles in {model_settle * 1e9:.1f} ns")
-    t_start = WARM_UP + RELEASE_MARGIN + T_REF
-    t_settled = max(t_start + settle + HOLD_CYCLES * T_REF, LOCK_FLAG_TIME)
-    t_piece = t_start + (TRANSISTOR_CYCLES + 1) * T_REF
+    t_settled = max(SETTLING_WARM_UP + RELEASE_MARGIN + T_REF + settle + HOLD_CYCLES * T_REF,
+                    LOCK_FLAG_TIME)
+    t_full = max(WARM_UP + RELEASE_MARGIN + T_REF + settle + HOLD_CYCLES * T_REF,
+                 LOCK_FLAG_TIME)
+    t_piece = WARM_UP + RELEASE_MARGIN + (TRANSISTOR_CYCLES + 2) * T_REF
     codes = [f"v(band{bit})" for bit in range(5)] + [f"v(icp{bit})" for bit in range(4)]
     codes += [f"v(p{bit})" for bit in range(4)]
     shared = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.iref)", "v(ctrl_lock)"] + codes
@@ -666,9 +861,9 @@ def main(argv=None):
     settled = released_run(settling, "settling", t_settled, flat_preset(lpf, vctrl), kvco,
                            settling_save, band, code, log)
     cpu["settling"] = spice.cpu_seconds() - mark
-    log.append(f"settling run {t_settled * 1e9:.1f} ns in {settled.cpu:.1f} s of CPU, "
-               f"{settled.cpu / (t_settled * 1e9):.3f} CPU s per ns, "
-               f"{settled.warm_cpu:.1f} s of it in the {WARM_UP * 1e9:.0f} ns warm-up")
+    log.append(f"settling run {settled.end * 1e9:.1f} ns in {settled.cpu:.1f} s of CPU, "
+               f"{settled.cpu / (settled.end * 1e9):.3f} CPU s per ns, "
+               f"{settled.warm_cpu:.1f} s of it in the {SETTLING_WARM_UP * 1e9:.0f} ns warm-up")
     settling_figures = judge_settling(settled.data, level, settled.t_release, params.fb_delay)
     ref_edges = measure.crossings(settled.data["time"], settled.data["v(ref)"], level)
     ring_edges, fb_edges = phase_edges(settled.data, params.fb_delay, N_DIV)
@@ -707,19 +902,22 @@ def main(argv=None):
     piece = released_run(whole, "transistor", t_piece, preset, kvco_preset, whole_save, band,
                          code, log, target + RELEASE_OFFSET)
     spent = spice.cpu_seconds() - mark
-    cpu["trim_pieces"] = piece.trim_cpu
+    cpu["warm_up_and_trim"] = piece.trim_cpu
     cpu["ten_cycles"] = spent - piece.trim_cpu
-    rate, one_run, runs = route(setup_cpu, piece, t_piece, t_settled)
+    rate, one_run, runs = route(setup_cpu, piece, t_full)
     log.append(f"whole deck warm-up {WARM_UP * 1e9:.0f} ns in {piece.warm_cpu:.1f} s of CPU "
-               f"(codes from reset, bias start)")
-    log.append(f"transistor run {t_piece * 1e9:.1f} ns in {piece.cpu:.1f} s of CPU, "
-               f"{piece.warm_cpu:.1f} s of it in the warm-up, {rate:.3f} CPU s per ns after it")
-    log.append(f"one whole transistor run of {t_settled * 1e9:.1f} ns would take the bench "
+               f"(codes from reset, bias start), trim steps {piece.trim_cpu - piece.warm_cpu:.1f}"
+               f" s to the last measurement at {piece.measured_at * 1e9:.1f} ns")
+    log.append(f"transistor run {piece.end * 1e9:.1f} ns in {piece.cpu:.1f} s of CPU, "
+               f"{piece.trim_cpu:.1f} s of it in the warm-up and trim, {rate:.3f} CPU s per ns "
+               f"after it")
+    log.append(f"one whole transistor run of {t_full * 1e9:.1f} ns would take the bench "
                f"{one_run / 60:.1f} minutes of CPU, so the route takes {runs} run(s)")
     figures.update({"route_runs": runs, "one_run_estimate_min": one_run / 60,
                     "transistor_cpu_s_per_ns": rate, "transistor_cpu_s": spent,
                     "transistor_warm_up_ns": WARM_UP * 1e9,
                     "transistor_warm_up_cpu_s": piece.warm_cpu,
+                    "transistor_trim_cpu_s": piece.trim_cpu - piece.warm_cpu,
                     "transistor_trim_pieces": piece.pieces,
                     "transistor_trim_mv": piece.found["preset_error_mv"]})
     figures.update(two_run_figures(settling_figures, piece, params, band, code, level,
@@ -729,12 +927,12 @@ def main(argv=None):
 
     if args.full:
         mark = spice.cpu_seconds()
-        one = released_run(whole, "full", t_settled, piece.preset, kvco_preset, whole_save,
+        one = released_run(whole, "full", t_full, piece.preset, kvco_preset, whole_save,
                            band, code, log)
         cpu["full_run"] = spice.cpu_seconds() - mark
-        log.append(f"whole deck through settling {t_settled * 1e9:.1f} ns in {one.cpu:.1f} s "
-                   f"of CPU, {(one.cpu - one.warm_cpu) / ((t_settled - WARM_UP) * 1e9):.3f} "
-                   f"CPU s per ns after the warm-up")
+        log.append(f"whole deck through settling {one.end * 1e9:.1f} ns in {one.cpu:.1f} s "
+                   f"of CPU, {(one.cpu - one.measured_cpu) / ((one.end - one.measured_at) * 1e9):.3f}"
+                   f" CPU s per ns after the last measurement")
         full = one_run_figures(one, params, band, code, level, run_dir)
         figures.update({f"full_{key}": value for key, value in full.items()})
         figures["full_cpu_s"] = cpu["full_run"]
