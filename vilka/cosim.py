@@ -24,8 +24,9 @@ OUTPUT_NETS = (["ctrl_lock"] + [f"p{bit}" for bit in range(3, -1, -1)]
 RESET_RELEASE = 2e-9
 PCLK_HZ = 100e6
 # The wrapper's register writes run on a 1 GHz pclk until CONFIG_END and on PCLK_HZ after
-# it, so that the codes reach the core 30 to 55 ns after reset (with the reference's phase
-# against pclk) instead of about 155 ns.
+# it, so that the codes reach the core 27.6 to 29.8 ns after reset at N = 20 (with the
+# reference's phase against pclk, 30.8 to 33.0 ns when NDIV is written) instead of about
+# 155 ns. CONFIG_END lies past the second handshake into the reference domain.
 CONFIG_PCLK_HZ = 1e9
 CONFIG_END = 40e-9
 
