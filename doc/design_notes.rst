@@ -498,6 +498,90 @@ Whole deck stopped on the time step at ff
    stops on the time step now runs once more at 0.78 of the step, and a second stop
    fails the bench.
 
+Trim inside one run
+   The whole deck's trim now runs inside the run that releases and runs the ten cycles.
+   Every filter node has a bench current source (``itrim``, a PWL source at zero) like
+   the ``.ic`` presets, never part of the core. When a measurement is more than 0.5 mV
+   from lock, the control script works out the secant step with ``let`` (the first from
+   the fitted Kvco, then through the last two measured points), and ``alter`` gives
+   every source a 1 ns pulse with 20 ps edges, 0.1 ns after the measurement, of its
+   node's capacitance times the step. The whole filter then moves together and its
+   resistors carry no current. After 1 ns of settling, fb is read again over six periods,
+   22.9 ns after the last measurement, and the run releases or takes the next step, four
+   measurements at most. The sources are zero before the first pulse and after every
+   pulse by construction of their PWL points, so they are zero at the release. The
+   capacitances are the lpf cell's capacitors from the netlist with the corner's scales,
+   plus the fitted loads of the pump and park buffer on vctrl1 and of the ring on vctrl
+   (at tt 80.0 pF on the zero node, 1.113 pF on vctrl1 and 0.236 pF on vctrl). The
+   bench fits a straight line through the six fb periods of every measurement and fails
+   when the period moves by more than 0.5 mV (vctrl equivalent) over them. After the trim
+   step the move was 0.045, 0.010 and 0.074 mV at tt, ss and ff, and over the first
+   measurement, just after the band change, 0.107, 0.200 and -0.011 mV. In a development
+   run of the whole deck at tt (``build/runs/dev-whole-tt``) the filter nodes moved by
+   -2.372 mV (zero node) and -2.362 mV (vctrl) for a step of -2.37 mV, vctrl1 settled to
+   50 uV within 4 ns of the pulse, and vctrl stayed within 10 uV over the next
+   measurement.
+
+   The wrapper of the controller now writes BAND first, then PUMP and CTRL, and writes
+   NDIV only when N differs from its reset value of 20, after two idle cycles for the
+   controller's reset synchroniser. The first write starts the first toggle handshake
+   into the reference domain and the others all cross in the second, and the fast pclk
+   runs to 40 ns to cover it. The RTL is unchanged. The codes reach the core at 28.8 ns
+   on the whole deck at every corner, and a deck of the controller alone gave 27.6 to
+   29.8 ns for reference delays of 0 to 3 ns (30.8 to 33.0 ns when NDIV is written, at
+   N = 24). The whole deck's warm-up is now 56 ns, so the codes window starts at
+   33.2 ns, 3.4 ns after the latest arrival. The bias check is far from its limit there.
+   Its two 5 ns means of iref differ by 0.002 mV or less at 40 ns and later against
+   3.3 mV allowed, and iref is within 0.1 mV of its final value from 29.5 ns on, where
+   the band code is what moves it. The settling run keeps its 72 ns warm-up, so its
+   release and hold window stay where they were.
+
+   The whole deck steps at 3.1 ps, which does not divide the 160 ps ring period. At tt
+   the trimmed piece now reads 3200.19 ps and an open-loop ramp of 0.19 ps a cycle. At ff
+   the run got through its start without the retry at 0.78 of the step.
+
+   The lock bench ran at tt, ss and ff at ff2bff4 with its own fit (``python3 -m
+   vilka.benches.lock``, run folders ``build/runs/lock-CORNER``, two corners at a time
+   and the fit's decks one at a time). Every corner locked, trimmed in one step and
+   passed the ten cycles. CPU by part, against the sign-off run of 119e789:
+
+   ==========================  ================  ================  ================
+   CPU, s (before, after)      tt                ss                ff
+   ==========================  ================  ================  ================
+   Fit                         186.9, 180.1      178.3, 172.4      193.0, 188.5
+   Cold start and build        9.5, 9.6          9.7, 10.1         9.6, 9.9
+   Settling run                461.0, 441.9      588.4, 558.7      407.6, 390.8
+   Warm-up and trim            326.1, 173.4      275.8, 162.3      405.6, 196.2
+   Ten cycles                  91.9, 91.2        83.4, 87.6        101.1, 96.4
+   Whole bench                 1075.9, 896.7     1136.2, 991.9     1117.4, 882.3
+   ==========================  ================  ================  ================
+
+   The warm-up and trim take 122.3, 111.7 and 139.9 s to the first measurement and 51.0,
+   50.7 and 56.3 s for the trim step, where the second piece used to take 138 to 182 s.
+   The three corners together take 558.6 s less (9.3 minutes), 475.6 s of it in the trim.
+   The settling run is the same deck as before and took 3 to 5% less, which we put down to
+   the machine's load.
+
+   ==========================================  ===============  ===============  ===============
+   Figure (before, after)                      tt               ss               ff
+   ==========================================  ===============  ===============  ===============
+   Static phase error (settling run)           2.671, 2.671 ps  1.031, 1.032 ps  3.168, 3.170 ps
+   Spur (settling run)                         -91.49, -91.49   -90.26, -90.26   -89.70, -89.69
+                                               dBc              dBc              dBc
+   Model error, settling run                   1.43, 1.43%      5.16, 5.16%      1.88, 1.88%
+   First measurement, whole deck               2.275, 2.367 mV  2.715, 2.761 mV  2.946, 2.567 mV
+   Trimmed free-running error                  0.000, 0.062 mV  0.075, 0.123 mV  0.491, 0.004 mV
+   Open-loop ramp                              0.00, 0.19 ps    0.28, 0.46 ps    1.19, -0.01 ps
+   Correction ratio, cycle 10                  1.142, 1.008     1.324, 1.121     1.089, 0.985
+   Model error, ten cycles                     9.2, 0.6%        22.9, 8.9%       7.2, 1.6%
+   ==========================================  ===============  ===============  ===============
+
+   The settling run reads the same to 0.1%. The ten cycles' figures moved more than the
+   trim and the step explain, because the sign-off run predates cf78017, whose faster fb
+   edge from the retimer shifts the whole deck's lock point, most of all at ss (see
+   "Model agreement at ss after the start in lock"). We did not run the old trim on
+   cf78017, so the share of each change in the lower model error is not known.
+
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
