@@ -517,10 +517,12 @@ Trim inside one run
    when the period moves by more than 0.5 mV (vctrl equivalent) over them. After the trim
    step the move was 0.045, 0.010 and 0.074 mV at tt, ss and ff, and over the first
    measurement, just after the band change, 0.107, 0.200 and -0.011 mV. In a development
-   run of the whole deck at tt (``build/runs/dev-whole-tt``) the filter nodes moved by
-   -2.372 mV (zero node) and -2.362 mV (vctrl) for a step of -2.37 mV, vctrl1 settled to
-   50 uV within 4 ns of the pulse, and vctrl stayed within 10 uV over the next
-   measurement.
+   run of the whole deck at tt (``build/runs/dev-whole-tt``) a step of -2.37 mV moved
+   the zero node by -2.372 mV, vctrl by -2.359 mV and vctrl1 by -2.341 mV (means over
+   three fb periods before the pulse and from 1.4 ns after it). vctrl1's 1 ns means came
+   within 60 uV of their final value from 1 ns after the pulse and within 15 uV from
+   5 ns, and vctrl's means over single fb periods of the next measurement spread by
+   31 uV.
 
    The wrapper of the controller now writes BAND first, then PUMP and CTRL, and writes
    NDIV only when N differs from its reset value of 20, after two idle cycles for the
