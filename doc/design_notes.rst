@@ -367,6 +367,23 @@ Cost of the fit
    locks every N on both and gives 8.35 to 10.28 MHz, 1.18 dB of peaking and a 4.40 us
    cold start on the new fit, against 7.95 to 10.51 MHz, 1.21 dB and 4.51 us on the old.
 
+Fit's PFD deck driven as in the core, tried and set aside
+   We also tried the fit's PFD deck with ref driven as the lock deck drives it (20 ps
+   edges through 100 ohm) and fb taken from the retimer's own cell on a ring-like clock,
+   with every burst's offset read from the deck's own crossings. On fits at cf78017
+   (transistors) the zero-charge offset at code 8 and vpark_mid moved from 2.12 to 3.17 ps
+   at tt and from 1.54 to -1.52 ps at ss, and the model's static phase error at N = 20
+   from +2.43 to +4.24 ps at tt and from +1.72 to -4.59 ps at ss. The PFD deck took
+   36.5 to 37.5 s of CPU where it took 18 s, about 3 CPU minutes on the ten fits of a
+   sign-off run. With the wider retimer inverter the present fit already agrees with the
+   whole deck within 5.2% at every corner, and the effect of the new deck on the whole
+   deck's agreement was not run, so the deck stays as it was. Cheaper fits were tried at
+   the same time and dropped: the leakage run at a 4 ps step read 248% off at tt, settled
+   for 10 ns or averaged over 12 ns 20% and 30% off, the PFD run at a 5 ps step read the
+   event charge as -0.045 against -0.186 fC, and the ring bands 0 to 15 at 45 time points
+   a period saved 7 to 9 s at tt and ss but cost 4 s at ff, where two bands ran again at
+   120 points.
+
 Codes from reset
    The controller's wrapper in the lock deck now writes NDIV, BAND, PUMP and CTRL on a
    1 GHz pclk for the first 20 ns after reset and on 100 MHz after that, and the RTL is
@@ -644,6 +661,7 @@ Ring period caught on the time step
    about 0.08 mV from lock, with an open-loop ramp near 0.24 ps a cycle where the bench
    read none. That is well inside the trim's 0.5 mV, but the whole deck's step should not
    divide 160 ps. The ss and ff pieces read 0.075 and 0.491 mV from lock.
+   The whole deck now steps at 3.1 ps (see "Trim inside one run").
 
 Loop model
 ----------
