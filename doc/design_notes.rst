@@ -600,8 +600,10 @@ Trim inside one run
    The settling run reads the same to 0.1%. The ten cycles' figures moved more than the
    trim and the step explain, because the sign-off run predates cf78017, whose faster fb
    edge from the retimer shifts the whole deck's lock point, most of all at ss (see
-   "Model agreement at ss after the start in lock"). We did not run the old trim on
-   cf78017, so the share of each change in the lower model error is not known.
+   "Model agreement at ss after the start in lock"). The old trim on cf78017 (two runs,
+   3.2 ps step, run folders ``build/runs/lock-CORNER-inv6``) read 2.29, 2.63 and 2.58%
+   with correction ratios of 0.97, 1.04 and 0.97, so against that the new trim and step
+   read lower at tt and ff and higher at ss. We did not trace which of the two moved ss.
 
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
