@@ -375,9 +375,12 @@ Fit's PFD deck driven as in the core, tried and set aside
    at tt and from 1.54 to -1.52 ps at ss, and the model's static phase error at N = 20
    from +2.43 to +4.24 ps at tt and from +1.72 to -4.59 ps at ss. The PFD deck took
    36.5 to 37.5 s of CPU where it took 18 s, about 3 CPU minutes on the ten fits of a
-   sign-off run. With the wider retimer inverter the present fit already agrees with the
-   whole deck within 5.2% at every corner, and the effect of the new deck on the whole
-   deck's agreement was not run, so the deck stays as it was. Cheaper fits were tried at
+   sign-off run. The lock bench at ss on a fit with the new deck (the old trim, at
+   cf78017 with the deck added, transistors) read a model error of 20.13% against 5.16%
+   on the present fit. The whole deck corrected as before (14.83 against 14.86 ps beyond
+   the open-loop ramp) and the model's lock point moved, to a correction of 18.91 ps. We
+   did not find why the deck with the real edges fits the whole deck worse, so it stays as
+   it was. Cheaper fits were tried at
    the same time and dropped: the leakage run at a 4 ps step read 248% off at tt, settled
    for 10 ns or averaged over 12 ns 20% and 30% off, the PFD run at a 5 ps step read the
    event charge as -0.045 against -0.186 fC, and the ring bands 0 to 15 at 45 time points
