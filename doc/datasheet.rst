@@ -388,8 +388,8 @@ no analog figure comes from an extracted layout.
 
    * - Run
      - What was run
-   * - 119e789 sign-off
-     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit 119e789, at tt,
+   * - c5f2a27 sign-off
+     - The whole ``.ci/run`` (``signoff run``) on a clean clone of commit c5f2a27, at tt,
        ss and ff, with the rows at ``wire_scale = 2`` in the same run. The ``flow`` rows
        are static timing from the kit's Liberty on the routed controller with extracted
        parasitics.
@@ -400,11 +400,11 @@ pump, park buffer and filter are transistors, the ring and divider are stand-ins
 that corner, and the controller RTL runs in the deck. Power is from ten reference cycles
 of the whole core on transistors, started within 0.5 mV of lock with a 20 ps offset. The
 model's error is the larger of the settling run's and that of the ten cycles, which is the
-larger at every corner. A blank cell is a row held at one corner.
+settling run's at tt and ff and the ten cycles' at ss. A blank cell is a row held at one corner.
 
 The whole core on transistors was also run through the settling after a 60 ps step
 (``make lock-full``, outside sign-off, at commit 45655e6, on the fit and pump table before
-the present ones). It locked at tt, ss and ff with a static phase error of 1.04, -8.52
+the present ones, and before the retimer's output inverter was widened). It locked at tt, ss and ff with a static phase error of 1.04, -8.52
 and 4.79 ps, a spur of -76.2, -82.0 and -86.5 dBc read from its output edges, and a model
 error of 2.5, 16.9 and 4.0% of the step.
 
@@ -425,140 +425,140 @@ error of 2.5, 16.9 and 4.0% of the step.
      - 1.49 GHz
      - 4.38 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Highest frequency (fastest band, fast end of the control window)
      - 7.5 GHz
      - 15.09 GHz
      - 10.60 GHz
      - 21.06 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Band overlap
      - 3%
      - 11.31%
      - 6.65%
      - 18.94%
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Fastest band at vpark_hi
      - 7.56 GHz
      - 12.45 GHz
      - 8.91 GHz
      - 17.09 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Slowest band at vpark_lo
      - 4.96 GHz
      - 2.57 GHz
      - 1.50 GHz
      - 4.48 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Overlap over the locking window
      - 5%
      - 8.10%
      - 6.80%
      - 8.26%
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Lock at N = 20 with the controller in the deck
      - locked
      - 1
      - 1
      - 1
      - ``lock``, transistors and fitted stand-ins
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Static phase error
      - 20 ps
      - 2.67 ps
      - 1.03 ps
      - 3.17 ps
      - ``lock``, transistors and fitted stand-ins
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Static phase error with mismatch, 30 seeds
      - 20 ps
      - 15.5 ps
      - 17.1 ps
      - 16.5 ps
      - ``pump``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Reference spur at 6.25 GHz
      - -32 dBc
      - -91.5 dBc
      - -90.3 dBc
      - -89.7 dBc
      - ``lock``, transistors and fitted stand-ins
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Controller's lock flag in the hold window
      - 1
      - 1
      - 1
      - 1
      - ``lock``, transistors and fitted stand-ins
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Power at 6.25 GHz into 100 fF
      - 20 mW
      - 1.30 mW
      -
      -
      - ``lock``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Loop bandwidth over N = 16 to 24
      - 6 to 24 MHz
      - 8.29 to 10.40 MHz
      - 8.96 to 13.56 MHz
      - 7.69 to 9.99 MHz
      - ``model``, model
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Peaking of the closed loop
      - 2 dB
      - 1.08 dB
      - 0.81 dB
      - 1.55 dB
      - ``model``, model
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Cold start, reset release to lock flag
      - 5 us
      - 4.40 us
      - 4.51 us
      - 4.43 us
      - ``model``, model with the controller RTL
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Model against transistors after a phase step
      - 20%
-     - 9.2%
-     - 22.9% (open)
-     - 7.2%
-     - ``lock``, model against the whole core's ten cycles
-     - 119e789 sign-off
+     - 1.4%
+     - 8.9%
+     - 1.9%
+     - ``lock``, model against the settling run (tt, ff) or the whole core's ten cycles (ss)
+     - c5f2a27 sign-off
    * - Integrated jitter at 6.25 GHz, 100 kHz to 156 MHz (estimate)
      - 4 ps (stretch 3 ps)
      -
      - 2.74 ps
      -
      - ``model``, transistor noise through the model, estimate
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Narrowest gated output pulse
      - 40%
      - 47.8%
      - 48.1%
      - 47.6%
      - ``buffer``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - vctrl step with the reference stopped
      - 20 mV
      - 5.8 mV
      - 6.1 mV
      - 8.5 mV
      - ``ref_stop``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Leakage of the whole vctrl net
      - 50 nA
      - 5.9 nA
      - 16.4 nA
      - 14.8 nA
      - ``vctrl_leak``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
 
 At N = 20 the controller picked band 8 and code 5 at tt, band 2 and code 4 at ss, and
 band 19 and code 6 at ff on the fitted model. The lock rows come from a noiseless
@@ -592,84 +592,84 @@ sits from its limit.
      - 25.0 GHz
      - 43.0 GHz
      - ``divider``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Divider ratio errors, N = 16 to 24
      - 0
      - 0
      - 0
      - 0
      - ``divider``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Retimer setup, hold
      - 20%, 10 ps
      - 75.5%, 27.3 ps
      - 66.4%, 37.8 ps
      - 82.6%, 19.5 ps
      - ``divider``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Retimer launch after the ckn edge that captures its data (share of a ring period)
      - 0 to 50%
-     - 7.8 to 16.6%
-     - 11.5 to 25.1%
-     - 5.3 to 11.3%
+     - 8.3 to 16.2%
+     - 11.6 to 23.9%
+     - 5.8 to 11.3%
      - ``divider``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Tuning slope spread over the locking window
      - 1.6
      - 1.12
      - 1.09
      - 1.22
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - PFD reset pulse, nominal
      - 30 to 60 ps
      - 41.2 ps
      - 59.1 ps
      - 30.3 ps
      - ``pfd``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Icp R1 drift from -40 to 125 C
      - 10%
      - 4.0%
      - 3.4%
      - 3.7%
      - ``bias``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Park settling to 2 mV
      - 115 ns
      - 27.6 ns
      - 46.7 ns
      - 17.7 ns
      - ``park``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Logic bench failures (RTL against the tt model)
      - 0
      - 0
      -
      -
      - ``logic``, RTL against the model
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Setup slack of the routed controller (slow and fast Liberty)
      - 0 ns
      - 0.258 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Hold slack of the routed controller (slow and fast Liberty)
      - 0 ns
      - 0.018 ns
      -
      -
      - ``flow``, static timing, routed layout
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Detailed-route violations
      - 0
      - 0
      -
      -
      - ``flow``
-     - 119e789 sign-off
+     - c5f2a27 sign-off
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -694,40 +694,36 @@ row is a stretch row, printed and not judged. Every row holds.
      - 1.46 to 9.05 GHz
      - 4.32 to 19.26 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Band overlap, doubled wires
      - 3%
      - 11.21%
      - 6.65%
      - 18.70%
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Overlap over the locking window, doubled wires
      - 5%
      - 8.11%
      - 6.85%
      - 8.23%
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
    * - Fastest band at vpark_hi, doubled wires
      - 7.56 GHz
      - 11.20 GHz
      - 7.78 GHz
      - 15.86 GHz
      - ``ring``, transistors
-     - 119e789 sign-off
+     - c5f2a27 sign-off
 
 What is not met
 ---------------
 
-These rows are open. The figures of the design as it stands are from the 119e789
+These rows are open. The figures of the design as it stands are from the c5f2a27
 sign-off, and those of the attempts that were not kept are from the runs recorded in the
 design notes.
 
-* Model against transistors after a phase step, 20%. At ss the whole core's ten cycles
-  read 22.9% (9.2% at tt, 7.2% at ff). The loop's dynamics agree, but the whole core
-  settles to a static phase error of about -8.5 ps at ss, where the settling run and the
-  model settle near zero, and the block that moves it has not been found yet.
 * PFD reset pulse over 30 mismatch seeds, 30 to 60 ps. It reads 38.9 to 42.4 ps at tt,
   56.0 to 61.9 ps at ss and 28.6 to 31.0 ps at ff (pump bench, transistors). It falls
   below the window at ff and above it at ss. Three other reset paths were tried and not
@@ -754,14 +750,14 @@ Plots
 
 The fitted tuning curves of the 32 bands at tt, ss and ff, with the locking window shaded
 and the 5.0 and 7.5 GHz targets dashed. They are model parameters fitted to the ring's
-deck on transistors by the model bench of the 119e789 sign-off at each corner.
+deck on transistors by the model bench of the c5f2a27 sign-off at each corner.
 
 .. image:: lock_transient_tt.png
    :alt: Lock transient at tt
 
 The phase error at the PFD after a 60 ps step at tt in the settling run, and from a
 20 ps offset in the ten cycles of the whole core on transistors, each against the model,
-and vctrl averaged over each reference cycle. It comes from the lock bench of the 119e789
+and vctrl averaged over each reference cycle. It comes from the lock bench of the c5f2a27
 sign-off at tt.
 
 .. image:: phase_noise_ss.png
@@ -770,7 +766,7 @@ sign-off at tt.
 Phase noise L(f) of each source at the output and of their sum at ss, with the ring's
 free-running phase noise dashed and the jitter band shaded. The legend gives each
 source's integrated jitter. It is an estimate from the impulse sensitivity and .noise
-through the sampled loop, from the model bench of the 119e789 sign-off at ss (band 2,
+through the sampled loop, from the model bench of the c5f2a27 sign-off at ss (band 2,
 code 4, vctrl 0.2097 V). ``make plots`` redraws it from the last model run at ss.
 
 .. image:: controller_layout.png

@@ -611,47 +611,46 @@ Trim inside one run
 Verification time
    The lock deck holds 428 transistors (361 in the first cut): the CML tails and their
    reference, the differential level shifts and the park buffer added the rest. The whole
-   ``.ci/run`` on a clean clone of commit 119e789, with an empty HOME and the system
-   ``python3`` first on the PATH, took 35.6 minutes on 8 cores and 200.4 minutes of CPU
-   (``/usr/bin/time``, 11,909 s user and 113 s system). The budget is 200 minutes, which
-   keeps a 2-core machine within 120 minutes, so CI sits at its budget with no margin and
-   0.4 minutes over it. The run of 3f0a929 took 52.6 and 337 minutes.
+   ``.ci/run`` on a clean clone of commit c5f2a27, with an empty HOME and the system
+   ``python3`` first on the PATH, took 34.4 minutes on 8 cores and 195.5 minutes of CPU
+   (``/usr/bin/time``, 11,614 s user and 116 s system), within the budget of 200 minutes
+   that keeps a 2-core machine within 120 minutes. The run of 119e789 took 35.6 and
+   200.4 minutes, and that of 3f0a929 52.6 and 337 minutes.
 
-   The lock, model and pump benches print their own CPU. For the other runs we sampled
-   the CPU of every process of the run once a second from ``/proc``, keyed by its run
-   folder. The sampler started about 8 minutes into the run, so the runs that had ended
-   by then (ring, buffer, divider at tt, ss and ff) are given as the span from their deck
-   to their log, which matched the sampled CPU within 1% where both exist.
+   The lock, model and pump benches print their own CPU. For the rest we sampled the CPU
+   of every process of the run once a second from ``/proc``, keyed by its run folder,
+   from the start of the run. The sampled benches and faults add up to 189.4 minutes, and
+   the remaining 6.1 minutes are pytest, the build, signoff itself and processes too
+   short for the sampler.
 
    =================  ======================================  ==========================
    Bench              Runs                                    CPU, all runs
    =================  ======================================  ==========================
-   lock               tt, ss, ff (1076 to 1136 s, each with   55.5 minutes
+   lock               tt, ss, ff (939 to 1046 s, each with    48.5 minutes
                       its own fit)
-   model              three corners, three doubled (225 to    27.5 minutes
-                      237 s, 500 s at ss with the jitter)
-   divider            three corners, three doubled, four      26.7 minutes
-                      resistor spreads (134 to 207 s)
-   pump               three corners (315 to 319 s), three     21.8 minutes
-                      doubled sweeps (118 to 120 s)
-   ring               three corners, three doubled            17.2 minutes
-                      (156 to 188 s)
-   vctrl_leak, park   three corners each                      10.3 minutes
-   pfd, ref_stop,     three corners each                      8.9 minutes
+   divider            three corners, three doubled, four      27.7 minutes
+                      resistor spreads (152 to 179 s)
+   model              three corners, three doubled (217 to    26.9 minutes
+                      232 s, 485 s at ss with the jitter)
+   pump               three corners (298 to 304 s), three     21.0 minutes
+                      doubled sweeps (117 to 122 s)
+   ring               three corners, three doubled            16.5 minutes
+                      (147 to 182 s)
+   vctrl_leak, park   three corners each                      10.0 minutes
+   pfd, ref_stop,     three corners each                      8.7 minutes
    cp, bias, buffer
-   flow               one run, two threads                    8.1 minutes
-   logic              one run, with its own fit               3.9 minutes
-   faults             lpf and divider at tt (242 and 152 s),  17.8 minutes
-                      logic (229 s), flow (443 s)
-   pytest and build                                           2.7 minutes
+   flow               one run, two threads                    7.6 minutes
+   logic              one run, with its own fit               3.8 minutes
+   faults             flow (462 s), lpf at tt (258 s),        18.7 minutes
+                      logic (240 s), divider at tt (162 s)
+   the rest           pytest, build, signoff                  6.1 minutes
    =================  ======================================  ==========================
 
-   The fit cache is gone, so the model, lock and logic benches run ten fits where the run
-   of 3f0a929 ran six, at 177 to 196 s each. What is left to cut, by size: the lock
-   bench's two trim pieces repeat the 72 ns warm-up that the controller's register writes
-   need (138 to 222 s each), and a deck with the codes held from reset would need only
-   the bias start; the settling run steps at 3 ps throughout (408 to 588 s); the
-   doubled-wire model runs fit again for one row each.
+   The lock bench now trims inside its whole-deck run (see "Trim inside one run"), which
+   took 7 minutes off the three corners. The ten fits of a run cost 172 to 196 s each.
+   What is left to cut, by size: the settling run steps at 3 ps throughout (391 to
+   559 s), and the doubled-wire model runs fit again for one row each. A cheaper fit was
+   tried and not found (see "Fit's PFD deck driven as in the core, tried and set aside").
 
 Ring period caught on the time step
    In the sign-off run of 119e789 the tt lock bench's second trim piece read an fb period

@@ -346,10 +346,10 @@ checked by arithmetic (R37).
        system Python, so ``.ci/run`` failed on a fresh machine.
      - moderate
      - Faults aimed at short benches or at rows of one corner, the controller's codes in
-       place at 44.8 ns instead of 154.6 ns, shorter deck benches and pump seeds, and the
-       Python requirements in a virtual environment. The sign-off run of 119e789 took
-       200.4 CPU minutes (35.6 minutes on 8 cores), at the 200-minute budget and
-       0.4 minutes over it, so this item is not closed.
+       place at 28.8 ns instead of 154.6 ns, the lock bench's trim inside one run, shorter
+       deck benches and pump seeds, and the Python requirements in a virtual environment.
+       The sign-off run of c5f2a27 took 195.5 CPU minutes (34.4 minutes on 8 cores),
+       within the 200-minute budget.
      - The CPU table in the design notes, "Verification time", from that run, which was
        ``.ci/run`` on a clean clone with an empty HOME and the system ``python3`` first
        on the PATH.
@@ -357,8 +357,8 @@ checked by arithmetic (R37).
      - The measured benches alone came to 174 to 183 CPU minutes over three corners,
        about 195 with the logic and the flow, before the faults and the new trim pieces.
      - moderate
-     - The whole deck's warm-up is 72 ns (the codes land at 44.8 ns), the pump's 30 seeds
-       run at its single worst setting, the deck benches were shortened, and the
-       mixed-deck calibration stays outside CI. The lock bench's trim pieces added 276 to
-       406 s a corner, so the lock bench still takes 55.5 of the 200.4 minutes.
+     - The whole deck's warm-up is 56 ns (the codes land at 28.8 ns), its trim runs inside
+       the run that releases, the pump's 30 seeds run at its single worst setting, the deck
+       benches were shortened, and the mixed-deck calibration stays outside CI. The lock
+       bench takes 48.5 of the 195.5 minutes.
      - The CPU table in the design notes, "Verification time", from the final CI run.

@@ -44,7 +44,7 @@ lock flag needs phase_ok for 64 cycles and a 128-cycle count within one.
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone of commit 119e789 (the sign-off
+The figures come from the whole `.ci/run` on a clean clone of commit c5f2a27 (the sign-off
 run below), at tt, ss and ff. All are simulations of the schematics with the stated wire
 loads, on transistors unless the bench is `model`, which is the edge-by-edge model and the
 exact sampled loop fitted to the block benches at that corner and run with the controller
@@ -66,7 +66,7 @@ layout.
 | Reference spur at 6.25 GHz | -32 dBc | -91.5 dBc | -90.3 dBc | -89.7 dBc | `lock` (settling run) | met |
 | Power at 6.25 GHz into 100 fF | 20 mW | 1.30 mW | | | `lock` (whole deck) | met |
 | Controller's lock flag in the hold window | 1 | 1 | 1 | 1 | `lock` (settling run) | met |
-| Model against transistors after the step | 20% | 9.2% | 22.9% | 7.2% | `lock` (whole deck's ten cycles) | open at ss |
+| Model against transistors after the step | 20% | 1.4% | 8.9% | 1.9% | `lock` (settling run at tt and ff, whole deck's ten cycles at ss) | met |
 | Bandwidth over N = 16 to 24 | 6 to 24 MHz | 8.29 to 10.40 MHz | 8.96 to 13.56 MHz | 7.69 to 9.99 MHz | `model` | met |
 | Peaking | 2 dB | 1.08 dB | 0.81 dB | 1.55 dB | `model` | met |
 | Phase margin, least over the cold starts (printed, no row) | | 68.2 deg | 63.3 deg | 67.5 deg | `model` | |
@@ -83,7 +83,7 @@ layout.
 | First CML cell divides up to | 9 GHz | 31.5 GHz | 25.0 GHz | 43.0 GHz | `divider` | met |
 | Divider ratio errors, N = 16 to 24 | 0 | 0 | 0 | 0 | `divider` | met |
 | Retimer setup, hold | 20%, 10 ps | 75.5%, 27.3 ps | 66.4%, 37.8 ps | 82.6%, 19.5 ps | `divider` | met |
-| Retimer launch after the capturing ckn edge | 0 to 50% | 7.8 to 16.6% | 11.5 to 25.1% | 5.3 to 11.3% | `divider` | met |
+| Retimer launch after the capturing ckn edge | 0 to 50% | 8.3 to 16.2% | 11.6 to 23.9% | 5.8 to 11.3% | `divider` | met |
 | Narrowest gated output pulse | 40% | 47.8% | 48.1% | 47.6% | `buffer` | met |
 | Static phase error with mismatch, 30 seeds | 20 ps | 15.5 ps | 17.1 ps | 16.5 ps | `pump` | met |
 | PFD reset pulse, nominal | 30 to 60 ps | 41.2 ps | 59.1 ps | 30.3 ps | `pfd` | met |
@@ -116,13 +116,13 @@ on the routed controller, not transistors. Rows not met are listed in `signoff/p
 with their reasons.
 
 The whole deck through settling (`make lock-full`, outside CI, at commit 45655e6, before
-the present fit and pump table) locked at all three corners, with a static phase error of
+the present fit and pump table and before the retimer's output inverter was widened) locked at all three corners, with a static phase error of
 1.04, -8.52 and 4.79 ps, a spur of -76.2, -82.0 and -86.5 dBc read from its output edges,
 and a model error of 2.5%, 16.9% and 4.0% of the 60 ps step at tt, ss and ff.
 
 The whole sign-off run (`.ci/run`, with the build and tests, an empty HOME and the system
-`python3` first on the PATH) took 35.6 minutes on 8 cores and 200.4 minutes of CPU, at the
-200-minute budget that keeps a 2-core machine within 120 minutes and 0.4 minutes over it.
+`python3` first on the PATH) took 34.4 minutes on 8 cores and 195.5 minutes of CPU, within
+the 200-minute budget that keeps a 2-core machine within 120 minutes.
 `doc/design_notes.rst` gives the CPU of each bench.
 
 ### Doubled wire loads
