@@ -934,3 +934,12 @@ def test_released_run_must_reach_its_end(monkeypatch, tmp_path):
     # a run_end that does not follow from the run's length and measurements
     with pytest.raises(lock.LockError, match="run_end"):
         lock.simulate(bench, "piece", 2e-7, 0.25, 5e9, [])
+
+
+def test_log_problems_keeps_ngspice_errors_and_skips_trim_lines():
+    log = ("trim piece 1 shift 0 period 3.19e-09 error 2.3\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"
+           "Error: no such vector\n")
+    assert lock.log_problems(log) == ["doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+                                      "Error: no such vector"]
+    assert lock.log_problems("trim piece 2 shift -0.002 period 3.2e-09 error 0.06\n") == []

@@ -12,6 +12,7 @@ LIMITS = ROOT / "signoff" / "vilka.limits.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+PROBLEM = re.compile(r"\berror\b|failed|aborted|timestep too small|singular matrix", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -101,7 +102,7 @@ def check_log(log, deck="deck"):
     # ngspice falls back to a transient operating point when gmin and source stepping fail
     fallback = "Transient op finished successfully" in log
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line, re.I)
+           if PROBLEM.search(line)
            and "is not available" not in line
            and not (fallback and "stepping failed" in line)]
     if bad:

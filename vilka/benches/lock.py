@@ -497,9 +497,7 @@ def trim_record(log):
 
 def log_problems(log):
     return [line for line in log.splitlines()
-            if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line,
-                         re.I)
-            and not line.startswith("trim piece")]
+            if spice.PROBLEM.search(line) and not line.startswith("trim piece")]
 
 
 def simulate(bench, name, t_stop, preset, kvco, save, phase_step=PHASE_STEP, retry=True):
