@@ -232,14 +232,14 @@ N 2180 470 2180 680 {lab=vss}
 
 C {capa.sym} -40 580 0 1 {name=C1 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {same sum as iref for the
-CML tails} 2660 55 0 0 0.2 0.2 {}
+park buffer's bias} 2660 55 0 0 0.2 0.2 {}
 N 2580 0 2580 50 {lab=vdd}
 N 2580 80 2580 50 {lab=vdd}
 N 2540 80 2540 150 {lab=pg}
 N 2580 110 2580 230 {lab=vbn_cml}
 C {capa.sym} 3840 580 0 1 {name=C2 value=\{0.15f*cap_scale*wire_scale\} m=1}
 T {same sum as iref for the
-CML tails} 3000 55 0 0 0.2 0.2 {}
+park buffer's bias} 3000 55 0 0 0.2 0.2 {}
 N 2920 0 2920 50 {lab=vdd}
 N 2920 80 2920 50 {lab=vdd}
 N 2880 80 2880 170 {lab=cc}
@@ -248,9 +248,9 @@ N 2920 230 2920 250 {lab=vbn_cml}
 N 2920 250 2920 270 {lab=vbn_cml}
 N 2580 230 2920 230 {lab=vbn_cml}
 C {capa.sym} 4200 510 0 0 {name=C3 value=\{0.15f*cap_scale*wire_scale\} m=1}
-T {NMOS diode for the CML tail
-mirrors, 12.5 uA in 4 fins
-at tt} 3000 280 0 0 0.2 0.2 {}
+T {NMOS diode that the park
+buffer copies, 12.5 uA in
+4 fins at tt} 3000 280 0 0 0.2 0.2 {}
 N 2880 250 2880 300 {lab=vbn_cml}
 N 2880 250 2920 250 {lab=vbn_cml}
 N 2920 300 2920 330 {lab=vss}

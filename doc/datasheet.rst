@@ -34,7 +34,7 @@ glitch-free gate and a buffer to ``clk_out``.
            |  |                    (park_sel[1:0])       |  band[4:0]                |
            |  +---- retimer <--- 2/3 divider chain <-----+                           |
            |                        ^ p[3:0]                                         |
-   en ---->| bias: pump reference, CML bias, park levels                             |
+   en ---->| bias: pump reference, park levels                                       |
            +-------------------------------------------------------------------------+
               | fb    | phase_ok, ref_missing        ^ band, icp, p, park_sel, rst
               v       v                              |
@@ -98,8 +98,11 @@ they are in use and change only between the controller's calibration steps.
    * - ``en``
      - in
      - static
-     - High enables the bias. Low turns off the pump reference, the CML bias of the
-       divider and the park buffer's bias. Driven by the system and held high in use.
+     - High enables the bias. Low turns off the pump reference and the park buffer's
+       bias. The divider's CML cells take their tail bias from a reference of their own
+       on vdd, which ``en`` does not reach, so with ``en`` low the ring, divider and
+       output buffer keep running and the core still draws current. Driven by the system
+       and held high in use.
    * - ``en_async``
      - in
      - asynchronous
@@ -361,6 +364,14 @@ A write to NDIV, a restart or enable going high again repeats the whole sequence
 The lock flag falls when phase_ok fails in 8 cycles of a 64-cycle window or a count is off
 by more than two. If lock stays away for 1,024 reference cycles (3.3 us), the controller
 calibrates again.
+
+A calibration holds lock only while the die temperature stays near the one at which it
+ran. At a fixed vctrl the ring's frequency moves with temperature, and a change across
+most of the -40 to 125 C range can take the band past what any vctrl reaches. Lock then
+falls, and the output is off frequency for the 1,024 cycles and the new calibration that
+follows. A system that cannot take that outage should write CTRL.restart at a time of its
+choosing after a large temperature change. No tolerated drift is given here, because
+none has been simulated.
 
 The loss-of-reference detector runs on fb, since the reference domain stops with the
 reference. A flag on the reference side toggles every 8 reference cycles, and lor rises
